@@ -1,0 +1,1 @@
+//! Liberty: read the kit header and tables, write napin libraries.

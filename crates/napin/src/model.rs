@@ -1,0 +1,148 @@
+//! Plain typed records passed between stages. SI units everywhere
+//! (seconds, farads, volts); unit scaling happens only in the writers.
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+/// What napin reads from the header of a kit Liberty file.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct LibHeader {
+    pub path: PathBuf,
+    /// `library ("name")`
+    pub library: String,
+    /// `time_unit : "1ns"` as seconds
+    pub time_unit_s: f64,
+    /// `capacitive_load_unit(1.0, "pf")` as farads
+    pub cap_unit_f: f64,
+    /// `voltage_unit : "1V"` as volts
+    pub voltage_unit_v: f64,
+    pub input_threshold_pct_rise: f64,
+    pub input_threshold_pct_fall: f64,
+    pub output_threshold_pct_rise: f64,
+    pub output_threshold_pct_fall: f64,
+    pub slew_lower_threshold_pct_rise: f64,
+    pub slew_lower_threshold_pct_fall: f64,
+    pub slew_upper_threshold_pct_rise: f64,
+    pub slew_upper_threshold_pct_fall: f64,
+    pub slew_derate_from_library: f64,
+    pub nom_process: f64,
+    pub nom_temperature: f64,
+    pub nom_voltage: f64,
+    /// `voltage_map("VDDIO", 3.3)` entries, volts
+    pub voltage_map: BTreeMap<String, f64>,
+}
+
+/// A two-dimensional lookup table: `values[i][j]` at `(index_1[i], index_2[j])`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Table2 {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Serialize, Deserialize, PartialOrd, Ord)]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+/// Charge-based pin capacitance, one value per edge of the pin's own ramp.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise_f: f64,
+    pub fall_f: f64,
+    /// the ramp's 0-100 % time on the pin, a stated input
+    pub ramp_s: f64,
+    /// what the rest of the pad was doing (for the report)
+    pub condition: String,
+}
+
+impl PinCap {
+    /// Liberty `capacitance`: the mean of rise and fall, as the kit writes it.
+    pub fn capacitance_f(&self) -> f64 {
+        0.5 * (self.rise_f + self.fall_f)
+    }
+}
+
+/// One Liberty timing group with its four tables (seconds, farads).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct TimingArc {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: String,
+    pub when: String,
+    pub sdf_cond: String,
+    /// index_1: input net transition (s), index_2: total output net capacitance (F)
+    pub cell_rise: Option<Table2>,
+    pub cell_fall: Option<Table2>,
+    pub rise_transition: Option<Table2>,
+    pub fall_transition: Option<Table2>,
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PgPin {
+    pub name: String,
+    pub voltage_name: String,
+    /// "primary_power" or "primary_ground"
+    pub pg_type: String,
+}
+
+/// A signal pin of a cell. Capacitances in farads; `None` is "not written".
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct PinDecl {
+    pub name: String,
+    /// "input", "output" or "inout"
+    pub direction: String,
+    pub related_power_pin: String,
+    pub related_ground_pin: String,
+    pub is_pad: bool,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub capacitance_f: Option<f64>,
+    pub rise_capacitance_f: Option<f64>,
+    pub fall_capacitance_f: Option<f64>,
+    /// "analog" for the pad's analog pins, as the kit marks them
+    pub signal_voltage_type: Option<String>,
+}
+
+/// A bus of pins such as `DM[2:0]`.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct BusDecl {
+    pub name: String,
+    /// name of the library-level `type` group
+    pub bus_type: String,
+    pub bit_from: i32,
+    pub bit_to: i32,
+    pub direction: String,
+    /// one entry per bit, named `DM[2]` and so on
+    pub pins: Vec<PinDecl>,
+}
+
+/// Everything napin writes about one pad at one corner.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct CellModel {
+    pub name: String,
+    pub area: f64,
+    pub pad_cell: bool,
+    pub dont_use: bool,
+    pub dont_touch: bool,
+    pub pg_pins: Vec<PgPin>,
+    pub pins: Vec<PinDecl>,
+    pub buses: Vec<BusDecl>,
+    /// timing arcs, each attached to `arc.pin`
+    pub arcs: Vec<TimingArc>,
+}
+
+/// A corner as a run used it: every value read from the kit.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Corner {
+    /// e.g. "tt_tt_025C_1v80_3v30", taken from the kit Liberty's file name
+    pub name: String,
+    /// section of combined/sky130.lib.spice, e.g. "tt"
+    pub model_section: String,
+    pub temperature_c: f64,
+    /// supply net name -> volts, from the kit Liberty's voltage_map
+    pub supplies: BTreeMap<String, f64>,
+}
