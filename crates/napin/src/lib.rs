@@ -1,15 +1,30 @@
 //! napin: pad datasheets and pin models for sky130_fd_io.
 //!
 //! Stages, one module each: `netlist` (read and flatten the kit's netlist,
-//! find first-stage devices) -> `decks` and `runner` (ngspice) ->
+//! find first-stage devices) -> `deck`, `models` and `runner` (ngspice) ->
 //! `measure` (capacitance, delay, transition) -> `liberty`, `verilog`,
-//! `sdf` (writers) -> `checks` (OpenSTA, Yosys, Icarus, independent
-//! ngspice runs, kit comparison) and `unmet` (what is not yet built or met).
-pub mod error;
-pub mod model;
-pub mod table;
-pub mod liberty;
-pub mod netlist;
+//! `sdf` (writers) -> `verify` (independent ngspice runs, kit comparison,
+//! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
+//! (what is not yet built or met).
 pub mod cli;
+pub mod config;
+pub mod deck;
+pub mod error;
+pub mod flow;
+pub mod liberty;
+pub mod measure;
+pub mod model;
+pub mod models;
+pub mod netlist;
+pub mod runner;
+pub mod setup;
+pub mod table;
+pub mod tools;
+pub mod verilog;
+pub mod sdf;
+pub mod checks;
+pub mod verify;
+pub mod report;
+pub mod unmet;
 
 pub use error::{Error, Result};

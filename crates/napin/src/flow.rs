@@ -1,0 +1,181 @@
+//! The main job for one pad and corner: capacitance and arc runs on the
+//! flattened netlist, tables, the candidate cell model.
+use crate::error::{Error, Result};
+use crate::liberty;
+use crate::measure::{capacitance, timing};
+use crate::model::{CellModel, PinCap, Table2, TimingArc};
+use crate::runner::Runner;
+use crate::setup::Setup;
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+/// What one run measured, written to `build/<pad>/<corner>/results.json`.
+#[derive(Debug, Clone, Serialize, Deserialize)]
+pub struct Characterisation {
+    pub pad: String,
+    pub corner: crate::model::Corner,
+    pub kit_liberty: PathBuf,
+    pub header: crate::model::LibHeader,
+    pub caps: Vec<PinCap>,
+    pub points: Vec<timing::ArcPoint>,
+    /// our PAD capacitance added to each external load for index_2
+    pub pad_cap_f: f64,
+    pub arc: TimingArc,
+    pub substitutions: Vec<String>,
+    pub first_stage: Vec<String>,
+    pub runs: usize,
+    pub runs_cached: usize,
+}
+
+/// Cell area from the kit LEF's `SIZE w BY h` of the macro (um^2).
+pub fn lef_area(pad: &str) -> Result<f64> {
+    let lef = crate::config::kit_root().join("libs.ref/sky130_fd_io/lef/sky130_fd_io.lef");
+    let text = crate::error::read_to_string(&lef)?;
+    let mut inside = false;
+    for (i, line) in text.lines().enumerate() {
+        let w: Vec<&str> = line.split_whitespace().collect();
+        if w.len() == 2 && w[0] == "MACRO" {
+            inside = w[1] == pad;
+        }
+        if inside && w.first() == Some(&"SIZE") {
+            if w.len() < 4 || w[2] != "BY" {
+                return Err(Error::parse(&lef, i + 1, "SIZE line not `SIZE w BY h ;`"));
+            }
+            let a: f64 = w[1].parse().map_err(|_| Error::parse(&lef, i + 1, "bad width"))?;
+            let b: f64 = w[3].parse().map_err(|_| Error::parse(&lef, i + 1, "bad height"))?;
+            return Ok(a * b);
+        }
+    }
+    Err(Error::Kit(format!("{}: no SIZE for MACRO {pad}", lef.display())))
+}
+
+pub fn characterise(s: &Setup, runner: &Runner) -> Result<Characterisation> {
+    // 1. pin capacitance on the flattened netlist
+    let cases = capacitance::cases(s);
+    let jobs = cases.iter().map(|c| capacitance::job(s, c, &s.flat_netlist, "")).collect::<Result<Vec<_>>>()?;
+    let runs = runner.run_all(jobs)?;
+    let mut caps = Vec::new();
+    for (c, r) in cases.iter().zip(&runs) {
+        caps.push(capacitance::from_run(s, c, r)?);
+    }
+    let mut n_runs = runs.len();
+    let mut n_cached = runs.iter().filter(|r| r.cached).count();
+    let pad_cap_f = caps
+        .iter()
+        .find(|c| c.pin == s.cfg.arc.pin)
+        .map(|c| c.capacitance_f())
+        .ok_or_else(|| Error::Check { check: "characterise".into(), msg: "no PAD capacitance".into() })?;
+
+    // 2. arc grid
+    let g = &s.cfg.grid;
+    let mut jobs = Vec::new();
+    for (i, &slew) in g.input_transition_s.iter().enumerate() {
+        for (j, &load) in g.load_f.iter().enumerate() {
+            jobs.push(timing::job(s, &s.flat_netlist, slew, load, pad_cap_f, timing::STEPS_PER_WINDOW, &format!("arc_{i}_{j}"))?);
+        }
+    }
+    let runs = runner.run_all(jobs)?;
+    n_runs += runs.len();
+    n_cached += runs.iter().filter(|r| r.cached).count();
+    let mut points = Vec::new();
+    let mut k = 0;
+    for &slew in &g.input_transition_s {
+        for &load in &g.load_f {
+            points.push(timing::from_run(s, slew, load, &runs[k])?);
+            k += 1;
+        }
+    }
+    let sense = points[0].sense.clone();
+    if let Some(p) = points.iter().find(|p| p.sense != sense) {
+        return Err(Error::Check {
+            check: "timing sense".into(),
+            msg: format!("sense {} at ({}, {}) differs from {sense} elsewhere", p.sense, p.slew_s, p.load_f),
+        });
+    }
+    let arc = build_arc(s, &points, pad_cap_f, &sense)?;
+    let substitutions = s.flat.substitutions.iter().map(|a| format!("{a:?}")).collect();
+    let mut first_stage = Vec::new();
+    for pin in [&s.cfg.arc.pin, &s.cfg.arc.related_pin] {
+        let fs = crate::netlist::stage::first_stage(&s.flat, pin)?;
+        first_stage.push(crate::netlist::stage::describe(&s.flat, &fs));
+    }
+    Ok(Characterisation {
+        pad: s.cfg.pad.clone(),
+        corner: s.corner.clone(),
+        kit_liberty: s.cfg.kit_liberty_path(),
+        header: s.header.clone(),
+        caps,
+        points,
+        pad_cap_f,
+        arc,
+        substitutions,
+        first_stage,
+        runs: n_runs,
+        runs_cached: n_cached,
+    })
+}
+
+/// Tables indexed by (input transition, total output net capacitance).
+pub fn build_arc(s: &Setup, points: &[timing::ArcPoint], pad_cap_f: f64, sense: &str) -> Result<TimingArc> {
+    let g = &s.cfg.grid;
+    let i1 = g.input_transition_s.clone();
+    let i2: Vec<f64> = g.load_f.iter().map(|l| l + pad_cap_f).collect();
+    let grid = |f: &dyn Fn(&timing::ArcPoint) -> f64| -> Result<Table2> {
+        let mut values = Vec::new();
+        for (a, _) in i1.iter().enumerate() {
+            values.push((0..i2.len()).map(|b| f(&points[a * i2.len() + b])).collect());
+        }
+        Table2::new(i1.clone(), i2.clone(), values)
+    };
+    Ok(TimingArc {
+        pin: s.cfg.arc.pin.clone(),
+        related_pin: s.cfg.arc.related_pin.clone(),
+        timing_type: "combinational".into(),
+        timing_sense: sense.to_string(),
+        when: s.cfg.arc.when.trim().to_string(),
+        sdf_cond: crate::config::sdf_cond_of(&s.cfg.arc.when)?,
+        cell_rise: Some(grid(&|p| p.cell_rise_s)?),
+        cell_fall: Some(grid(&|p| p.cell_fall_s)?),
+        rise_transition: Some(grid(&|p| p.rise_transition_s)?),
+        fall_transition: Some(grid(&|p| p.fall_transition_s)?),
+    })
+}
+
+/// The candidate cell: every pin of the kit cell's interface, napin's own
+/// measured values on the measured pins, the arc.
+pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
+    let cell = liberty::kit::find_cell(&s.kit_lib, &s.cfg.pad)?;
+    let (mut pins, mut buses) = liberty::kit::all_pins(cell)?;
+    for cap in &ch.caps {
+        let set = |p: &mut crate::model::PinDecl| {
+            p.capacitance_f = Some(cap.capacitance_f());
+            p.rise_capacitance_f = Some(cap.rise_f);
+            p.fall_capacitance_f = Some(cap.fall_f);
+        };
+        let mut found = false;
+        for p in pins.iter_mut().chain(buses.iter_mut().flat_map(|b| b.pins.iter_mut())) {
+            if p.name == cap.pin {
+                set(p);
+                found = true;
+            }
+        }
+        if !found {
+            return Err(Error::Kit(format!("cell {} has no pin {}", s.cfg.pad, cap.pin)));
+        }
+    }
+    Ok(CellModel {
+        name: s.cfg.pad.clone(),
+        area: lef_area(&s.cfg.pad)?,
+        pad_cell: true,
+        dont_use: true,
+        dont_touch: true,
+        pg_pins: liberty::kit::pg_pins(cell)?,
+        pins,
+        buses,
+        arcs: vec![ch.arc.clone()],
+    })
+}
+
+pub fn build_dir(root: &Path, pad: &str, corner: &str) -> PathBuf {
+    root.join("build").join(pad).join(corner)
+}

@@ -1,0 +1,185 @@
+//! Pin capacitance by charge: an ideal ramp on the pin, the source current
+//! integrated between the header's slew thresholds, divided by the voltage
+//! swing between them (the specification's first invariant). Rise and fall
+//! are separate runs of the same ramp, up then down.
+use crate::deck::{self, num};
+use crate::error::{Error, Result};
+use crate::model::PinCap;
+use crate::runner::{Job, RunResult};
+use crate::setup::Setup;
+use std::collections::BTreeMap;
+
+/// Settling time before the first ramp and the hold between the two ramps.
+pub const T_SETTLE_S: f64 = 2e-9;
+pub const T_HOLD_S: f64 = 20e-9;
+/// Largest time step as a fraction of the ramp.
+pub const STEPS_PER_RAMP: f64 = 100.0;
+
+pub const MEAS: &[&str] = &["q_rise", "q_fall", "v_rlo", "v_rhi", "v_flo", "v_fhi"];
+
+/// How the rest of the pad is set while `pin` is measured.
+#[derive(Debug, Clone)]
+pub struct CapCase {
+    pub pin: String,
+    pub levels: BTreeMap<String, u8>,
+    /// external capacitors: node -> farads
+    pub loads: Vec<(String, f64)>,
+    pub condition: String,
+}
+
+/// The two cases of this issue: PAD with the driver disabled, OUT with the
+/// pad in the arc's drive mode and the configured load on PAD.
+pub fn cases(s: &Setup) -> Vec<CapCase> {
+    let c = &s.cfg.capacitance;
+    let overrides: Vec<String> = c.pad_overrides.iter().map(|(k, v)| format!("{k}={v}")).collect();
+    vec![
+        CapCase {
+            pin: s.cfg.arc.pin.clone(),
+            levels: c.pad_overrides.clone(),
+            loads: vec![],
+            condition: format!("output driver disabled ({}); other pins per the arc's when and the static pins", overrides.join(", ")),
+        },
+        CapCase {
+            pin: s.cfg.arc.related_pin.clone(),
+            levels: BTreeMap::new(),
+            loads: vec![(s.cfg.arc.pin.clone(), c.out_pad_load_f)],
+            condition: format!("drive mode {} with {} F on {}", s.cfg.arc.when.trim(), num(c.out_pad_load_f), s.cfg.arc.pin),
+        },
+    ]
+}
+
+pub struct Times {
+    pub r0: f64,
+    pub r1: f64,
+    pub f0: f64,
+    pub f1: f64,
+    pub rlo: f64,
+    pub rhi: f64,
+    pub flo: f64,
+    pub fhi: f64,
+    pub stop: f64,
+}
+
+pub fn times(s: &Setup, ramp: f64) -> Times {
+    let (lo_r, hi_r) = s.slew_fracs(true);
+    let (lo_f, hi_f) = s.slew_fracs(false);
+    let r0 = T_SETTLE_S;
+    let r1 = r0 + ramp;
+    let f0 = r1 + T_HOLD_S;
+    let f1 = f0 + ramp;
+    Times { r0, r1, f0, f1, rlo: r0 + lo_r * ramp, rhi: r0 + hi_r * ramp, flo: f0 + (1.0 - hi_f) * ramp, fhi: f0 + (1.0 - lo_f) * ramp, stop: f1 + 1e-9 }
+}
+
+/// The deck for one case, filled from `templates/cap_charge.sp`.
+pub fn job(s: &Setup, case: &CapCase, netlist: &std::path::Path, name_suffix: &str) -> Result<Job> {
+    let (tpath, text) = deck::load("cap_charge.sp")?;
+    let p = s.pin(&case.pin)?;
+    let ramp = s.cfg.capacitance.ramp_s;
+    let t = times(s, ramp);
+    let (lo, hi) = s.slew_fracs(true);
+    let mut v = BTreeMap::new();
+    let mut put = |k: &str, x: String| {
+        v.insert(k.to_string(), x);
+    };
+    put("PIN", case.pin.clone());
+    put("CELL", s.cfg.pad.clone());
+    put("RAMP_S", num(ramp));
+    put("LO_PCT", format!("{}", lo * 100.0));
+    put("HI_PCT", format!("{}", hi * 100.0));
+    put("CONDITION", case.condition.clone());
+    put("MODELS", s.models.display().to_string());
+    put("NETLIST", netlist.display().to_string());
+    put("TEMP_C", format!("{}", s.corner.temperature_c));
+    put("BIAS", s.bias(&case.levels, &[case.pin.as_str()])?);
+    put("PIN_NODE", p.node.clone());
+    put("V0", num(p.v_low));
+    put("V1", num(p.v_high));
+    put("T_R0", num(t.r0));
+    put("T_R1", num(t.r1));
+    put("T_F0", num(t.f0));
+    put("T_F1", num(t.f1));
+    let mut loads = String::new();
+    for (i, (pin, c)) in case.loads.iter().enumerate() {
+        loads.push_str(&format!("C_LOAD{i} {} 0 {}\n", s.pin(pin)?.node, num(*c)));
+    }
+    put("LOADS", loads);
+    put("INSTANCE", s.instance());
+    put("TSTEP", num(ramp / STEPS_PER_RAMP));
+    put("TSTOP", num(t.stop));
+    put("T_RLO", num(t.rlo));
+    put("T_RHI", num(t.rhi));
+    put("T_FLO", num(t.flo));
+    put("T_FHI", num(t.fhi));
+    let deck = deck::fill(&tpath, &text, &v)?;
+    Ok(Job { name: format!("cap_{}{}", case.pin, name_suffix), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
+}
+
+/// Capacitance from the delivered charge: C = -q / dv for each edge, where
+/// q is the integral of ngspice's source current (negative while the source
+/// charges the pin) and dv the signed voltage change over the same window.
+pub fn from_run(s: &Setup, case: &CapCase, r: &RunResult) -> Result<PinCap> {
+    let p = s.pin(&case.pin)?;
+    let swing = p.v_high - p.v_low;
+    let (lo_r, hi_r) = s.slew_fracs(true);
+    let (lo_f, hi_f) = s.slew_fracs(false);
+    let dv_r = r.get("v_rhi")? - r.get("v_rlo")?;
+    let dv_f = r.get("v_fhi")? - r.get("v_flo")?;
+    // an ideal source must show exactly the threshold-to-threshold swing
+    for (dv, want, edge) in [(dv_r, (hi_r - lo_r) * swing, "rise"), (dv_f, -(hi_f - lo_f) * swing, "fall")] {
+        if (dv - want).abs() > 1e-3 * swing {
+            return Err(Error::Run { deck: r.name.clone(), log: r.log.clone(), msg: format!("{edge} swing {dv} V, expected {want} V") });
+        }
+    }
+    let rise = -r.get("q_rise")? / dv_r;
+    let fall = -r.get("q_fall")? / dv_f;
+    for (c, edge) in [(rise, "rise"), (fall, "fall")] {
+        if !(c > 0.0) {
+            return Err(Error::Run { deck: r.name.clone(), log: r.log.clone(), msg: format!("{edge} capacitance {c} F is not positive") });
+        }
+    }
+    Ok(PinCap { pin: case.pin.clone(), rise_f: rise, fall_f: fall, ramp_s: s.cfg.capacitance.ramp_s, condition: case.condition.clone() })
+}
+
+/// The worst-corner (largest) capacitance over several corners' values.
+/// An empty list is an error, never zero.
+pub fn worst_corner_capacitance(values: &[(String, f64)]) -> Result<(String, f64)> {
+    let mut best: Option<(String, f64)> = None;
+    for (corner, v) in values {
+        if !v.is_finite() {
+            return Err(Error::Check { check: "worst-corner capacitance".into(), msg: format!("corner {corner}: value not finite") });
+        }
+        match &best {
+            Some((_, b)) if *b >= *v => {}
+            _ => best = Some((corner.clone(), *v)),
+        }
+    }
+    best.ok_or_else(|| Error::Check { check: "worst-corner capacitance".into(), msg: "no corner given".into() })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    fn v(x: &[(&str, f64)]) -> Vec<(String, f64)> {
+        x.iter().map(|(a, b)| (a.to_string(), *b)).collect()
+    }
+    #[test]
+    fn worst_corner_is_the_maximum_in_either_order() {
+        let a = v(&[("ss_n40C", 1.2e-12), ("ff_100C", 1.5e-12)]);
+        let b = v(&[("ff_100C", 1.5e-12), ("ss_n40C", 1.2e-12)]);
+        assert_eq!(worst_corner_capacitance(&a).unwrap(), ("ff_100C".to_string(), 1.5e-12));
+        assert_eq!(worst_corner_capacitance(&b).unwrap(), ("ff_100C".to_string(), 1.5e-12));
+    }
+    #[test]
+    fn worst_corner_of_three_unequal_values() {
+        let a = v(&[("tt", 1.3e-12), ("ss", 1.1e-12), ("ff", 1.7e-12)]);
+        assert_eq!(worst_corner_capacitance(&a).unwrap().1, 1.7e-12);
+        let mut r = a.clone();
+        r.reverse();
+        assert_eq!(worst_corner_capacitance(&r).unwrap().1, 1.7e-12);
+    }
+    #[test]
+    fn worst_corner_of_nothing_fails() {
+        assert!(worst_corner_capacitance(&[]).is_err());
+        assert!(worst_corner_capacitance(&v(&[("tt", f64::NAN)])).is_err());
+    }
+}

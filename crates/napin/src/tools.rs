@@ -1,0 +1,144 @@
+//! `napin check-tools`: checks a (OpenSTA reads the candidate, released and
+//! merged libraries with no error or warning; through the pad ring it gives
+//! the pad delay from the SDF), b (Yosys maps a design instantiating the
+//! pad) and c (Icarus with -gspecify reproduces the Liberty delay within
+//! 1 ps), on what `napin run` wrote. Any failure, missing file or missing
+//! tool makes the command exit non-zero.
+use crate::checks::{self, Kit, Tools};
+use crate::config::{repo_root, PadConfig};
+use crate::error::{Error, Result};
+use crate::model::CellModel;
+use std::path::Path;
+
+/// Where the ring is exercised: the input slew on `core_in` and the
+/// external load on `pad` (stated inputs of the check).
+pub const RING_IN_SLEW_S: f64 = 0.1e-9;
+pub const RING_LOAD_F: f64 = 5e-12;
+/// Icarus check point: input transition and external load on PAD.
+pub const ICARUS_SLEW_S: f64 = 0.3e-9;
+pub const ICARUS_LOAD_F: f64 = 5e-12;
+/// OpenSTA's Liberty lookup against napin's own interpolation.
+pub const STA_LIB_TOL_S: f64 = 1e-15 * 5.0;
+
+fn read_model(path: &Path) -> Result<CellModel> {
+    let t = crate::error::read_to_string(path)?;
+    serde_json::from_str(&t).map_err(|e| Error::parse(path, 1, e.to_string()))
+}
+
+struct Outcome {
+    name: String,
+    result: Result<String>,
+}
+
+pub fn check_tools(pad: &str) -> Result<i32> {
+    let cfg = PadConfig::for_pad(pad)?;
+    let corner = cfg.corner_name()?;
+    let root = repo_root();
+    let bdir = crate::flow::build_dir(&root, pad, &corner);
+    let cand_lib = bdir.join("candidate.lib");
+    let rel_lib = crate::cli::released_lib_path(pad, &corner);
+    let merged = root.join("out").join(format!("napin_sky130_fd_io__{corner}.lib"));
+    let merged_cand = root.join("build/candidate").join(format!("napin_sky130_fd_io__{corner}.lib"));
+    let candidate = crate::verify::readback::read_back(&cand_lib, &read_model(&bdir.join("candidate_model.json"))?)?;
+    let released = crate::verify::readback::read_back(&rel_lib, &read_model(&bdir.join("released_model.json"))?)?;
+    let results: crate::flow::Characterisation = {
+        let p = bdir.join("results.json");
+        serde_json::from_str(&crate::error::read_to_string(&p)?).map_err(|e| Error::parse(&p, 1, e.to_string()))?
+    };
+    let tdir = bdir.join("tools");
+    let tools = Tools::default();
+    let kit = Kit::from_env()?;
+    let ties = crate::verilog::literals_from_levels(&cfg.static_pins.iter().map(|(k, v)| (k.clone(), v.value)).collect())?;
+    let mut out: Vec<Outcome> = Vec::new();
+
+    // a: every written library is read with no error or warning
+    let libs = vec![cand_lib.clone(), rel_lib.clone(), merged.clone(), merged_cand.clone()];
+    out.push(Outcome {
+        name: "a: OpenSTA reads candidate, released and merged libraries".into(),
+        result: checks::sta::sta_read(&libs, &tdir.join("sta_read")).map(|r| format!("{} libraries, log {}", r.libs.len(), r.log_path.display())),
+    });
+    // a: the ring through the pad, SDF delay reported
+    let ring_for = |label: &str, cell: &CellModel, lib: &Path, dir: &str| -> Outcome {
+        let r = (|| -> Result<String> {
+            let arc = cell.arcs.iter().position(|a| a.cell_rise.is_some() && a.cell_fall.is_some()).ok_or_else(|| Error::Check {
+                check: "ring".into(),
+                msg: format!("{label}: no arc with both cell_rise and cell_fall"),
+            })?;
+            let rc = checks::sta::ring_check(&tools, &kit, cell, arc, lib, &ties, RING_IN_SLEW_S, RING_LOAD_F, STA_LIB_TOL_S, &tdir.join(dir))?;
+            rc.liberty_verdict.require()?;
+            rc.sdf_verdict.require()?;
+            Ok(format!(
+                "OpenSTA reported the pad arc at {:.6} ns rise, {:.6} ns fall from the SDF ({:.6} / {:.6} ns written)",
+                rc.sdf_report.pad_rise_s * 1e9,
+                rc.sdf_report.pad_fall_s * 1e9,
+                rc.delays.rise_s * 1e9,
+                rc.delays.fall_s * 1e9
+            ))
+        })();
+        Outcome { name: format!("a: ring through the pad, {label}"), result: r }
+    };
+    out.push(ring_for("candidate library", &candidate, &cand_lib, "ring_candidate"));
+    let released_has_arc = released.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some());
+    if released_has_arc {
+        out.push(ring_for("released library", &released, &rel_lib, "ring_released"));
+    }
+    // copy the ring netlist and SDF written from the candidate to out/ring
+    for f in ["ring.v", "ring.sdf"] {
+        let src = tdir.join("ring_candidate").join(f);
+        if src.exists() {
+            let text = crate::error::read_to_string(&src)?;
+            crate::error::write(&root.join("out/ring").join(format!("napin_{f}")), &text)?;
+        }
+    }
+
+    // b: Yosys maps a design instantiating the pad, with each library
+    for (label, lib, dir) in [("candidate", &cand_lib, "yosys_candidate"), ("released", &rel_lib, "yosys_released")] {
+        out.push(Outcome {
+            name: format!("b: Yosys synthesis with the {label} library"),
+            result: checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
+        });
+    }
+
+    // c: Icarus -gspecify against the Liberty at one load
+    let icarus = (|| -> Result<String> {
+        let total = ICARUS_LOAD_F + results.pad_cap_f;
+        let d = crate::verilog::SpecifyDelays::from_tables(&candidate, 0, ICARUS_SLEW_S, ICARUS_SLEW_S, total)?;
+        let model = crate::verilog::write_pad_model(&candidate, &d)?;
+        crate::error::write(&root.join("out/verilog").join(format!("{pad}.v")), &model)?;
+        let rep = checks::icarus::icarus_specify(&candidate, &d, &tdir.join("icarus"))?;
+        let v = checks::icarus::icarus_verdict(&rep, &candidate, &d)?;
+        v.require()?;
+        Ok(format!(
+            "at {:.3} ns input transition, {:.3} pF total: Icarus {:.6}/{:.6} ns, Liberty {:.6}/{:.6} ns (rise/fall)",
+            ICARUS_SLEW_S * 1e9,
+            total * 1e12,
+            rep.rise_s * 1e9,
+            rep.fall_s * 1e9,
+            d.rise_s * 1e9,
+            d.fall_s * 1e9
+        ))
+    })();
+    out.push(Outcome { name: "c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps".into(), result: icarus });
+
+    let mut failed = 0;
+    let mut lines = Vec::new();
+    for o in &out {
+        match &o.result {
+            Ok(m) => lines.push(format!("PASS {}: {m}", o.name)),
+            Err(e) => {
+                failed += 1;
+                lines.push(format!("FAIL {}: {e}", o.name));
+            }
+        }
+    }
+    if !released_has_arc {
+        lines.push("NOTE a: ring on the released library not run: the released library holds no OUT-to-PAD arc with both delay tables (see the unmet list)".into());
+    }
+    for l in &lines {
+        println!("check-tools: {l}");
+    }
+    crate::error::write(&bdir.join("tools.txt"), &(lines.join("\n") + "\n"))?;
+    println!("check-tools: {} passed, {} failed", out.len() - failed, failed);
+    Ok(if failed == 0 { 0 } else { 1 })
+}
+

@@ -1,0 +1,84 @@
+//! The list of unmet figures: every figure not yet met and every pad,
+//! corner, arc, entry, output, proof and planted fault of the
+//! specification not yet built, each by name. It is empty only when all
+//! are; a release is not cut while it holds a row.
+//!
+//! Static rows are what is not built yet; dynamic rows come from the
+//! verdicts of the last run under `build/` (entries left out of the
+//! released library with their measured error).
+use crate::error::{Error, Result};
+use crate::verify::gate::Verdict;
+use std::path::Path;
+
+/// Parts of the specification not yet built, in its words.
+pub const NOT_BUILT: &[(&str, &str)] = &[
+    ("pad", "sky130_fd_io__top_gpio_ovtv2: not characterised"),
+    ("pad", "sky130_fd_io__top_xres4v2: not characterised"),
+    ("pad", "two more pads of the kit's list with both a netlist and a Liberty entry: not chosen, not characterised"),
+    ("corner", "sky130_fd_io__top_gpiov2 at every corner other than tt_tt_025C_1v80_3v30 (supply and temperature points between -40 and 125 C): not run"),
+    ("arc", "sky130_fd_io__top_gpiov2 PAD-to-IN delay and transition tables: not built"),
+    ("arc", "sky130_fd_io__top_gpiov2 OUT-to-PAD in drive modes other than `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`: not built"),
+    ("entry", "capacitance, rise_capacitance, fall_capacitance on every core-side input of sky130_fd_io__top_gpiov2 other than OUT (OE_N, DM[2:0], SLOW, INP_DIS, HLD_OVR, IB_MODE_SEL, VTRIP_SEL, ANALOG_EN, ANALOG_POL, ANALOG_SEL, ENABLE_VDDIO, ...): not measured"),
+    ("entry", "the Miller part of each pin's capacitance (difference between runs with the first stage switching and held): not measured"),
+    ("output", "datasheet: receiver VIL and VIH at dVout/dVin = -1: not built"),
+    ("output", "datasheet: each pin's Miller share: not built"),
+    ("output", "datasheet: delay and capacitance spread against supply and process, SVG plots and error histograms: not built"),
+    ("proof", "sensitivity method: partial derivatives of each delay and pin capacitance with respect to supply, threshold, length and width by finite differences, combined in quadrature, every term reported across a falling VCCD sweep with the subthreshold onset marked: not built"),
+    ("proof", "ngspice Monte Carlo, 200 samples, fixed seed, one deck per sample, 25 % agreement per arc class with the quadrature sigma: not built"),
+    ("proof", "device tables: one ngspice session per distinct device W, L and flavour sweeping I(Vgs,Vds,Vbs) and terminal charges: not built"),
+    ("proof", "napin's own transient solver (nodal analysis on nalgebra, trapezoidal steps, Newton over interpolated currents and charges, rayon across pins, results cached by deck hash): not built"),
+    ("proof", "solver against ngspice on the same subcircuits at points the tables never held (5 % or 2 ps on delay, 5 % or 0.2 fF on capacitance): not built"),
+    ("proof", "timed paths: whole pad-ring paths against direct transistor-level runs within 10 %: not built"),
+    ("fault", "planted fault `the Miller term dropped, on a pin whose Miller share exceeds tolerance`: not built (no Miller part yet)"),
+    ("fault", "planted fault `the supply term omitted from the quadrature sum at the lowest VCCD`: not built (no quadrature model yet)"),
+];
+
+/// Rows from the verdicts of every run under `<root>/build`: each failing
+/// verdict, i.e. each entry left out of the released library.
+pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
+    let build = root.join("build");
+    let mut files = Vec::new();
+    if build.is_dir() {
+        for pad in std::fs::read_dir(&build).map_err(|e| Error::io(&build, e))? {
+            let pad = pad.map_err(|e| Error::io(&build, e))?.path();
+            if !pad.is_dir() {
+                continue;
+            }
+            for corner in std::fs::read_dir(&pad).map_err(|e| Error::io(&pad, e))? {
+                let f = corner.map_err(|e| Error::io(&pad, e))?.path().join("verdicts.json");
+                if f.exists() {
+                    files.push(f);
+                }
+            }
+        }
+    }
+    files.sort();
+    if files.is_empty() {
+        return Ok(vec![format!("run: no verdicts under {} — the main job has not run, so no figure is known to be met", build.display())]);
+    }
+    let mut rows = Vec::new();
+    for f in files {
+        let text = crate::error::read_to_string(&f)?;
+        let vs: Vec<Verdict> = serde_json::from_str(&text).map_err(|e| Error::parse(&f, 1, e.to_string()))?;
+        let where_ = f.parent().and_then(|p| p.strip_prefix(&build).ok()).map(|p| p.display().to_string()).unwrap_or_default();
+        for v in vs.iter().filter(|v| !v.pass) {
+            rows.push(format!(
+                "{where_} {}: {} check missed: {:.1}% against {} ({}) — left out of the released library",
+                v.entry,
+                v.check,
+                v.value * 100.0,
+                v.limit,
+                v.detail
+            ));
+        }
+    }
+    Ok(rows)
+}
+
+pub fn all_rows(root: &Path) -> Result<Vec<String>> {
+    let mut rows: Vec<String> = NOT_BUILT.iter().map(|(k, t)| format!("{k}: {t}")).collect();
+    for r in dynamic_rows(root)? {
+        rows.push(format!("figure: {r}"));
+    }
+    Ok(rows)
+}

@@ -1,0 +1,235 @@
+//! Verdicts, limits, and the released library: an entry that misses any
+//! accuracy check is left out of the released library and stands on the
+//! unmet list by name with its measured error; a released entry that
+//! misses, or that was never judged, fails the gate.
+use crate::error::{Error, Result};
+use crate::model::CellModel;
+use serde::{Deserialize, Serialize};
+
+/// An error limit: `|ours - reference| <= max(rel * |reference|, abs)`.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Limit {
+    pub rel: f64,
+    pub abs: f64,
+}
+
+impl Limit {
+    pub fn allowed(&self, reference: f64) -> f64 {
+        (self.rel * reference.abs()).max(self.abs)
+    }
+    pub fn allows(&self, ours: f64, reference: f64) -> bool {
+        ours.is_finite() && reference.is_finite() && (ours - reference).abs() <= self.allowed(reference)
+    }
+}
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Verdict {
+    /// "independent" or "kit"
+    pub check: String,
+    /// `PAD:capacitance`, `PAD<-OUT:cell_rise`, ...
+    pub entry: String,
+    /// the judged figure: worst relative error (independent) or median
+    /// relative error (kit); a count for the timing sense
+    pub value: f64,
+    pub limit: String,
+    pub pass: bool,
+    pub detail: String,
+}
+
+fn rel(ours: f64, reference: f64) -> f64 {
+    (ours - reference).abs() / reference.abs()
+}
+
+impl Verdict {
+    pub fn single(check: &str, entry: &str, ours: f64, reference: f64, limit: Limit, unit: &str) -> Verdict {
+        Verdict {
+            check: check.into(),
+            entry: entry.into(),
+            value: rel(ours, reference),
+            limit: format!("{}% or {:e} {unit}", limit.rel * 100.0, limit.abs),
+            pass: limit.allows(ours, reference),
+            detail: format!("ours {ours:.6e} {unit}, reference {reference:.6e} {unit}, error {:.6e} {unit}", ours - reference),
+        }
+    }
+
+    /// The worst of several points: the one whose error uses the largest
+    /// share of what the limit allows there. Passes only if every point does.
+    pub fn worst(check: &str, entry: &str, pairs: &[(String, f64, f64)], limit: Limit, unit: &str) -> Verdict {
+        let mut worst: Option<(usize, f64)> = None;
+        for (i, (_, ours, reference)) in pairs.iter().enumerate() {
+            let share = if ours.is_finite() && reference.is_finite() { (ours - reference).abs() / limit.allowed(*reference) } else { f64::INFINITY };
+            if worst.map_or(true, |(_, w)| share > w) {
+                worst = Some((i, share));
+            }
+        }
+        let pass = !pairs.is_empty() && pairs.iter().all(|(_, o, r)| limit.allows(*o, *r));
+        match worst {
+            None => Verdict { check: check.into(), entry: entry.into(), value: f64::NAN, limit: String::new(), pass: false, detail: "no point".into() },
+            Some((i, share)) => {
+                let (at, ours, reference) = &pairs[i];
+                Verdict {
+                    check: check.into(),
+                    entry: entry.into(),
+                    value: rel(*ours, *reference),
+                    limit: format!("{}% or {:e} {unit}", limit.rel * 100.0, limit.abs),
+                    pass,
+                    detail: format!(
+                        "worst of {} points at {at}: ours {ours:.6e} {unit}, reference {reference:.6e} {unit}, error {:.6e} {unit} ({:.2} of the allowed)",
+                        pairs.len(),
+                        ours - reference,
+                        share
+                    ),
+                }
+            }
+        }
+    }
+}
+
+/// Entries of a cell that carry a measured value, by id.
+pub fn measured_entries(cell: &CellModel) -> Vec<String> {
+    let mut v = Vec::new();
+    for p in cell.pins.iter().chain(cell.buses.iter().flat_map(|b| b.pins.iter())) {
+        if p.capacitance_f.is_some() {
+            v.push(format!("{}:capacitance", p.name));
+        }
+        if p.rise_capacitance_f.is_some() {
+            v.push(format!("{}:rise_capacitance", p.name));
+        }
+        if p.fall_capacitance_f.is_some() {
+            v.push(format!("{}:fall_capacitance", p.name));
+        }
+    }
+    for a in &cell.arcs {
+        for (n, t) in [("cell_rise", &a.cell_rise), ("cell_fall", &a.cell_fall), ("rise_transition", &a.rise_transition), ("fall_transition", &a.fall_transition)] {
+            if t.is_some() {
+                v.push(format!("{}<-{}:{n}", a.pin, a.related_pin));
+            }
+        }
+        v.push(format!("{}<-{}:timing_sense", a.pin, a.related_pin));
+    }
+    v
+}
+
+/// The released cell: the candidate less every entry with a failing
+/// verdict. An arc whose sense fails, or that keeps no table, is dropped.
+pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<String>) {
+    let failed = |e: &str| verdicts.iter().any(|v| v.entry == e && !v.pass);
+    let mut cell = candidate.clone();
+    let mut removed = Vec::new();
+    for p in cell.pins.iter_mut().chain(cell.buses.iter_mut().flat_map(|b| b.pins.iter_mut())) {
+        for (attr, slot) in [
+            ("capacitance", &mut p.capacitance_f),
+            ("rise_capacitance", &mut p.rise_capacitance_f),
+            ("fall_capacitance", &mut p.fall_capacitance_f),
+        ] {
+            let e = format!("{}:{attr}", p.name);
+            if slot.is_some() && failed(&e) {
+                *slot = None;
+                removed.push(e);
+            }
+        }
+    }
+    let mut arcs = Vec::new();
+    for mut a in cell.arcs.drain(..) {
+        let id = |n: &str| format!("{}<-{}:{n}", a.pin, a.related_pin);
+        if failed(&id("timing_sense")) {
+            removed.push(id("timing_sense"));
+            continue;
+        }
+        for (n, t) in [
+            ("cell_rise", &mut a.cell_rise),
+            ("cell_fall", &mut a.cell_fall),
+            ("rise_transition", &mut a.rise_transition),
+            ("fall_transition", &mut a.fall_transition),
+        ] {
+            if t.is_some() && failed(&id(n)) {
+                *t = None;
+                removed.push(id(n));
+            }
+        }
+        if a.cell_rise.is_some() || a.cell_fall.is_some() || a.rise_transition.is_some() || a.fall_transition.is_some() {
+            arcs.push(a);
+        } else {
+            removed.push(format!("{}<-{} (whole arc: no table left)", a.pin, a.related_pin));
+        }
+    }
+    cell.arcs = arcs;
+    (cell, removed)
+}
+
+/// The accuracy gate on a released cell: every measured entry it holds must
+/// have a passing verdict from each of `checks`. Fails CI otherwise.
+pub fn gate_released(released: &CellModel, verdicts: &[Verdict], checks: &[&str]) -> Result<()> {
+    let mut bad = Vec::new();
+    for e in measured_entries(released) {
+        for c in checks {
+            let vs: Vec<&Verdict> = verdicts.iter().filter(|v| v.entry == e && v.check == *c).collect();
+            if vs.is_empty() {
+                // the kit may have no entry to compare the timing sense with
+                if *c == "kit" && e.ends_with(":timing_sense") {
+                    continue;
+                }
+                bad.push(format!("{e}: no {c} verdict"));
+            } else if let Some(v) = vs.iter().find(|v| !v.pass) {
+                bad.push(format!("{e}: {c} check failed ({:.4} against {}; {})", v.value, v.limit, v.detail));
+            }
+        }
+    }
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(Error::Check { check: "released library".into(), msg: bad.join("\n  ") })
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    const L: Limit = Limit { rel: 0.05, abs: 2e-12 };
+
+    #[test]
+    fn limit_is_the_larger_of_relative_and_absolute() {
+        // 1 ns: 5 % is 50 ps
+        assert!(L.allows(1.0499e-9, 1e-9));
+        assert!(!L.allows(1.0501e-9, 1e-9));
+        assert!(L.allows(0.9501e-9, 1e-9));
+        assert!(!L.allows(0.9499e-9, 1e-9));
+        // 10 ps: 2 ps is larger than 5 %
+        assert!(L.allows(11.99e-12, 10e-12));
+        assert!(!L.allows(12.01e-12, 10e-12));
+        assert!(L.allows(8.01e-12, 10e-12));
+        assert!(!L.allows(7.99e-12, 10e-12));
+        assert!(!L.allows(f64::NAN, 1e-9));
+    }
+
+    fn pairs(v: &[(f64, f64)]) -> Vec<(String, f64, f64)> {
+        v.iter().enumerate().map(|(i, (a, b))| (format!("p{i}"), *a, *b)).collect()
+    }
+
+    #[test]
+    fn worst_is_the_largest_error_in_either_order() {
+        let a = pairs(&[(1.01e-9, 1e-9), (2.08e-9, 2e-9), (3.0e-9, 3e-9)]);
+        let mut b = a.clone();
+        b.reverse();
+        for p in [a, b] {
+            let v = Verdict::worst("t", "e", &p, L, "s");
+            assert!((v.value - 0.04).abs() < 1e-9, "{}", v.value);
+            assert!(v.pass);
+        }
+    }
+
+    #[test]
+    fn one_point_past_the_limit_fails_the_entry_either_side() {
+        for bad in [(1.06e-9, 1e-9), (0.94e-9, 1e-9)] {
+            let p = pairs(&[(2.0e-9, 2e-9), bad, (3.01e-9, 3e-9)]);
+            let v = Verdict::worst("t", "e", &p, L, "s");
+            assert!(!v.pass);
+            assert!(v.detail.contains("p1"), "{}", v.detail);
+        }
+    }
+
+    #[test]
+    fn no_point_is_a_failure() {
+        assert!(!Verdict::worst("t", "e", &[], L, "s").pass);
+    }
+}

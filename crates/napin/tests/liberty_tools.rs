@@ -1,0 +1,172 @@
+//! OpenSTA and Yosys read libraries written by `write_library` and
+//! `merge_libraries` with no error and no warning. A missing tool fails
+//! these tests (see `run_tool`).
+mod liberty_support;
+use liberty_support::*;
+use napin::liberty::{merge_libraries, write_library};
+
+#[test]
+fn opensta_reads_written_library_without_warning() {
+    let dir = scratch("sta_written");
+    let lib = kit_library_out("napin_tools_test");
+    let cell = test_cell("napin_test_pad");
+    let text = write_library(&lib, &[cell]).expect("write");
+    let path = dir.join("napin_tools_test.lib");
+    std::fs::write(&path, &text).expect("write file");
+    // the library, its cell, the bus bits and the PAD arcs are present
+    let extra = r#"
+set cell [get_lib_cells napin_tools_test/napin_test_pad]
+puts "CELL [get_name $cell]"
+foreach p {PAD OUT OE_N IN DM[2] DM[1] DM[0]} {
+  set port [get_lib_pins napin_tools_test/napin_test_pad/$p]
+  puts "PIN [get_name $port] [get_property $port direction]"
+}
+"#;
+    let out = sta_reads(&path, extra, &dir).unwrap_or_else(|e| panic!("{e}"));
+    assert!(out.contains("CELL napin_test_pad"), "{out}");
+    for p in [
+        "PIN PAD bidirect",
+        "PIN OUT input",
+        "PIN OE_N input",
+        "PIN IN output",
+        "PIN DM[2] input",
+        "PIN DM[0] input",
+    ] {
+        assert!(out.contains(p), "missing `{p}` in:\n{out}");
+    }
+}
+
+/// OpenSTA times OUT -> PAD through the written arc whose `when` names bus
+/// bits (DM[2] ...) on a pin with `three_state`, in a one-instance design
+/// with the case analysis that selects it: the rise and fall delays are the
+/// written cell_rise and cell_fall values at a grid point (the load set is
+/// the grid point less the pad pin's own rise or fall capacitance, which
+/// OpenSTA adds to the net).
+#[test]
+fn opensta_times_arc_with_bus_bits_in_when_and_three_state() {
+    let dir = scratch("sta_arc");
+    let lib = kit_library_out("napin_tools_test");
+    let cell = test_cell("napin_test_pad");
+    let text = write_library(&lib, std::slice::from_ref(&cell)).expect("write");
+    let path = dir.join("lib.lib");
+    std::fs::write(&path, &text).expect("write file");
+    let v = r#"module top (input out, input oe_n, input slow, input inp_dis, input [2:0] dm, inout pad, output in_c);
+  napin_test_pad u (.OUT(out), .OE_N(oe_n), .SLOW(slow), .INP_DIS(inp_dis), .DM(dm), .PAD(pad), .IN(in_c));
+endmodule
+"#;
+    std::fs::write(dir.join("top.v"), v).expect("write verilog");
+    let arc = &cell.arcs[0];
+    assert_eq!(arc.when, WHEN_OUT_PAD);
+    let rise = arc.cell_rise.as_ref().expect("table");
+    let fall = arc.cell_fall.as_ref().expect("table");
+    let (i, j) = (2, 3);
+    let slew_ns = rise.index_1[i] / 1e-9;
+    let pad = &cell.pins[0];
+    let load_r = (rise.index_2[j] - pad.rise_capacitance_f.expect("cap")) / 1e-12;
+    let load_f = (fall.index_2[j] - pad.fall_capacitance_f.expect("cap")) / 1e-12;
+    assert!(load_r > 0.0 && load_f > 0.0);
+    let extra = format!(
+        r#"
+read_verilog top.v
+link_design top
+set_input_transition {slew_ns} [get_ports out]
+set_case_analysis 0 [get_ports oe_n]
+set_case_analysis 0 [get_ports slow]
+set_case_analysis 1 [get_ports {{dm[2]}}]
+set_case_analysis 1 [get_ports {{dm[1]}}]
+set_case_analysis 0 [get_ports {{dm[0]}}]
+set_load {load_r} [get_ports pad]
+puts "RISE_REPORT"
+report_checks -rise_from [get_ports out] -to [get_ports pad] -format full -digits 6 -unconstrained
+set_load {load_f} [get_ports pad]
+puts "FALL_REPORT"
+report_checks -fall_from [get_ports out] -to [get_ports pad] -format full -digits 6 -unconstrained
+"#
+    );
+    let out = sta_reads(&path, &extra, &dir).unwrap_or_else(|e| panic!("{e}"));
+    let (r_part, f_part) = out.split_once("FALL_REPORT").unwrap_or_else(|| panic!("no fall report in:\n{out}"));
+    for (part, mark, t, name) in [(r_part, '^', rise, "cell_rise"), (f_part, 'v', fall, "cell_fall")] {
+        let line = part
+            .lines()
+            .find(|l| l.contains("u/PAD") && l.split_whitespace().nth(2) == Some(&mark.to_string()))
+            .unwrap_or_else(|| panic!("no u/PAD {mark} line in:\n{part}"));
+        let incr: f64 = line
+            .split_whitespace()
+            .next()
+            .and_then(|s| s.parse().ok())
+            .unwrap_or_else(|| panic!("no delay in `{line}`"));
+        let want_ns = t.values[i][j] / 1e-9;
+        assert!((incr - want_ns).abs() < 2e-6, "OpenSTA {name} {incr} ns, written {want_ns} ns\n{out}");
+    }
+}
+
+#[test]
+fn yosys_reads_written_library_without_warning() {
+    let dir = scratch("yosys_written");
+    let lib = kit_library_out("napin_tools_test");
+    let text = write_library(&lib, &[test_cell("napin_test_pad")]).expect("write");
+    let path = dir.join("napin_tools_test.lib");
+    std::fs::write(&path, &text).expect("write file");
+    let v = "module top (input out, input oe_n, input slow, input inp_dis, input [2:0] dm, inout pad, output in_c);\n  napin_test_pad u (.OUT(out), .OE_N(oe_n), .SLOW(slow), .INP_DIS(inp_dis), .DM(dm), .PAD(pad), .IN(in_c));\nendmodule\n";
+    std::fs::write(dir.join("top.v"), v).expect("write verilog");
+    let out = yosys_reads(&path, "read_verilog top.v; hierarchy -check -top top; stat", &dir).unwrap_or_else(|e| panic!("{e}"));
+    assert!(out.contains("napin_test_pad"), "{out}");
+}
+
+#[test]
+fn tools_read_a_merged_library_without_warning() {
+    let dir = scratch("tools_merged");
+    let lib = kit_library_out("napin_part");
+    let a = dir.join("a.lib");
+    let b = dir.join("b.lib");
+    std::fs::write(&a, write_library(&lib, &[test_cell("napin_pad_a")]).expect("write a")).expect("a");
+    let mut cb = test_cell("napin_pad_b");
+    // the second cell brings a table shape the first does not have
+    cb.arcs[0].cell_rise = Some(table(5, 6, 3.1e-9));
+    std::fs::write(&b, write_library(&lib, &[cb]).expect("write b")).expect("b");
+    let merged = merge_libraries(&[a, b], "napin_ring").expect("merge");
+    let m = dir.join("napin_ring.lib");
+    std::fs::write(&m, merged).expect("m");
+    let out = sta_reads(&m, "puts \"N [llength [get_lib_cells napin_ring/*]]\"", &dir).unwrap_or_else(|e| panic!("{e}"));
+    assert!(out.contains("N 2"), "{out}");
+    yosys_reads(&m, "", &dir).unwrap_or_else(|e| panic!("{e}"));
+}
+
+/// The checks above fail when the tool reports a warning: a library with a
+/// pin whose related_power_pin names no pg_pin draws one from OpenSTA.
+#[test]
+fn opensta_check_fails_on_a_warning() {
+    let dir = scratch("sta_warning");
+    let lib = kit_library_out("napin_tools_test");
+    let text = write_library(&lib, &[test_cell("napin_test_pad")]).expect("write");
+    let bad = text.replacen(
+        "default_operating_conditions : tt_tt_025C_1v80_3v30",
+        "default_operating_conditions : no_such_corner",
+        1,
+    );
+    assert_ne!(bad, text);
+    let path = dir.join("bad.lib");
+    std::fs::write(&path, bad).expect("write file");
+    let e = sta_reads(&path, "", &dir).expect_err("a warning must fail the check");
+    assert!(e.contains("no_such_corner"), "{e}");
+}
+
+#[test]
+fn yosys_check_fails_on_an_error() {
+    let dir = scratch("yosys_error");
+    let lib = kit_library_out("napin_tools_test");
+    let text = write_library(&lib, &[test_cell("napin_test_pad")]).expect("write");
+    let bad = text.replacen("cell (napin_test_pad) {", "cell (napin_test_pad) {{", 1);
+    assert_ne!(bad, text);
+    let path = dir.join("bad.lib");
+    std::fs::write(&path, bad).expect("write file");
+    yosys_reads(&path, "", &dir).expect_err("a syntax error must fail the check");
+}
+
+/// A tool that is not installed fails the check instead of skipping it.
+#[test]
+fn a_missing_tool_fails() {
+    let dir = scratch("missing_tool");
+    let e = run_tool("napin_no_such_tool", &["-v"], &dir, std::time::Duration::from_secs(5)).expect_err("missing tool");
+    assert!(e.contains("napin_no_such_tool"), "{e}");
+}

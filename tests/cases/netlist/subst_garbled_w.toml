@@ -1,0 +1,7 @@
+# napin test case: a substitution row whose w is not a number.
+[[substitution]]
+reference = "sky130_fd_pr__esd_nfet_g5v0d10v5"
+w = "5.4x"
+l = 0.6
+replacement = "sky130_fd_pr__nfet_g5v0d10v5"
+reason = "test row"

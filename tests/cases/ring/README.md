@@ -1,0 +1,11 @@
+# tests/cases/ring: made-up inputs for the tool checks
+
+Written for napin's tests; nothing here was measured or taken from the kit.
+
+| file | what it is |
+|---|---|
+| pad_sample.lib | MADE-UP Liberty of `sky130_fd_io__top_gpiov2`: its port list and the one OUT->PAD arc napin characterises, with invented tables (smooth made-up formulas in transition and load, rounded to 0.1 ps) and round invented pin capacitances. Used by the OpenSTA and Yosys checks (tests `tools_sta`, `tools_yosys`). |
+| pad_sample_model.json | the same invented numbers as a `CellModel` in SI units (seconds, farads), read by the tests with serde. The `tools_sta` Liberty verdict compares OpenSTA's reading of pad_sample.lib with this model's tables, so the two files are checked against each other on every run. |
+
+The ring netlist, SDF, pad model and testbench are written by napin into
+each test's run folder, not kept here.
