@@ -52,11 +52,19 @@ pub fn check_tools(pad: &str) -> Result<i32> {
     let mut out: Vec<Outcome> = Vec::new();
 
     // a: every written library is read with no error or warning
-    let libs = vec![cand_lib.clone(), rel_lib.clone(), merged.clone(), merged_cand.clone()];
-    out.push(Outcome {
-        name: "a: OpenSTA reads candidate, released and merged libraries".into(),
-        result: checks::sta::sta_read(&libs, &tdir.join("sta_read")).map(|r| format!("{} libraries, log {}", r.libs.len(), r.log_path.display())),
-    });
+    // each in its own OpenSTA session: two libraries holding the same cell
+    // in one session make OpenSTA compare them (Warning 1111)
+    for (label, lib, dir) in [
+        ("candidate", &cand_lib, "sta_read_candidate"),
+        ("released", &rel_lib, "sta_read_released"),
+        ("merged released", &merged, "sta_read_merged"),
+        ("merged candidate", &merged_cand, "sta_read_merged_candidate"),
+    ] {
+        out.push(Outcome {
+            name: format!("a: OpenSTA reads the {label} library with no error or warning"),
+            result: checks::sta::sta_read(&[lib.clone()], &tdir.join(dir)).map(|r| format!("{} cells, log {}", r.libs.iter().map(|l| l.cells).sum::<usize>(), r.log_path.display())),
+        });
+    }
     // a: the ring through the pad, SDF delay reported
     let ring_for = |label: &str, cell: &CellModel, lib: &Path, dir: &str| -> Outcome {
         let r = (|| -> Result<String> {

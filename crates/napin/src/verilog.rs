@@ -29,6 +29,10 @@ pub struct SpecifyDelays {
     pub input_transition_fall_s: f64,
     /// total output net capacitance on `pin`
     pub total_cap_f: f64,
+    /// total output net capacitance seen by the falling output; an STA tool
+    /// adds the pin's own fall_capacitance, which can differ from its
+    /// rise_capacitance
+    pub total_cap_fall_f: f64,
 }
 
 impl SpecifyDelays {
@@ -45,7 +49,7 @@ impl SpecifyDelays {
         let arc = cell.arcs.get(arc_index).ok_or_else(|| {
             Error::Check { check: "specify".into(), msg: format!("cell {} has no arc #{arc_index}", cell.name) }
         })?;
-        let (rise, fall) = liberty_delays(cell, arc, transition_rise_s, transition_fall_s, total_cap_f)?;
+        let (rise, fall) = liberty_delays(cell, arc, transition_rise_s, transition_fall_s, total_cap_f, total_cap_f)?;
         Ok(SpecifyDelays {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
@@ -55,6 +59,7 @@ impl SpecifyDelays {
             input_transition_rise_s: transition_rise_s,
             input_transition_fall_s: transition_fall_s,
             total_cap_f,
+            total_cap_fall_f: total_cap_f,
         })
     }
 
@@ -82,7 +87,7 @@ impl SpecifyDelays {
     /// from `cell`'s tables: what a Liberty reader would compute.
     pub fn liberty_values(&self, cell: &CellModel) -> Result<(f64, f64)> {
         let arc = self.find_arc(cell)?;
-        liberty_delays(cell, arc, self.input_transition_rise_s, self.input_transition_fall_s, self.total_cap_f)
+        liberty_delays(cell, arc, self.input_transition_rise_s, self.input_transition_fall_s, self.total_cap_f, self.total_cap_fall_f)
     }
 
     fn validate(&self) -> Result<()> {
@@ -92,6 +97,7 @@ impl SpecifyDelays {
             ("input_transition_rise_s", self.input_transition_rise_s),
             ("input_transition_fall_s", self.input_transition_fall_s),
             ("total_cap_f", self.total_cap_f),
+            ("total_cap_fall_f", self.total_cap_fall_f),
         ] {
             if !v.is_finite() || v < 0.0 {
                 return Err(Error::Check {
@@ -104,13 +110,14 @@ impl SpecifyDelays {
     }
 }
 
-fn liberty_delays(cell: &CellModel, arc: &TimingArc, tr_rise: f64, tr_fall: f64, cap: f64) -> Result<(f64, f64)> {
+/// `cell_rise` at (`tr_rise`, `cap_rise`) and `cell_fall` at (`tr_fall`, `cap_fall`).
+pub fn liberty_delays(cell: &CellModel, arc: &TimingArc, tr_rise: f64, tr_fall: f64, cap_rise: f64, cap_fall: f64) -> Result<(f64, f64)> {
     let missing = |what: &str| Error::Check {
         check: "specify".into(),
         msg: format!("cell {} arc {} -> {} has no {what} table", cell.name, arc.related_pin, arc.pin),
     };
-    let rise = arc.cell_rise.as_ref().ok_or_else(|| missing("cell_rise"))?.interp(tr_rise, cap)?;
-    let fall = arc.cell_fall.as_ref().ok_or_else(|| missing("cell_fall"))?.interp(tr_fall, cap)?;
+    let rise = arc.cell_rise.as_ref().ok_or_else(|| missing("cell_rise"))?.interp(tr_rise, cap_rise)?;
+    let fall = arc.cell_fall.as_ref().ok_or_else(|| missing("cell_fall"))?.interp(tr_fall, cap_fall)?;
     Ok((rise, fall))
 }
 
@@ -410,7 +417,7 @@ pub fn write_pad_model(cell: &CellModel, delays: &SpecifyDelays) -> Result<Strin
         ns6(delays.input_transition_rise_s),
         ns6(delays.input_transition_fall_s)
     );
-    let _ = writeln!(v, "    // both at total output net capacitance {:.6} pF", delays.total_cap_f * 1e12);
+    let _ = writeln!(v, "    // at total output net capacitance {:.6} pF (rise) and {:.6} pF (fall)", delays.total_cap_f * 1e12, delays.total_cap_fall_f * 1e12);
     let _ = writeln!(
         v,
         "    if ({}) ({} => {}) = ({}, {});",

@@ -585,10 +585,15 @@ pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> R
 pub fn ring_delays(cell: &CellModel, arc_index: usize, report: &RingReport) -> Result<SpecifyDelays> {
     let r = &report.liberty[&Edge::Rise];
     let f = &report.liberty[&Edge::Fall];
-    if (r.total_cap_f - f.total_cap_f).abs() > 1e-6 * r.total_cap_f.abs().max(1e-18) {
-        return Err(err(format!("rise and fall see different loads: {:e} F and {:e} F", r.total_cap_f, f.total_cap_f)));
-    }
-    SpecifyDelays::from_tables(cell, arc_index, r.input_transition_s, f.input_transition_s, r.total_cap_f)
+    // each edge at its own load: OpenSTA adds the pad pin's own
+    // rise_capacitance or fall_capacitance to the external load
+    let mut d = SpecifyDelays::from_tables(cell, arc_index, r.input_transition_s, f.input_transition_s, r.total_cap_f)?;
+    let arc = cell.arcs.get(arc_index).ok_or_else(|| err(format!("no arc #{arc_index}")))?;
+    let (rise, fall) = crate::verilog::liberty_delays(cell, arc, r.input_transition_s, f.input_transition_s, r.total_cap_f, f.total_cap_f)?;
+    d.rise_s = rise;
+    d.fall_s = fall;
+    d.total_cap_fall_f = f.total_cap_f;
+    Ok(d)
 }
 
 /// One edge of a verdict.

@@ -1,0 +1,211 @@
+//! Gates over several pins, tables and points: one item past its limit,
+//! on each side and for each term of the verdict (relative and absolute),
+//! fails that item alone; removed inputs fail.
+use napin::model::{CellModel, PinDecl, Table2, TimingArc};
+use napin::verify::gate::{self, Verdict};
+use napin::verify::independent::{judge, RefCap, RefPoint};
+
+const PAD_CAP: f64 = 0.6e-12;
+
+fn f(x: f64, y: f64, k: f64) -> f64 {
+    // delay-like surface, all corners different: seconds from (s, F)
+    k * (1e-9 + 0.3 * x + 80.0 * y + 5e10 * x * y)
+}
+
+fn table(k: f64) -> Table2 {
+    let i1 = vec![0.01e-9, 0.5e-9, 1.5e-9];
+    let i2: Vec<f64> = [0.01e-12, 3e-12, 20e-12, 100e-12].iter().map(|l| l + PAD_CAP).collect();
+    let v = i1.iter().map(|&x| i2.iter().map(|&y| f(x, y, k)).collect()).collect();
+    Table2::new(i1, i2, v).unwrap()
+}
+
+fn pin(name: &str, r: f64, fl: f64) -> PinDecl {
+    PinDecl {
+        name: name.into(),
+        direction: "input".into(),
+        related_power_pin: "VCCD".into(),
+        related_ground_pin: "VSSD".into(),
+        is_pad: false,
+        function: None,
+        three_state: None,
+        capacitance_f: Some(0.5 * (r + fl)),
+        rise_capacitance_f: Some(r),
+        fall_capacitance_f: Some(fl),
+        signal_voltage_type: None,
+    }
+}
+
+fn cell() -> CellModel {
+    CellModel {
+        name: "pad".into(),
+        area: 1.0,
+        pad_cell: true,
+        dont_use: true,
+        dont_touch: true,
+        pg_pins: vec![],
+        pins: vec![pin("PAD", 0.60e-12, 0.58e-12), pin("OUT", 1.0e-15, 1.2e-15)],
+        buses: vec![],
+        arcs: vec![TimingArc {
+            pin: "PAD".into(),
+            related_pin: "OUT".into(),
+            timing_type: "combinational".into(),
+            timing_sense: "positive_unate".into(),
+            when: "!OE_N".into(),
+            sdf_cond: "OE_N==1'b0".into(),
+            cell_rise: Some(table(1.0)),
+            cell_fall: Some(table(1.1)),
+            rise_transition: Some(table(0.5)),
+            fall_transition: Some(table(0.4)),
+        }],
+    }
+}
+
+fn refs() -> (Vec<RefCap>, Vec<RefPoint>) {
+    let caps = vec![
+        RefCap { pin: "PAD".into(), rise_f: 0.60e-12, fall_f: 0.58e-12 },
+        RefCap { pin: "OUT".into(), rise_f: 1.0e-15, fall_f: 1.2e-15 },
+    ];
+    let pts = [(0.25e-9, 1e-12), (1.0e-9, 50e-12)]
+        .iter()
+        .map(|&(x, l)| {
+            let y = l + PAD_CAP;
+            RefPoint {
+                slew_s: x,
+                load_f: l,
+                cell_rise_s: f(x, y, 1.0),
+                cell_fall_s: f(x, y, 1.1),
+                rise_transition_s: f(x, y, 0.5),
+                fall_transition_s: f(x, y, 0.4),
+                sense: "positive_unate".into(),
+            }
+        })
+        .collect();
+    (caps, pts)
+}
+
+fn failing(vs: &[Verdict]) -> Vec<String> {
+    vs.iter().filter(|v| !v.pass).map(|v| v.entry.clone()).collect()
+}
+
+#[test]
+fn everything_agrees_so_everything_passes() {
+    let (c, p) = refs();
+    // the surface is not bilinear, so the reference points differ a little
+    // from the interpolated tables; far inside 5 %
+    let vs = judge(&cell(), PAD_CAP, &c, &p).unwrap();
+    assert!(failing(&vs).is_empty(), "{:?}", failing(&vs));
+    assert_eq!(vs.len(), 2 * 3 + 4 + 1);
+}
+
+#[test]
+fn one_capacitance_past_the_relative_limit_fails_alone_either_side() {
+    // ours / reference = 1.051 or 0.949: 5.1 % past the reference
+    for factor in [1.0 / 1.051, 1.0 / 0.949] {
+        let (mut c, p) = refs();
+        c[0].rise_f *= factor;
+        let vs = judge(&cell(), PAD_CAP, &c, &p).unwrap();
+        // PAD rise is 5.1 % off; the mean moves by about 2.5 % and stays in
+        assert_eq!(failing(&vs), vec!["PAD:rise_capacitance".to_string()], "factor {factor}");
+    }
+    for factor in [1.0 / 1.049, 1.0 / 0.951] {
+        let (mut c, p) = refs();
+        c[0].rise_f *= factor;
+        assert!(failing(&judge(&cell(), PAD_CAP, &c, &p).unwrap()).is_empty());
+    }
+}
+
+#[test]
+fn one_small_capacitance_past_the_absolute_limit_fails_alone_either_side() {
+    // OUT fall is 1.2 fF: 0.2 fF is the larger term there (5 % is 0.06 fF)
+    for d in [0.21e-15, -0.21e-15] {
+        let (mut c, p) = refs();
+        c[1].fall_f += d;
+        let vs = judge(&cell(), PAD_CAP, &c, &p).unwrap();
+        let bad = failing(&vs);
+        assert!(bad.contains(&"OUT:fall_capacitance".to_string()) && !bad.iter().any(|e| e.starts_with("PAD")), "{bad:?}");
+    }
+    for d in [0.19e-15, -0.19e-15] {
+        let (mut c, p) = refs();
+        c[1].fall_f += d;
+        let bad = failing(&judge(&cell(), PAD_CAP, &c, &p).unwrap());
+        assert!(!bad.contains(&"OUT:fall_capacitance".to_string()), "{bad:?}");
+    }
+}
+
+#[test]
+fn one_table_at_one_point_past_the_limit_fails_alone_either_side() {
+    for factor in [1.06, 0.94] {
+        let (c, mut p) = refs();
+        p[1].fall_transition_s /= factor;
+        let vs = judge(&cell(), PAD_CAP, &c, &p).unwrap();
+        assert_eq!(failing(&vs), vec!["PAD<-OUT:fall_transition".to_string()]);
+    }
+}
+
+#[test]
+fn absolute_term_of_the_delay_limit() {
+    // a 20 ps delay: 2 ps is the larger term (5 % is 1 ps)
+    let i1 = vec![0.01e-9, 1.5e-9];
+    let i2 = vec![0.6e-12, 100e-12];
+    let t = Table2::new(i1, i2, vec![vec![20e-12, 20e-12], vec![20e-12, 20e-12]]).unwrap();
+    let mut c = cell();
+    c.arcs[0].cell_rise = Some(t);
+    let (caps, mut p) = refs();
+    for (d, pass) in [(1.9e-12, true), (-1.9e-12, true), (2.1e-12, false), (-2.1e-12, false)] {
+        for q in p.iter_mut() {
+            q.cell_rise_s = 20e-12 + d;
+        }
+        let vs = judge(&c, PAD_CAP, &caps, &p).unwrap();
+        let v = vs.iter().find(|v| v.entry == "PAD<-OUT:cell_rise").unwrap();
+        assert_eq!(v.pass, pass, "{d}");
+    }
+}
+
+#[test]
+fn a_wrong_sense_at_one_point_fails_the_sense_alone() {
+    let (c, mut p) = refs();
+    p[0].sense = "negative_unate".into();
+    assert_eq!(failing(&judge(&cell(), PAD_CAP, &c, &p).unwrap()), vec!["PAD<-OUT:timing_sense".to_string()]);
+}
+
+#[test]
+fn swapped_rise_and_fall_tables_fail() {
+    let (c, p) = refs();
+    let mut x = cell();
+    let a = &mut x.arcs[0];
+    std::mem::swap(&mut a.cell_rise, &mut a.cell_fall);
+    let bad = failing(&judge(&x, PAD_CAP, &c, &p).unwrap());
+    assert!(bad.contains(&"PAD<-OUT:cell_rise".to_string()) && bad.contains(&"PAD<-OUT:cell_fall".to_string()));
+}
+
+#[test]
+fn removed_inputs_fail() {
+    let (c, p) = refs();
+    assert!(judge(&cell(), PAD_CAP, &c, &[]).is_err(), "no reference point");
+    let mut x = cell();
+    x.arcs[0].cell_fall = None;
+    assert!(judge(&x, PAD_CAP, &c, &p).is_err(), "a table not written");
+    let mut x = cell();
+    x.pins[1].rise_capacitance_f = None;
+    assert!(judge(&x, PAD_CAP, &c, &p).is_err(), "a capacitance not written");
+    let mut far = p.clone();
+    far[0].load_f = 1e-9;
+    assert!(judge(&cell(), PAD_CAP, &c, &far).is_err(), "a point outside the grid");
+}
+
+#[test]
+fn release_drops_only_failing_entries_and_the_gate_catches_a_released_miss() {
+    let (mut c, p) = refs();
+    c[1].fall_f *= 2.0;
+    let vs = judge(&cell(), PAD_CAP, &c, &p).unwrap();
+    let (rel, removed) = gate::release(&cell(), &vs);
+    // the mean of rise and fall moves with the fall value, so both go
+    assert_eq!(removed, vec!["OUT:capacitance".to_string(), "OUT:fall_capacitance".to_string()]);
+    assert!(rel.pins[1].fall_capacitance_f.is_none() && rel.pins[1].rise_capacitance_f.is_some());
+    gate::gate_released(&rel, &vs, &["independent"]).unwrap();
+    // the candidate itself, released as it is, must fail the gate
+    let e = gate::gate_released(&cell(), &vs, &["independent"]).unwrap_err().to_string();
+    assert!(e.contains("OUT:fall_capacitance"), "{e}");
+    // and an entry with no verdict at all fails it too
+    assert!(gate::gate_released(&cell(), &[], &["independent"]).is_err());
+}
