@@ -136,15 +136,22 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
             removed.push(id("timing_sense"));
             continue;
         }
-        for (n, t) in [
-            ("cell_rise", &mut a.cell_rise),
-            ("cell_fall", &mut a.cell_fall),
-            ("rise_transition", &mut a.rise_transition),
-            ("fall_transition", &mut a.fall_transition),
+        // a delay table and its transition table go together: an STA tool
+        // cannot use one without the other (OpenSTA warns), so a miss on
+        // either leaves both out
+        for (n1, n2, pair) in [
+            ("cell_rise", "rise_transition", [&mut a.cell_rise, &mut a.rise_transition]),
+            ("cell_fall", "fall_transition", [&mut a.cell_fall, &mut a.fall_transition]),
         ] {
-            if t.is_some() && failed(&id(n)) {
-                *t = None;
-                removed.push(id(n));
+            let [t1, t2] = pair;
+            let (f1, f2) = (t1.is_some() && failed(&id(n1)), t2.is_some() && failed(&id(n2)));
+            if f1 || f2 {
+                for (n, t, f, other) in [(n1, t1, f1, n2), (n2, t2, f2, n1)] {
+                    if t.is_some() {
+                        *t = None;
+                        removed.push(if f { id(n) } else { format!("{} (passed, left out with {})", id(n), id(other)) });
+                    }
+                }
             }
         }
         if a.cell_rise.is_some() || a.cell_fall.is_some() || a.rise_transition.is_some() || a.fall_transition.is_some() {
@@ -226,6 +233,41 @@ mod tests {
             assert!(!v.pass);
             assert!(v.detail.contains("p1"), "{}", v.detail);
         }
+    }
+
+    #[test]
+    fn a_delay_table_leaves_with_its_transition_table() {
+        use crate::model::{Table2, TimingArc};
+        let t = Table2::new(vec![0.0, 1.0], vec![0.0, 1.0], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
+        let cell = CellModel {
+            name: "c".into(),
+            area: 1.0,
+            pad_cell: true,
+            dont_use: true,
+            dont_touch: true,
+            pg_pins: vec![],
+            pins: vec![],
+            buses: vec![],
+            arcs: vec![TimingArc {
+                pin: "PAD".into(),
+                related_pin: "OUT".into(),
+                timing_type: "combinational".into(),
+                timing_sense: "positive_unate".into(),
+                when: String::new(),
+                sdf_cond: String::new(),
+                cell_rise: Some(t.clone()),
+                cell_fall: Some(t.clone()),
+                rise_transition: Some(t.clone()),
+                fall_transition: Some(t),
+            }],
+        };
+        let miss = Verdict { check: "kit".into(), entry: "PAD<-OUT:cell_fall".into(), value: 0.3, limit: String::new(), pass: false, detail: String::new() };
+        let (rel, removed) = release(&cell, &[miss]);
+        let a = &rel.arcs[0];
+        assert!(a.cell_fall.is_none() && a.fall_transition.is_none());
+        assert!(a.cell_rise.is_some() && a.rise_transition.is_some());
+        assert_eq!(removed.len(), 2);
+        assert!(removed[1].contains("fall_transition (passed, left out with PAD<-OUT:cell_fall)"), "{removed:?}");
     }
 
     #[test]

@@ -1,0 +1,130 @@
+//! Kit comparison (check e) on a small made-up library: each entry passes
+//! or fails on its own median; one entry past 25 % on either side fails
+//! alone; a missing kit entry is an error, never a pass.
+use napin::liberty::{self, KitLib};
+use napin::model::{CellModel, PinDecl, Table2, TimingArc};
+use napin::verify::kit::judge;
+
+fn kit() -> KitLib {
+    let p = napin::config::repo_root().join("tests/cases/verify/kit_small.lib");
+    KitLib::open(&p).unwrap()
+}
+
+fn f(x_ns: f64, y_pf: f64, k: f64) -> f64 {
+    k * (1.0 + 0.3 * x_ns + 0.08 * y_pf + 0.05 * x_ns * y_pf) * 1e-9
+}
+
+/// napin's own table on another grid covering the kit's, scaled by `s`.
+fn ours(k: f64, s: f64) -> Table2 {
+    let i1 = [0.01, 0.3, 0.9, 1.5];
+    let i2 = [0.5, 3.0, 10.0, 25.0];
+    let v = i1.iter().map(|&x| i2.iter().map(|&y| s * f(x, y, k)).collect()).collect();
+    Table2::new(i1.iter().map(|x| x * 1e-9).collect(), i2.iter().map(|y| y * 1e-12).collect(), v).unwrap()
+}
+
+fn pin(name: &str, c: Option<f64>, r: f64, fl: f64) -> PinDecl {
+    PinDecl {
+        name: name.into(),
+        direction: "input".into(),
+        related_power_pin: "VCCD".into(),
+        related_ground_pin: "VSSD".into(),
+        is_pad: false,
+        function: None,
+        three_state: None,
+        capacitance_f: c,
+        rise_capacitance_f: Some(r),
+        fall_capacitance_f: Some(fl),
+        signal_voltage_type: None,
+    }
+}
+
+fn cell(scale: [f64; 4], out_rise: f64) -> CellModel {
+    CellModel {
+        name: "pad".into(),
+        area: 1.0,
+        pad_cell: true,
+        dont_use: true,
+        dont_touch: true,
+        pg_pins: vec![],
+        pins: vec![pin("OUT", Some(10e-15), out_rise, 9e-15), pin("PAD", Some(1e-12), 1e-12, 1e-12)],
+        buses: vec![],
+        arcs: vec![TimingArc {
+            pin: "PAD".into(),
+            related_pin: "OUT".into(),
+            timing_type: "combinational".into(),
+            timing_sense: "positive_unate".into(),
+            when: "( !OE_N )".into(),
+            sdf_cond: "OE_N==1'b0".into(),
+            cell_rise: Some(ours(1.0, scale[0])),
+            cell_fall: Some(ours(1.2, scale[1])),
+            rise_transition: Some(ours(0.5, scale[2])),
+            fall_transition: Some(ours(0.4, scale[3])),
+        }],
+    }
+}
+
+fn failing(c: &CellModel) -> Vec<String> {
+    let k = kit();
+    judge(c, &k.root, &k.header).unwrap().into_iter().filter(|v| !v.pass).map(|v| v.entry).collect()
+}
+
+#[test]
+fn equal_models_pass_everything() {
+    // the surface is not bilinear: napin's table interpolated at the kit's
+    // points differs a little from it
+    assert!(failing(&cell([1.0; 4], 11e-15)).is_empty());
+}
+
+#[test]
+fn one_table_just_past_25_percent_fails_alone_on_either_side() {
+    for s in [1.26, 0.74] {
+        assert_eq!(failing(&cell([1.0, s, 1.0, 1.0], 11e-15)), vec!["PAD<-OUT:cell_fall".to_string()], "scale {s}");
+    }
+    for s in [1.24, 0.76] {
+        assert!(failing(&cell([1.0, s, 1.0, 1.0], 11e-15)).is_empty(), "scale {s}");
+    }
+}
+
+#[test]
+fn one_capacitance_just_past_25_percent_fails_alone_on_either_side() {
+    for r in [11e-15 * 1.26, 11e-15 * 0.74] {
+        assert_eq!(failing(&cell([1.0; 4], r)), vec!["OUT:rise_capacitance".to_string()]);
+    }
+    for r in [11e-15 * 1.24, 11e-15 * 0.76] {
+        assert!(failing(&cell([1.0; 4], r)).is_empty());
+    }
+}
+
+#[test]
+fn swaps_smaller_than_the_kit_limit_pass_the_kit_check() {
+    let mut c = cell([1.0; 4], 9e-15);
+    c.pins[0].fall_capacitance_f = Some(11e-15);
+    let bad = failing(&c);
+    // 9 against 11 fF is 18 % off: inside 25 %, so the kit check alone does
+    // not catch this swap; the independent check does (verify_gates.rs)
+    assert!(bad.is_empty(), "{bad:?}");
+    // likewise the delay tables of this library differ by 20 % between
+    // rise and fall, so their swap stays inside 25 % here as well
+    let mut c = cell([1.0; 4], 11e-15);
+    let a = &mut c.arcs[0];
+    std::mem::swap(&mut a.cell_rise, &mut a.cell_fall);
+    assert!(failing(&c).is_empty());
+}
+
+#[test]
+fn missing_kit_entries_and_points_outside_our_grid_fail() {
+    let k = kit();
+    let mut c = cell([1.0; 4], 11e-15);
+    c.arcs[0].when = "( OE_N )".into();
+    assert!(judge(&c, &k.root, &k.header).is_err(), "no kit arc with that when");
+    let mut c = cell([1.0; 4], 11e-15);
+    c.pins[0].name = "NOPIN".into();
+    assert!(judge(&c, &k.root, &k.header).is_err(), "no kit pin");
+    let mut c = cell([1.0; 4], 11e-15);
+    let t = c.arcs[0].cell_rise.as_ref().unwrap();
+    let small = Table2::new(t.index_1.clone(), vec![0.5e-12, 3e-12], t.values.iter().map(|r| r[..2].to_vec()).collect()).unwrap();
+    c.arcs[0].cell_rise = Some(small);
+    assert!(judge(&c, &k.root, &k.header).is_err(), "kit points outside napin's grid");
+    let garbled = liberty::parse_str("library (x) { cell (pad) { pin (OUT) { capacitance : abc; } } }", std::path::Path::new("garbled.lib"));
+    assert!(garbled.is_err() || judge(&cell([1.0; 4], 11e-15), &garbled.unwrap(), &k.header).is_err());
+}
