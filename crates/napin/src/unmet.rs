@@ -31,6 +31,9 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("proof", "timed paths: whole pad-ring paths against direct transistor-level runs within 10 %: not built"),
     ("fault", "planted fault `the Miller term dropped, on a pin whose Miller share exceeds tolerance`: not built (no Miller part yet)"),
     ("fault", "planted fault `the supply term omitted from the quadrature sum at the lowest VCCD`: not built (no quadrature model yet)"),
+    ("next release", "the sky130 SRAM macros' address, data and clock pins by the same method: not built"),
+    ("next release", "Magic-extracted pad netlists, aiming at a 10 % median against the kit: not built"),
+    ("next release", "LVF sigma tables written from the quadrature model: not built"),
 ];
 
 /// Rows from the verdicts of every run under `<root>/build`: each failing
@@ -61,6 +64,16 @@ pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
         let text = crate::error::read_to_string(&f)?;
         let vs: Vec<Verdict> = serde_json::from_str(&text).map_err(|e| Error::parse(&f, 1, e.to_string()))?;
         let where_ = f.parent().and_then(|p| p.strip_prefix(&build).ok()).map(|p| p.display().to_string()).unwrap_or_default();
+        let released = f.with_file_name("released_model.json");
+        if released.exists() {
+            let t = crate::error::read_to_string(&released)?;
+            let m: crate::model::CellModel = serde_json::from_str(&t).map_err(|e| Error::parse(&released, 1, e.to_string()))?;
+            if !m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()) {
+                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only"));
+            }
+        } else {
+            rows.push(format!("{where_}: released_model.json missing: the run did not finish"));
+        }
         for v in vs.iter().filter(|v| !v.pass) {
             rows.push(format!(
                 "{where_} {}: {} check missed: {:.1}% against {} ({}) — left out of the released library",
