@@ -62,15 +62,25 @@ pub fn work_dir() -> PathBuf {
     std::env::var("NAPIN_WORK").map(PathBuf::from).unwrap_or_else(|_| repo_root().join("build/work"))
 }
 
+/// The commit of the source tree, with `-dirty` when it has uncommitted
+/// changes, or `unknown` outside a git work tree.
 fn commit() -> String {
-    std::process::Command::new("git")
-        .args(["rev-parse", "--short", "HEAD"])
-        .current_dir(repo_root())
-        .output()
-        .ok()
-        .filter(|o| o.status.success())
-        .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
-        .unwrap_or_else(|| "unknown".into())
+    let git = |args: &[&str]| {
+        std::process::Command::new("git")
+            .args(args)
+            .current_dir(repo_root())
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+    };
+    match git(&["rev-parse", "--short", "HEAD"]) {
+        None => "unknown".into(),
+        Some(h) => match git(&["status", "--porcelain", "--untracked-files=no"]) {
+            Some(st) if st.is_empty() => h,
+            _ => format!("{h}-dirty"),
+        },
+    }
 }
 
 fn json<T: serde::Serialize>(path: &Path, v: &T) -> Result<()> {
@@ -89,7 +99,7 @@ fn run(pad: &str) -> Result<()> {
     let runner = Runner::new(&work)?;
     eprintln!("napin: {pad} at {}: {} workers, work folder {}", s.corner.name, runner.workers, work.display());
     for a in &s.flat.substitutions {
-        eprintln!("napin: kit finding: substitution {a:?}");
+        eprintln!("napin: kit finding: substitution {}", flow::describe_substitution(a));
     }
     let ch = flow::characterise(&s, &runner)?;
     let bdir = flow::build_dir(&repo_root(), pad, &s.corner.name);

@@ -93,11 +93,11 @@ pub fn characterise(s: &Setup, runner: &Runner) -> Result<Characterisation> {
         });
     }
     let arc = build_arc(s, &points, pad_cap_f, &sense)?;
-    let substitutions = s.flat.substitutions.iter().map(|a| format!("{a:?}")).collect();
+    let substitutions = s.flat.substitutions.iter().map(describe_substitution).collect();
     let mut first_stage = Vec::new();
     for pin in [&s.cfg.arc.pin, &s.cfg.arc.related_pin] {
         let fs = crate::netlist::stage::first_stage(&s.flat, pin)?;
-        first_stage.push(crate::netlist::stage::describe(&s.flat, &fs));
+        first_stage.push(summarise_first_stage(&s.flat, &fs));
     }
     Ok(Characterisation {
         pad: s.cfg.pad.clone(),
@@ -113,6 +113,34 @@ pub fn characterise(s: &Setup, runner: &Runner) -> Result<Characterisation> {
         runs: n_runs,
         runs_cached: n_cached,
     })
+}
+
+/// One applied substitution, as the report prints it (a kit finding).
+pub fn describe_substitution(a: &crate::netlist::subst::AppliedSubstitution) -> String {
+    format!("{}: {} W={} L={} simulated as {} ({})", a.instance_path, a.reference, a.w, a.l, a.replacement, a.reason)
+}
+
+/// The first-stage devices of a pin for the report: gate devices one by
+/// one, diffusion devices and resistors counted by kind, size and subckt.
+pub fn summarise_first_stage(flat: &crate::netlist::flatten::Flat, fs: &crate::netlist::stage::FirstStage) -> String {
+    use std::collections::BTreeMap;
+    let um = |v: Option<f64>| v.map(|x| format!("{x}")).unwrap_or_else(|| "-".into());
+    let mut s = format!("- {} ({} nets reached through resistors):\n", fs.pin, fs.nets.len());
+    for &i in &fs.gate_devices {
+        let d = &flat.devices[i];
+        s.push_str(&format!("  - gate: {} {} W={} L={} m={}\n", d.path, d.reference, um(d.w_um), um(d.l_um), d.m));
+    }
+    for (what, list) in [("diffusion", &fs.diffusion_devices), ("resistor", &fs.resistors)] {
+        let mut groups: BTreeMap<(String, String, String, String), usize> = BTreeMap::new();
+        for &i in list.iter() {
+            let d = &flat.devices[i];
+            *groups.entry((d.parent.clone(), d.reference.clone(), um(d.w_um), um(d.l_um))).or_default() += 1;
+        }
+        for ((parent, r, w, l), n) in groups {
+            s.push_str(&format!("  - {what}: {n} x {r} W={w} L={l} in {parent}\n"));
+        }
+    }
+    s
 }
 
 /// Tables indexed by (input transition, total output net capacitance).

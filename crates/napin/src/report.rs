@@ -40,11 +40,11 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
         s.push_str("- no substitution applied\n");
     }
     for x in &ch.substitutions {
-        s.push_str(&format!("- substitution: {x}\n"));
+        s.push_str(&format!("- substitution, printed on every run: {x}\n"));
     }
-    s.push_str("\n## First-stage devices\n\n");
+    s.push_str("\n## First-stage devices (napin's netlist reader)\n\n");
     for x in &ch.first_stage {
-        s.push_str(&format!("{x}\n"));
+        s.push_str(x);
     }
     s.push_str("\n## Pin capacitance (napin, flattened netlist) and reference (kit netlist)\n\n| pin | rise | fall | reference rise | reference fall | condition |\n|---|---|---|---|---|---|\n");
     for c in &ch.caps {

@@ -12,7 +12,7 @@ use std::path::Path;
 
 /// Parts of the specification not yet built, in its words.
 pub const NOT_BUILT: &[(&str, &str)] = &[
-    ("pad", "sky130_fd_io__top_gpio_ovtv2: not characterised"),
+    ("pad", "sky130_fd_io__top_gpio_ovtv2: not characterised; the kit on this machine has no Liberty for it, and its netlist instantiates the resistor models sky130_fd_pr__res_generic_m1/m2 on X lines, which napin's flattener and ngspice both reject (a declared X-to-R rewrite is not built)"),
     ("pad", "sky130_fd_io__top_xres4v2: not characterised"),
     ("pad", "two more pads of the kit's list with both a netlist and a Liberty entry: not chosen, not characterised"),
     ("corner", "sky130_fd_io__top_gpiov2 at every corner other than tt_tt_025C_1v80_3v30 (supply and temperature points between -40 and 125 C): not run"),
@@ -29,6 +29,7 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("proof", "napin's own transient solver (nodal analysis on nalgebra, trapezoidal steps, Newton over interpolated currents and charges, rayon across pins, results cached by deck hash): not built"),
     ("proof", "solver against ngspice on the same subcircuits at points the tables never held (5 % or 2 ps on delay, 5 % or 0.2 fF on capacitance): not built"),
     ("proof", "timed paths: whole pad-ring paths against direct transistor-level runs within 10 %: not built"),
+    ("check", "an attribute OpenSTA does not know, in a written library, is not caught: OpenSTA 3.1 reads it without a warning, and no Liberty-side attribute check is built"),
     ("fault", "planted fault `the Miller term dropped, on a pin whose Miller share exceeds tolerance`: not built (no Miller part yet)"),
     ("fault", "planted fault `the supply term omitted from the quadrature sum at the lowest VCCD`: not built (no quadrature model yet)"),
     ("next release", "the sky130 SRAM macros' address, data and clock pins by the same method: not built"),
