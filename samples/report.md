@@ -1,0 +1,119 @@
+# napin report: sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30
+
+Made by `napin run --pad sky130_fd_io__top_gpiov2` at commit `b3075ff`: 32 ngspice runs (0 reused from the deck-hash cache of the same work folder).
+
+## Settings as run (read from the kit)
+
+- kit Liberty: `/opt/pdk/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` (header read; its tables only compared against)
+- model section `tt` of combined/sky130.lib.spice, 25 C
+- supplies (voltage_map): VCCD 1.8 V, VCCHIB 1.8 V, VDDA 3.3 V, VDDIO 3.3 V, VDDIO_Q 3.3 V, VSS 0 V, VSSA 0 V, VSSD 0 V, VSSIO 0 V, VSSIO_Q 0 V, VSWITCH 3.3 V
+- thresholds: input 50/50 %, output 50/50 %, slew 20-80 % (rise) 20-80 % (fall), slew_derate_from_library 1
+- units: time 1e-9 s, capacitance 1e-12 F
+- capacitance ramp (0-100 %): 1000.0 ps (a stated input: the result depends on it)
+
+## Kit findings
+
+- substitution, printed on every run: Xipath_q0.XI120.Xggnfet6_q0.XI1: sky130_fd_pr__esd_nfet_g5v0d10v5 W=5.4 L=0.6 simulated as sky130_fd_pr__nfet_g5v0d10v5 (sky130_fd_io uses this ESD nfet at W=5.4 L=0.6 (subckts sky130_fd_io__signal_5_sym_hv_local_5term and sky130_fd_io__sio_signal_5_sym_hv_local_5term_esd), but the only bin of its model in combined/sky130.lib.spice (sky130_fd_pr__esd_nfet_g5v0d10v5_model.0) starts at W=17.495 um, and ngspice stops with "could not find a valid modelname". The replacement is the same-size 5 V nfet, whose continuous bins cover W=5.4 L=0.6 (nhv_model.27: L 0.6-0.8 um, W 5-7 um).)
+- substitution, printed on every run: Xipath_q0.XI120.Xggnfet1_q0.XI1: sky130_fd_pr__esd_nfet_g5v0d10v5 W=5.4 L=0.6 simulated as sky130_fd_pr__nfet_g5v0d10v5 (sky130_fd_io uses this ESD nfet at W=5.4 L=0.6 (subckts sky130_fd_io__signal_5_sym_hv_local_5term and sky130_fd_io__sio_signal_5_sym_hv_local_5term_esd), but the only bin of its model in combined/sky130.lib.spice (sky130_fd_pr__esd_nfet_g5v0d10v5_model.0) starts at W=17.495 um, and ngspice stops with "could not find a valid modelname". The replacement is the same-size 5 V nfet, whose continuous bins cover W=5.4 L=0.6 (nhv_model.27: L 0.6-0.8 um, W 5-7 um).)
+
+## First-stage devices (napin's netlist reader)
+
+- PAD (32 nets reached through resistors):
+  - gate: Xipath_q0.XI106.XI88.XI544 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.8 m=2
+  - gate: Xipath_q0.XI106.XI88.XI545 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.8 m=2
+  - gate: Xipath_q0.XI106.XI88.XI543 sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.8 m=2
+  - gate: Xipath_q0.XI106.Xbuf_q0.XI591 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.8 m=6
+  - gate: Xipath_q0.XI106.Xbuf_q0.XI587 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.8 m=5
+  - gate: Xipath_q0.XI106.Xbuf_q0.XI629 sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.8 m=1
+  - gate: Xipath_q0.XI106.Xbuf_q0.XI631 sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.8 m=1
+  - diffusion: 28 x sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.6 in sky130_fd_io__com_pddrvr_unit_2_5
+  - diffusion: 1 x sky130_fd_pr__pfet_g5v0d10v5 W=7 L=0.5 in sky130_fd_io__com_pudrvr_strong_slow
+  - diffusion: 1 x sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 in sky130_fd_io__com_pudrvr_weak
+  - diffusion: 1 x sky130_fd_pr__pfet_g5v0d10v5 W=7 L=0.5 in sky130_fd_io__com_pudrvr_weak
+  - diffusion: 1 x sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 in sky130_fd_io__gpio_ovtv2_buf_localesd
+  - diffusion: 1 x sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.6 in sky130_fd_io__gpio_pddrvr_strong_slow
+  - diffusion: 1 x sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.6 in sky130_fd_io__gpio_pddrvr_weak
+  - diffusion: 28 x sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.6 in sky130_fd_io__gpio_pudrvr_unit_2_5
+  - diffusion: 2 x sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 in sky130_fd_io__gpiov2_amux
+  - diffusion: 2 x sky130_fd_pr__pfet_g5v0d10v5 W=15 L=0.5 in sky130_fd_io__gpiov2_amux
+  - diffusion: 8 x sky130_fd_pr__nfet_g5v0d10v5 W=7 L=0.5 in sky130_fd_io__gpiov2_amux_switch
+  - diffusion: 4 x sky130_fd_pr__pfet_g5v0d10v5 W=7 L=0.5 in sky130_fd_io__gpiov2_amux_switch
+  - diffusion: 2 x sky130_fd_pr__nfet_g5v0d10v5 W=5.4 L=0.6 in sky130_fd_io__signal_5_sym_hv_local_5term
+  - resistor: 1 x sky130_fd_pr__res_generic_po W=2 L=2 in sky130_fd_io__com_res_strong_slow
+  - resistor: 1 x sky130_fd_pr__res_generic_po W=2 L=3 in sky130_fd_io__com_res_strong_slow
+  - resistor: 1 x sky130_fd_pr__res_generic_po W=2 L=5 in sky130_fd_io__com_res_strong_slow
+  - resistor: 4 x sky130_fd_pr__res_generic_po W=0.8 L=1.5 in sky130_fd_io__com_res_weak
+  - resistor: 1 x sky130_fd_pr__res_generic_po W=0.8 L=12 in sky130_fd_io__com_res_weak
+  - resistor: 1 x sky130_fd_pr__res_generic_po W=0.8 L=50 in sky130_fd_io__com_res_weak
+  - resistor: 2 x sky130_fd_pr__res_generic_po W=0.8 L=6 in sky130_fd_io__com_res_weak
+  - resistor: 2 x sky130_fd_pr__res_generic_po W=2 L=10.07 in sky130_fd_io__res250only_small
+  - resistor: 14 x sky130_fd_pr__res_generic_po W=2 L=3.15 in sky130_fd_io__res75only_small
+  - resistor: 2 x sky130_fd_pr__res_generic_m1 W=0.66 L=0.01 in sky130_fd_io__tk_em1o
+  - resistor: 12 x sky130_fd_pr__res_generic_m1 W=0.66 L=0.01 in sky130_fd_io__tk_em1s
+  - resistor: 1 x sky130_fd_pr__res_generic_m3 W=1.07 L=0.035 in sky130_fd_io__top_gpiov2
+  - resistor: 1 x sky130_fd_pr__res_generic_m3 W=12.37 L=0.035 in sky130_fd_io__top_gpiov2
+  - resistor: 1 x sky130_fd_pr__res_generic_m4 W=12.35 L=0.035 in sky130_fd_io__top_gpiov2
+- OUT (1 nets reached through resistors):
+  - gate: Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0.XI43.XMIN1 sky130_fd_pr__nfet_01v8 W=0.74 L=0.15 m=1
+  - gate: Xamux_q0.XBBM_logic.Xamux_lv_decoder_q0.XI43.XMIP1 sky130_fd_pr__pfet_01v8_hvt W=1.12 L=0.15 m=1
+  - gate: Xopath_q0.Xopath_q0.Xdatoe_q0.Xdat_ls_q0.XI34 sky130_fd_pr__nfet_01v8 W=1 L=0.25 m=2
+  - gate: Xopath_q0.Xopath_q0.Xdatoe_q0.Xdat_ls_q0.XI32 sky130_fd_pr__pfet_01v8_hvt W=3 L=0.25 m=1
+
+## Pin capacitance (napin, flattened netlist) and reference (kit netlist)
+
+| pin | rise | fall | reference rise | reference fall | condition |
+|---|---|---|---|---|---|
+| PAD | 590.57 fF | 588.73 fF | 590.51 fF | 588.68 fF | output driver disabled (OE_N=1, OUT=0); other pins per the arc's when and the static pins |
+| OUT | 12.26 fF | 10.75 fF | 12.26 fF | 10.75 fF | drive mode (  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW ) with 1.000000000e-12 F on PAD |
+
+index_2 of the tables is the external load plus napin's PAD capacitance, 589.65 fF.
+
+## Unseen points (kit netlist, .meas) against the written tables
+
+| input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |
+|---|---|---|---|---|---|---|
+| 250.0 ps | 2.00 pF | 2543.0 ps | 2603.6 ps | 848.3 ps | 786.3 ps | positive_unate |
+| 1000.0 ps | 13.00 pF | 3630.3 ps | 4126.3 ps | 1486.4 ps | 2057.5 ps | positive_unate |
+| 700.0 ps | 40.00 pF | 5350.6 ps | 6101.0 ps | 3983.9 ps | 3326.6 ps | positive_unate |
+| 1200.0 ps | 370.00 pF | 24824.6 ps | 16921.4 ps | 31012.2 ps | 15471.4 ps | positive_unate |
+
+## Verdicts
+
+| check | entry | figure | limit | pass | detail |
+|---|---|---|---|---|---|
+| independent | PAD:capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.896515e-13 F, reference 5.895985e-13 F, error 5.301520e-17 F |
+| independent | PAD:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.905707e-13 F, reference 5.905140e-13 F, error 5.670710e-17 F |
+| independent | PAD:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.887323e-13 F, reference 5.886830e-13 F, error 4.932320e-17 F |
+| independent | OUT:capacitance | 0.02% | 5% or 2e-16 F | yes | ours 1.150671e-14 F, reference 1.150445e-14 F, error 2.262960e-18 F |
+| independent | OUT:rise_capacitance | 0.03% | 5% or 2e-16 F | yes | ours 1.226472e-14 F, reference 1.226110e-14 F, error 3.622220e-18 F |
+| independent | OUT:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 1.074870e-14 F, reference 1.074780e-14 F, error 9.037000e-19 F |
+| independent | PAD<-OUT:cell_rise | 1.69% | 5% or 2e-12 s | yes | worst of 4 points at (2.5000e-10 s, 2.0000e-12 F): ours 2.500127e-9 s, reference 2.543005e-9 s, error -4.287827e-11 s (0.34 of the allowed) |
+| independent | PAD<-OUT:cell_fall | 2.30% | 5% or 2e-12 s | yes | worst of 4 points at (7.0000e-10 s, 4.0000e-11 F): ours 5.960533e-9 s, reference 6.100969e-9 s, error -1.404357e-10 s (0.46 of the allowed) |
+| independent | PAD<-OUT:rise_transition | 1.50% | 5% or 2e-12 s | yes | worst of 4 points at (2.5000e-10 s, 2.0000e-12 F): ours 8.355669e-10 s, reference 8.482510e-10 s, error -1.268406e-11 s (0.30 of the allowed) |
+| independent | PAD<-OUT:fall_transition | 4.90% | 5% or 2e-12 s | yes | worst of 4 points at (1.0000e-9 s, 1.3000e-11 F): ours 1.956680e-9 s, reference 2.057519e-9 s, error -1.008390e-10 s (0.98 of the allowed) |
+| independent | PAD<-OUT:timing_sense | 0.00% | 0 reference points with another sense | yes | written positive_unate matches every reference waveform |
+| kit | OUT:capacitance | 68.73% | median 25% | **no** | ours 1.150671e-14 F, kit 3.679300e-14 F |
+| kit | OUT:rise_capacitance | 67.22% | median 25% | **no** | ours 1.226472e-14 F, kit 3.741800e-14 F |
+| kit | OUT:fall_capacitance | 70.28% | median 25% | **no** | ours 1.074870e-14 F, kit 3.616700e-14 F |
+| kit | PAD:capacitance | 47.22% | median 25% | **no** | ours 5.896515e-13 F, kit 1.117215e-12 F |
+| kit | PAD:rise_capacitance | 47.14% | median 25% | **no** | ours 5.905707e-13 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
+| kit | PAD:fall_capacitance | 47.30% | median 25% | **no** | ours 5.887323e-13 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
+| kit | PAD<-OUT:cell_rise | 29.81% | median 25% | **no** | 49 kit points; mean signed error -27.1% |
+| kit | PAD<-OUT:cell_fall | 29.77% | median 25% | **no** | 49 kit points; mean signed error -25.6% |
+| kit | PAD<-OUT:rise_transition | 33.85% | median 25% | **no** | 49 kit points; mean signed error -28.8% |
+| kit | PAD<-OUT:fall_transition | 20.06% | median 25% | yes | 49 kit points; mean signed error -13.1% |
+| kit | PAD<-OUT:timing_sense | 0.00% | same as the kit | yes | ours positive_unate, kit positive_unate |
+
+## Left out of the released library
+
+- OUT:capacitance
+- OUT:rise_capacitance
+- OUT:fall_capacitance
+- PAD:capacitance
+- PAD:rise_capacitance
+- PAD:fall_capacitance
+- PAD<-OUT:cell_rise
+- PAD<-OUT:rise_transition
+- PAD<-OUT:cell_fall
+- PAD<-OUT:fall_transition (passed, left out with PAD<-OUT:cell_fall)
+- PAD<-OUT (whole arc: no table left)
