@@ -94,7 +94,8 @@ From `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit `b3075ff`
 - The kit on this machine has no Liberty for `sky130_fd_io__top_gpio_ovtv2`,
   and three of its `sky130_fd_io` Liberty files (`top_pwrdetv2` tt,
   `top_sio_macro` tt 025C and 100C) do not parse (stray ` *` lines after the
-  licence comment; OpenSTA and Yosys stop there too).
+  licence comment; OpenSTA and Yosys also stop on the `top_sio_macro` tt
+  025C file, the one tried with them).
 
 ## Stages
 
