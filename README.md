@@ -56,8 +56,8 @@ From `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit `b3075ff`
 (8 cores, 5.5 minutes, 211 passed, 0 failed); the files it wrote are in
 `samples/`. The same command held to 2 cores (`taskset -c 0,1`) on a clean
 clone of the later commit `876296a`, which added only this README and
-`samples/`, took 11
-minutes and wrote the same verdicts and the same candidate library.
+`samples/`, took 11 minutes and wrote the same verdicts and the same
+candidate library.
 
 - Independent check (d), ngspice on the kit's own netlist at 4 points the
   tables never held (limits: 5 % or 2 ps; 5 % or 0.2 fF): worst error
