@@ -1,7 +1,7 @@
 //! Command line: `napin run`, `napin check-tools`, `napin merge`,
 //! `napin unmet`.
 use crate::config::{repo_root, PadConfig};
-use crate::error::{Error, Result};
+use crate::error::{write_json, Error, Result};
 use crate::flow;
 use crate::liberty::{self, LibraryOut};
 use crate::runner::Runner;
@@ -83,11 +83,6 @@ fn commit() -> String {
     }
 }
 
-fn json<T: serde::Serialize>(path: &Path, v: &T) -> Result<()> {
-    let t = serde_json::to_string_pretty(v).map_err(|e| Error::Tool { tool: "serde_json".into(), msg: e.to_string() })?;
-    crate::error::write(path, &t)
-}
-
 pub fn released_lib_path(pad: &str, corner: &str) -> PathBuf {
     repo_root().join("out/lib").join(format!("{pad}__{corner}.lib"))
 }
@@ -103,7 +98,7 @@ fn run(pad: &str) -> Result<()> {
     }
     let ch = flow::characterise(&s, &runner)?;
     let bdir = flow::build_dir(&repo_root(), pad, &s.corner.name);
-    json(&bdir.join("results.json"), &ch)?;
+    write_json(&bdir.join("results.json"), &ch)?;
 
     // the candidate library: every measured entry
     let candidate = flow::cell_model(&s, &ch)?;
@@ -123,18 +118,18 @@ fn run(pad: &str) -> Result<()> {
 
     // checks d and e on the written candidate
     let refs = verify::independent::run_references(&s, &runner, ch.pad_cap_f)?;
-    json(&bdir.join("references.json"), &refs)?;
+    write_json(&bdir.join("references.json"), &refs)?;
     let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, &refs.1)?;
     verdicts.extend(verify::kit::judge(&cand_back, &s.kit_lib, &s.header)?);
-    json(&bdir.join("verdicts.json"), &verdicts)?;
+    write_json(&bdir.join("verdicts.json"), &verdicts)?;
 
     // the released library: only entries that passed
     let (released, removed) = gate::release(&candidate, &verdicts);
     let rel_path = released_lib_path(pad, &s.corner.name);
     crate::error::write(&rel_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{}", s.corner.name), "released"), &[released.clone()])?)?;
     let rel_back = verify::readback::read_back(&rel_path, &released)?;
-    json(&bdir.join("released_model.json"), &released)?;
-    json(&bdir.join("candidate_model.json"), &candidate)?;
+    write_json(&bdir.join("released_model.json"), &released)?;
+    write_json(&bdir.join("candidate_model.json"), &candidate)?;
 
     let command = format!("napin run --pad {pad}");
     let report = crate::report::render(&ch, &refs, &verdicts, &removed, &commit(), &command);

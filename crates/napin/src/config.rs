@@ -149,69 +149,9 @@ impl PadConfig {
     }
 }
 
-/// Parse a Liberty `when` made of `&`-joined pin literals, such as
-/// `(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )`, into pin -> 0/1.
-pub fn parse_when(when: &str) -> Result<BTreeMap<String, u8>> {
-    let inner = when.trim().trim_start_matches('(').trim_end_matches(')');
-    let mut out = BTreeMap::new();
-    for term in inner.split('&') {
-        let t = term.trim();
-        let (pin, v) = match t.strip_prefix('!') {
-            Some(p) => (p.trim(), 0u8),
-            None => (t, 1u8),
-        };
-        let ok = !pin.is_empty() && pin.chars().all(|c| c.is_ascii_alphanumeric() || "_[]".contains(c));
-        if !ok {
-            return Err(Error::Config { path: PathBuf::from("<when>"), msg: format!("term `{t}` of `{when}` is not a pin literal") });
-        }
-        if out.insert(pin.to_string(), v).is_some() {
-            return Err(Error::Config { path: PathBuf::from("<when>"), msg: format!("pin `{pin}` appears twice in `{when}`") });
-        }
-    }
-    Ok(out)
-}
-
-/// The `sdf_cond` for a `when` of pin literals: `OE_N==1'b0 & DM[2]==1'b1 ...`.
-pub fn sdf_cond_of(when: &str) -> Result<String> {
-    let inner = when.trim().trim_start_matches('(').trim_end_matches(')');
-    let mut parts = Vec::new();
-    for term in inner.split('&') {
-        let t = term.trim();
-        match t.strip_prefix('!') {
-            Some(p) => parts.push(format!("{}==1'b0", p.trim())),
-            None => parts.push(format!("{t}==1'b1")),
-        }
-    }
-    parse_when(when)?;
-    Ok(parts.join(" & "))
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
-    #[test]
-    fn when_of_the_kit_arc() {
-        let m = parse_when("(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )").unwrap();
-        assert_eq!(m["OE_N"], 0);
-        assert_eq!(m["DM[2]"], 1);
-        assert_eq!(m["DM[1]"], 1);
-        assert_eq!(m["DM[0]"], 0);
-        assert_eq!(m["SLOW"], 0);
-        assert_eq!(m.len(), 5);
-    }
-    #[test]
-    fn garbled_when_fails() {
-        assert!(parse_when("(!OE_N | DM[2])").is_err());
-        assert!(parse_when("(OE_N & OE_N)").is_err());
-        assert!(parse_when("()").is_err());
-    }
-    #[test]
-    fn sdf_cond_follows_when() {
-        assert_eq!(
-            sdf_cond_of("(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )").unwrap(),
-            "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0"
-        );
-    }
     #[test]
     fn shipped_config_loads_and_names_its_corner() {
         let c = PadConfig::for_pad("sky130_fd_io__top_gpiov2").unwrap();

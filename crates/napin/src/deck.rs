@@ -54,6 +54,24 @@ pub fn fill(path: &Path, text: &str, values: &BTreeMap<String, String>) -> Resul
     Ok(out)
 }
 
+/// Values for a template's slots, filled in one place per deck kind.
+#[derive(Debug, Clone, Default)]
+pub struct Slots(pub BTreeMap<String, String>);
+
+impl Slots {
+    pub fn put(&mut self, key: &str, value: impl Into<String>) {
+        self.0.insert(key.to_string(), value.into());
+    }
+    pub fn num(&mut self, key: &str, value: f64) {
+        self.put(key, num(value));
+    }
+    /// Fill template `name` from these slots (strictly, as `fill`).
+    pub fn fill_template(&self, name: &str) -> Result<String> {
+        let (path, text) = load(name)?;
+        fill(&path, &text, &self.0)
+    }
+}
+
 /// Number formatting for decks: enough digits that a rerun gives the same text.
 pub fn num(v: f64) -> String {
     format!("{v:.9e}")

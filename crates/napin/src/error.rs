@@ -48,3 +48,15 @@ pub fn write(path: &std::path::Path, text: &str) -> Result<()> {
     }
     std::fs::write(path, text).map_err(|e| Error::io(path, e))
 }
+
+/// Read a JSON file napin wrote, naming it (and the line) on failure.
+pub fn read_json<T: serde::de::DeserializeOwned>(path: &std::path::Path) -> Result<T> {
+    let text = read_to_string(path)?;
+    serde_json::from_str(&text).map_err(|e| Error::parse(path, e.line(), e.to_string()))
+}
+
+/// Write `v` as pretty JSON (creating parent folders).
+pub fn write_json<T: serde::Serialize>(path: &std::path::Path, v: &T) -> Result<()> {
+    let text = serde_json::to_string_pretty(v).map_err(|e| Error::Tool { tool: "serde_json".into(), msg: format!("{}: {e}", path.display()) })?;
+    write(path, &text)
+}

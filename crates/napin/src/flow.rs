@@ -52,7 +52,7 @@ pub fn lef_area(pad: &str) -> Result<f64> {
 pub fn characterise(s: &Setup, runner: &Runner) -> Result<Characterisation> {
     // 1. pin capacitance on the flattened netlist
     let cases = capacitance::cases(s);
-    let jobs = cases.iter().map(|c| capacitance::job(s, c, &s.flat_netlist, "")).collect::<Result<Vec<_>>>()?;
+    let jobs = cases.iter().map(|c| capacitance::job(s, c, &s.flat_netlist)).collect::<Result<Vec<_>>>()?;
     let runs = runner.run_all(jobs)?;
     let mut caps = Vec::new();
     for (c, r) in cases.iter().zip(&runs) {
@@ -161,7 +161,7 @@ pub fn build_arc(s: &Setup, points: &[timing::ArcPoint], pad_cap_f: f64, sense: 
         timing_type: "combinational".into(),
         timing_sense: sense.to_string(),
         when: s.cfg.arc.when.trim().to_string(),
-        sdf_cond: crate::config::sdf_cond_of(&s.cfg.arc.when)?,
+        sdf_cond: crate::condition::sdf_cond_of_when(&s.cfg.arc.when)?,
         cell_rise: Some(grid(&|p| p.cell_rise_s)?),
         cell_fall: Some(grid(&|p| p.cell_fall_s)?),
         rise_transition: Some(grid(&|p| p.rise_transition_s)?),
@@ -173,25 +173,8 @@ pub fn build_arc(s: &Setup, points: &[timing::ArcPoint], pad_cap_f: f64, sense: 
 /// measured values on the measured pins, the arc.
 pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
     let cell = liberty::kit::find_cell(&s.kit_lib, &s.cfg.pad)?;
-    let (mut pins, mut buses) = liberty::kit::all_pins(cell)?;
-    for cap in &ch.caps {
-        let set = |p: &mut crate::model::PinDecl| {
-            p.capacitance_f = Some(cap.capacitance_f());
-            p.rise_capacitance_f = Some(cap.rise_f);
-            p.fall_capacitance_f = Some(cap.fall_f);
-        };
-        let mut found = false;
-        for p in pins.iter_mut().chain(buses.iter_mut().flat_map(|b| b.pins.iter_mut())) {
-            if p.name == cap.pin {
-                set(p);
-                found = true;
-            }
-        }
-        if !found {
-            return Err(Error::Kit(format!("cell {} has no pin {}", s.cfg.pad, cap.pin)));
-        }
-    }
-    Ok(CellModel {
+    let (pins, buses) = liberty::kit::all_pins(cell)?;
+    let mut model = CellModel {
         name: s.cfg.pad.clone(),
         area: lef_area(&s.cfg.pad)?,
         pad_cell: true,
@@ -201,7 +184,17 @@ pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
         pins,
         buses,
         arcs: vec![ch.arc.clone()],
-    })
+    };
+    for cap in &ch.caps {
+        let p = model
+            .signal_pins_mut()
+            .find(|p| p.name == cap.pin)
+            .ok_or_else(|| Error::Kit(format!("cell {} has no pin {}", s.cfg.pad, cap.pin)))?;
+        p.capacitance_f = Some(cap.capacitance_f());
+        p.rise_capacitance_f = Some(cap.rise_f);
+        p.fall_capacitance_f = Some(cap.fall_f);
+    }
+    Ok(model)
 }
 
 pub fn build_dir(root: &Path, pad: &str, corner: &str) -> PathBuf {

@@ -6,7 +6,9 @@
 //! `sdf` (writers) -> `verify` (independent ngspice runs, kit comparison,
 //! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
 //! (what is not yet built or met).
+pub mod checks;
 pub mod cli;
+pub mod condition;
 pub mod config;
 pub mod deck;
 pub mod error;
@@ -16,15 +18,14 @@ pub mod measure;
 pub mod model;
 pub mod models;
 pub mod netlist;
+pub mod report;
 pub mod runner;
+pub mod sdf;
 pub mod setup;
 pub mod table;
 pub mod tools;
-pub mod verilog;
-pub mod sdf;
-pub mod checks;
-pub mod verify;
-pub mod report;
 pub mod unmet;
+pub mod verify;
+pub mod verilog;
 
 pub use error::{Error, Result};

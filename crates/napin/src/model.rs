@@ -81,6 +81,24 @@ pub struct TimingArc {
     pub fall_transition: Option<Table2>,
 }
 
+impl TimingArc {
+    /// The four tables by their Liberty group names.
+    pub fn tables(&self) -> [(&'static str, &Option<Table2>); 4] {
+        [
+            ("cell_rise", &self.cell_rise),
+            ("cell_fall", &self.cell_fall),
+            ("rise_transition", &self.rise_transition),
+            ("fall_transition", &self.fall_transition),
+        ]
+    }
+
+    /// How verdicts and the unmet list name an entry of this arc:
+    /// `PAD<-OUT:cell_rise`.
+    pub fn entry(&self, what: &str) -> String {
+        format!("{}<-{}:{what}", self.pin, self.related_pin)
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PgPin {
     pub name: String,
@@ -105,6 +123,23 @@ pub struct PinDecl {
     pub fall_capacitance_f: Option<f64>,
     /// "analog" for the pad's analog pins, as the kit marks them
     pub signal_voltage_type: Option<String>,
+}
+
+impl PinDecl {
+    /// The three capacitance entries by their Liberty attribute names.
+    pub fn caps(&self) -> [(&'static str, Option<f64>); 3] {
+        [
+            ("capacitance", self.capacitance_f),
+            ("rise_capacitance", self.rise_capacitance_f),
+            ("fall_capacitance", self.fall_capacitance_f),
+        ]
+    }
+
+    /// How verdicts and the unmet list name an entry of this pin:
+    /// `PAD:capacitance`.
+    pub fn entry(&self, attr: &str) -> String {
+        format!("{}:{attr}", self.name)
+    }
 }
 
 /// A bus of pins such as `DM[2:0]`.
@@ -133,6 +168,17 @@ pub struct CellModel {
     pub buses: Vec<BusDecl>,
     /// timing arcs, each attached to `arc.pin`
     pub arcs: Vec<TimingArc>,
+}
+
+impl CellModel {
+    /// Every signal pin: the scalar pins, then each bus's bits.
+    pub fn signal_pins(&self) -> impl Iterator<Item = &PinDecl> {
+        self.pins.iter().chain(self.buses.iter().flat_map(|b| b.pins.iter()))
+    }
+
+    pub fn signal_pins_mut(&mut self) -> impl Iterator<Item = &mut PinDecl> {
+        self.pins.iter_mut().chain(self.buses.iter_mut().flat_map(|b| b.pins.iter_mut()))
+    }
 }
 
 /// A corner as a run used it: every value read from the kit.

@@ -1,6 +1,6 @@
 //! A one-section copy of the kit's combined model library, made at run time
-//! in the work folder (never in the repository): loading one section takes
-//! a fraction of the time ngspice needs to scan the whole library.
+//! in the work folder (never in the repository), so that ngspice reads the
+//! files of one model section only.
 use crate::error::{Error, Result};
 use std::path::{Path, PathBuf};
 

@@ -46,8 +46,7 @@ pub struct Runner {
 }
 
 /// `.spiceinit` written into every run folder: HSPICE-compatible parsing
-/// (the kit's netlists need it, and it cuts the pad's parse time), no model
-/// check, one thread, a fixed seed.
+/// (the kit's netlists need it), no model check, one thread, a fixed seed.
 pub const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n";
 
 impl Runner {
@@ -110,9 +109,7 @@ impl Runner {
         let cache_json = self.work.join("cache").join(format!("{hash}.json"));
         let cache_log = self.work.join("cache").join(format!("{hash}.log"));
         if cache_json.exists() && cache_log.exists() {
-            let text = crate::error::read_to_string(&cache_json)?;
-            let mut r: RunResult = serde_json::from_str(&text)
-                .map_err(|e| Error::parse(&cache_json, 1, format!("cached result unreadable: {e}")))?;
+            let mut r: RunResult = crate::error::read_json(&cache_json)?;
             // a cached result must still hold every measurement asked for
             if job.meas.iter().all(|m| r.meas.contains_key(m)) {
                 r.name = job.name.clone();
@@ -143,8 +140,7 @@ impl Runner {
             return Err(Error::Run { deck: job.name.clone(), log: cache_log, msg: format!("ngspice exited with {}", out.status) });
         }
         let r = RunResult { name: job.name.clone(), hash: hash.clone(), meas, log: cache_log, cached: false };
-        let json = serde_json::to_string_pretty(&r).map_err(|e| Error::Tool { tool: "serde_json".into(), msg: e.to_string() })?;
-        crate::error::write(&cache_json, &json)?;
+        crate::error::write_json(&cache_json, &r)?;
         Ok(r)
     }
 }

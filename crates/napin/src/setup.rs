@@ -1,7 +1,8 @@
 //! Everything a run needs before the first deck: the pad's configuration,
 //! the kit header and cell, the corner, the flattened netlist, the
 //! one-section model copy, and each pin's node and logic levels.
-use crate::config::{parse_when, PadConfig};
+use crate::condition::levels_of_when;
+use crate::config::PadConfig;
 use crate::error::{Error, Result};
 use crate::liberty;
 use crate::model::{Corner, LibHeader, PgPin};
@@ -109,7 +110,7 @@ impl Setup {
                 });
             }
         }
-        let when_levels = parse_when(&cfg.arc.when)?;
+        let when_levels = levels_of_when(&cfg.arc.when)?;
         for k in when_levels.keys().chain(cfg.static_pins.keys()).chain(cfg.termination.keys()) {
             if !pins.iter().any(|p| &p.name == k) {
                 return Err(Error::Config { path: cfg.path.clone(), msg: format!("pin `{k}` is not a pin of {}", cfg.pad) });
@@ -183,9 +184,15 @@ impl Setup {
     }
 
     /// 0-100 % ramp time of a source whose Liberty transition is `slew_s`:
-    /// the threshold-to-threshold time is `slew_s * slew_derate_from_library`.
-    pub fn ramp_of_slew(&self, slew_s: f64) -> f64 {
-        let (lo, hi) = self.slew_fracs(true);
+    /// the threshold-to-threshold time is `slew_s * slew_derate_from_library`,
+    /// between the rise or the fall slew thresholds.
+    pub fn ramp_of_slew(&self, slew_s: f64, rise: bool) -> f64 {
+        let (lo, hi) = self.slew_fracs(rise);
         slew_s * self.header.slew_derate_from_library / (hi - lo)
+    }
+
+    /// The voltage `pct` % of the way from `lo` to `hi`.
+    pub fn level(pct: f64, lo: f64, hi: f64) -> f64 {
+        lo + pct / 100.0 * (hi - lo)
     }
 }

@@ -6,7 +6,7 @@
 //! tool makes the command exit non-zero.
 use crate::checks::{self, Kit, Tools};
 use crate::config::{repo_root, PadConfig};
-use crate::error::{Error, Result};
+use crate::error::{read_json, Error, Result};
 use crate::model::CellModel;
 use std::path::Path;
 
@@ -19,11 +19,6 @@ pub const ICARUS_SLEW_S: f64 = 0.3e-9;
 pub const ICARUS_LOAD_F: f64 = 5e-12;
 /// OpenSTA's Liberty lookup against napin's own interpolation.
 pub const STA_LIB_TOL_S: f64 = 1e-15 * 5.0;
-
-fn read_model(path: &Path) -> Result<CellModel> {
-    let t = crate::error::read_to_string(path)?;
-    serde_json::from_str(&t).map_err(|e| Error::parse(path, 1, e.to_string()))
-}
 
 struct Outcome {
     name: String,
@@ -39,12 +34,9 @@ pub fn check_tools(pad: &str) -> Result<i32> {
     let rel_lib = crate::cli::released_lib_path(pad, &corner);
     let merged = root.join("out").join(format!("napin_sky130_fd_io__{corner}.lib"));
     let merged_cand = root.join("build/candidate").join(format!("napin_sky130_fd_io__{corner}.lib"));
-    let candidate = crate::verify::readback::read_back(&cand_lib, &read_model(&bdir.join("candidate_model.json"))?)?;
-    let released = crate::verify::readback::read_back(&rel_lib, &read_model(&bdir.join("released_model.json"))?)?;
-    let results: crate::flow::Characterisation = {
-        let p = bdir.join("results.json");
-        serde_json::from_str(&crate::error::read_to_string(&p)?).map_err(|e| Error::parse(&p, 1, e.to_string()))?
-    };
+    let candidate = crate::verify::readback::read_back(&cand_lib, &read_json::<CellModel>(&bdir.join("candidate_model.json"))?)?;
+    let released = crate::verify::readback::read_back(&rel_lib, &read_json::<CellModel>(&bdir.join("released_model.json"))?)?;
+    let results: crate::flow::Characterisation = read_json(&bdir.join("results.json"))?;
     let tdir = bdir.join("tools");
     let tools = Tools::default();
     let kit = Kit::from_env()?;
@@ -110,7 +102,7 @@ pub fn check_tools(pad: &str) -> Result<i32> {
     // c: Icarus -gspecify against the Liberty at one load
     let icarus = (|| -> Result<String> {
         let total = ICARUS_LOAD_F + results.pad_cap_f;
-        let d = crate::verilog::SpecifyDelays::from_tables(&candidate, 0, ICARUS_SLEW_S, ICARUS_SLEW_S, total)?;
+        let d = crate::verilog::SpecifyDelays::from_tables(&candidate, 0, ICARUS_SLEW_S, ICARUS_SLEW_S, total, total)?;
         let model = crate::verilog::write_pad_model(&candidate, &d)?;
         crate::error::write(&root.join("out/verilog").join(format!("{pad}.v")), &model)?;
         let rep = checks::icarus::icarus_specify(&candidate, &d, &tdir.join("icarus"))?;

@@ -14,10 +14,10 @@ use std::path::Path;
 pub const NOT_BUILT: &[(&str, &str)] = &[
     ("pad", "sky130_fd_io__top_gpio_ovtv2: not characterised; the kit on this machine has no Liberty for it, and its netlist instantiates the resistor models sky130_fd_pr__res_generic_m1/m2 on X lines, which napin's flattener and ngspice both reject (a declared X-to-R rewrite is not built)"),
     ("pad", "sky130_fd_io__top_xres4v2: not characterised"),
-    ("pad", "two more pads of the kit's list with both a netlist and a Liberty entry: not chosen, not characterised"),
+    ("pad", "two more pads of the kit's list with both a netlist and a Liberty entry: not chosen, not characterised (found while building this pad: top_sio_macro and top_refgen_new do not flatten, their subckts use parameters they do not declare; the kit Liberty of top_pwrdetv2 tt and of top_sio_macro tt 025C and 100C do not parse)"),
     ("corner", "sky130_fd_io__top_gpiov2 at every corner other than tt_tt_025C_1v80_3v30 (supply and temperature points between -40 and 125 C): not run"),
     ("arc", "sky130_fd_io__top_gpiov2 PAD-to-IN delay and transition tables: not built"),
-    ("arc", "sky130_fd_io__top_gpiov2 OUT-to-PAD in drive modes other than `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`: not built"),
+    ("arc", "sky130_fd_io__top_gpiov2 OUT-to-PAD in drive modes other than `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`: not built (the Verilog model's behaviour also covers that mode only; in any other it releases PAD)"),
     ("entry", "capacitance, rise_capacitance, fall_capacitance on every core-side input of sky130_fd_io__top_gpiov2 other than OUT (OE_N, DM[2:0], SLOW, INP_DIS, HLD_OVR, IB_MODE_SEL, VTRIP_SEL, ANALOG_EN, ANALOG_POL, ANALOG_SEL, ENABLE_VDDIO, ...): not measured"),
     ("entry", "the Miller part of each pin's capacitance (difference between runs with the first stage switching and held): not measured"),
     ("output", "datasheet: receiver VIL and VIH at dVout/dVin = -1: not built"),
@@ -29,6 +29,8 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("proof", "napin's own transient solver (nodal analysis on nalgebra, trapezoidal steps, Newton over interpolated currents and charges, rayon across pins, results cached by deck hash): not built"),
     ("proof", "solver against ngspice on the same subcircuits at points the tables never held (5 % or 2 ps on delay, 5 % or 0.2 fF on capacitance): not built"),
     ("proof", "timed paths: whole pad-ring paths against direct transistor-level runs within 10 %: not built"),
+    ("check", "SDC against the specification's values: the specification states none; the ring's constraints (virtual clock 100 ns, zero input and output delay, 0.1 ns transition on core_in, 5 pF on pad) are stated inputs and are compared with nothing"),
+    ("corner", "the RC term of a corner pair: plain netlists carry no RC, so no RC corner is run or compared (extracted netlists are a next-release item)"),
     ("check", "an attribute OpenSTA does not know, in a written library, is not caught: OpenSTA 3.1 reads it without a warning, and no Liberty-side attribute check is built"),
     ("fault", "planted fault `the Miller term dropped, on a pin whose Miller share exceeds tolerance`: not built (no Miller part yet)"),
     ("fault", "planted fault `the supply term omitted from the quadrature sum at the lowest VCCD`: not built (no quadrature model yet)"),
@@ -62,13 +64,11 @@ pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
     }
     let mut rows = Vec::new();
     for f in files {
-        let text = crate::error::read_to_string(&f)?;
-        let vs: Vec<Verdict> = serde_json::from_str(&text).map_err(|e| Error::parse(&f, 1, e.to_string()))?;
+        let vs: Vec<Verdict> = crate::error::read_json(&f)?;
         let where_ = f.parent().and_then(|p| p.strip_prefix(&build).ok()).map(|p| p.display().to_string()).unwrap_or_default();
         let released = f.with_file_name("released_model.json");
         if released.exists() {
-            let t = crate::error::read_to_string(&released)?;
-            let m: crate::model::CellModel = serde_json::from_str(&t).map_err(|e| Error::parse(&released, 1, e.to_string()))?;
+            let m: crate::model::CellModel = crate::error::read_json(&released)?;
             if !m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()) {
                 rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only"));
             }

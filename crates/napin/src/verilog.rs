@@ -11,6 +11,9 @@ use crate::model::{CellModel, TimingArc};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
+pub use crate::condition::{parse_sdf_cond, parse_when, Literal};
+use crate::condition::is_signal;
+
 /// Delays written into a `specify` path (and into SDF) for one arc of a
 /// cell, with the point of the arc's tables they were taken at. Seconds
 /// and farads.
@@ -36,20 +39,22 @@ pub struct SpecifyDelays {
 }
 
 impl SpecifyDelays {
-    /// Look the delays up in arc `arc_index` of `cell` (`cell_rise` at
-    /// `transition_rise_s`, `cell_fall` at `transition_fall_s`, both at
-    /// `total_cap_f`). A point outside a table is an error.
+    /// Look the delays up in arc `arc_index` of `cell`: `cell_rise` at
+    /// (`transition_rise_s`, `total_cap_f`), `cell_fall` at
+    /// (`transition_fall_s`, `total_cap_fall_f`). A point outside a table is
+    /// an error.
     pub fn from_tables(
         cell: &CellModel,
         arc_index: usize,
         transition_rise_s: f64,
         transition_fall_s: f64,
         total_cap_f: f64,
+        total_cap_fall_f: f64,
     ) -> Result<SpecifyDelays> {
         let arc = cell.arcs.get(arc_index).ok_or_else(|| {
             Error::Check { check: "specify".into(), msg: format!("cell {} has no arc #{arc_index}", cell.name) }
         })?;
-        let (rise, fall) = liberty_delays(cell, arc, transition_rise_s, transition_fall_s, total_cap_f, total_cap_f)?;
+        let (rise, fall) = liberty_delays(cell, arc, transition_rise_s, transition_fall_s, total_cap_f, total_cap_fall_f)?;
         Ok(SpecifyDelays {
             pin: arc.pin.clone(),
             related_pin: arc.related_pin.clone(),
@@ -59,7 +64,7 @@ impl SpecifyDelays {
             input_transition_rise_s: transition_rise_s,
             input_transition_fall_s: transition_fall_s,
             total_cap_f,
-            total_cap_fall_f: total_cap_f,
+            total_cap_fall_f,
         })
     }
 
@@ -111,7 +116,7 @@ impl SpecifyDelays {
 }
 
 /// `cell_rise` at (`tr_rise`, `cap_rise`) and `cell_fall` at (`tr_fall`, `cap_fall`).
-pub fn liberty_delays(cell: &CellModel, arc: &TimingArc, tr_rise: f64, tr_fall: f64, cap_rise: f64, cap_fall: f64) -> Result<(f64, f64)> {
+fn liberty_delays(cell: &CellModel, arc: &TimingArc, tr_rise: f64, tr_fall: f64, cap_rise: f64, cap_fall: f64) -> Result<(f64, f64)> {
     let missing = |what: &str| Error::Check {
         check: "specify".into(),
         msg: format!("cell {} arc {} -> {} has no {what} table", cell.name, arc.related_pin, arc.pin),
@@ -121,110 +126,6 @@ pub fn liberty_delays(cell: &CellModel, arc: &TimingArc, tr_rise: f64, tr_fall: 
     Ok((rise, fall))
 }
 
-/// One pin held at a constant: `signal` is a scalar pin (`SLOW`) or a bus
-/// bit (`DM[2]`).
-#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
-pub struct Literal {
-    pub signal: String,
-    pub value: bool,
-}
-
-fn cond_err(what: &str, text: &str, msg: impl std::fmt::Display) -> Error {
-    Error::Check { check: "condition".into(), msg: format!("{what} \"{text}\": {msg}") }
-}
-
-/// A pin name or bus bit: `NAME` or `NAME[digits]`.
-fn is_signal(s: &str) -> bool {
-    let (base, bit) = match s.find('[') {
-        Some(i) => (&s[..i], Some(&s[i..])),
-        None => (s, None),
-    };
-    let base_ok = base.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_')
-        && base.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-    let bit_ok = match bit {
-        None => true,
-        Some(b) => {
-            b.len() > 2 && b.ends_with(']') && b[1..b.len() - 1].chars().all(|c| c.is_ascii_digit())
-        }
-    };
-    base_ok && bit_ok
-}
-
-fn strip_outer_parens(t: &str) -> &str {
-    let t = t.trim();
-    if t.starts_with('(') && t.ends_with(')') {
-        // only when the two parentheses enclose the whole expression
-        let inner = &t[1..t.len() - 1];
-        if !inner.contains('(') && !inner.contains(')') {
-            return inner.trim();
-        }
-    }
-    t
-}
-
-fn insert_literal(out: &mut Vec<Literal>, what: &str, text: &str, signal: &str, value: bool) -> Result<()> {
-    if !is_signal(signal) {
-        return Err(cond_err(what, text, format!("`{signal}` is not a pin or bus bit")));
-    }
-    if out.iter().any(|l| l.signal == signal) {
-        return Err(cond_err(what, text, format!("`{signal}` appears twice")));
-    }
-    out.push(Literal { signal: signal.to_string(), value });
-    Ok(())
-}
-
-/// Parse an SDF / Verilog condition made only of `&`-joined comparisons
-/// `SIG==1'b0` / `SIG==1'b1` (bare `SIG`, `!SIG` and `~SIG` are accepted
-/// too). Anything else is an error: napin writes no other form.
-pub fn parse_sdf_cond(text: &str) -> Result<Vec<Literal>> {
-    let what = "sdf_cond";
-    let inner = strip_outer_parens(text);
-    if inner.is_empty() {
-        return Err(cond_err(what, text, "empty"));
-    }
-    let mut out = Vec::new();
-    for term in inner.split("&&").flat_map(|t| t.split('&')) {
-        let t = strip_outer_parens(term);
-        if t.is_empty() {
-            return Err(cond_err(what, text, "empty term"));
-        }
-        if let Some((lhs, rhs)) = t.split_once("==") {
-            let value = match rhs.trim() {
-                "1'b1" | "1'B1" => true,
-                "1'b0" | "1'B0" => false,
-                other => return Err(cond_err(what, text, format!("`{other}` is not 1'b0 or 1'b1"))),
-            };
-            insert_literal(&mut out, what, text, lhs.trim(), value)?;
-        } else if let Some(s) = t.strip_prefix('!').or_else(|| t.strip_prefix('~')) {
-            insert_literal(&mut out, what, text, s.trim(), false)?;
-        } else {
-            insert_literal(&mut out, what, text, t, true)?;
-        }
-    }
-    Ok(out)
-}
-
-/// Parse a Liberty `when` made only of `&`- (or `*`-) joined pin literals
-/// `SIG` / `!SIG`.
-pub fn parse_when(text: &str) -> Result<Vec<Literal>> {
-    let what = "when";
-    let inner = strip_outer_parens(text);
-    if inner.is_empty() {
-        return Err(cond_err(what, text, "empty"));
-    }
-    let mut out = Vec::new();
-    for term in inner.split(['&', '*']) {
-        let t = strip_outer_parens(term);
-        if t.is_empty() {
-            return Err(cond_err(what, text, "empty term"));
-        }
-        match t.strip_prefix('!') {
-            Some(s) => insert_literal(&mut out, what, text, s.trim(), false)?,
-            None => insert_literal(&mut out, what, text, t, true)?,
-        }
-    }
-    Ok(out)
-}
 
 /// The pin literals of an arc's condition. Its `when` and its `sdf_cond`
 /// must name the same pins at the same values (in any order).

@@ -210,7 +210,7 @@ fn table_errors_and_transposed_templates() {
 /// header reads, except the pwrdetv2 and sio_macro files: those carry stray
 /// ` *` lines after their licence comment (lines 18-20); OpenSTA 3.1 and
 /// Yosys 0.69 also stop with a syntax error at line 18 of the sio_macro tt
-/// 025C file (run by hand, not by this test). The parser must report
+/// 025C file (liberty_tools.rs runs them on it). The parser must report
 /// exactly that defect for them, with line and token.
 #[test]
 fn kit_fd_io_typical_libraries_parse() {

@@ -170,3 +170,16 @@ fn a_missing_tool_fails() {
     let e = run_tool("napin_no_such_tool", &["-v"], &dir, std::time::Duration::from_secs(5)).expect_err("missing tool");
     assert!(e.contains("napin_no_such_tool"), "{e}");
 }
+
+/// The kit's sio_macro tt 025C Liberty stops OpenSTA and Yosys at its line
+/// 18, the stray ` *` line napin's parser also reports (liberty_kit.rs); the
+/// README's kit finding cites this test.
+#[test]
+fn kit_sio_macro_library_stops_opensta_and_yosys_at_line_18() {
+    let lib = pdk_root().join("sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_sio_macro_tt_025C_1v80_3v30.lib");
+    assert!(lib.is_file(), "{}", lib.display());
+    let e = sta_reads(&lib, "", &scratch("sta_sio_macro")).expect_err("OpenSTA must stop");
+    assert!(e.contains("line 18, syntax error"), "{e}");
+    let e = yosys_reads(&lib, "", &scratch("yosys_sio_macro")).expect_err("Yosys must stop");
+    assert!(e.contains("Syntax error in liberty file on line 18"), "{e}");
+}

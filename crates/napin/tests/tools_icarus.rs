@@ -4,20 +4,14 @@ mod tools_common;
 use napin::checks::icarus::{icarus_run_model, icarus_specify, icarus_specify_with, icarus_verdict, parse_vvp, ICARUS_TOL_S};
 use napin::checks::Tools;
 use napin::model::Edge;
-use napin::verilog::{write_pad_model, SpecifyDelays};
+use napin::verilog::write_pad_model;
 use std::path::Path;
 use tools_common::*;
-
-/// A point inside the sample's tables and off their grid in both axes,
-/// with different input transitions for the two edges.
-fn delays() -> SpecifyDelays {
-    SpecifyDelays::from_tables(&sample_cell(), 0, 0.05e-9, 0.07e-9, 12e-12).unwrap()
-}
 
 #[test]
 fn the_model_reproduces_the_liberty_delays() {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     let dir = run_dir("icarus_ok");
     let r = icarus_specify(&cell, &d, &dir).unwrap();
     let v = icarus_verdict(&r, &cell, &d).unwrap();
@@ -35,7 +29,7 @@ fn the_model_reproduces_the_liberty_delays() {
 /// `fall_off`: the verdict per edge.
 fn verdict_with_offsets(name: &str, rise_off: f64, fall_off: f64) -> Vec<(Edge, bool)> {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     let mut written = d.clone();
     written.rise_s += rise_off;
     written.fall_s += fall_off;
@@ -67,7 +61,7 @@ fn a_delay_1p5_ps_off_fails_on_that_edge_and_0p5_ps_off_passes() {
 #[test]
 fn a_model_with_rise_and_fall_swapped_fails() {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     let good = write_pad_model(&cell, &d).unwrap();
     let pair = format!("({}, {})", napin::verilog::ns6(d.rise_s), napin::verilog::ns6(d.fall_s));
     let swapped_pair = format!("({}, {})", napin::verilog::ns6(d.fall_s), napin::verilog::ns6(d.rise_s));
@@ -86,7 +80,7 @@ fn a_model_with_rise_and_fall_swapped_fails() {
 #[test]
 fn a_model_whose_path_condition_is_not_the_arcs_fails() {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     let good = write_pad_model(&cell, &d).unwrap();
     assert!(good.contains("(SLOW == 1'b0)"));
     let bad = good.replace("(SLOW == 1'b0)", "(SLOW == 1'b1)");
@@ -98,11 +92,11 @@ fn a_model_whose_path_condition_is_not_the_arcs_fails() {
 fn a_path_without_iverilog_fails() {
     let dir = run_dir("icarus_no_tools");
     let tools = Tools { path: Some(empty_path_dir("icarus").into_os_string()), ..Tools::default() };
-    let e = icarus_specify_with(&tools, &sample_cell(), &delays(), &dir).unwrap_err();
+    let e = icarus_specify_with(&tools, &sample_cell(), &sample_delays(), &dir).unwrap_err();
     assert!(e.to_string().contains("iverilog") && e.to_string().contains("not found"), "{e}");
     // an emptied PATH
     let tools = Tools { path: Some("".into()), ..Tools::default() };
-    assert!(icarus_specify_with(&tools, &sample_cell(), &delays(), &dir).is_err());
+    assert!(icarus_specify_with(&tools, &sample_cell(), &sample_delays(), &dir).is_err());
 }
 
 fn which(tool: &str) -> std::path::PathBuf {
@@ -124,7 +118,7 @@ fn fake_vvp_path(name: &str, out: &str) -> std::ffi::OsString {
 #[test]
 fn garbled_vvp_output_fails() {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     // a real output of this check, to garble
     let ok = icarus_specify(&cell, &d, &run_dir("icarus_for_garbling")).unwrap();
     let good = ok.raw_log.clone();

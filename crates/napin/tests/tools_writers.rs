@@ -6,14 +6,10 @@ use napin::verilog::{write_pad_model, write_ring, Literal, RingPlan, SpecifyDela
 use std::path::Path;
 use tools_common::*;
 
-fn delays() -> SpecifyDelays {
-    SpecifyDelays::from_tables(&sample_cell(), 0, 0.05e-9, 0.07e-9, 12e-12).unwrap()
-}
-
 #[test]
 fn the_model_declares_every_port_and_the_arcs_specify_path() {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     let v = write_pad_model(&cell, &d).unwrap();
     assert!(v.contains("`timescale 1ns/1fs"));
     assert!(v.contains("module sky130_fd_io__top_gpiov2 ("));
@@ -42,7 +38,7 @@ fn the_specify_condition_and_pins_come_from_the_cell_model() {
     let mut cell = sample_cell();
     cell.arcs[0].when = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW & VTRIP_SEL".into();
     cell.arcs[0].sdf_cond = "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 & VTRIP_SEL==1'b1".into();
-    let d = SpecifyDelays::from_tables(&cell, 0, 0.05e-9, 0.07e-9, 12e-12).unwrap();
+    let d = SpecifyDelays::from_tables(&cell, 0, 0.05e-9, 0.07e-9, 12e-12, 12e-12).unwrap();
     let v = write_pad_model(&cell, &d).unwrap();
     assert!(v.contains("(SLOW == 1'b0) && (VTRIP_SEL == 1'b1)) (OUT => PAD)"), "{v}");
     let sdf = write_ring_sdf(&cell, "u_pad", &d, "napin_ring").unwrap();
@@ -51,7 +47,7 @@ fn the_specify_condition_and_pins_come_from_the_cell_model() {
 
 #[test]
 fn the_model_writer_refuses_what_it_cannot_write_truly() {
-    let d = delays();
+    let d = sample_delays();
     // when and sdf_cond that disagree
     let mut cell = sample_cell();
     cell.arcs[0].sdf_cond = cell.arcs[0].sdf_cond.replace("SLOW==1'b0", "SLOW==1'b1");
@@ -89,15 +85,15 @@ fn the_model_writer_refuses_what_it_cannot_write_truly() {
 #[test]
 fn delays_outside_the_tables_are_an_error() {
     let cell = sample_cell();
-    assert!(SpecifyDelays::from_tables(&cell, 0, 5e-9, 0.07e-9, 12e-12).is_err());
-    assert!(SpecifyDelays::from_tables(&cell, 0, 0.05e-9, 0.07e-9, 60e-12).is_err());
-    assert!(SpecifyDelays::from_tables(&cell, 1, 0.05e-9, 0.07e-9, 12e-12).is_err());
+    assert!(SpecifyDelays::from_tables(&cell, 0, 5e-9, 0.07e-9, 12e-12, 12e-12).is_err());
+    assert!(SpecifyDelays::from_tables(&cell, 0, 0.05e-9, 0.07e-9, 60e-12, 60e-12).is_err());
+    assert!(SpecifyDelays::from_tables(&cell, 1, 0.05e-9, 0.07e-9, 12e-12, 12e-12).is_err());
 }
 
 #[test]
 fn the_sdf_reads_back_as_written() {
     let cell = sample_cell();
-    let d = delays();
+    let d = sample_delays();
     let text = write_ring_sdf(&cell, "u_pad", &d, "napin_ring").unwrap();
     assert!(text.contains("(TIMESCALE 1ns)") && text.contains("(SDFVERSION \"3.0\")"));
     let io = read_iopaths(Path::new("ring.sdf"), &text).unwrap();
@@ -115,7 +111,7 @@ fn the_sdf_reads_back_as_written() {
 
 #[test]
 fn a_garbled_sdf_does_not_read_back() {
-    let text = write_ring_sdf(&sample_cell(), "u_pad", &delays(), "napin_ring").unwrap();
+    let text = write_ring_sdf(&sample_cell(), "u_pad", &sample_delays(), "napin_ring").unwrap();
     let f = Path::new("ring.sdf");
     let io_line = text.lines().find(|l| l.contains("(IOPATH")).unwrap().to_string();
     for (what, bad) in [

@@ -1,7 +1,8 @@
 //! Gates over several pins, tables and points: one item past its limit,
 //! on each side and for each term of the verdict (relative and absolute),
 //! fails that item alone; removed inputs fail.
-use napin::model::{CellModel, PinDecl, Table2, TimingArc};
+mod verify_common;
+use napin::model::{CellModel, PinDecl, Table2};
 use napin::verify::gate::{self, Verdict};
 use napin::verify::independent::{judge, RefCap, RefPoint};
 
@@ -20,44 +21,15 @@ fn table(k: f64) -> Table2 {
 }
 
 fn pin(name: &str, r: f64, fl: f64) -> PinDecl {
-    PinDecl {
-        name: name.into(),
-        direction: "input".into(),
-        related_power_pin: "VCCD".into(),
-        related_ground_pin: "VSSD".into(),
-        is_pad: false,
-        function: None,
-        three_state: None,
-        capacitance_f: Some(0.5 * (r + fl)),
-        rise_capacitance_f: Some(r),
-        fall_capacitance_f: Some(fl),
-        signal_voltage_type: None,
-    }
+    verify_common::pin(name, Some(0.5 * (r + fl)), r, fl)
 }
 
 fn cell() -> CellModel {
-    CellModel {
-        name: "pad".into(),
-        area: 1.0,
-        pad_cell: true,
-        dont_use: true,
-        dont_touch: true,
-        pg_pins: vec![],
-        pins: vec![pin("PAD", 0.60e-12, 0.58e-12), pin("OUT", 1.0e-15, 1.2e-15)],
-        buses: vec![],
-        arcs: vec![TimingArc {
-            pin: "PAD".into(),
-            related_pin: "OUT".into(),
-            timing_type: "combinational".into(),
-            timing_sense: "positive_unate".into(),
-            when: "!OE_N".into(),
-            sdf_cond: "OE_N==1'b0".into(),
-            cell_rise: Some(table(1.0)),
-            cell_fall: Some(table(1.1)),
-            rise_transition: Some(table(0.5)),
-            fall_transition: Some(table(0.4)),
-        }],
-    }
+    verify_common::cell(
+        vec![pin("PAD", 0.60e-12, 0.58e-12), pin("OUT", 1.0e-15, 1.2e-15)],
+        "!OE_N",
+        [table(1.0), table(1.1), table(0.5), table(0.4)],
+    )
 }
 
 fn refs() -> (Vec<RefCap>, Vec<RefPoint>) {

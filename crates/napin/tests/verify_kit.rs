@@ -2,7 +2,9 @@
 //! or fails on its own median; one entry past 25 % on either side fails
 //! alone; a missing kit entry is an error, never a pass.
 use napin::liberty::{self, KitLib};
-use napin::model::{CellModel, PinDecl, Table2, TimingArc};
+mod verify_common;
+use verify_common::pin;
+use napin::model::{CellModel, Table2};
 use napin::verify::kit::judge;
 
 fn kit() -> KitLib {
@@ -22,45 +24,12 @@ fn ours(k: f64, s: f64) -> Table2 {
     Table2::new(i1.iter().map(|x| x * 1e-9).collect(), i2.iter().map(|y| y * 1e-12).collect(), v).unwrap()
 }
 
-fn pin(name: &str, c: Option<f64>, r: f64, fl: f64) -> PinDecl {
-    PinDecl {
-        name: name.into(),
-        direction: "input".into(),
-        related_power_pin: "VCCD".into(),
-        related_ground_pin: "VSSD".into(),
-        is_pad: false,
-        function: None,
-        three_state: None,
-        capacitance_f: c,
-        rise_capacitance_f: Some(r),
-        fall_capacitance_f: Some(fl),
-        signal_voltage_type: None,
-    }
-}
-
 fn cell(scale: [f64; 4], out_rise: f64) -> CellModel {
-    CellModel {
-        name: "pad".into(),
-        area: 1.0,
-        pad_cell: true,
-        dont_use: true,
-        dont_touch: true,
-        pg_pins: vec![],
-        pins: vec![pin("OUT", Some(10e-15), out_rise, 9e-15), pin("PAD", Some(1e-12), 1e-12, 1e-12)],
-        buses: vec![],
-        arcs: vec![TimingArc {
-            pin: "PAD".into(),
-            related_pin: "OUT".into(),
-            timing_type: "combinational".into(),
-            timing_sense: "positive_unate".into(),
-            when: "( !OE_N )".into(),
-            sdf_cond: "OE_N==1'b0".into(),
-            cell_rise: Some(ours(1.0, scale[0])),
-            cell_fall: Some(ours(1.2, scale[1])),
-            rise_transition: Some(ours(0.5, scale[2])),
-            fall_transition: Some(ours(0.4, scale[3])),
-        }],
-    }
+    verify_common::cell(
+        vec![pin("OUT", Some(10e-15), out_rise, 9e-15), pin("PAD", Some(1e-12), 1e-12, 1e-12)],
+        "( !OE_N )",
+        [ours(1.0, scale[0]), ours(1.2, scale[1]), ours(0.5, scale[2]), ours(0.4, scale[3])],
+    )
 }
 
 fn failing(c: &CellModel) -> Vec<String> {

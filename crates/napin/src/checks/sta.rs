@@ -587,13 +587,7 @@ pub fn ring_delays(cell: &CellModel, arc_index: usize, report: &RingReport) -> R
     let f = &report.liberty[&Edge::Fall];
     // each edge at its own load: OpenSTA adds the pad pin's own
     // rise_capacitance or fall_capacitance to the external load
-    let mut d = SpecifyDelays::from_tables(cell, arc_index, r.input_transition_s, f.input_transition_s, r.total_cap_f)?;
-    let arc = cell.arcs.get(arc_index).ok_or_else(|| err(format!("no arc #{arc_index}")))?;
-    let (rise, fall) = crate::verilog::liberty_delays(cell, arc, r.input_transition_s, f.input_transition_s, r.total_cap_f, f.total_cap_f)?;
-    d.rise_s = rise;
-    d.fall_s = fall;
-    d.total_cap_fall_f = f.total_cap_f;
-    Ok(d)
+    SpecifyDelays::from_tables(cell, arc_index, r.input_transition_s, f.input_transition_s, r.total_cap_f, f.total_cap_f)
 }
 
 /// One edge of a verdict.

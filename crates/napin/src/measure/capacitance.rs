@@ -2,7 +2,7 @@
 //! integrated between the header's slew thresholds, divided by the voltage
 //! swing between them (the specification's first invariant). Rise and fall
 //! are separate runs of the same ramp, up then down.
-use crate::deck::{self, num};
+use crate::deck::{num, Slots};
 use crate::error::{Error, Result};
 use crate::model::PinCap;
 use crate::runner::{Job, RunResult};
@@ -70,48 +70,54 @@ pub fn times(s: &Setup, ramp: f64) -> Times {
     Times { r0, r1, f0, f1, rlo: r0 + lo_r * ramp, rhi: r0 + hi_r * ramp, flo: f0 + (1.0 - hi_f) * ramp, fhi: f0 + (1.0 - lo_f) * ramp, stop: f1 + 1e-9 }
 }
 
-/// The deck for one case, filled from `templates/cap_charge.sp`.
-pub fn job(s: &Setup, case: &CapCase, netlist: &std::path::Path, name_suffix: &str) -> Result<Job> {
-    let (tpath, text) = deck::load("cap_charge.sp")?;
+/// The stimulus of a capacitance deck, shared by napin's decks and the
+/// reference decks of the independent check (which integrate it their own
+/// way): the ideal ramp on the pin, the rest of the pad as `case` sets it,
+/// the integration windows between the slew thresholds, and a largest time
+/// step of the ramp over `steps_per_ramp`.
+pub fn stimulus(s: &Setup, case: &CapCase, steps_per_ramp: f64) -> Result<Slots> {
     let p = s.pin(&case.pin)?;
     let ramp = s.cfg.capacitance.ramp_s;
     let t = times(s, ramp);
     let (lo, hi) = s.slew_fracs(true);
-    let mut v = BTreeMap::new();
-    let mut put = |k: &str, x: String| {
-        v.insert(k.to_string(), x);
-    };
-    put("PIN", case.pin.clone());
-    put("CELL", s.cfg.pad.clone());
-    put("RAMP_S", num(ramp));
-    put("LO_PCT", format!("{}", lo * 100.0));
-    put("HI_PCT", format!("{}", hi * 100.0));
-    put("CONDITION", case.condition.clone());
-    put("MODELS", s.models.display().to_string());
-    put("NETLIST", netlist.display().to_string());
-    put("TEMP_C", format!("{}", s.corner.temperature_c));
-    put("BIAS", s.bias(&case.levels, &[case.pin.as_str()])?);
-    put("PIN_NODE", p.node.clone());
-    put("V0", num(p.v_low));
-    put("V1", num(p.v_high));
-    put("T_R0", num(t.r0));
-    put("T_R1", num(t.r1));
-    put("T_F0", num(t.f0));
-    put("T_F1", num(t.f1));
+    let mut v = Slots::default();
+    v.put("PIN", case.pin.as_str());
+    v.put("CELL", s.cfg.pad.as_str());
+    v.put("LO_PCT", format!("{}", lo * 100.0));
+    v.put("HI_PCT", format!("{}", hi * 100.0));
+    v.put("CONDITION", case.condition.as_str());
+    v.put("MODELS", s.models.display().to_string());
+    v.put("TEMP_C", format!("{}", s.corner.temperature_c));
+    v.put("BIAS", s.bias(&case.levels, &[case.pin.as_str()])?);
+    v.put("PIN_NODE", p.node.as_str());
+    v.num("V0", p.v_low);
+    v.num("V1", p.v_high);
+    v.num("T_R0", t.r0);
+    v.num("T_R1", t.r1);
+    v.num("T_F0", t.f0);
+    v.num("T_F1", t.f1);
     let mut loads = String::new();
     for (i, (pin, c)) in case.loads.iter().enumerate() {
         loads.push_str(&format!("C_LOAD{i} {} 0 {}\n", s.pin(pin)?.node, num(*c)));
     }
-    put("LOADS", loads);
-    put("INSTANCE", s.instance());
-    put("TSTEP", num(ramp / STEPS_PER_RAMP));
-    put("TSTOP", num(t.stop));
-    put("T_RLO", num(t.rlo));
-    put("T_RHI", num(t.rhi));
-    put("T_FLO", num(t.flo));
-    put("T_FHI", num(t.fhi));
-    let deck = deck::fill(&tpath, &text, &v)?;
-    Ok(Job { name: format!("cap_{}{}", case.pin, name_suffix), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
+    v.put("LOADS", loads);
+    v.put("INSTANCE", s.instance());
+    v.num("TSTEP", ramp / steps_per_ramp);
+    v.num("TSTOP", t.stop);
+    v.num("T_RLO", t.rlo);
+    v.num("T_RHI", t.rhi);
+    v.num("T_FLO", t.flo);
+    v.num("T_FHI", t.fhi);
+    Ok(v)
+}
+
+/// The deck for one case, filled from `templates/cap_charge.sp`.
+pub fn job(s: &Setup, case: &CapCase, netlist: &std::path::Path) -> Result<Job> {
+    let mut v = stimulus(s, case, STEPS_PER_RAMP)?;
+    v.num("RAMP_S", s.cfg.capacitance.ramp_s);
+    v.put("NETLIST", netlist.display().to_string());
+    let deck = v.fill_template("cap_charge.sp")?;
+    Ok(Job { name: format!("cap_{}", case.pin), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
 }
 
 /// Capacitance from the delivered charge: C = -q / dv for each edge, where

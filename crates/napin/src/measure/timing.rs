@@ -3,7 +3,7 @@
 //! from the input's crossing of the header's input threshold to the
 //! output's crossing of its output threshold; transition is the time
 //! between the slew thresholds divided by `slew_derate_from_library`.
-use crate::deck::{self, num};
+use crate::deck::Slots;
 use crate::error::{Error, Result};
 use crate::runner::{Job, RunResult};
 use crate::setup::Setup;
@@ -14,6 +14,9 @@ pub const T_START_S: f64 = 1e-9;
 /// Window per edge: a fixed part plus a part per farad of total load.
 pub const WINDOW_FIXED_S: f64 = 8e-9;
 pub const WINDOW_PER_F: f64 = 0.25e-9 / 1e-12;
+/// The run goes on this long after the end of window 2, where the output
+/// level is measured, so that the measurement point lies inside the run.
+pub const T_TAIL_S: f64 = 1e-9;
 /// Largest time step: the window over this count, within the bounds below.
 pub const STEPS_PER_WINDOW: f64 = 400.0;
 pub const TSTEP_MIN_S: f64 = 10e-12;
@@ -45,67 +48,65 @@ pub fn window(total_cap_f: f64) -> f64 {
     WINDOW_FIXED_S + WINDOW_PER_F * total_cap_f
 }
 
-/// The deck for one (input transition, load) point. `pad_cap_f` is the
-/// pad's own capacitance, used only to size the window.
-pub fn job(s: &Setup, netlist: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64, steps_per_window: f64, name: &str) -> Result<Job> {
-    let (tpath, text) = deck::load("arc_delay.sp")?;
-    let deck = fill(s, &tpath, &text, netlist, slew_s, load_f, pad_cap_f, steps_per_window)?;
-    Ok(Job { name: name.to_string(), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
-}
-
-#[allow(clippy::too_many_arguments)]
-pub fn fill(s: &Setup, tpath: &Path, text: &str, netlist: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64, steps_per_window: f64) -> Result<String> {
+/// The stimulus of an arc deck, shared by napin's decks and the reference
+/// decks of the independent check (which measure it their own way): the
+/// related pin ramps up at `T1` and down at `T2 = T1 + window`, the output
+/// carries `load_f`, window 2 ends at `T_END`, and the run stops
+/// `T_TAIL_S` after it. `pad_cap_f` only sizes the window. The largest time
+/// step is the window over `steps_per_window`, within `tstep_bounds`.
+pub fn stimulus(s: &Setup, slew_s: f64, load_f: f64, pad_cap_f: f64, steps_per_window: f64, tstep_bounds: (f64, f64)) -> Result<Slots> {
     let h = &s.header;
-    let out = s.pin(&s.cfg.arc.pin)?;
     let inp = s.pin(&s.cfg.arc.related_pin)?;
-    let (lo_r, hi_r) = s.slew_fracs(true);
-    let (lo_f, hi_f) = s.slew_fracs(false);
-    let ramp_r = slew_s * h.slew_derate_from_library / (hi_r - lo_r);
-    let ramp_f = slew_s * h.slew_derate_from_library / (hi_f - lo_f);
+    let ramp_r = s.ramp_of_slew(slew_s, true);
+    let ramp_f = s.ramp_of_slew(slew_s, false);
     let w = window(load_f + pad_cap_f);
     let t1 = T_START_S;
     let t2 = t1 + w;
-    let stop = t2 + w;
-    let tstep = (w / steps_per_window).clamp(TSTEP_MIN_S, TSTEP_MAX_S);
-    let (vi0, vi1) = (inp.v_low, inp.v_high);
+    let end = t2 + w;
+    let mut v = Slots::default();
+    v.put("RELATED", s.cfg.arc.related_pin.as_str());
+    v.put("PIN", s.cfg.arc.pin.as_str());
+    v.put("CELL", s.cfg.pad.as_str());
+    v.num("SLEW_S", slew_s);
+    v.num("RAMP_S", ramp_r);
+    v.num("LOAD_F", load_f);
+    v.put("MODELS", s.models.display().to_string());
+    v.put("TEMP_C", format!("{}", s.corner.temperature_c));
+    v.put("BIAS", s.bias(&BTreeMap::new(), &[s.cfg.arc.related_pin.as_str()])?);
+    v.put("RELATED_NODE", inp.node.as_str());
+    v.put("PIN_NODE", s.pin(&s.cfg.arc.pin)?.node.as_str());
+    v.num("VI0", inp.v_low);
+    v.num("VI1", inp.v_high);
+    v.num("T1", t1);
+    v.num("T1E", t1 + ramp_r);
+    v.num("T2", t2);
+    v.num("T2E", t2 + ramp_f);
+    v.put("INSTANCE", s.instance());
+    v.num("TSTEP", (w / steps_per_window).clamp(tstep_bounds.0, tstep_bounds.1));
+    v.num("T_END", end);
+    v.num("TSTOP", end + T_TAIL_S);
+    v.num("VIN_TH_RISE", Setup::level(h.input_threshold_pct_rise, inp.v_low, inp.v_high));
+    v.num("VIN_TH_FALL", Setup::level(h.input_threshold_pct_fall, inp.v_low, inp.v_high));
+    Ok(v)
+}
+
+/// The deck for one (input transition, load) point, filled from
+/// `templates/arc_delay.sp`. `pad_cap_f` is the pad's own capacitance,
+/// used only to size the window.
+pub fn job(s: &Setup, netlist: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64, steps_per_window: f64, name: &str) -> Result<Job> {
+    let h = &s.header;
+    let out = s.pin(&s.cfg.arc.pin)?;
     let (vo0, vo1) = (out.v_low, out.v_high);
-    let at = |pct: f64, a: f64, b: f64| a + pct / 100.0 * (b - a);
-    let mut v = BTreeMap::new();
-    let mut put = |k: &str, x: String| {
-        v.insert(k.to_string(), x);
-    };
-    put("RELATED", s.cfg.arc.related_pin.clone());
-    put("PIN", s.cfg.arc.pin.clone());
-    put("CELL", s.cfg.pad.clone());
-    put("SLEW_S", num(slew_s));
-    put("RAMP_S", num(ramp_r));
-    put("LOAD_F", num(load_f));
-    put("MODELS", s.models.display().to_string());
-    put("NETLIST", netlist.display().to_string());
-    put("TEMP_C", format!("{}", s.corner.temperature_c));
-    put("BIAS", s.bias(&BTreeMap::new(), &[s.cfg.arc.related_pin.as_str()])?);
-    put("RELATED_NODE", inp.node.clone());
-    put("PIN_NODE", out.node.clone());
-    put("VI0", num(vi0));
-    put("VI1", num(vi1));
-    put("T1", num(t1));
-    put("T1E", num(t1 + ramp_r));
-    put("T2", num(t2));
-    put("T2E", num(t2 + ramp_f));
-    put("INSTANCE", s.instance());
-    put("TSTEP", num(tstep));
-    put("TSTOP", num(stop));
-    // a hair before the stop time, which ngspice may round past
-    put("T_END", num(stop - 1e-12));
-    put("VIN_TH_RISE", num(at(h.input_threshold_pct_rise, vi0, vi1)));
-    put("VIN_TH_FALL", num(at(h.input_threshold_pct_fall, vi0, vi1)));
-    put("VO_TH_RISE", num(at(h.output_threshold_pct_rise, vo0, vo1)));
-    put("VO_SLO_RISE", num(at(h.slew_lower_threshold_pct_rise, vo0, vo1)));
-    put("VO_SHI_RISE", num(at(h.slew_upper_threshold_pct_rise, vo0, vo1)));
-    put("VO_TH_FALL", num(at(h.output_threshold_pct_fall, vo0, vo1)));
-    put("VO_SLO_FALL", num(at(h.slew_lower_threshold_pct_fall, vo0, vo1)));
-    put("VO_SHI_FALL", num(at(h.slew_upper_threshold_pct_fall, vo0, vo1)));
-    deck::fill(tpath, text, &v)
+    let mut v = stimulus(s, slew_s, load_f, pad_cap_f, steps_per_window, (TSTEP_MIN_S, TSTEP_MAX_S))?;
+    v.put("NETLIST", netlist.display().to_string());
+    v.num("VO_TH_RISE", Setup::level(h.output_threshold_pct_rise, vo0, vo1));
+    v.num("VO_SLO_RISE", Setup::level(h.slew_lower_threshold_pct_rise, vo0, vo1));
+    v.num("VO_SHI_RISE", Setup::level(h.slew_upper_threshold_pct_rise, vo0, vo1));
+    v.num("VO_TH_FALL", Setup::level(h.output_threshold_pct_fall, vo0, vo1));
+    v.num("VO_SLO_FALL", Setup::level(h.slew_lower_threshold_pct_fall, vo0, vo1));
+    v.num("VO_SHI_FALL", Setup::level(h.slew_upper_threshold_pct_fall, vo0, vo1));
+    let deck = v.fill_template("arc_delay.sp")?;
+    Ok(Job { name: name.to_string(), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
 }
 
 /// Direction of the output in a window: `true` for rising. The output must

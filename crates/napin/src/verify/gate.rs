@@ -88,24 +88,12 @@ impl Verdict {
 /// Entries of a cell that carry a measured value, by id.
 pub fn measured_entries(cell: &CellModel) -> Vec<String> {
     let mut v = Vec::new();
-    for p in cell.pins.iter().chain(cell.buses.iter().flat_map(|b| b.pins.iter())) {
-        if p.capacitance_f.is_some() {
-            v.push(format!("{}:capacitance", p.name));
-        }
-        if p.rise_capacitance_f.is_some() {
-            v.push(format!("{}:rise_capacitance", p.name));
-        }
-        if p.fall_capacitance_f.is_some() {
-            v.push(format!("{}:fall_capacitance", p.name));
-        }
+    for p in cell.signal_pins() {
+        v.extend(p.caps().iter().filter(|(_, c)| c.is_some()).map(|(attr, _)| p.entry(attr)));
     }
     for a in &cell.arcs {
-        for (n, t) in [("cell_rise", &a.cell_rise), ("cell_fall", &a.cell_fall), ("rise_transition", &a.rise_transition), ("fall_transition", &a.fall_transition)] {
-            if t.is_some() {
-                v.push(format!("{}<-{}:{n}", a.pin, a.related_pin));
-            }
-        }
-        v.push(format!("{}<-{}:timing_sense", a.pin, a.related_pin));
+        v.extend(a.tables().iter().filter(|(_, t)| t.is_some()).map(|(n, _)| a.entry(n)));
+        v.push(a.entry("timing_sense"));
     }
     v
 }
@@ -116,7 +104,7 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
     let failed = |e: &str| verdicts.iter().any(|v| v.entry == e && !v.pass);
     let mut cell = candidate.clone();
     let mut removed = Vec::new();
-    for p in cell.pins.iter_mut().chain(cell.buses.iter_mut().flat_map(|b| b.pins.iter_mut())) {
+    for p in cell.signal_pins_mut() {
         for (attr, slot) in [
             ("capacitance", &mut p.capacitance_f),
             ("rise_capacitance", &mut p.rise_capacitance_f),
@@ -172,10 +160,6 @@ pub fn gate_released(released: &CellModel, verdicts: &[Verdict], checks: &[&str]
         for c in checks {
             let vs: Vec<&Verdict> = verdicts.iter().filter(|v| v.entry == e && v.check == *c).collect();
             if vs.is_empty() {
-                // the kit may have no entry to compare the timing sense with
-                if *c == "kit" && e.ends_with(":timing_sense") {
-                    continue;
-                }
                 bad.push(format!("{e}: no {c} verdict"));
             } else if let Some(v) = vs.iter().find(|v| !v.pass) {
                 bad.push(format!("{e}: {c} check failed ({:.4} against {}; {})", v.value, v.limit, v.detail));

@@ -4,14 +4,12 @@
 //! must be within the specification's 5 % or 2 ps (delay, transition) and
 //! 5 % or 0.2 fF (capacitance), whichever is larger; the timing sense read
 //! back from the waveforms must equal the written `timing_sense`.
-use crate::deck::{self, num};
 use crate::error::{Error, Result};
 use crate::measure::capacitance;
 use crate::model::{CellModel, TimingArc};
 use crate::runner::{Job, Runner};
 use crate::setup::Setup;
 use crate::verify::gate::{Limit, Verdict};
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// The specification's limits for unseen points.
@@ -106,51 +104,16 @@ pub fn arc_job(s: &Setup, over: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64,
     {
         return Err(Error::Check { check: "independent".into(), msg: "reference decks assume equal rise and fall output thresholds".into() });
     }
-    let (tpath, text) = deck::load("independent_arc.sp")?;
     let out = s.pin(&s.cfg.arc.pin)?;
-    let inp = s.pin(&s.cfg.arc.related_pin)?;
-    let ramp_r = s.ramp_of_slew(slew_s);
-    let (lo_f, hi_f) = s.slew_fracs(false);
-    let ramp_f = slew_s * h.slew_derate_from_library / (hi_f - lo_f);
-    let w = crate::measure::timing::window(load_f + pad_cap_f);
-    let t1 = crate::measure::timing::T_START_S;
-    let t2 = t1 + w;
-    let stop = t2 + w;
-    let at = |pct: f64, a: f64, b: f64| a + pct / 100.0 * (b - a);
-    let mut v = BTreeMap::new();
-    let mut put = |k: &str, x: String| {
-        v.insert(k.to_string(), x);
-    };
-    put("RELATED", s.cfg.arc.related_pin.clone());
-    put("PIN", s.cfg.arc.pin.clone());
-    put("CELL", s.cfg.pad.clone());
-    put("SLEW_S", num(slew_s));
-    put("RAMP_S", num(ramp_r));
-    put("LOAD_F", num(load_f));
-    put("MODELS", s.models.display().to_string());
-    put("OVERRIDES", over.display().to_string());
-    put("KIT_NETLIST", s.kit_netlist.display().to_string());
-    put("TEMP_C", format!("{}", s.corner.temperature_c));
-    put("BIAS", s.bias(&BTreeMap::new(), &[s.cfg.arc.related_pin.as_str()])?);
-    put("RELATED_NODE", inp.node.clone());
-    put("PIN_NODE", out.node.clone());
-    put("VI0", num(inp.v_low));
-    put("VI1", num(inp.v_high));
-    put("T1", num(t1));
-    put("T1E", num(t1 + ramp_r));
-    put("T2", num(t2));
-    put("T2E", num(t2 + ramp_f));
-    put("INSTANCE", s.instance());
-    put("TSTEP", num((w / STEPS_PER_WINDOW).clamp(5e-12, 200e-12)));
-    put("TSTOP", num(stop));
-    // a hair before the stop time, which ngspice may round past
-    put("T_END", num(stop - 1e-12));
-    put("VIN_TH_RISE", num(at(h.input_threshold_pct_rise, inp.v_low, inp.v_high)));
-    put("VIN_TH_FALL", num(at(h.input_threshold_pct_fall, inp.v_low, inp.v_high)));
-    put("VO_TH", num(at(h.output_threshold_pct_rise, out.v_low, out.v_high)));
-    put("VO_SLO", num(at(h.slew_lower_threshold_pct_rise, out.v_low, out.v_high)));
-    put("VO_SHI", num(at(h.slew_upper_threshold_pct_rise, out.v_low, out.v_high)));
-    let deck = deck::fill(&tpath, &text, &v)?;
+    // the same stimulus as napin's decks, on the kit's own netlist, with a
+    // finer time step; what is measured and how is this deck's own
+    let mut v = crate::measure::timing::stimulus(s, slew_s, load_f, pad_cap_f, STEPS_PER_WINDOW, (5e-12, 200e-12))?;
+    v.put("OVERRIDES", over.display().to_string());
+    v.put("KIT_NETLIST", s.kit_netlist.display().to_string());
+    v.num("VO_TH", Setup::level(h.output_threshold_pct_rise, out.v_low, out.v_high));
+    v.num("VO_SLO", Setup::level(h.slew_lower_threshold_pct_rise, out.v_low, out.v_high));
+    v.num("VO_SHI", Setup::level(h.slew_upper_threshold_pct_rise, out.v_low, out.v_high));
+    let deck = v.fill_template("independent_arc.sp")?;
     let meas = ["vstart", "vmid", "vend", "d1", "d2", "s1", "s2"].iter().map(|m| m.to_string()).collect();
     Ok(Job { name: name.to_string(), deck, meas })
 }
@@ -176,49 +139,18 @@ pub fn ref_point(s: &Setup, slew_s: f64, load_f: f64, r: &crate::runner::RunResu
 }
 
 pub fn cap_job(s: &Setup, over: &Path, case: &capacitance::CapCase) -> Result<Job> {
-    let (tpath, text) = deck::load("independent_cap.sp")?;
     let p = s.pin(&case.pin)?;
-    let ramp = s.cfg.capacitance.ramp_s;
-    let t = capacitance::times(s, ramp);
     let (lo_r, hi_r) = s.slew_fracs(true);
     let (lo_f, hi_f) = s.slew_fracs(false);
     let swing = p.v_high - p.v_low;
-    let mut v = BTreeMap::new();
-    let mut put = |k: &str, x: String| {
-        v.insert(k.to_string(), x);
-    };
-    put("PIN", case.pin.clone());
-    put("CELL", s.cfg.pad.clone());
-    put("LO_PCT", format!("{}", lo_r * 100.0));
-    put("HI_PCT", format!("{}", hi_r * 100.0));
-    put("CONDITION", case.condition.clone());
-    put("MODELS", s.models.display().to_string());
-    put("OVERRIDES", over.display().to_string());
-    put("KIT_NETLIST", s.kit_netlist.display().to_string());
-    put("TEMP_C", format!("{}", s.corner.temperature_c));
-    put("BIAS", s.bias(&case.levels, &[case.pin.as_str()])?);
-    put("PIN_NODE", p.node.clone());
-    put("V0", num(p.v_low));
-    put("V1", num(p.v_high));
-    put("T_R0", num(t.r0));
-    put("T_R1", num(t.r1));
-    put("T_F0", num(t.f0));
-    put("T_F1", num(t.f1));
-    let mut loads = String::new();
-    for (i, (pin, c)) in case.loads.iter().enumerate() {
-        loads.push_str(&format!("C_LOAD{i} {} 0 {}\n", s.pin(pin)?.node, num(*c)));
-    }
-    put("LOADS", loads);
-    put("INSTANCE", s.instance());
-    put("TSTEP", num(ramp / 200.0));
-    put("TSTOP", num(t.stop));
-    put("T_RLO", num(t.rlo));
-    put("T_RHI", num(t.rhi));
-    put("T_FLO", num(t.flo));
-    put("T_FHI", num(t.fhi));
-    put("DV_RISE", num((hi_r - lo_r) * swing));
-    put("DV_FALL", num((hi_f - lo_f) * swing));
-    let deck = deck::fill(&tpath, &text, &v)?;
+    // the same stimulus as napin's decks, on the kit's own netlist, with a
+    // finer time step; the charge and its division are this deck's own
+    let mut v = capacitance::stimulus(s, case, 200.0)?;
+    v.put("OVERRIDES", over.display().to_string());
+    v.put("KIT_NETLIST", s.kit_netlist.display().to_string());
+    v.num("DV_RISE", (hi_r - lo_r) * swing);
+    v.num("DV_FALL", (hi_f - lo_f) * swing);
+    let deck = v.fill_template("independent_cap.sp")?;
     Ok(Job { name: format!("ref_cap_{}", case.pin), deck, meas: vec!["cr".into(), "cf".into()] })
 }
 
@@ -252,9 +184,7 @@ pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint]
     let mut out = Vec::new();
     for rc in caps {
         let pin = cell
-            .pins
-            .iter()
-            .chain(cell.buses.iter().flat_map(|b| b.pins.iter()))
+            .signal_pins()
             .find(|p| p.name == rc.pin)
             .ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("cell has no pin {}", rc.pin) })?;
         let mean = 0.5 * (rc.rise_f + rc.fall_f);
@@ -263,7 +193,7 @@ pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint]
             ("rise_capacitance", pin.rise_capacitance_f, rc.rise_f),
             ("fall_capacitance", pin.fall_capacitance_f, rc.fall_f),
         ] {
-            let entry = format!("{}:{attr}", rc.pin);
+            let entry = pin.entry(attr);
             match ours {
                 Some(v) => out.push(Verdict::single("independent", &entry, v, reference, CAP_LIMIT, "F")),
                 None => return Err(Error::Check { check: "independent".into(), msg: format!("{entry} is not written") }),
@@ -274,10 +204,6 @@ pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint]
         out.extend(judge_arc(arc, pad_cap_f, pts)?);
     }
     Ok(out)
-}
-
-pub fn arc_entry(arc: &TimingArc, table: &str) -> String {
-    format!("{}<-{}:{table}", arc.pin, arc.related_pin)
 }
 
 pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint]) -> Result<Vec<Verdict>> {
@@ -292,7 +218,7 @@ pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint]) -> Result<Ve
         ("fall_transition", &arc.fall_transition, |p| p.fall_transition_s),
     ];
     for (name, t, get) in tables {
-        let entry = arc_entry(arc, name);
+        let entry = arc.entry(name);
         let t = t.as_ref().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{entry} is not written") })?;
         let mut pairs = Vec::new();
         for p in pts {
@@ -302,7 +228,7 @@ pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint]) -> Result<Ve
         out.push(Verdict::worst("independent", &entry, &pairs, DELAY_LIMIT, "s"));
     }
     // timing sense: every reference waveform must show the written sense
-    let entry = arc_entry(arc, "timing_sense");
+    let entry = arc.entry("timing_sense");
     let bad: Vec<String> = pts.iter().filter(|p| p.sense != arc.timing_sense).map(|p| format!("{} at ({:e}, {:e})", p.sense, p.slew_s, p.load_f)).collect();
     out.push(Verdict {
         check: "independent".into(),

@@ -37,8 +37,8 @@ fn verdict(entry: &str, errs: &[f64], detail: String) -> Result<Verdict> {
 pub fn judge(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader) -> Result<Vec<Verdict>> {
     let kcell = liberty::kit::find_cell(kit_lib, &cell.name)?;
     let mut out = Vec::new();
-    for p in cell.pins.iter().chain(cell.buses.iter().flat_map(|b| b.pins.iter())) {
-        if p.capacitance_f.is_none() && p.rise_capacitance_f.is_none() && p.fall_capacitance_f.is_none() {
+    for p in cell.signal_pins() {
+        if p.caps().iter().all(|(_, c)| c.is_none()) {
             continue;
         }
         let k = liberty::kit::pin_caps(kcell, &p.name, header)?;
@@ -56,44 +56,38 @@ pub fn judge(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader
                 } else {
                     "kit"
                 };
-                out.push(verdict(&format!("{}:{attr}", p.name), &[e], format!("ours {o:.6e} F, {src} {kv:.6e} F"))?);
+                out.push(verdict(&p.entry(attr), &[e], format!("ours {o:.6e} F, {src} {kv:.6e} F"))?);
             }
         }
     }
     for a in &cell.arcs {
         let g = liberty::kit::timing_group(kcell, &a.pin, &a.related_pin, &a.when)?;
-        for (name, t) in [("cell_rise", &a.cell_rise), ("cell_fall", &a.cell_fall), ("rise_transition", &a.rise_transition), ("fall_transition", &a.fall_transition)] {
+        for (name, t) in a.tables() {
             let Some(t) = t else { continue };
             let kt = liberty::kit::read_table(g, name, header)?;
-            let mut errs = Vec::new();
+            // signed relative error at every kit index point
+            let mut signed = Vec::new();
             for (i, &x1) in kt.index_1.iter().enumerate() {
                 for (j, &x2) in kt.index_2.iter().enumerate() {
                     let ours = t.interp(x1, x2).map_err(|e| Error::Check {
                         check: "kit".into(),
-                        msg: format!("{}<-{}:{name}: kit point ({x1:e}, {x2:e}) outside napin's grid: {e}", a.pin, a.related_pin),
+                        msg: format!("{}: kit point ({x1:e}, {x2:e}) outside napin's grid: {e}", a.entry(name)),
                     })?;
-                    errs.push((ours - kt.values[i][j]).abs() / kt.values[i][j].abs());
+                    signed.push((ours - kt.values[i][j]) / kt.values[i][j]);
                 }
             }
-            let signed: f64 = {
-                let mut s = 0.0;
-                for (i, &x1) in kt.index_1.iter().enumerate() {
-                    for (j, &x2) in kt.index_2.iter().enumerate() {
-                        s += (t.interp(x1, x2)? - kt.values[i][j]) / kt.values[i][j];
-                    }
-                }
-                s / errs.len() as f64
-            };
+            let errs: Vec<f64> = signed.iter().map(|e| e.abs()).collect();
+            let mean_signed = signed.iter().sum::<f64>() / signed.len() as f64;
             out.push(verdict(
-                &format!("{}<-{}:{name}", a.pin, a.related_pin),
+                &a.entry(name),
                 &errs,
-                format!("{} kit points; mean signed error {:+.1}%", errs.len(), signed * 100.0),
+                format!("{} kit points; mean signed error {:+.1}%", errs.len(), mean_signed * 100.0),
             )?);
         }
         let ks = liberty::kit::timing_attr(g, "timing_sense")?;
         out.push(Verdict {
             check: "kit".into(),
-            entry: format!("{}<-{}:timing_sense", a.pin, a.related_pin),
+            entry: a.entry("timing_sense"),
             value: if ks == a.timing_sense { 0.0 } else { 1.0 },
             limit: "same as the kit".into(),
             pass: ks == a.timing_sense,

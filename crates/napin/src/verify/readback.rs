@@ -12,7 +12,7 @@ pub fn read_back(path: &Path, like: &CellModel) -> Result<CellModel> {
     let lib = KitLib::open(path)?;
     let cell = liberty::kit::find_cell(&lib.root, &like.name)?;
     let mut out = like.clone();
-    for p in out.pins.iter_mut().chain(out.buses.iter_mut().flat_map(|b| b.pins.iter_mut())) {
+    for p in out.signal_pins_mut() {
         let k = liberty::kit::pin_caps(cell, &p.name, &lib.header)?;
         p.capacitance_f = k.capacitance_f;
         p.rise_capacitance_f = k.rise_capacitance_f;

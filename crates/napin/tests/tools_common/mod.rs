@@ -3,7 +3,7 @@
 #![allow(dead_code)]
 use napin::checks::Kit;
 use napin::model::CellModel;
-use napin::verilog::Literal;
+use napin::verilog::{Literal, SpecifyDelays};
 use std::path::{Path, PathBuf};
 
 pub fn cases() -> PathBuf {
@@ -59,4 +59,10 @@ pub fn patched_lib(dir: &Path, name: &str, from: &str, to: &str) -> PathBuf {
     let p = dir.join(name);
     std::fs::write(&p, text.replacen(from, to, 1)).unwrap();
     p
+}
+
+/// A point inside the sample's tables and off their grid in both axes,
+/// with different input transitions for the two edges.
+pub fn sample_delays() -> SpecifyDelays {
+    SpecifyDelays::from_tables(&sample_cell(), 0, 0.05e-9, 0.07e-9, 12e-12, 12e-12).unwrap()
 }
