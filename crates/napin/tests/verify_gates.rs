@@ -181,3 +181,14 @@ fn release_drops_only_failing_entries_and_the_gate_catches_a_released_miss() {
     // and an entry with no verdict at all fails it too
     assert!(gate::gate_released(&cell(), &[], &["independent"]).is_err());
 }
+
+#[test]
+fn a_delay_table_leaves_with_its_transition_table() {
+    let miss = Verdict { check: "kit".into(), entry: "PAD<-OUT:cell_fall".into(), value: 0.3, limit: String::new(), pass: false, detail: String::new() };
+    let (rel, removed) = gate::release(&cell(), &[miss]);
+    let a = &rel.arcs[0];
+    assert!(a.cell_fall.is_none() && a.fall_transition.is_none());
+    assert!(a.cell_rise.is_some() && a.rise_transition.is_some());
+    assert_eq!(removed.len(), 2);
+    assert!(removed[1].contains("fall_transition (passed, left out with PAD<-OUT:cell_fall)"), "{removed:?}");
+}

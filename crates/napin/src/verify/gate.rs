@@ -220,41 +220,6 @@ mod tests {
     }
 
     #[test]
-    fn a_delay_table_leaves_with_its_transition_table() {
-        use crate::model::{Table2, TimingArc};
-        let t = Table2::new(vec![0.0, 1.0], vec![0.0, 1.0], vec![vec![1.0, 2.0], vec![3.0, 4.0]]).unwrap();
-        let cell = CellModel {
-            name: "c".into(),
-            area: 1.0,
-            pad_cell: true,
-            dont_use: true,
-            dont_touch: true,
-            pg_pins: vec![],
-            pins: vec![],
-            buses: vec![],
-            arcs: vec![TimingArc {
-                pin: "PAD".into(),
-                related_pin: "OUT".into(),
-                timing_type: "combinational".into(),
-                timing_sense: "positive_unate".into(),
-                when: String::new(),
-                sdf_cond: String::new(),
-                cell_rise: Some(t.clone()),
-                cell_fall: Some(t.clone()),
-                rise_transition: Some(t.clone()),
-                fall_transition: Some(t),
-            }],
-        };
-        let miss = Verdict { check: "kit".into(), entry: "PAD<-OUT:cell_fall".into(), value: 0.3, limit: String::new(), pass: false, detail: String::new() };
-        let (rel, removed) = release(&cell, &[miss]);
-        let a = &rel.arcs[0];
-        assert!(a.cell_fall.is_none() && a.fall_transition.is_none());
-        assert!(a.cell_rise.is_some() && a.rise_transition.is_some());
-        assert_eq!(removed.len(), 2);
-        assert!(removed[1].contains("fall_transition (passed, left out with PAD<-OUT:cell_fall)"), "{removed:?}");
-    }
-
-    #[test]
     fn no_point_is_a_failure() {
         assert!(!Verdict::worst("t", "e", &[], L, "s").pass);
     }

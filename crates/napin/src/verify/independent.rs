@@ -78,16 +78,8 @@ fn word_param(line: &str, key: &str) -> Option<f64> {
     })
 }
 
-#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
-pub struct RefPoint {
-    pub slew_s: f64,
-    pub load_f: f64,
-    pub cell_rise_s: f64,
-    pub cell_fall_s: f64,
-    pub rise_transition_s: f64,
-    pub fall_transition_s: f64,
-    pub sense: String,
-}
+/// A reference point has the fields of a measured point of an arc.
+pub use crate::measure::timing::ArcPoint as RefPoint;
 
 #[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
 pub struct RefCap {
