@@ -102,6 +102,7 @@ fn run(pad: &str) -> Result<()> {
 
     // the candidate library: every measured entry
     let candidate = flow::cell_model(&s, &ch)?;
+    let commit = commit();
     let lib_out = |name: String, what: &str| LibraryOut {
         name,
         header: s.header.clone(),
@@ -109,11 +110,11 @@ fn run(pad: &str) -> Result<()> {
         comment: format!(
             "napin {what} library for {pad} at {}: values from napin's own ngspice runs on the kit netlist (commit {}); the kit Liberty's header supplied units, thresholds, derate and supplies.",
             s.corner.name,
-            commit()
+            commit
         ),
     };
     let cand_path = bdir.join("candidate.lib");
-    crate::error::write(&cand_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{}_candidate", s.corner.name), "candidate"), &[candidate.clone()])?)?;
+    crate::error::write(&cand_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{}_candidate", s.corner.name), "candidate"), std::slice::from_ref(&candidate))?)?;
     let cand_back = verify::readback::read_back(&cand_path, &candidate)?;
 
     // checks d and e on the written candidate
@@ -126,13 +127,13 @@ fn run(pad: &str) -> Result<()> {
     // the released library: only entries that passed
     let (released, removed) = gate::release(&candidate, &verdicts);
     let rel_path = released_lib_path(pad, &s.corner.name);
-    crate::error::write(&rel_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{}", s.corner.name), "released"), &[released.clone()])?)?;
+    crate::error::write(&rel_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{}", s.corner.name), "released"), std::slice::from_ref(&released))?)?;
     let rel_back = verify::readback::read_back(&rel_path, &released)?;
     write_json(&bdir.join("released_model.json"), &released)?;
     write_json(&bdir.join("candidate_model.json"), &candidate)?;
 
     let command = format!("napin run --pad {pad}");
-    let report = crate::report::render(&ch, &refs, &verdicts, &removed, &commit(), &command);
+    let report = crate::report::render(&ch, &refs, &verdicts, &removed, &commit, &command);
     crate::error::write(&bdir.join("report.md"), &report)?;
     for v in &verdicts {
         eprintln!("napin: {} {} {}: {:.2}% ({}) {}", if v.pass { "pass" } else { "MISS" }, v.check, v.entry, v.value * 100.0, v.limit, v.detail);
