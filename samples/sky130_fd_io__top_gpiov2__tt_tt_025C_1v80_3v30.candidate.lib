@@ -1,5 +1,5 @@
 /*
- * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30: values from napin's own ngspice runs on the kit netlist (commit b3075ff); the kit Liberty's header supplied units, thresholds, derate and supplies.
+ * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30: values from napin's own ngspice runs on the kit netlist (commit e3b4f10); the kit Liberty's header supplied units, thresholds, derate and supplies.
  */
 library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30_candidate) {
   delay_model : table_lookup ;

@@ -50,14 +50,13 @@ count), `set rndseed=1`, results cached by a hash of the deck and the files
 it includes. A one-section copy of the combined model library is made
 there at run time.
 
-## Measured (commit b3075ff)
+## Measured (commit e3b4f10)
 
-From `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit `b3075ff`
-(8 cores, 5.5 minutes, 211 passed, 0 failed); the files it wrote are in
-`samples/`. The same command held to 2 cores (`taskset -c 0,1`) on a clean
-clone of the later commit `876296a`, which added only this README and
-`samples/`, took 11 minutes and wrote the same verdicts and the same
-candidate library.
+From `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit `e3b4f10`
+(8 cores, 7 minutes, 212 passed, 0 failed); the files it wrote are in
+`samples/`. An earlier run of the same command held to 2 cores
+(`taskset -c 0,1`), on a clean clone of commit `876296a`, took 11 minutes;
+its verdicts are identical to those below.
 
 - Independent check (d), ngspice on the kit's own netlist at 4 points the
   tables never held (limits: 5 % or 2 ps; 5 % or 0.2 fF): worst error
@@ -87,18 +86,20 @@ candidate library.
 
 - `sky130_fd_pr__esd_nfet_g5v0d10v5` at W=5.4 L=0.6 (two instances in this
   pad) lies outside the only bin of its model in `combined/sky130.lib.spice`
-  and ngspice stops on it. `config/substitutions.toml` declares a
-  same-size `sky130_fd_pr__nfet_g5v0d10v5` in its place; every run prints
-  each substitution and the report lists them.
-- The pad's netlist holds no capacitor elements (its lines are subckt
-  instances and resistors only), which bears on the capacitance and delay
-  differences against the kit's tables above; no extracted netlist has been
-  tried.
+  and ngspice stops on it (`cargo test --release --test netlist_ngspice`
+  runs the kit as shipped and expects that stop). `config/substitutions.toml`
+  declares a same-size `sky130_fd_pr__nfet_g5v0d10v5` in its place; every
+  run prints each substitution and the report lists them.
+- The pad's netlist holds no capacitor elements: flattened, it is 585
+  nfets, 424 pfets and 249 resistors (`cargo test --release --test
+  netlist_kit`). This bears on the capacitance and delay differences against
+  the kit's tables above; no extracted netlist has been tried.
 - The kit on this machine has no Liberty for `sky130_fd_io__top_gpio_ovtv2`,
   and three of its `sky130_fd_io` Liberty files (`top_pwrdetv2` tt,
-  `top_sio_macro` tt 025C and 100C) do not parse (stray ` *` lines after the
-  licence comment; OpenSTA and Yosys also stop on the `top_sio_macro` tt
-  025C file, the one tried with them).
+  `top_sio_macro` tt 025C and 100C) do not parse: stray ` *` lines after
+  the licence comment (`cargo test --release --test liberty_kit`); OpenSTA
+  and Yosys stop at line 18 of the `top_sio_macro` tt 025C file too
+  (`cargo test --release --test liberty_tools`).
 
 ## Stages
 

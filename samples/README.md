@@ -1,8 +1,9 @@
 # samples
 
 Written by `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-`b3075ff` (which runs `make test`), copied here from that clone's `build/`
-and `out/`:
+`e3b4f10` (which runs `make test`), copied here from that clone's `build/`
+and `out/`, with the clone's path cut from the paths in `report.md` and
+`tools.txt`; `faults.txt` and `unmet.txt` are the lines CI printed:
 
 - `*.candidate.lib`: every measured entry; `*.released.lib`: the entries
   that passed both accuracy gates (none yet: see `report.md`)

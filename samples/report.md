@@ -1,6 +1,6 @@
 # napin report: sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30
 
-Made by `napin run --pad sky130_fd_io__top_gpiov2` at commit `b3075ff`: 32 ngspice runs (0 reused from the deck-hash cache of the same work folder).
+Made by `napin run --pad sky130_fd_io__top_gpiov2` at commit `e3b4f10`: 32 ngspice runs (0 reused from the deck-hash cache of the same work folder).
 
 ## Settings as run (read from the kit)
 
