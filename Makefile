@@ -4,6 +4,8 @@
 
 PAD     ?= sky130_fd_io__top_gpiov2
 CORNER  ?= tt_tt_025C_1v80_3v30
+# netlist classes: the kit's plain netlist, and Magic's extraction of its layout
+CLASSES ?= plain extracted
 NAPIN   := target/release/napin
 export NAPIN_WORK ?= $(CURDIR)/build/work
 
@@ -17,20 +19,24 @@ setup:
 build: setup
 	cargo build --release --locked -j $$(nproc)
 
-# one file per pad and corner under out/lib/, merged by the rule below
+# one file per pad, corner and class under out/lib/, merged per class by
+# the rules below
 run: build
-	$(NAPIN) run --pad $(PAD)
+	$(NAPIN) run --pad $(PAD) $(foreach c,$(CLASSES),--class $(c))
 	$(MAKE) merge
-	$(NAPIN) check-tools --pad $(PAD)
+	$(NAPIN) check-tools --pad $(PAD) $(foreach c,$(CLASSES),--class $(c))
 
-merge: out/napin_sky130_fd_io__$(CORNER).lib build/candidate/napin_sky130_fd_io__$(CORNER).lib
+merge: $(foreach c,$(CLASSES),out/napin_sky130_fd_io__$(CORNER)__$(c).lib build/candidate/napin_sky130_fd_io__$(CORNER)__$(c).lib)
 
-out/napin_sky130_fd_io__$(CORNER).lib: $(wildcard out/lib/*__$(CORNER).lib)
-	$(NAPIN) merge --name napin_sky130_fd_io__$(CORNER) --out $@ $(sort $(wildcard out/lib/*__$(CORNER).lib))
+define merge_class
+out/napin_sky130_fd_io__$(CORNER)__$(1).lib: $$(wildcard out/lib/*__$(CORNER)__$(1).lib)
+	$$(NAPIN) merge --name napin_sky130_fd_io__$(CORNER)__$(1) --out $$@ $$(sort $$(wildcard out/lib/*__$(CORNER)__$(1).lib))
 
-build/candidate/napin_sky130_fd_io__$(CORNER).lib: $(wildcard build/*/$(CORNER)/candidate.lib)
+build/candidate/napin_sky130_fd_io__$(CORNER)__$(1).lib: $$(wildcard build/*/$(CORNER)/$(1)/candidate.lib)
 	mkdir -p build/candidate
-	$(NAPIN) merge --name napin_sky130_fd_io__$(CORNER)_candidate --out $@ $(sort $(wildcard build/*/$(CORNER)/candidate.lib))
+	$$(NAPIN) merge --name napin_sky130_fd_io__$(CORNER)__$(1)_candidate --out $$@ $$(sort $$(wildcard build/*/$(CORNER)/$(1)/candidate.lib))
+endef
+$(foreach c,$(CLASSES),$(eval $(call merge_class,$(c))))
 
 unit: setup
 	cargo test --release --locked -j $$(nproc)

@@ -5,7 +5,7 @@
 # Rust crates are fetched by cargo from crates.io.
 set -euo pipefail
 missing=0
-for t in ngspice sta yosys iverilog vvp cargo git make; do
+for t in ngspice magic sta yosys iverilog vvp cargo git make python3; do
   if ! command -v "$t" >/dev/null 2>&1; then
     echo "setup: required tool '$t' not found on PATH" >&2
     missing=1
@@ -14,6 +14,8 @@ done
 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 for f in "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice" \
          "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" \
+         "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
+         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag" \
          "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib" \
          "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"; do
   if [ ! -f "$f" ]; then

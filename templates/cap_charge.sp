@@ -1,6 +1,7 @@
 * napin deck: charge-based capacitance of pin {{PIN}} on {{CELL}}
-* ideal ramp of {{RAMP_S}} s (0-100 %) up, then down; the source current is
-* integrated between {{LO_PCT}} % and {{HI_PCT}} % of the swing (kit header).
+* ideal ramp of {{RAMP_S}} s (0-100 %) up, a hold, then the same ramp down;
+* the source current is integrated between {{LO_PCT}} % and {{HI_PCT}} % of
+* the swing (kit header) on each edge.
 * condition: {{CONDITION}}
 .include "{{MODELS}}"
 .include "{{NETLIST}}"

@@ -1,6 +1,7 @@
 * napin independent reference: capacitance of {{PIN}} on {{CELL}} from the
-* kit's own netlist, charge measured with .meas INTEG between the times the
-* ideal ramp crosses {{LO_PCT}} % and {{HI_PCT}} % of its swing.
+* class's netlist as written (not napin's flat copy), charge measured with
+* .meas INTEG between the times the ideal ramp ({{RAMP_S}} s, 0-100 %)
+* crosses {{LO_PCT}} % and {{HI_PCT}} % of its swing, up and then down.
 * condition: {{CONDITION}}
 .include "{{MODELS}}"
 .include "{{OVERRIDES}}"

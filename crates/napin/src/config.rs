@@ -19,6 +19,7 @@ pub struct PadConfig {
     pub capacitance: CapConfig,
     pub grid: GridConfig,
     pub independent: IndependentConfig,
+    pub extracted: ExtractedConfig,
     #[serde(skip)]
     pub path: PathBuf,
 }
@@ -49,6 +50,8 @@ pub struct Termination {
 #[serde(deny_unknown_fields)]
 pub struct CapConfig {
     pub ramp_s: f64,
+    /// PAD's capacitance is also measured at these ramps, for the report
+    pub ramp_sweep_s: Vec<f64>,
     #[serde(default)]
     pub pad_overrides: BTreeMap<String, u8>,
     pub out_pad_load_f: f64,
@@ -64,7 +67,40 @@ pub struct GridConfig {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct IndependentConfig {
+    /// points seen when the load grid was chosen: run and judged, and
+    /// marked as used in every report
+    pub used_for_grid: Vec<[f64; 2]>,
+    /// unseen points, fixed by a written rule before any result at them
     pub points: Vec<[f64; 2]>,
+}
+
+impl IndependentConfig {
+    /// Every point the independent check runs, with whether it was used
+    /// to choose the grid: the unseen points first.
+    pub fn all_points(&self) -> Vec<([f64; 2], bool)> {
+        self.points.iter().map(|p| (*p, false)).chain(self.used_for_grid.iter().map(|p| (*p, true))).collect()
+    }
+}
+
+/// Settings of the netlist class `extracted`.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ExtractedConfig {
+    /// Magic extraction style; empty keeps the kit magicrc's default
+    pub style: String,
+    /// lines for the run folder's `.spiceinit` of every extracted deck
+    pub spiceinit: String,
+}
+
+impl ExtractedConfig {
+    pub fn style(&self) -> Option<String> {
+        let s = self.style.trim();
+        if s.is_empty() {
+            None
+        } else {
+            Some(s.to_string())
+        }
+    }
 }
 
 /// `$PDK_ROOT` (default /opt/pdk) joined with the kit name sky130A.
@@ -76,7 +112,8 @@ pub fn kit_root() -> PathBuf {
 
 /// The workspace root (holds config/, templates/, tcl/).
 pub fn repo_root() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+    let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
+    std::fs::canonicalize(&p).unwrap_or(p)
 }
 
 impl PadConfig {
@@ -122,11 +159,22 @@ impl PadConfig {
             return Err(self.err("capacitance.ramp_s must be positive"));
         }
         let (s, l) = (&self.grid.input_transition_s, &self.grid.load_f);
-        for p in &self.independent.points {
+        if self.independent.points.len() < 6 {
+            return Err(self.err("independent.points needs at least six unseen points"));
+        }
+        for (p, _) in self.independent.all_points() {
             let inside = p[0] > s[0] && p[0] < s[s.len() - 1] && p[1] > l[0] && p[1] < l[l.len() - 1];
             let off = !s.iter().any(|x| (x - p[0]).abs() <= 1e-6 * x) && !l.iter().any(|x| (x - p[1]).abs() <= 1e-6 * x);
             if !inside || !off {
                 return Err(self.err(format!("independent point {p:?} must lie inside the grid and off it in both axes")));
+            }
+        }
+        // the unseen points must reach the first and the last interval of each axis
+        let u = &self.independent.points;
+        for (axis, grid, k) in [("input transition", s, 0usize), ("load", l, 1usize)] {
+            let n = grid.len();
+            if !u.iter().any(|p| p[k] < grid[1]) || !u.iter().any(|p| p[k] > grid[n - 2]) {
+                return Err(self.err(format!("independent.points: none in the first or none in the last {axis} interval of the grid")));
             }
         }
         Ok(())

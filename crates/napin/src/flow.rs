@@ -3,26 +3,39 @@
 use crate::error::{Error, Result};
 use crate::liberty;
 use crate::measure::{capacitance, timing};
-use crate::model::{CellModel, PinCap, Table2, TimingArc};
+use crate::model::{CellModel, NetlistClass, PinCap, Table2, TimingArc};
 use crate::runner::Runner;
 use crate::setup::Setup;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
 
-/// What one run measured, written to `build/<pad>/<corner>/results.json`.
+/// What one run of one class measured, written to
+/// `build/<pad>/<corner>/<class>/results.json`.
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Characterisation {
     pub pad: String,
     pub corner: crate::model::Corner,
+    pub class: NetlistClass,
     pub kit_liberty: PathBuf,
     pub header: crate::model::LibHeader,
+    /// the simulated netlist (napin's flat copy) and the netlist the
+    /// independent check includes as written
+    pub netlist: PathBuf,
+    pub ref_netlist: PathBuf,
+    /// the `.spiceinit` lines of this class's decks
+    pub spiceinit: String,
     pub caps: Vec<PinCap>,
+    /// PAD at the other ramps of `capacitance.ramp_sweep_s`
+    pub ramp_sweep: Vec<PinCap>,
     pub points: Vec<timing::ArcPoint>,
     /// our PAD capacitance added to each external load for index_2
     pub pad_cap_f: f64,
-    pub arc: TimingArc,
+    pub arc: Option<TimingArc>,
     pub substitutions: Vec<String>,
     pub first_stage: Vec<String>,
+    pub extraction: Option<crate::extract::Extraction>,
+    pub fixups: Option<crate::netlist::fixup::Fixups>,
+    pub device_counts: Vec<(String, usize)>,
     pub runs: usize,
     pub runs_cached: usize,
 }
@@ -49,34 +62,80 @@ pub fn lef_area(pad: &str) -> Result<f64> {
     Err(Error::Kit(format!("{}: no SIZE for MACRO {pad}", lef.display())))
 }
 
-pub fn characterise(s: &Setup, runner: &Runner) -> Result<Characterisation> {
-    // 1. pin capacitance on the flattened netlist
+/// Phase 1: pin capacitance on the flat netlist, every case at the main
+/// ramp. The arc fields stay empty until [`measure_arc`], the ramp sweep
+/// until [`measure_ramp_sweep`].
+pub fn measure_caps(s: &Setup, runner: &Runner) -> Result<Characterisation> {
     let cases = capacitance::cases(s);
-    let jobs = cases.iter().map(|c| capacitance::job(s, c, &s.flat_netlist)).collect::<Result<Vec<_>>>()?;
+    let jobs = capacitance::jobs(s, &cases, &s.flat_netlist)?;
+    eprintln!("napin: {} {}: {} capacitance runs", s.cfg.pad, s.class, jobs.len());
     let runs = runner.run_all(jobs)?;
-    let mut caps = Vec::new();
-    for (c, r) in cases.iter().zip(&runs) {
-        caps.push(capacitance::from_run(s, c, r)?);
-    }
-    let mut n_runs = runs.len();
-    let mut n_cached = runs.iter().filter(|r| r.cached).count();
+    let caps = capacitance::from_runs(s, &cases, &runs)?;
     let pad_cap_f = caps
         .iter()
         .find(|c| c.pin == s.cfg.arc.pin)
         .map(|c| c.capacitance_f())
         .ok_or_else(|| Error::Check { check: "characterise".into(), msg: "no PAD capacitance".into() })?;
+    let substitutions = s.flat.substitutions.iter().map(describe_substitution).collect();
+    let mut first_stage = Vec::new();
+    for pin in [&s.cfg.arc.pin, &s.cfg.arc.related_pin] {
+        let fs = crate::netlist::stage::first_stage(&s.flat, pin)?;
+        first_stage.push(summarise_first_stage(&s.flat, &fs));
+    }
+    let mut device_counts: std::collections::BTreeMap<String, usize> = std::collections::BTreeMap::new();
+    for d in &s.flat.devices {
+        let k = if d.kind == crate::netlist::DeviceKind::Capacitor { "capacitor".to_string() } else { d.reference.clone() };
+        *device_counts.entry(k).or_default() += 1;
+    }
+    Ok(Characterisation {
+        pad: s.cfg.pad.clone(),
+        corner: s.corner.clone(),
+        class: s.class,
+        kit_liberty: s.cfg.kit_liberty_path(),
+        header: s.header.clone(),
+        netlist: s.flat_netlist.clone(),
+        ref_netlist: s.ref_netlist.clone(),
+        spiceinit: s.spiceinit.clone(),
+        caps,
+        ramp_sweep: Vec::new(),
+        points: Vec::new(),
+        pad_cap_f,
+        arc: None,
+        substitutions,
+        first_stage,
+        extraction: s.extraction.clone(),
+        fixups: s.fixups.clone(),
+        device_counts: device_counts.into_iter().collect(),
+        runs: runs.len(),
+        runs_cached: runs.iter().filter(|r| r.cached).count(),
+    })
+}
 
-    // 2. arc grid
+/// PAD's capacitance at the other ramps of `capacitance.ramp_sweep_s`.
+pub fn measure_ramp_sweep(s: &Setup, runner: &Runner, ch: &mut Characterisation) -> Result<()> {
+    let sweep = capacitance::ramp_sweep_cases(s);
+    let jobs = capacitance::jobs(s, &sweep, &s.flat_netlist)?;
+    eprintln!("napin: {} {}: {} runs of the PAD capacitance ramp sweep", s.cfg.pad, s.class, jobs.len());
+    let runs = runner.run_all(jobs)?;
+    ch.runs += runs.len();
+    ch.runs_cached += runs.iter().filter(|r| r.cached).count();
+    ch.ramp_sweep = capacitance::from_runs(s, &sweep, &runs)?;
+    Ok(())
+}
+
+/// Phase 2: the arc grid, its tables and its timing sense.
+pub fn measure_arc(s: &Setup, runner: &Runner, ch: &mut Characterisation) -> Result<()> {
     let g = &s.cfg.grid;
     let mut jobs = Vec::new();
     for (i, &slew) in g.input_transition_s.iter().enumerate() {
         for (j, &load) in g.load_f.iter().enumerate() {
-            jobs.push(timing::job(s, &s.flat_netlist, slew, load, pad_cap_f, timing::STEPS_PER_WINDOW, &format!("arc_{i}_{j}"))?);
+            jobs.push(timing::job(s, &s.flat_netlist, slew, load, ch.pad_cap_f, timing::STEPS_PER_WINDOW, &format!("arc_{i}_{j}"))?);
         }
     }
+    eprintln!("napin: {} {}: {} arc runs ({} input transitions x {} loads)", s.cfg.pad, s.class, jobs.len(), g.input_transition_s.len(), g.load_f.len());
     let runs = runner.run_all(jobs)?;
-    n_runs += runs.len();
-    n_cached += runs.iter().filter(|r| r.cached).count();
+    ch.runs += runs.len();
+    ch.runs_cached += runs.iter().filter(|r| r.cached).count();
     let mut points = Vec::new();
     let mut k = 0;
     for &slew in &g.input_transition_s {
@@ -92,27 +151,9 @@ pub fn characterise(s: &Setup, runner: &Runner) -> Result<Characterisation> {
             msg: format!("sense {} at ({}, {}) differs from {sense} elsewhere", p.sense, p.slew_s, p.load_f),
         });
     }
-    let arc = build_arc(s, &points, pad_cap_f, &sense)?;
-    let substitutions = s.flat.substitutions.iter().map(describe_substitution).collect();
-    let mut first_stage = Vec::new();
-    for pin in [&s.cfg.arc.pin, &s.cfg.arc.related_pin] {
-        let fs = crate::netlist::stage::first_stage(&s.flat, pin)?;
-        first_stage.push(summarise_first_stage(&s.flat, &fs));
-    }
-    Ok(Characterisation {
-        pad: s.cfg.pad.clone(),
-        corner: s.corner.clone(),
-        kit_liberty: s.cfg.kit_liberty_path(),
-        header: s.header.clone(),
-        caps,
-        points,
-        pad_cap_f,
-        arc,
-        substitutions,
-        first_stage,
-        runs: n_runs,
-        runs_cached: n_cached,
-    })
+    ch.arc = Some(build_arc(s, &points, ch.pad_cap_f, &sense)?);
+    ch.points = points;
+    Ok(())
 }
 
 /// One applied substitution, as the report prints it (a kit finding).
@@ -170,7 +211,7 @@ pub fn build_arc(s: &Setup, points: &[timing::ArcPoint], pad_cap_f: f64, sense: 
 }
 
 /// The candidate cell: every pin of the kit cell's interface, napin's own
-/// measured values on the measured pins, the arc.
+/// measured values on the measured pins, the arc once measured.
 pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
     let cell = liberty::kit::find_cell(&s.kit_lib, &s.cfg.pad)?;
     let (pins, buses) = liberty::kit::all_pins(cell)?;
@@ -183,7 +224,7 @@ pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
         pg_pins: liberty::kit::pg_pins(cell)?,
         pins,
         buses,
-        arcs: vec![ch.arc.clone()],
+        arcs: ch.arc.iter().cloned().collect(),
     };
     for cap in &ch.caps {
         let p = model
@@ -197,6 +238,6 @@ pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
     Ok(model)
 }
 
-pub fn build_dir(root: &Path, pad: &str, corner: &str) -> PathBuf {
-    root.join("build").join(pad).join(corner)
+pub fn build_dir(root: &Path, pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
+    root.join("build").join(pad).join(corner).join(class.name())
 }

@@ -12,6 +12,7 @@ pub mod condition;
 pub mod config;
 pub mod deck;
 pub mod error;
+pub mod extract;
 pub mod flow;
 pub mod liberty;
 pub mod measure;

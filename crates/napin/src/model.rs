@@ -192,3 +192,43 @@ pub struct Corner {
     /// supply net name -> volts, from the kit Liberty's voltage_map
     pub supplies: BTreeMap<String, f64>,
 }
+
+/// The netlist a run simulates: the kit's plain SPICE netlist, or a flat
+/// Magic extraction of the kit's layout (devices with their junction
+/// areas, wiring capacitance and the drawn resistors; no wire resistance).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord, Serialize, Deserialize)]
+#[serde(rename_all = "lowercase")]
+pub enum NetlistClass {
+    Plain,
+    Extracted,
+}
+
+impl NetlistClass {
+    pub const ALL: [NetlistClass; 2] = [NetlistClass::Plain, NetlistClass::Extracted];
+
+    pub fn name(&self) -> &'static str {
+        match self {
+            NetlistClass::Plain => "plain",
+            NetlistClass::Extracted => "extracted",
+        }
+    }
+
+    pub fn parse(s: &str) -> Option<NetlistClass> {
+        Self::ALL.into_iter().find(|c| c.name() == s)
+    }
+
+    /// The specification's limit on the median error against the kit's
+    /// shipped tables: 25 % for plain netlists, 10 % for extracted ones.
+    pub fn kit_median_limit(&self) -> f64 {
+        match self {
+            NetlistClass::Plain => 0.25,
+            NetlistClass::Extracted => 0.10,
+        }
+    }
+}
+
+impl std::fmt::Display for NetlistClass {
+    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        f.write_str(self.name())
+    }
+}

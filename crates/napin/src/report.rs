@@ -1,6 +1,9 @@
-//! The run's short report (markdown): settings as run, kit findings,
-//! measured values, verdicts, and what was left out of the released library.
+//! The run's short report (markdown) for one pad, corner and netlist class:
+//! settings as run, kit findings (substitutions, Magic's warnings, the
+//! fix-ups), measured values, verdicts, and what was left out of the
+//! released library.
 use crate::flow::Characterisation;
+use crate::model::NetlistClass;
 use crate::verify::gate::Verdict;
 use crate::verify::independent::{RefCap, RefPoint};
 
@@ -14,7 +17,7 @@ fn ff(f: f64) -> String {
 pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdicts: &[Verdict], removed: &[String], commit: &str, command: &str) -> String {
     let h = &ch.header;
     let mut s = String::new();
-    s.push_str(&format!("# napin report: {} at {}\n\n", ch.pad, ch.corner.name));
+    s.push_str(&format!("# napin report: {} at {}, netlist class `{}`\n\n", ch.pad, ch.corner.name, ch.class));
     s.push_str(&format!("Made by `{command}` at commit `{commit}`: {} ngspice runs ({} reused from the deck-hash cache of the same work folder).\n\n", ch.runs, ch.runs_cached));
     s.push_str("## Settings as run (read from the kit)\n\n");
     s.push_str(&format!("- kit Liberty: `{}` (header read; its tables only compared against)\n", ch.kit_liberty.display()));
@@ -34,7 +37,22 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
         h.slew_derate_from_library
     ));
     s.push_str(&format!("- units: time {:e} s, capacitance {:e} F\n", h.time_unit_s, h.cap_unit_f));
-    s.push_str(&format!("- capacitance ramp (0-100 %): {} (a stated input: the result depends on it)\n\n", ps(ch.caps.first().map(|c| c.ramp_s).unwrap_or(f64::NAN))));
+    s.push_str(&format!("- capacitance ramp (0-100 %): {} (a stated input: the result depends on it; see the ramp sweep below)\n", ps(ch.caps.first().map(|c| c.ramp_s).unwrap_or(f64::NAN))));
+    s.push_str(&format!("- simulated netlist: `{}`; the independent check includes `{}` as written\n", ch.netlist.display(), ch.ref_netlist.display()));
+    match ch.class {
+        NetlistClass::Plain => s.push_str("- netlist class `plain`: the kit's SPICE netlist, flattened; it carries no junction areas, no wiring and no capacitor\n"),
+        NetlistClass::Extracted => s.push_str(
+            "- netlist class `extracted`: a flat Magic extraction of the kit's layout: devices with junction areas and perimeters, wiring capacitance to substrate and between nets, and the drawn resistors (poly, and the metal resistor shapes). Wire resistance is not extracted: this Magic build crashes on `extresist` and `extract do resistance` (on the unmet list)\n",
+        ),
+    }
+    if ch.spiceinit.trim().is_empty() {
+        s.push_str("- operating point: ngspice's DC operating point\n");
+    } else {
+        s.push_str(&format!("- operating point: every deck's .spiceinit adds `{}`\n", ch.spiceinit.trim().replace('\n', "; ")));
+    }
+    let counts: Vec<String> = ch.device_counts.iter().map(|(k, n)| format!("{n} {k}")).collect();
+    s.push_str(&format!("- devices simulated: {}\n\n", counts.join(", ")));
+
     s.push_str("## Kit findings\n\n");
     if ch.substitutions.is_empty() {
         s.push_str("- no substitution applied\n");
@@ -42,11 +60,35 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
     for x in &ch.substitutions {
         s.push_str(&format!("- substitution, printed on every run: {x}\n"));
     }
+    if let Some(ex) = &ch.extraction {
+        s.push_str(&format!(
+            "- Magic extraction of `{}` (flattened as `{}`, style `{}`, {}; {}): {} feedback entries\n",
+            ex.cell,
+            ex.flat_cell,
+            ex.style,
+            ex.magic_version,
+            if ex.cached { "reused from the extraction cache" } else { "run" },
+            ex.feedback_total
+        ));
+        for w in &ex.warnings {
+            s.push_str(&format!("  - {} x{}: {}\n", w.source, w.count, w.message.replace('\n', " ")));
+        }
+    }
+    if let Some(fx) = &ch.fixups {
+        s.push_str(&format!("- fix-up: {} capacitors of value zero dropped ({} kept)\n", fx.zero_caps_dropped, fx.caps_kept));
+        s.push_str("- fix-up: nodes touched by capacitors only: none (Magic's `ext2spice resistor tee on` puts each metal resistor's body capacitance on the node between its two halves; any such node left would fail the run)\n");
+        s.push_str(&format!(
+            "- fix-up: MOSFETs in parallel merged, as `m` with the mean junction areas and perimeters: {} -> {} ({} groups; {} devices left unmerged because a perimeter is below W). The independent check runs Magic's netlist without this merge.\n",
+            fx.mos_before, fx.mos_after, fx.merged_groups, fx.left_unmerged
+        ));
+        s.push_str("- ports are mapped to deck nodes by name (the layout's port order differs from the schematic's)\n");
+    }
+
     s.push_str("\n## First-stage devices (napin's netlist reader)\n\n");
     for x in &ch.first_stage {
         s.push_str(x);
     }
-    s.push_str("\n## Pin capacitance (napin, flattened netlist) and reference (kit netlist)\n\n| pin | rise | fall | reference rise | reference fall | condition |\n|---|---|---|---|---|---|\n");
+    s.push_str(&format!("\n## Pin capacitance (napin, {} netlist) and reference ({} netlist as written)\n\n| pin | rise | fall | reference rise | reference fall | condition |\n|---|---|---|---|---|---|\n", ch.class, ch.class));
     for c in &ch.caps {
         let r = refs.0.iter().find(|r| r.pin == c.pin);
         s.push_str(&format!(
@@ -60,7 +102,14 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
         ));
     }
     s.push_str(&format!("\nindex_2 of the tables is the external load plus napin's PAD capacitance, {}.\n\n", ff(ch.pad_cap_f)));
-    s.push_str("## Unseen points (kit netlist, .meas) against the written tables\n\n| input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |\n|---|---|---|---|---|---|---|\n");
+    s.push_str("### PAD capacitance against the ramp (0-100 %) of the charging source\n\n| ramp | rise | fall | mean |\n|---|---|---|---|\n");
+    let mut sweep: Vec<&crate::model::PinCap> = ch.caps.iter().filter(|c| c.pin == "PAD").chain(ch.ramp_sweep.iter()).collect();
+    sweep.sort_by(|a, b| a.ramp_s.partial_cmp(&b.ramp_s).unwrap_or(std::cmp::Ordering::Equal));
+    for c in sweep {
+        s.push_str(&format!("| {} | {} | {} | {} |\n", ps(c.ramp_s), ff(c.rise_f), ff(c.fall_f), ff(c.capacitance_f())));
+    }
+    s.push_str("\nOnly the value at the main ramp is written to Liberty and checked against an independent run; the others are evidence for the kit finding that the charge-based value depends on the ramp (part of PAD's capacitance sits behind its series resistors) and have no independent check (on the unmet list).\n\n");
+    s.push_str("## Reference points (class netlist as written, .meas) against the written tables\n\n| input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |\n|---|---|---|---|---|---|---|\n");
     for p in &refs.1 {
         s.push_str(&format!(
             "| {} | {:.2} pF | {} | {} | {} | {} | {} |\n",
@@ -73,6 +122,10 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
             p.sense
         ));
     }
+    if refs.1.is_empty() {
+        s.push_str("| - | - | - | - | - | - | not run |\n");
+    }
+    s.push_str("\nPoints marked `[used to choose the grid]` in the verdicts were seen when the load grid was chosen; the others were fixed by a written rule (config) before any result at them.\n");
     s.push_str("\n## Verdicts\n\n| check | entry | figure | limit | pass | detail |\n|---|---|---|---|---|---|\n");
     for v in verdicts {
         s.push_str(&format!("| {} | {} | {:.2}% | {} | {} | {} |\n", v.check, v.entry, v.value * 100.0, v.limit, if v.pass { "yes" } else { "**no**" }, v.detail));

@@ -17,6 +17,9 @@ pub struct Job {
     pub name: String,
     pub deck: String,
     pub meas: Vec<String>,
+    /// lines appended to the run folder's `.spiceinit` after [`SPICEINIT`]
+    /// (the netlist class's operating-point set-up); part of the cache key
+    pub init: String,
 }
 
 #[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
@@ -65,10 +68,13 @@ impl Runner {
         Ok(Runner { work: work.to_path_buf(), workers, ngspice })
     }
 
-    /// Hash of the deck text and of every file it `.include`s directly, so a
-    /// changed netlist or model copy never reuses a stale result.
-    pub fn deck_hash(deck: &str) -> Result<String> {
+    /// Hash of the `.spiceinit` text, the deck text and every file the deck
+    /// `.include`s directly, so a changed netlist, model copy or set-up
+    /// never reuses a stale result.
+    pub fn deck_hash(deck: &str, init: &str) -> Result<String> {
         let mut h = Sha256::new();
+        h.update(SPICEINIT.as_bytes());
+        h.update(init.as_bytes());
         h.update(deck.as_bytes());
         for line in deck.lines() {
             let l = line.trim();
@@ -88,14 +94,27 @@ impl Runner {
         let queue: Arc<Mutex<VecDeque<(usize, Job)>>> = Arc::new(Mutex::new(jobs.into_iter().enumerate().collect()));
         let results: Arc<Mutex<Vec<Option<Result<RunResult>>>>> = Arc::new(Mutex::new((0..n).map(|_| None).collect()));
         let workers = self.workers.min(n.max(1));
+        let done = Arc::new(Mutex::new(0usize));
         std::thread::scope(|s| {
             for k in 0..workers {
                 let queue = Arc::clone(&queue);
                 let results = Arc::clone(&results);
+                let done = Arc::clone(&done);
                 s.spawn(move || loop {
                     let next = queue.lock().expect("queue lock").pop_front();
                     let Some((i, job)) = next else { break };
+                    let t0 = std::time::Instant::now();
                     let r = self.run_one(k, &job);
+                    // progress: one line per finished run
+                    let mut d = done.lock().expect("progress lock");
+                    *d += 1;
+                    let how = match &r {
+                        Ok(x) if x.cached => "reused from the cache".to_string(),
+                        Ok(_) => format!("{:.0} s", t0.elapsed().as_secs_f64()),
+                        Err(_) => "FAILED".to_string(),
+                    };
+                    eprintln!("napin: [{}/{n}] {}: {how}", *d, job.name);
+                    drop(d);
                     results.lock().expect("results lock")[i] = Some(r);
                 });
             }
@@ -105,7 +124,7 @@ impl Runner {
     }
 
     fn run_one(&self, worker: usize, job: &Job) -> Result<RunResult> {
-        let hash = Self::deck_hash(&job.deck)?;
+        let hash = Self::deck_hash(&job.deck, &job.init)?;
         let cache_json = self.work.join("cache").join(format!("{hash}.json"));
         let cache_log = self.work.join("cache").join(format!("{hash}.log"));
         if cache_json.exists() && cache_log.exists() {
@@ -119,7 +138,7 @@ impl Runner {
         }
         let dir = self.work.join(format!("worker-{worker}"));
         std::fs::create_dir_all(&dir).map_err(|e| Error::io(&dir, e))?;
-        crate::error::write(&dir.join(".spiceinit"), SPICEINIT)?;
+        crate::error::write(&dir.join(".spiceinit"), &format!("{SPICEINIT}{}", job.init))?;
         crate::error::write(&dir.join("deck.sp"), &job.deck)?;
         let log = dir.join("ngspice.log");
         let out = Command::new(&self.ngspice)
@@ -135,6 +154,7 @@ impl Runner {
         crate::error::write(&cache_log, &text)?;
         // keep the deck beside its log, for rerunning by hand
         crate::error::write(&self.work.join("cache").join(format!("{hash}.sp")), &job.deck)?;
+        crate::error::write(&self.work.join("cache").join(format!("{hash}.spiceinit")), &format!("{SPICEINIT}{}", job.init))?;
         let meas = parse_log(&text, &job.meas).map_err(|msg| Error::Run { deck: job.name.clone(), log: cache_log.clone(), msg })?;
         if !out.status.success() {
             return Err(Error::Run { deck: job.name.clone(), log: cache_log, msg: format!("ngspice exited with {}", out.status) });

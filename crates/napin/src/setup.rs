@@ -1,11 +1,13 @@
 //! Everything a run needs before the first deck: the pad's configuration,
-//! the kit header and cell, the corner, the flattened netlist, the
-//! one-section model copy, and each pin's node and logic levels.
+//! the kit header and cell, the corner, the netlist class and its flat
+//! netlist (the kit's plain netlist flattened, or Magic's extraction of
+//! the kit's layout with the declared fix-ups), the one-section model
+//! copy, and each pin's node and logic levels.
 use crate::condition::levels_of_when;
 use crate::config::PadConfig;
 use crate::error::{Error, Result};
 use crate::liberty;
-use crate::model::{Corner, LibHeader, PgPin};
+use crate::model::{Corner, LibHeader, NetlistClass, PgPin};
 use crate::netlist;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -26,6 +28,19 @@ pub struct PinInfo {
 
 pub struct Setup {
     pub cfg: PadConfig,
+    pub class: NetlistClass,
+    /// the Magic extraction (class `extracted` only)
+    pub extraction: Option<crate::extract::Extraction>,
+    /// what the fix-ups did (class `extracted` only)
+    pub fixups: Option<netlist::fixup::Fixups>,
+    /// the netlist the independent check includes as written (the kit's
+    /// plain netlist, or Magic's output), the subckt it instantiates and
+    /// that subckt's ports in their written order
+    pub ref_netlist: PathBuf,
+    pub ref_top: String,
+    pub ref_ports: Vec<String>,
+    /// lines for the `.spiceinit` of every deck of this class
+    pub spiceinit: String,
     pub header: LibHeader,
     pub corner: Corner,
     pub kit_lib: liberty::ast::Group,
@@ -49,8 +64,37 @@ pub fn kit_netlist_path() -> PathBuf {
     crate::config::kit_root().join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice")
 }
 
+/// The ports of `.subckt name` as written in `path`, by a plain text scan
+/// (continuation lines joined; independent of napin's netlist reader, for
+/// the reference decks).
+pub fn subckt_ports_by_text(path: &Path, name: &str) -> Result<Vec<String>> {
+    let text = crate::error::read_to_string(path)?;
+    let mut ports: Option<Vec<String>> = None;
+    for (i, line) in text.lines().enumerate() {
+        let t = line.trim();
+        if let Some(p) = ports.as_mut() {
+            match t.strip_prefix('+') {
+                Some(rest) => {
+                    p.extend(rest.split_whitespace().take_while(|w| !w.contains('=')).map(String::from));
+                    continue;
+                }
+                None => return Ok(ports.unwrap_or_default()),
+            }
+        }
+        let mut w = t.split_whitespace();
+        if w.next().map(|k| k.eq_ignore_ascii_case(".subckt")).unwrap_or(false) && w.next().map(|n| n.eq_ignore_ascii_case(name)).unwrap_or(false) {
+            let p: Vec<String> = w.take_while(|x| !x.contains('=') && !x.eq_ignore_ascii_case("params:")).map(String::from).collect();
+            if p.is_empty() && !text.lines().nth(i + 1).map(|l| l.trim_start().starts_with('+')).unwrap_or(false) {
+                return Err(Error::parse(path, i + 1, format!(".subckt {name} has no ports")));
+            }
+            ports = Some(p);
+        }
+    }
+    ports.ok_or_else(|| Error::Kit(format!("{}: no .subckt {name}", path.display())))
+}
+
 impl Setup {
-    pub fn new(cfg: PadConfig, work: &Path) -> Result<Setup> {
+    pub fn new(cfg: PadConfig, class: NetlistClass, work: &Path) -> Result<Setup> {
         let lib_path = cfg.kit_liberty_path();
         if !lib_path.exists() {
             return Err(Error::Kit(format!("kit Liberty {} does not exist", lib_path.display())));
@@ -73,10 +117,40 @@ impl Setup {
             .ok_or_else(|| Error::Kit(format!("{}: no subckt {}", kit_netlist.display(), cfg.pad)))?;
         let substitutions_file = crate::config::repo_root().join("config/substitutions.toml");
         let subs = netlist::subst::load_substitutions(&substitutions_file)?;
-        let flat = netlist::flatten::flatten(&nl, &cfg.pad, &subs)?;
+        let (flat, extraction, fixups, ref_netlist, ref_top, spiceinit) = match class {
+            NetlistClass::Plain => {
+                let flat = netlist::flatten::flatten(&nl, &cfg.pad, &subs)?;
+                (flat, None, None, kit_netlist.clone(), cfg.pad.clone(), String::new())
+            }
+            NetlistClass::Extracted => {
+                let req = crate::extract::ExtractRequest::for_kit(&cfg.pad, cfg.extracted.style());
+                let ex = crate::extract::extract(&req, work)?;
+                let enl = netlist::parse::parse_file(&ex.netlist)?;
+                let mut flat = netlist::flatten::flatten(&enl, &ex.flat_cell, &subs)?;
+                let fx = netlist::fixup::apply(&mut flat, &ex.netlist)?;
+                let (net, top) = (ex.netlist.clone(), ex.flat_cell.clone());
+                (flat, Some(ex), Some(fx), net, top, cfg.extracted.spiceinit.clone())
+            }
+        };
         let flat_text = netlist::write::write_flat_subckt(&flat);
-        let flat_netlist = work.join("netlists").join(format!("{}.flat.spice", cfg.pad));
+        let flat_netlist = work.join("netlists").join(format!("{}.{}.flat.spice", cfg.pad, class.name()));
         crate::error::write(&flat_netlist, &flat_text)?;
+        let ref_ports = subckt_ports_by_text(&ref_netlist, &ref_top)?;
+        // the simulated netlist's ports are the kit cell's pins, by name
+        let mut a: Vec<String> = flat.pins.clone();
+        let mut b: Vec<String> = sub.pins.clone();
+        a.sort();
+        b.sort();
+        if a != b {
+            return Err(Error::Kit(format!(
+                "{} netlist of {} ({}) has ports {:?}, the kit netlist's subckt has {:?}",
+                class.name(),
+                cfg.pad,
+                ref_netlist.display(),
+                a,
+                b
+            )));
+        }
 
         let models = crate::models::one_section_copy(&crate::models::combined_lib(), &cfg.model_section, work)?;
 
@@ -116,7 +190,27 @@ impl Setup {
                 return Err(Error::Config { path: cfg.path.clone(), msg: format!("pin `{k}` is not a pin of {}", cfg.pad) });
             }
         }
-        Ok(Setup { cfg, header, corner, kit_lib, pins, models, flat_netlist, flat, kit_netlist, substitutions_file, when_levels, work: work.to_path_buf() })
+        Ok(Setup {
+            cfg,
+            class,
+            extraction,
+            fixups,
+            ref_netlist,
+            ref_top,
+            ref_ports,
+            spiceinit,
+            header,
+            corner,
+            kit_lib,
+            pins,
+            models,
+            flat_netlist,
+            flat,
+            kit_netlist,
+            substitutions_file,
+            when_levels,
+            work: work.to_path_buf(),
+        })
     }
 
     pub fn pin(&self, name: &str) -> Result<&PinInfo> {
@@ -159,18 +253,39 @@ impl Setup {
         Ok(out)
     }
 
-    /// The pad instance line: `X_PAD <nodes in subckt order> <pad>`.
-    pub fn instance(&self) -> String {
+    /// The pad instance line of napin's decks: `X_PAD <nodes> <subckt>`,
+    /// each port of the flat netlist's subckt mapped to its deck node by
+    /// name (never by position: the layout's port order is not the
+    /// schematic's).
+    pub fn instance(&self) -> Result<String> {
+        self.instance_of(&self.flat.pins, &self.flat.top)
+    }
+
+    /// The instance line of the reference decks, for the netlist they
+    /// include as written.
+    pub fn ref_instance(&self) -> Result<String> {
+        self.instance_of(&self.ref_ports, &self.ref_top)
+    }
+
+    fn instance_of(&self, ports: &[String], subckt: &str) -> Result<String> {
         let mut s = String::from("X_PAD");
-        for (i, p) in self.pins.iter().enumerate() {
+        for (i, port) in ports.iter().enumerate() {
+            let p = self
+                .pins
+                .iter()
+                .find(|p| &p.name == port)
+                .ok_or_else(|| Error::Kit(format!("subckt {subckt}: port {port} is not a pin of {}", self.cfg.pad)))?;
             if i % 8 == 0 {
                 s.push_str("\n+");
             }
             s.push(' ');
             s.push_str(&p.node);
         }
-        s.push_str(&format!("\n+ {}", self.cfg.pad));
-        s
+        if ports.len() != self.pins.len() {
+            return Err(Error::Kit(format!("subckt {subckt} has {} ports, {} has {} pins", ports.len(), self.cfg.pad, self.pins.len())));
+        }
+        s.push_str(&format!("\n+ {subckt}"));
+        Ok(s)
     }
 
     /// Slew thresholds as fractions, for an edge of the given direction.

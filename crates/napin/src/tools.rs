@@ -7,7 +7,7 @@
 use crate::checks::{self, Kit, Tools};
 use crate::config::{repo_root, PadConfig};
 use crate::error::{read_json, Error, Result};
-use crate::model::CellModel;
+use crate::model::{CellModel, NetlistClass};
 use std::path::Path;
 
 /// Where the ring is exercised: the input slew on `core_in` and the
@@ -25,15 +25,30 @@ struct Outcome {
     result: Result<String>,
 }
 
-pub fn check_tools(pad: &str) -> Result<i32> {
+/// A header line for a model or SDF written from the candidate library.
+pub const FROM_CANDIDATE: &str = "written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables";
+
+pub fn check_tools(pad: &str, classes: &[NetlistClass]) -> Result<i32> {
+    let mut out: Vec<Outcome> = Vec::new();
+    let mut notes = Vec::new();
+    for &class in classes {
+        let r = check_class(pad, class, &mut out, &mut notes);
+        if let Err(e) = r {
+            out.push(Outcome { name: format!("{class}: inputs of check-tools"), result: Err(e) });
+        }
+    }
+    finish(pad, classes, out, notes)
+}
+
+fn check_class(pad: &str, class: NetlistClass, out: &mut Vec<Outcome>, notes: &mut Vec<String>) -> Result<()> {
     let cfg = PadConfig::for_pad(pad)?;
     let corner = cfg.corner_name()?;
     let root = repo_root();
-    let bdir = crate::flow::build_dir(&root, pad, &corner);
+    let bdir = crate::flow::build_dir(&root, pad, &corner, class);
     let cand_lib = bdir.join("candidate.lib");
-    let rel_lib = crate::cli::released_lib_path(pad, &corner);
-    let merged = root.join("out").join(format!("napin_sky130_fd_io__{corner}.lib"));
-    let merged_cand = root.join("build/candidate").join(format!("napin_sky130_fd_io__{corner}.lib"));
+    let rel_lib = crate::cli::released_lib_path(pad, &corner, class);
+    let merged = root.join("out").join(format!("napin_sky130_fd_io__{corner}__{class}.lib"));
+    let merged_cand = root.join("build/candidate").join(format!("napin_sky130_fd_io__{corner}__{class}.lib"));
     let candidate = crate::verify::readback::read_back(&cand_lib, &read_json::<CellModel>(&bdir.join("candidate_model.json"))?)?;
     let released = crate::verify::readback::read_back(&rel_lib, &read_json::<CellModel>(&bdir.join("released_model.json"))?)?;
     let results: crate::flow::Characterisation = read_json(&bdir.join("results.json"))?;
@@ -41,7 +56,6 @@ pub fn check_tools(pad: &str) -> Result<i32> {
     let tools = Tools::default();
     let kit = Kit::from_env()?;
     let ties = crate::verilog::literals_from_levels(&cfg.static_pins.iter().map(|(k, v)| (k.clone(), v.value)).collect())?;
-    let mut out: Vec<Outcome> = Vec::new();
 
     // a: every written library is read with no error or warning
     // each in its own OpenSTA session: two libraries holding the same cell
@@ -53,7 +67,7 @@ pub fn check_tools(pad: &str) -> Result<i32> {
         ("merged candidate", &merged_cand, "sta_read_merged_candidate"),
     ] {
         out.push(Outcome {
-            name: format!("a: OpenSTA reads the {label} library with no error or warning"),
+            name: format!("{class} a: OpenSTA reads the {label} library with no error or warning"),
             result: checks::sta::sta_read(&[lib.clone()], &tdir.join(dir)).map(|r| format!("{} cells, log {}", r.libs.iter().map(|l| l.cells).sum::<usize>(), r.log_path.display())),
         });
     }
@@ -75,26 +89,42 @@ pub fn check_tools(pad: &str) -> Result<i32> {
                 rc.delays.fall_s * 1e9
             ))
         })();
-        Outcome { name: format!("a: ring through the pad, {label}"), result: r }
+        Outcome { name: format!("{class} a: ring through the pad, {label}"), result: r }
     };
     out.push(ring_for("candidate library", &candidate, &cand_lib, "ring_candidate"));
     let released_has_arc = released.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some());
-    if released_has_arc {
+    // Verilog and SDF are written from the released library; while it
+    // holds no arc, from the candidate, under build/, marked as such
+    let (model_cell, ring_dir, model_path, ring_out, header) = if released_has_arc {
         out.push(ring_for("released library", &released, &rel_lib, "ring_released"));
+        (&released, "ring_released", root.join("out/verilog").join(format!("{pad}__{corner}__{class}.v")), root.join("out/ring"), None)
+    } else {
+        notes.push(format!("{class} a: ring on the released library not run, and the Verilog model and ring SDF are written from the candidate library under {}: the released library holds no OUT-to-PAD arc with both delay tables (see the unmet list)", bdir.display()));
+        (&candidate, "ring_candidate", bdir.join("verilog").join(format!("{pad}.v")), bdir.join("ring"), Some(FROM_CANDIDATE))
+    };
+    // nothing of an earlier run stays in out/ to be mistaken for this one's
+    for f in [root.join("out/verilog").join(format!("{pad}__{corner}__{class}.v")), root.join("out/ring").join(format!("napin_ring__{corner}__{class}.v")), root.join("out/ring").join(format!("napin_ring__{corner}__{class}.sdf"))] {
+        if f.exists() {
+            std::fs::remove_file(&f).map_err(|e| Error::io(&f, e))?;
+        }
     }
-    // copy the ring netlist and SDF written from the candidate to out/ring
-    for f in ["ring.v", "ring.sdf"] {
-        let src = tdir.join("ring_candidate").join(f);
+    for (f, comment) in [("ring.v", "//"), ("ring.sdf", "//")] {
+        let src = tdir.join(ring_dir).join(f);
         if src.exists() {
             let text = crate::error::read_to_string(&src)?;
-            crate::error::write(&root.join("out/ring").join(format!("napin_{f}")), &text)?;
+            let text = match header {
+                Some(h) => format!("{comment} {h}\n{text}"),
+                None => text,
+            };
+            let ext = f.rsplit('.').next().unwrap_or("v");
+            crate::error::write(&ring_out.join(format!("napin_ring__{corner}__{class}.{ext}")), &text)?;
         }
     }
 
     // b: Yosys maps a design instantiating the pad, with each library
     for (label, lib, dir) in [("candidate", &cand_lib, "yosys_candidate"), ("released", &rel_lib, "yosys_released")] {
         out.push(Outcome {
-            name: format!("b: Yosys synthesis with the {label} library"),
+            name: format!("{class} b: Yosys synthesis with the {label} library"),
             result: checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
         });
     }
@@ -102,11 +132,15 @@ pub fn check_tools(pad: &str) -> Result<i32> {
     // c: Icarus -gspecify against the Liberty at one load
     let icarus = (|| -> Result<String> {
         let total = ICARUS_LOAD_F + results.pad_cap_f;
-        let d = crate::verilog::SpecifyDelays::from_tables(&candidate, 0, ICARUS_SLEW_S, ICARUS_SLEW_S, total, total)?;
-        let model = crate::verilog::write_pad_model(&candidate, &d)?;
-        crate::error::write(&root.join("out/verilog").join(format!("{pad}.v")), &model)?;
-        let rep = checks::icarus::icarus_specify(&candidate, &d, &tdir.join("icarus"))?;
-        let v = checks::icarus::icarus_verdict(&rep, &candidate, &d)?;
+        let d = crate::verilog::SpecifyDelays::from_tables(model_cell, 0, ICARUS_SLEW_S, ICARUS_SLEW_S, total, total)?;
+        let model = crate::verilog::write_pad_model(model_cell, &d)?;
+        let model = match header {
+            Some(h) => format!("// {h}\n{model}"),
+            None => model,
+        };
+        crate::error::write(&model_path, &model)?;
+        let rep = checks::icarus::icarus_specify(model_cell, &d, &tdir.join("icarus"))?;
+        let v = checks::icarus::icarus_verdict(&rep, model_cell, &d)?;
         v.require()?;
         Ok(format!(
             "at {:.3} ns input transition, {:.3} pF total: Icarus {:.6}/{:.6} ns, Liberty {:.6}/{:.6} ns (rise/fall)",
@@ -118,8 +152,11 @@ pub fn check_tools(pad: &str) -> Result<i32> {
             d.fall_s * 1e9
         ))
     })();
-    out.push(Outcome { name: "c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps".into(), result: icarus });
+    out.push(Outcome { name: format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps ({} library)", if released_has_arc { "released" } else { "candidate" }), result: icarus });
+    Ok(())
+}
 
+fn finish(pad: &str, classes: &[NetlistClass], out: Vec<Outcome>, notes: Vec<String>) -> Result<i32> {
     let mut failed = 0;
     let mut lines = Vec::new();
     for o in &out {
@@ -131,13 +168,16 @@ pub fn check_tools(pad: &str) -> Result<i32> {
             }
         }
     }
-    if !released_has_arc {
-        lines.push("NOTE a: ring on the released library not run: the released library holds no OUT-to-PAD arc with both delay tables (see the unmet list)".into());
+    for n in notes {
+        lines.push(format!("NOTE {n}"));
     }
     for l in &lines {
         println!("check-tools: {l}");
     }
-    crate::error::write(&bdir.join("tools.txt"), &(lines.join("\n") + "\n"))?;
+    let cfg = PadConfig::for_pad(pad)?;
+    let corner = cfg.corner_name()?;
+    let names: Vec<&str> = classes.iter().map(|c| c.name()).collect();
+    crate::error::write(&repo_root().join("build").join(pad).join(&corner).join(format!("tools_{}.txt", names.join("_"))), &(lines.join("\n") + "\n"))?;
     println!("check-tools: {} passed, {} failed", out.len() - failed, failed);
     Ok(if failed == 0 { 0 } else { 1 })
 }

@@ -30,12 +30,13 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("proof", "solver against ngspice on the same subcircuits at points the tables never held (5 % or 2 ps on delay, 5 % or 0.2 fF on capacitance): not built"),
     ("proof", "timed paths: whole pad-ring paths against direct transistor-level runs within 10 %: not built"),
     ("check", "SDC against the specification's values: the specification states none; the ring's constraints (virtual clock 100 ns, zero input and output delay, 0.1 ns transition on core_in, 5 pF on pad) are stated inputs and are compared with nothing"),
-    ("corner", "the RC term of a corner pair: plain netlists carry no RC, so no RC corner is run or compared (extracted netlists are a next-release item)"),
+    ("corner", "the RC term of a corner pair: the plain class carries no RC; the extracted class is run with the kit magicrc's default extraction style only (the tech file's minimum- and maximum-capacitance styles are not paired with process corners), so no RC corner is run or compared"),
+    ("netlist class", "extracted class: wire resistance is not extracted (this Magic build, 8.3.629, crashes on `extresist` and on `extract do resistance`): the class is devices, junction areas, wiring capacitance and the drawn resistors only"),
+    ("check", "PAD capacitance at the ramps of the report's ramp sweep other than the main 1 ns ramp (0.01, 0.1 and 5 ns, each class): reported as evidence for a kit finding, with no independent check"),
     ("check", "an attribute OpenSTA does not know, in a written library, is not caught: OpenSTA 3.1 reads it without a warning, and no Liberty-side attribute check is built"),
     ("fault", "planted fault `the Miller term dropped, on a pin whose Miller share exceeds tolerance`: not built (no Miller part yet)"),
     ("fault", "planted fault `the supply term omitted from the quadrature sum at the lowest VCCD`: not built (no quadrature model yet)"),
     ("next release", "the sky130 SRAM macros' address, data and clock pins by the same method: not built"),
-    ("next release", "Magic-extracted pad netlists, aiming at a 10 % median against the kit: not built"),
     ("next release", "LVF sigma tables written from the quadrature model: not built"),
 ];
 
@@ -44,6 +45,7 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
 pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
     let build = root.join("build");
     let mut files = Vec::new();
+    let mut rows = Vec::new();
     if build.is_dir() {
         for pad in std::fs::read_dir(&build).map_err(|e| Error::io(&build, e))? {
             let pad = pad.map_err(|e| Error::io(&build, e))?.path();
@@ -51,18 +53,30 @@ pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
                 continue;
             }
             for corner in std::fs::read_dir(&pad).map_err(|e| Error::io(&pad, e))? {
-                let f = corner.map_err(|e| Error::io(&pad, e))?.path().join("verdicts.json");
-                if f.exists() {
-                    files.push(f);
+                let corner = corner.map_err(|e| Error::io(&pad, e))?.path();
+                if !corner.is_dir() {
+                    continue;
+                }
+                for class in crate::model::NetlistClass::ALL {
+                    let dir = corner.join(class.name());
+                    let f = dir.join("verdicts.json");
+                    if f.exists() {
+                        files.push(f);
+                    } else if dir.is_dir() {
+                        rows.push(format!(
+                            "{}: verdicts.json missing: the run of this class did not finish",
+                            dir.strip_prefix(&build).map(|p| p.display().to_string()).unwrap_or_default()
+                        ));
+                    }
                 }
             }
         }
     }
     files.sort();
     if files.is_empty() {
-        return Ok(vec![format!("run: no verdicts under {} — the main job has not run, so no figure is known to be met", build.display())]);
+        rows.push(format!("run: no verdicts under {} — the main job has not run, so no figure is known to be met", build.display()));
+        return Ok(rows);
     }
-    let mut rows = Vec::new();
     for f in files {
         let vs: Vec<Verdict> = crate::error::read_json(&f)?;
         let where_ = f.parent().and_then(|p| p.strip_prefix(&build).ok()).map(|p| p.display().to_string()).unwrap_or_default();
@@ -70,20 +84,14 @@ pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
         if released.exists() {
             let m: crate::model::CellModel = crate::error::read_json(&released)?;
             if !m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()) {
-                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only"));
+                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only, and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
             }
         } else {
             rows.push(format!("{where_}: released_model.json missing: the run did not finish"));
         }
         for v in vs.iter().filter(|v| !v.pass) {
-            rows.push(format!(
-                "{where_} {}: {} check missed: {:.1}% against {} ({}) — left out of the released library",
-                v.entry,
-                v.check,
-                v.value * 100.0,
-                v.limit,
-                v.detail
-            ));
+            let what = if v.check == "kit" { "left out of the released library" } else { "the run failed on this miss" };
+            rows.push(format!("{where_} {}: {} check missed: {:.1}% against {} ({}) — {what}", v.entry, v.check, v.value * 100.0, v.limit, v.detail));
         }
     }
     Ok(rows)

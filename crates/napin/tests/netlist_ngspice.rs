@@ -34,7 +34,7 @@ fn deck(title: &str, includes: &[PathBuf], s: &Setup) -> String {
     d.push_str(&format!(".temp {}\n", s.corner.temperature_c));
     let levels = BTreeMap::from([("OUT".to_string(), 0u8)]);
     d.push_str(&s.bias(&levels, &[]).expect("every input gets a level"));
-    d.push_str(&s.instance());
+    d.push_str(&s.instance().expect("instance"));
     d.push_str("\n.control\nset filetype=ascii\nop\nprint all > op.txt\nrusage all\nlisting e\n.endc\n.end\n");
     d
 }
@@ -109,7 +109,7 @@ fn assert_clean(r: &Run) {
 #[test]
 fn flat_netlist_matches_ngspice_expansion_of_the_kit() {
     let root = run_root();
-    let s = Setup::new(PadConfig::for_pad(TOP).expect("config"), &root).expect("setup");
+    let s = Setup::new(PadConfig::for_pad(TOP).expect("config"), napin::model::NetlistClass::Plain, &root).expect("setup");
     let (flat, kit, models, flat_file) = (&s.flat, s.kit_netlist.clone(), s.models.clone(), s.flat_netlist.clone());
     let over = napin::verify::independent::overrides(&kit, &s.substitutions_file, &root.join("overrides.spice")).expect("overrides");
 

@@ -10,7 +10,12 @@ fn repo(rel: &str) -> PathBuf {
 #[test]
 fn table_loads() {
     let subs = load_substitutions(&repo("config/substitutions.toml")).expect("loads");
-    assert_eq!(subs.len(), 1);
+    assert_eq!(subs.len(), 2);
+    // the second row: the same ESD nfet as Magic's extraction sizes it
+    let e = &subs[1];
+    assert_eq!((e.reference.as_str(), e.replacement.as_str(), e.w, e.l), ("sky130_fd_pr__esd_nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5", 5.57, 0.6));
+    assert!(e.matches("sky130_fd_pr__esd_nfet_g5v0d10v5", 5.57, 0.6));
+    assert!(!e.matches("sky130_fd_pr__esd_nfet_g5v0d10v5", 5.4, 0.6));
     let s = &subs[0];
     assert_eq!(s.reference, "sky130_fd_pr__esd_nfet_g5v0d10v5");
     assert_eq!(s.replacement, "sky130_fd_pr__nfet_g5v0d10v5");

@@ -9,7 +9,7 @@ use std::collections::BTreeMap;
 fn setup() -> Setup {
     let cfg = PadConfig::for_pad("sky130_fd_io__top_gpiov2").unwrap();
     let work = std::env::temp_dir().join(format!("napin-settings-{}", std::process::id()));
-    Setup::new(cfg, &work).unwrap()
+    Setup::new(cfg, napin::model::NetlistClass::Plain, &work).unwrap()
 }
 
 #[test]
@@ -85,11 +85,14 @@ fn limits_are_the_specifications() {
     assert!(text.contains("the worst error is 5% or 2 ps on delay, and 5% or 0.2 fF on capacitance"));
     assert!(text.contains("Median error against the shipped tables stays within 25%"));
     assert!(text.contains("reproduces the Liberty OUT-to-PAD delay at one load within 1 ps"));
-    use napin::verify::{independent, kit};
+    assert!(text.contains("median error at most 10% (extracted netlists) or 25% (plain)"));
+    use napin::model::NetlistClass;
+    use napin::verify::independent;
     assert_eq!(independent::DELAY_LIMIT.rel, 0.05);
     assert_eq!(independent::DELAY_LIMIT.abs, 2e-12);
     assert_eq!(independent::CAP_LIMIT.rel, 0.05);
     assert_eq!(independent::CAP_LIMIT.abs, 0.2e-15);
-    assert_eq!(kit::MEDIAN_LIMIT, 0.25);
+    assert_eq!(NetlistClass::Plain.kit_median_limit(), 0.25);
+    assert_eq!(NetlistClass::Extracted.kit_median_limit(), 0.10);
     assert_eq!(napin::checks::icarus::ICARUS_TOL_S, 1e-12);
 }

@@ -1,6 +1,7 @@
 //! Kit comparison (check e) on a small made-up library: each entry passes
-//! or fails on its own median; one entry past 25 % on either side fails
-//! alone; a missing kit entry is an error, never a pass.
+//! or fails on its own median; one entry past the limit on either side
+//! fails alone; a missing kit entry is an error, never a pass; table points
+//! are compared at the kit's external load.
 use napin::liberty::{self, KitLib};
 mod verify_common;
 use verify_common::pin;
@@ -34,7 +35,7 @@ fn cell(scale: [f64; 4], out_rise: f64) -> CellModel {
 
 fn failing(c: &CellModel) -> Vec<String> {
     let k = kit();
-    judge(c, &k.root, &k.header).unwrap().into_iter().filter(|v| !v.pass).map(|v| v.entry).collect()
+    judge(c, &k.root, &k.header, 1e-12, 0.25).unwrap().into_iter().filter(|v| !v.pass).map(|v| v.entry).collect()
 }
 
 #[test]
@@ -85,15 +86,53 @@ fn missing_kit_entries_and_points_outside_our_grid_fail() {
     let k = kit();
     let mut c = cell([1.0; 4], 11e-15);
     c.arcs[0].when = "( OE_N )".into();
-    assert!(judge(&c, &k.root, &k.header).is_err(), "no kit arc with that when");
+    assert!(judge(&c, &k.root, &k.header, 1e-12, 0.25).is_err(), "no kit arc with that when");
     let mut c = cell([1.0; 4], 11e-15);
     c.pins[0].name = "NOPIN".into();
-    assert!(judge(&c, &k.root, &k.header).is_err(), "no kit pin");
+    assert!(judge(&c, &k.root, &k.header, 1e-12, 0.25).is_err(), "no kit pin");
     let mut c = cell([1.0; 4], 11e-15);
     let t = c.arcs[0].cell_rise.as_ref().unwrap();
     let small = Table2::new(t.index_1.clone(), vec![0.5e-12, 3e-12], t.values.iter().map(|r| r[..2].to_vec()).collect()).unwrap();
     c.arcs[0].cell_rise = Some(small);
-    assert!(judge(&c, &k.root, &k.header).is_err(), "kit points outside napin's grid");
+    assert!(judge(&c, &k.root, &k.header, 1e-12, 0.25).is_err(), "kit points outside napin's grid");
     let garbled = liberty::parse_str("library (x) { cell (pad) { pin (OUT) { capacitance : abc; } } }", std::path::Path::new("garbled.lib"));
-    assert!(garbled.is_err() || judge(&cell([1.0; 4], 11e-15), &garbled.unwrap(), &k.header).is_err());
+    assert!(garbled.is_err() || judge(&cell([1.0; 4], 11e-15), &garbled.unwrap(), &k.header, 1e-12, 0.25).is_err());
+}
+
+#[test]
+fn tables_are_compared_at_the_same_external_load() {
+    // napin's table of the same surface, indexed by napin's own PAD
+    // capacitance (11 pF) plus the external load, where the kit's is
+    // indexed by its 1 pF plus the external load
+    let shift = |k: f64| {
+        let i1 = [0.01, 0.3, 0.9, 1.5];
+        let i2 = [10.5, 13.0, 20.0, 35.0];
+        let v = i1.iter().map(|&x| i2.iter().map(|&z| f(x, z - 10.0, k)).collect()).collect();
+        Table2::new(i1.iter().map(|x| x * 1e-9).collect(), i2.iter().map(|z| z * 1e-12).collect(), v).unwrap()
+    };
+    let mut c = cell([1.0; 4], 11e-15);
+    let a = &mut c.arcs[0];
+    a.cell_rise = Some(shift(1.0));
+    a.cell_fall = Some(shift(1.2));
+    a.rise_transition = Some(shift(0.5));
+    a.fall_transition = Some(shift(0.4));
+    let k = kit();
+    let vs = judge(&c, &k.root, &k.header, 11e-12, 0.10).unwrap();
+    let bad: Vec<&str> = vs.iter().filter(|v| !v.pass).map(|v| v.entry.as_str()).collect();
+    assert!(bad.is_empty(), "{bad:?}");
+    // compared at the same total capacitance instead, the kit's points
+    // fall below napin's grid: an error, never a pass
+    assert!(judge(&c, &k.root, &k.header, 1e-12, 0.10).is_err());
+}
+
+#[test]
+fn the_extracted_limit_is_ten_percent_on_each_side() {
+    let k = kit();
+    let fails = |c: &CellModel| -> Vec<String> { judge(c, &k.root, &k.header, 1e-12, 0.10).unwrap().into_iter().filter(|v| !v.pass).map(|v| v.entry).collect() };
+    for s in [1.11, 0.89] {
+        assert_eq!(fails(&cell([1.0, 1.0, s, 1.0], 11e-15)), vec!["PAD<-OUT:rise_transition".to_string()], "scale {s}");
+    }
+    for s in [1.09, 0.91] {
+        assert!(fails(&cell([1.0, 1.0, s, 1.0], 11e-15)).is_empty(), "scale {s}");
+    }
 }

@@ -128,7 +128,24 @@ pub fn timing_group_of_type<'a>(cell: &'a Group, pin: &str, related_pin: &str, w
     select_timing(cell, pin, related_pin, when, Some(timing_type))
 }
 
+/// As `timing_group`, but `Ok(None)` when the pin holds no timing group
+/// with this related pin and `when`. Every other problem is still an error:
+/// no such pin, two matching groups, or a `related_pin` or `when` that is
+/// given twice or in the complex form.
+pub fn opt_timing_group<'a>(cell: &'a Group, pin: &str, related_pin: &str, when: &str) -> Result<Option<&'a Group>> {
+    select_timing_opt(cell, pin, related_pin, when, None).map(|(_, _, g)| g)
+}
+
 fn select_timing<'a>(cell: &'a Group, pin: &str, related_pin: &str, when: &str, ttype: Option<&str>) -> Result<&'a Group> {
+    match select_timing_opt(cell, pin, related_pin, when, ttype)? {
+        (_, _, Some(g)) => Ok(g),
+        (p, what, None) => Err(kit_err(p, format!("no {what}"))),
+    }
+}
+
+/// The pin group, a description of what was looked for, and the one
+/// matching timing group if there is one; two or more matches is an error.
+fn select_timing_opt<'a>(cell: &'a Group, pin: &str, related_pin: &str, when: &str, ttype: Option<&str>) -> Result<(&'a Group, String, Option<&'a Group>)> {
     let p = pin_group(cell, pin)?;
     let mut found = Vec::new();
     for t in p.groups_of("timing") {
@@ -147,8 +164,8 @@ fn select_timing<'a>(cell: &'a Group, pin: &str, related_pin: &str, when: &str, 
         ttype.map(|t| format!(", timing_type `{t}`")).unwrap_or_default()
     );
     match found.len() {
-        1 => Ok(found[0]),
-        0 => Err(kit_err(p, format!("no {what}"))),
+        0 => Ok((p, what, None)),
+        1 => Ok((p, what, Some(found[0]))),
         _ => Err(kit_err(
             p,
             format!(
@@ -168,6 +185,9 @@ fn select_timing<'a>(cell: &'a Group, pin: &str, related_pin: &str, when: &str, 
 pub fn timing_attr(group: &Group, name: &str) -> Result<String> {
     group.req_simple(name).map(|s| s.to_string())
 }
+
+/// The timing tables `read_table` reads.
+const READ_TABLES: &[&str] = &["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"];
 
 /// How an index or value of a table scales to SI.
 #[derive(Clone, Copy, PartialEq)]
@@ -213,10 +233,7 @@ fn index_of(table: &Group, tmpl: &Group, name: &str) -> Result<Vec<f64>> {
 /// An unknown template, a scalar or one-dimensional table, or a value grid
 /// that does not fit the indices is an error.
 pub fn read_table(timing: &Group, table: &str, hdr: &LibHeader) -> Result<Table2> {
-    if !matches!(
-        table,
-        "cell_rise" | "cell_fall" | "rise_transition" | "fall_transition" | "rise_constraint" | "fall_constraint"
-    ) {
+    if !READ_TABLES.contains(&table) {
         return Err(timing.attr_error(table, "not a timing table napin reads"));
     }
     let tabs: Vec<&Group> = timing.groups_of(table).collect();
@@ -262,6 +279,20 @@ pub fn read_table(timing: &Group, table: &str, hdr: &LibHeader) -> Result<Table2
         (i1, i2, values)
     };
     Table2::new(i1, i2, values).map_err(|e| t.attr_error(table, e.to_string()))
+}
+
+/// As `read_table`, but `Ok(None)` when the timing group holds no group
+/// of that name. A table given twice, an attribute of that name, a name
+/// that is not one of the tables `read_table` reads, or a table that does
+/// not read is an error.
+pub fn opt_table(timing: &Group, table: &str, hdr: &LibHeader) -> Result<Option<Table2>> {
+    if let Some(a) = timing.attrs_named(table).next() {
+        return Err(timing.attr_error(table, format!("line {}: an attribute, not a table group", a.line)));
+    }
+    if timing.groups_of(table).next().is_none() && READ_TABLES.contains(&table) {
+        return Ok(None);
+    }
+    read_table(timing, table, hdr).map(Some)
 }
 
 fn flag(g: &Group, name: &str) -> Result<bool> {

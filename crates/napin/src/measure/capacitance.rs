@@ -1,7 +1,11 @@
 //! Pin capacitance by charge: an ideal ramp on the pin, the source current
 //! integrated between the header's slew thresholds, divided by the voltage
 //! swing between them (the specification's first invariant). Rise and fall
-//! are separate runs of the same ramp, up then down.
+//! are the two ramps of one deck, up then down after a hold, so that the
+//! falling edge starts from the state the rising one left (a deck that
+//! started at the high level from a DC operating point would leave the
+//! pad's level shifters and latches in whatever state the DC solution
+//! found).
 use crate::deck::{num, Slots};
 use crate::error::{Error, Result};
 use crate::model::PinCap;
@@ -9,11 +13,23 @@ use crate::runner::{Job, RunResult};
 use crate::setup::Setup;
 use std::collections::BTreeMap;
 
-/// Settling time before the first ramp and the hold between the two ramps.
+/// Settling time before the first ramp, and the hold between the two
+/// ramps (the pad settles at the high level before the falling ramp). The
+/// spine's runs used a 20 ns hold; 10 ns halves the cost of a deck.
 pub const T_SETTLE_S: f64 = 2e-9;
-pub const T_HOLD_S: f64 = 20e-9;
-/// Largest time step as a fraction of the ramp.
+pub const T_HOLD_S: f64 = 10e-9;
+/// The run goes on this long after the falling ramp ends.
+pub const T_TAIL_S: f64 = 1e-9;
+/// Largest time step: the ramp over this count, but not below
+/// [`MIN_TSTEP_S`]. At a 10 ps ramp (the shortest of the ramp sweep) the
+/// floor leaves the step to ngspice's own error control: on the plain
+/// netlist's PAD the rising value came out 3.5 % below a run with a 1 ps
+/// largest step (0.2530 against 0.2622 pF), which took 16 times as long.
+/// Cutting the ramp into many short PWL pieces instead (a time point at
+/// each corner) stopped ngspice 45 with "Timestep too small" in three of
+/// the decks tried.
 pub const STEPS_PER_RAMP: f64 = 100.0;
+pub const MIN_TSTEP_S: f64 = 10e-12;
 
 pub const MEAS: &[&str] = &["q_rise", "q_fall", "v_rlo", "v_rhi", "v_flo", "v_fhi"];
 
@@ -25,6 +41,8 @@ pub struct CapCase {
     /// external capacitors: node -> farads
     pub loads: Vec<(String, f64)>,
     pub condition: String,
+    /// 0-100 % time of the ramp on the pin
+    pub ramp_s: f64,
 }
 
 /// The two cases of this issue: PAD with the driver disabled, OUT with the
@@ -38,14 +56,30 @@ pub fn cases(s: &Setup) -> Vec<CapCase> {
             levels: c.pad_overrides.clone(),
             loads: vec![],
             condition: format!("output driver disabled ({}); other pins per the arc's when and the static pins", overrides.join(", ")),
+            ramp_s: c.ramp_s,
         },
         CapCase {
             pin: s.cfg.arc.related_pin.clone(),
             levels: BTreeMap::new(),
             loads: vec![(s.cfg.arc.pin.clone(), c.out_pad_load_f)],
             condition: format!("drive mode {} with {} F on {}", s.cfg.arc.when.trim(), num(c.out_pad_load_f), s.cfg.arc.pin),
+            ramp_s: c.ramp_s,
         },
     ]
+}
+
+/// PAD's capacitance at each ramp of `capacitance.ramp_sweep_s` other
+/// than the main one (the report's evidence that the value depends on the
+/// ramp); the pad set as for the main PAD case.
+pub fn ramp_sweep_cases(s: &Setup) -> Vec<CapCase> {
+    let main = &cases(s)[0];
+    s.cfg
+        .capacitance
+        .ramp_sweep_s
+        .iter()
+        .filter(|r| (**r - main.ramp_s).abs() > 1e-6 * main.ramp_s)
+        .map(|&r| CapCase { ramp_s: r, ..main.clone() })
+        .collect()
 }
 
 pub struct Times {
@@ -67,17 +101,17 @@ pub fn times(s: &Setup, ramp: f64) -> Times {
     let r1 = r0 + ramp;
     let f0 = r1 + T_HOLD_S;
     let f1 = f0 + ramp;
-    Times { r0, r1, f0, f1, rlo: r0 + lo_r * ramp, rhi: r0 + hi_r * ramp, flo: f0 + (1.0 - hi_f) * ramp, fhi: f0 + (1.0 - lo_f) * ramp, stop: f1 + 1e-9 }
+    Times { r0, r1, f0, f1, rlo: r0 + lo_r * ramp, rhi: r0 + hi_r * ramp, flo: f0 + (1.0 - hi_f) * ramp, fhi: f0 + (1.0 - lo_f) * ramp, stop: f1 + T_TAIL_S }
 }
 
 /// The stimulus of a capacitance deck, shared by napin's decks and the
 /// reference decks of the independent check (which integrate it their own
-/// way): the ideal ramp on the pin, the rest of the pad as `case` sets it,
-/// the integration windows between the slew thresholds, and a largest time
-/// step of the ramp over `steps_per_ramp`.
-pub fn stimulus(s: &Setup, case: &CapCase, steps_per_ramp: f64) -> Result<Slots> {
+/// way): the ideal ramps on the pin, the rest of the pad as `case` sets
+/// it, the integration windows between the slew thresholds, and a largest
+/// time step of the ramp over `steps_per_ramp`, not below `min_tstep`.
+pub fn stimulus(s: &Setup, case: &CapCase, steps_per_ramp: f64, min_tstep: f64) -> Result<Slots> {
     let p = s.pin(&case.pin)?;
-    let ramp = s.cfg.capacitance.ramp_s;
+    let ramp = case.ramp_s;
     let t = times(s, ramp);
     let (lo, hi) = s.slew_fracs(true);
     let mut v = Slots::default();
@@ -90,6 +124,7 @@ pub fn stimulus(s: &Setup, case: &CapCase, steps_per_ramp: f64) -> Result<Slots>
     v.put("TEMP_C", format!("{}", s.corner.temperature_c));
     v.put("BIAS", s.bias(&case.levels, &[case.pin.as_str()])?);
     v.put("PIN_NODE", p.node.as_str());
+    v.num("RAMP_S", ramp);
     v.num("V0", p.v_low);
     v.num("V1", p.v_high);
     v.num("T_R0", t.r0);
@@ -101,8 +136,8 @@ pub fn stimulus(s: &Setup, case: &CapCase, steps_per_ramp: f64) -> Result<Slots>
         loads.push_str(&format!("C_LOAD{i} {} 0 {}\n", s.pin(pin)?.node, num(*c)));
     }
     v.put("LOADS", loads);
-    v.put("INSTANCE", s.instance());
-    v.num("TSTEP", ramp / steps_per_ramp);
+    v.put("INSTANCE", s.instance()?);
+    v.num("TSTEP", (ramp / steps_per_ramp).max(min_tstep));
     v.num("TSTOP", t.stop);
     v.num("T_RLO", t.rlo);
     v.num("T_RHI", t.rhi);
@@ -113,11 +148,20 @@ pub fn stimulus(s: &Setup, case: &CapCase, steps_per_ramp: f64) -> Result<Slots>
 
 /// The deck for one case, filled from `templates/cap_charge.sp`.
 pub fn job(s: &Setup, case: &CapCase, netlist: &std::path::Path) -> Result<Job> {
-    let mut v = stimulus(s, case, STEPS_PER_RAMP)?;
-    v.num("RAMP_S", s.cfg.capacitance.ramp_s);
+    let mut v = stimulus(s, case, STEPS_PER_RAMP, MIN_TSTEP_S)?;
     v.put("NETLIST", netlist.display().to_string());
     let deck = v.fill_template("cap_charge.sp")?;
-    Ok(Job { name: format!("cap_{}", case.pin), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
+    Ok(Job {
+        name: format!("{}_cap_{}_{:.0}ps", s.class, case.pin, case.ramp_s * 1e12),
+        deck,
+        meas: MEAS.iter().map(|m| m.to_string()).collect(),
+        init: s.spiceinit.clone(),
+    })
+}
+
+/// The decks of `cases`, in order.
+pub fn jobs(s: &Setup, cases: &[CapCase], netlist: &std::path::Path) -> Result<Vec<Job>> {
+    cases.iter().map(|c| job(s, c, netlist)).collect()
 }
 
 /// Capacitance from the delivered charge: C = -q / dv for each edge, where
@@ -143,7 +187,15 @@ pub fn from_run(s: &Setup, case: &CapCase, r: &RunResult) -> Result<PinCap> {
             return Err(Error::Run { deck: r.name.clone(), log: r.log.clone(), msg: format!("{edge} capacitance {c} F is not positive") });
         }
     }
-    Ok(PinCap { pin: case.pin.clone(), rise_f: rise, fall_f: fall, ramp_s: s.cfg.capacitance.ramp_s, condition: case.condition.clone() })
+    Ok(PinCap { pin: case.pin.clone(), rise_f: rise, fall_f: fall, ramp_s: case.ramp_s, condition: case.condition.clone() })
+}
+
+/// The pin capacitance of each case from its run.
+pub fn from_runs(s: &Setup, cases: &[CapCase], runs: &[RunResult]) -> Result<Vec<PinCap>> {
+    if runs.len() != cases.len() {
+        return Err(Error::Check { check: "capacitance".into(), msg: format!("{} runs for {} cases", runs.len(), cases.len()) });
+    }
+    cases.iter().zip(runs).map(|(c, r)| from_run(s, c, r)).collect()
 }
 
 /// The worst-corner (largest) capacitance over several corners' values.

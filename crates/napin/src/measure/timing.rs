@@ -18,7 +18,13 @@ pub const WINDOW_PER_F: f64 = 0.25e-9 / 1e-12;
 /// level is measured, so that the measurement point lies inside the run.
 pub const T_TAIL_S: f64 = 1e-9;
 /// Largest time step: the window over this count, within the bounds below.
-pub const STEPS_PER_WINDOW: f64 = 400.0;
+/// Measured on the plain netlist at (1.5 ns, 0.01 pF), against the same
+/// deck at the window over 1000, for cell_rise, rise_transition, cell_fall
+/// and fall_transition: at 150, +0.49 %, -0.67 %, +0.36 %, +0.06 % (17 s);
+/// at 200, +0.32 %, -0.27 %, +0.25 %, +0.10 % (22 s); at 100, +0.92 %,
+/// -0.88 %, +0.78 %, +0.21 % (14 s). 150 is chosen for the cost of two
+/// netlist classes in CI.
+pub const STEPS_PER_WINDOW: f64 = 150.0;
 pub const TSTEP_MIN_S: f64 = 10e-12;
 pub const TSTEP_MAX_S: f64 = 500e-12;
 /// The output must have moved this share of its swing by a window's end.
@@ -81,7 +87,7 @@ pub fn stimulus(s: &Setup, slew_s: f64, load_f: f64, pad_cap_f: f64, steps_per_w
     v.num("T1E", t1 + ramp_r);
     v.num("T2", t2);
     v.num("T2E", t2 + ramp_f);
-    v.put("INSTANCE", s.instance());
+    v.put("INSTANCE", s.instance()?);
     v.num("TSTEP", (w / steps_per_window).clamp(tstep_bounds.0, tstep_bounds.1));
     v.num("T_END", end);
     v.num("TSTOP", end + T_TAIL_S);
@@ -106,7 +112,7 @@ pub fn job(s: &Setup, netlist: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64, 
     v.num("VO_SLO_FALL", Setup::level(h.slew_lower_threshold_pct_fall, vo0, vo1));
     v.num("VO_SHI_FALL", Setup::level(h.slew_upper_threshold_pct_fall, vo0, vo1));
     let deck = v.fill_template("arc_delay.sp")?;
-    Ok(Job { name: name.to_string(), deck, meas: MEAS.iter().map(|m| m.to_string()).collect() })
+    Ok(Job { name: format!("{}_{name}", s.class), deck, meas: MEAS.iter().map(|m| m.to_string()).collect(), init: s.spiceinit.clone() })
 }
 
 /// Direction of the output in a window: `true` for rising. The output must

@@ -31,6 +31,7 @@ pub enum DeviceKind {
     Nmos,
     Pmos,
     Resistor,
+    Capacitor,
     Diode,
     Other,
 }
@@ -40,8 +41,9 @@ pub enum DeviceKind {
 pub struct Device {
     /// hierarchical instance name, instance names as written joined by [`SEP`]
     pub path: String,
-    /// element letter of the kit line: `X` (sky130_fd_pr subckt device) or
-    /// `R` (resistor line with a resistor model)
+    /// element letter of the netlist line: `X` (sky130_fd_pr subckt device),
+    /// `R` (resistor line with a resistor model or a value) or `C`
+    /// (capacitor line with a value, as Magic's extraction writes them)
     pub element: char,
     /// top-level net names; MOSFETs are d g s b
     pub nodes: Vec<String>,
@@ -608,6 +610,7 @@ impl<'a> Ctx<'a> {
                 }
                 (2, DeviceKind::Resistor)
             }
+            'C' => (2, DeviceKind::Capacitor),
             other => return Err(self.err(inst.line, ctxmsg(format!("element letter {other} is not read")))),
         };
         if nodes.len() != terminals {

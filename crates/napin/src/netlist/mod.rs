@@ -3,6 +3,7 @@
 //! declared substitutions ([`load_substitutions`], [`flatten`]), write the
 //! flat pad as one ngspice subckt ([`write_flat_subckt`]) and find the
 //! first-stage devices on a pin ([`first_stage`]).
+pub mod fixup;
 pub mod flatten;
 pub mod parse;
 pub mod stage;

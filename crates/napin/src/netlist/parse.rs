@@ -1,6 +1,7 @@
-//! Reader for the SPICE subset that the kit's sky130_fd_io netlist uses:
-//! `.SUBCKT`/`.ENDS` blocks holding `X` (subcircuit or sky130_fd_pr device)
-//! and `R` (resistor with a model) instance lines, `+` continuation lines,
+//! Reader for the SPICE subset that the kit's sky130_fd_io netlist and
+//! Magic's `ext2spice` output use: `.SUBCKT`/`.ENDS` blocks holding `X`
+//! (subcircuit or sky130_fd_pr device), `R` (resistor with a model or a
+//! value) and `C` (capacitor with a value) instance lines, `+` continuation lines,
 //! `*` comment lines, `*.PININFO` pin directions, and `name=value`
 //! parameters. Everything else is an error naming the file and line.
 use crate::error::{read_to_string, Error, Result};
@@ -35,19 +36,20 @@ pub struct Subckt {
 pub struct Instance {
     /// as written, with its element letter (`XI29`, `RI9`)
     pub name: String,
-    /// for `R` lines the two terminals
+    /// for `R` and `C` lines the two terminals
     pub nodes: Vec<String>,
     /// subckt or device name for `X` lines; the model for `R` lines, or
-    /// empty when the line gives none
+    /// empty when the line gives none; empty for `C` lines
     pub reference: String,
-    /// `name=value` in written order; an `R` line's bare value is stored as `r`
+    /// `name=value` in written order; an `R` line's bare value is stored as
+    /// `r`, a `C` line's as `c`
     pub params: Vec<(String, String)>,
     /// line where the instance starts (1-based)
     pub line: usize,
 }
 
 impl Instance {
-    /// The element letter, upper case (`X` or `R`).
+    /// The element letter, upper case (`X`, `R` or `C`).
     pub fn letter(&self) -> char {
         self.name.chars().next().map(|c| c.to_ascii_uppercase()).unwrap_or(' ')
     }
@@ -371,10 +373,11 @@ pub fn parse_str(path: &Path, text: &str) -> Result<Netlist> {
                 let inst = match letter {
                     'X' => parse_x(&toks, n).map_err(|m| err(n, m))?,
                     'R' => parse_r(&toks, n).map_err(|m| err(n, m))?,
+                    'C' => parse_c(&toks, n).map_err(|m| err(n, m))?,
                     _ => {
                         return Err(err(
                             n,
-                            format!("unknown line kind `{first}` (only .SUBCKT/.ENDS, X and R lines are read)"),
+                            format!("unknown line kind `{first}` (only .SUBCKT/.ENDS, X, R and C lines are read)"),
                         ))
                     }
                 };
@@ -460,9 +463,57 @@ fn parse_r(toks: &[String], line: usize) -> std::result::Result<Instance, String
     Ok(Instance { name, nodes, reference, params, line })
 }
 
+/// A capacitor line: `Cname n1 n2 value` (Magic writes `0.00102f` or `0`),
+/// or `Cname n1 n2 c=value`. A model name, a value that is not a number, a
+/// negative value or a value given twice is an error.
+fn parse_c(toks: &[String], line: usize) -> std::result::Result<Instance, String> {
+    let name = toks[0].clone();
+    if name.len() < 2 {
+        return Err(format!("instance name `{name}` is only the element letter"));
+    }
+    let (pos, mut params) = split_positional(&toks[1..])?;
+    if pos.len() < 2 {
+        return Err(format!("capacitor {name} needs two terminals"));
+    }
+    let nodes = pos[..2].to_vec();
+    match pos.len() {
+        2 => {}
+        3 => {
+            if spice_number(&pos[2]).is_none() {
+                return Err(format!("capacitor {name}: `{}` is not a value (capacitor models are not read)", pos[2]));
+            }
+            if param_value(&params, "c").is_some() {
+                return Err(format!("capacitor {name} gives its value twice"));
+            }
+            params.insert(0, ("c".to_string(), pos[2].clone()));
+        }
+        _ => return Err(format!("capacitor {name}: unexpected `{}`", pos[3])),
+    }
+    let v = param_value(&params, "c").ok_or_else(|| format!("capacitor {name} has no value"))?;
+    let x = spice_number(v).ok_or_else(|| format!("capacitor {name}: c={v} is not a number"))?;
+    if !(x >= 0.0) {
+        return Err(format!("capacitor {name}: value {v} is negative"));
+    }
+    Ok(Instance { name, nodes, reference: String::new(), params, line })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn capacitor_lines() {
+        let p = Path::new("c.sp");
+        let nl = parse_str(p, ".subckt t a b\nC1 a b 0.00102f\nC2 a b 0\nC3 a b c=2p\n.ends\n").unwrap();
+        let t = nl.subckt("t").unwrap();
+        assert_eq!(t.instances[0].param("c"), Some("0.00102f"));
+        assert_eq!(t.instances[1].param("c"), Some("0"));
+        assert_eq!(t.instances[2].param("c"), Some("2p"));
+        for bad in ["C1 a b cmodel", "C1 a b 1f c=2f", "C1 a b -1f", "C1 a", "C1 a b", "C1 a b 1f 2f"] {
+            let text = format!(".subckt t a b\n{bad}\n.ends\n");
+            assert!(parse_str(p, &text).is_err(), "{bad}");
+        }
+    }
 
     #[test]
     fn numbers() {

@@ -1,7 +1,14 @@
-//! Verdicts, limits, and the released library: an entry that misses any
-//! accuracy check is left out of the released library and stands on the
-//! unmet list by name with its measured error; a released entry that
-//! misses, or that was never judged, fails the gate.
+//! Verdicts, limits, and the released library. Two kinds of gate:
+//! - the independent check (napin's written values against direct ngspice
+//!   runs on the same class's netlist) measures napin's own machinery: any
+//!   miss fails the run ([`require_all_pass`]);
+//! - the kit comparison measures the netlist against the kit's tables: an
+//!   entry that misses is left out of the released library ([`release`])
+//!   and stands on the unmet list by name with its measured error, and the
+//!   run fails when the misses differ from the committed list
+//!   (`verify::expected`).
+//! A released entry that misses, or that was never judged, fails
+//! [`gate_released`].
 use crate::error::{Error, Result};
 use crate::model::CellModel;
 use serde::{Deserialize, Serialize};
@@ -82,6 +89,21 @@ impl Verdict {
                 }
             }
         }
+    }
+}
+
+/// An error listing every failing verdict of `check`; `Ok` when they all
+/// pass. A check with no verdict at all is an error too.
+pub fn require_all_pass(verdicts: &[Verdict], check: &str) -> Result<()> {
+    let of: Vec<&Verdict> = verdicts.iter().filter(|v| v.check == check).collect();
+    if of.is_empty() {
+        return Err(Error::Check { check: check.into(), msg: "no verdict: the check did not run".into() });
+    }
+    let bad: Vec<String> = of.iter().filter(|v| !v.pass).map(|v| format!("{}: {:.2}% against {} ({})", v.entry, v.value * 100.0, v.limit, v.detail)).collect();
+    if bad.is_empty() {
+        Ok(())
+    } else {
+        Err(Error::Check { check: check.into(), msg: format!("{} of {} entries missed:\n  {}", bad.len(), of.len(), bad.join("\n  ")) })
     }
 }
 
@@ -217,6 +239,32 @@ mod tests {
             assert!(!v.pass);
             assert!(v.detail.contains("p1"), "{}", v.detail);
         }
+    }
+
+    #[test]
+    fn worst_is_the_largest_share_of_the_allowance_not_the_largest_error() {
+        // p0: 2 ps off a 10 ps reference, where 2 ps is allowed: share 1.0;
+        // p1: 40 ps off 1 ns, where 50 ps is allowed: share 0.8. The error
+        // and the error times the allowance are both larger at p1.
+        let a = pairs(&[(12e-12, 10e-12), (1.04e-9, 1e-9)]);
+        let mut b = a.clone();
+        b.reverse();
+        for p in [a, b] {
+            let v = Verdict::worst("t", "e", &p, L, "s");
+            assert!(v.detail.contains("(1.00 of the allowed)"), "{}", v.detail);
+            assert!((v.value - 0.2).abs() < 1e-9, "{}", v.value);
+        }
+    }
+
+    #[test]
+    fn require_all_pass_names_the_single_miss() {
+        let ok = |e: &str| Verdict { check: "independent".into(), entry: e.into(), value: 0.01, limit: "5%".into(), pass: true, detail: String::new() };
+        let mut vs = vec![ok("PAD:capacitance"), ok("OUT:capacitance"), ok("PAD<-OUT:cell_rise")];
+        require_all_pass(&vs, "independent").unwrap();
+        vs[1].pass = false;
+        let e = require_all_pass(&vs, "independent").unwrap_err().to_string();
+        assert!(e.contains("OUT:capacitance") && !e.contains("PAD:capacitance:") && e.contains("1 of 3"), "{e}");
+        assert!(require_all_pass(&vs, "kit").is_err(), "no kit verdict is an error");
     }
 
     #[test]

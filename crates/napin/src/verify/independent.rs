@@ -1,6 +1,9 @@
-//! Independent simulation (check d): decks that include the kit's netlist
-//! directly (not napin's flattened copy), at points the tables never held,
-//! measured with ngspice's own `.meas`. Each Liberty entry's worst error
+//! Independent simulation (check d): decks that include the class's
+//! netlist as written (the kit's plain netlist, or Magic's extraction
+//! before napin's fix-ups; never napin's flattened copy), at points the
+//! tables never held, measured with ngspice's own `.meas`. Any miss fails
+//! the run, for either class: this check measures napin's own machinery,
+//! not the netlist. Each Liberty entry's worst error
 //! must be within the specification's 5 % or 2 ps (delay, transition) and
 //! 5 % or 0.2 fF (capacitance), whichever is larger; the timing sense read
 //! back from the waveforms must equal the written `timing_sense`.
@@ -15,8 +18,22 @@ use std::path::{Path, PathBuf};
 /// The specification's limits for unseen points.
 pub const DELAY_LIMIT: Limit = Limit { rel: 0.05, abs: 2e-12 };
 pub const CAP_LIMIT: Limit = Limit { rel: 0.05, abs: 0.2e-15 };
-/// Largest time step of the reference runs: the window over this count.
-pub const STEPS_PER_WINDOW: f64 = 1000.0;
+/// Largest time step of the reference runs: the window over this count,
+/// twice as fine as napin's own decks (`measure::timing::STEPS_PER_WINDOW`).
+/// Measured on the plain netlist at (1.5 ns, 0.01 pF) against the same deck
+/// at the window over 1000: cell_rise +0.17 %, rise_transition -0.15 %,
+/// cell_fall +0.09 %, fall_transition +0.02 %.
+pub const STEPS_PER_WINDOW: f64 = 300.0;
+/// Largest time step of the reference capacitance decks: the ramp over
+/// this count (twice napin's own), not below the floor.
+pub const CAP_STEPS_PER_RAMP: f64 = 200.0;
+pub const CAP_MIN_TSTEP_S: f64 = 5e-12;
+
+/// The voltage change between the slew thresholds of a ramp of `swing`
+/// volts, rising and falling: what the reference divides its charge by.
+pub fn threshold_swings(rise: (f64, f64), fall: (f64, f64), swing: f64) -> (f64, f64) {
+    ((rise.1 - rise.0) * swing, (fall.1 - fall.0) * swing)
+}
 
 /// Copy, verbatim from the kit netlist, each subckt that holds a device
 /// named in the substitution table, with that device's reference replaced.
@@ -101,13 +118,14 @@ pub fn arc_job(s: &Setup, over: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64,
     // finer time step; what is measured and how is this deck's own
     let mut v = crate::measure::timing::stimulus(s, slew_s, load_f, pad_cap_f, STEPS_PER_WINDOW, (5e-12, 200e-12))?;
     v.put("OVERRIDES", over.display().to_string());
-    v.put("KIT_NETLIST", s.kit_netlist.display().to_string());
+    v.put("KIT_NETLIST", s.ref_netlist.display().to_string());
+    v.put("INSTANCE", s.ref_instance()?);
     v.num("VO_TH", Setup::level(h.output_threshold_pct_rise, out.v_low, out.v_high));
     v.num("VO_SLO", Setup::level(h.slew_lower_threshold_pct_rise, out.v_low, out.v_high));
     v.num("VO_SHI", Setup::level(h.slew_upper_threshold_pct_rise, out.v_low, out.v_high));
     let deck = v.fill_template("independent_arc.sp")?;
     let meas = ["vstart", "vmid", "vend", "d1", "d2", "s1", "s2"].iter().map(|m| m.to_string()).collect();
-    Ok(Job { name: name.to_string(), deck, meas })
+    Ok(Job { name: format!("{}_{name}", s.class), deck, meas, init: s.spiceinit.clone() })
 }
 
 pub fn ref_point(s: &Setup, slew_s: f64, load_f: f64, r: &crate::runner::RunResult) -> Result<RefPoint> {
@@ -132,47 +150,71 @@ pub fn ref_point(s: &Setup, slew_s: f64, load_f: f64, r: &crate::runner::RunResu
 
 pub fn cap_job(s: &Setup, over: &Path, case: &capacitance::CapCase) -> Result<Job> {
     let p = s.pin(&case.pin)?;
-    let (lo_r, hi_r) = s.slew_fracs(true);
-    let (lo_f, hi_f) = s.slew_fracs(false);
-    let swing = p.v_high - p.v_low;
-    // the same stimulus as napin's decks, on the kit's own netlist, with a
-    // finer time step; the charge and its division are this deck's own
-    let mut v = capacitance::stimulus(s, case, 200.0)?;
+    let (dv_rise, dv_fall) = threshold_swings(s.slew_fracs(true), s.slew_fracs(false), p.v_high - p.v_low);
+    // the same stimulus as napin's decks, on the class's netlist as
+    // written, with a finer time step; the charge and its division are
+    // this deck's own
+    let mut v = capacitance::stimulus(s, case, CAP_STEPS_PER_RAMP, CAP_MIN_TSTEP_S)?;
     v.put("OVERRIDES", over.display().to_string());
-    v.put("KIT_NETLIST", s.kit_netlist.display().to_string());
-    v.num("DV_RISE", (hi_r - lo_r) * swing);
-    v.num("DV_FALL", (hi_f - lo_f) * swing);
+    v.put("KIT_NETLIST", s.ref_netlist.display().to_string());
+    v.put("INSTANCE", s.ref_instance()?);
+    v.num("DV_RISE", dv_rise);
+    v.num("DV_FALL", dv_fall);
     let deck = v.fill_template("independent_cap.sp")?;
-    Ok(Job { name: format!("ref_cap_{}", case.pin), deck, meas: vec!["cr".into(), "cf".into()] })
+    Ok(Job {
+        name: format!("{}_ref_cap_{}_{:.0}ps", s.class, case.pin, case.ramp_s * 1e12),
+        deck,
+        meas: vec!["cr".into(), "cf".into()],
+        init: s.spiceinit.clone(),
+    })
 }
 
-/// Run the reference decks: capacitance of each measured pin and the arc
-/// at each configured unseen point.
-pub fn run_references(s: &Setup, runner: &Runner, pad_cap_f: f64) -> Result<(Vec<RefCap>, Vec<RefPoint>)> {
-    let over = overrides(&s.kit_netlist, &s.substitutions_file, &s.work.join("netlists").join("kit_overrides.spice"))?;
+/// The substitutions file applied, by a text scan, to the class's netlist
+/// as written (see `overrides`).
+fn overrides_for(s: &Setup) -> Result<PathBuf> {
+    overrides(&s.ref_netlist, &s.substitutions_file, &s.work.join("netlists").join(format!("{}.{}.overrides.spice", s.cfg.pad, s.class)))
+}
+
+/// Run the capacitance reference decks: each measured pin at the main ramp.
+pub fn run_cap_references(s: &Setup, runner: &Runner) -> Result<Vec<RefCap>> {
+    let over = overrides_for(s)?;
     let cases = capacitance::cases(s);
-    let mut jobs = Vec::new();
-    for c in &cases {
-        jobs.push(cap_job(s, &over, c)?);
-    }
-    for (i, p) in s.cfg.independent.points.iter().enumerate() {
-        jobs.push(arc_job(s, &over, p[0], p[1], pad_cap_f, &format!("ref_arc_{i}"))?);
-    }
+    let jobs = cases.iter().map(|c| cap_job(s, &over, c)).collect::<Result<Vec<_>>>()?;
     let runs = runner.run_all(jobs)?;
     let mut caps = Vec::new();
     for (c, r) in cases.iter().zip(&runs) {
         caps.push(RefCap { pin: c.pin.clone(), rise_f: r.get("cr")?, fall_f: r.get("cf")? });
     }
+    Ok(caps)
+}
+
+/// Run the arc reference decks at every configured point (unseen points
+/// first, then those used to choose the grid).
+pub fn run_arc_references(s: &Setup, runner: &Runner, pad_cap_f: f64) -> Result<Vec<RefPoint>> {
+    let over = overrides_for(s)?;
+    let points = s.cfg.independent.all_points();
+    let mut jobs = Vec::new();
+    for (i, (p, _)) in points.iter().enumerate() {
+        jobs.push(arc_job(s, &over, p[0], p[1], pad_cap_f, &format!("ref_arc_{i}"))?);
+    }
+    let runs = runner.run_all(jobs)?;
     let mut pts = Vec::new();
-    for (p, r) in s.cfg.independent.points.iter().zip(&runs[cases.len()..]) {
+    for ((p, _), r) in points.iter().zip(&runs) {
         pts.push(ref_point(s, p[0], p[1], r)?);
     }
-    Ok((caps, pts))
+    Ok(pts)
+}
+
+/// How a verdict names a reference point: its input transition and
+/// external load, marked when the point was used to choose the grid.
+pub fn point_label(slew_s: f64, load_f: f64, used_for_grid: &[[f64; 2]]) -> String {
+    let used = used_for_grid.iter().any(|u| (u[0] - slew_s).abs() <= 1e-6 * u[0] && (u[1] - load_f).abs() <= 1e-6 * u[1]);
+    format!("({slew_s:.4e} s, {load_f:.4e} F){}", if used { " [used to choose the grid]" } else { "" })
 }
 
 /// Compare a written cell against the references. One verdict per entry:
 /// its worst error over all points, and the first point that breaks the limit.
-pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint]) -> Result<Vec<Verdict>> {
+pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint], used_for_grid: &[[f64; 2]]) -> Result<Vec<Verdict>> {
     let mut out = Vec::new();
     for rc in caps {
         let pin = cell
@@ -193,12 +235,12 @@ pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint]
         }
     }
     for arc in &cell.arcs {
-        out.extend(judge_arc(arc, pad_cap_f, pts)?);
+        out.extend(judge_arc(arc, pad_cap_f, pts, used_for_grid)?);
     }
     Ok(out)
 }
 
-pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint]) -> Result<Vec<Verdict>> {
+pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint], used_for_grid: &[[f64; 2]]) -> Result<Vec<Verdict>> {
     if pts.is_empty() {
         return Err(Error::Check { check: "independent".into(), msg: "no reference point".into() });
     }
@@ -215,13 +257,13 @@ pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint]) -> Result<Ve
         let mut pairs = Vec::new();
         for p in pts {
             let ours = t.interp(p.slew_s, p.load_f + pad_cap_f)?;
-            pairs.push((format!("({:.4e} s, {:.4e} F)", p.slew_s, p.load_f), ours, get(p)));
+            pairs.push((point_label(p.slew_s, p.load_f, used_for_grid), ours, get(p)));
         }
         out.push(Verdict::worst("independent", &entry, &pairs, DELAY_LIMIT, "s"));
     }
     // timing sense: every reference waveform must show the written sense
     let entry = arc.entry("timing_sense");
-    let bad: Vec<String> = pts.iter().filter(|p| p.sense != arc.timing_sense).map(|p| format!("{} at ({:e}, {:e})", p.sense, p.slew_s, p.load_f)).collect();
+    let bad: Vec<String> = pts.iter().filter(|p| p.sense != arc.timing_sense).map(|p| format!("{} at {}", p.sense, point_label(p.slew_s, p.load_f, used_for_grid))).collect();
     out.push(Verdict {
         check: "independent".into(),
         entry,
@@ -231,4 +273,22 @@ pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint]) -> Result<Ve
         detail: if bad.is_empty() { format!("written {} matches every reference waveform", arc.timing_sense) } else { format!("written {}, reference: {}", arc.timing_sense, bad.join("; ")) },
     });
     Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn threshold_swings_are_the_differences_of_the_fractions() {
+        // unequal fractions: a sum (1.0 or 1.1) or a swapped edge would differ
+        let (r, f) = threshold_swings((0.2, 0.8), (0.1, 0.8), 3.3);
+        assert!((r - 0.6 * 3.3).abs() < 1e-12, "{r}");
+        assert!((f - 0.7 * 3.3).abs() < 1e-12, "{f}");
+    }
+    #[test]
+    fn a_point_used_for_the_grid_is_marked() {
+        let used = [[1e-9, 13e-12]];
+        assert!(point_label(1e-9, 13e-12, &used).contains("used to choose the grid"));
+        assert!(!point_label(1e-9, 14e-12, &used).contains("used"));
+    }
 }

@@ -3,4 +3,5 @@
 pub mod gate;
 pub mod independent;
 pub mod kit;
+pub mod expected;
 pub mod readback;

@@ -1,0 +1,15 @@
+# napin test input (crates/napin/tests/verify_expected.rs): a list of
+# expected kit misses whose second row names a netlist class that does not
+# exist (`flat`); load must fail.
+
+[[miss]]
+pad = "sky130_fd_io__top_gpiov2"
+corner = "tt_tt_025C_1v80_3v30"
+class = "plain"
+entry = "PAD<-OUT:cell_rise"
+
+[[miss]]
+pad = "sky130_fd_io__top_gpiov2"
+corner = "tt_tt_025C_1v80_3v30"
+class = "flat"
+entry = "PAD<-OUT:cell_fall"

@@ -1,0 +1,20 @@
+# napin test input (crates/napin/tests/verify_expected.rs): a list of
+# expected kit misses whose third row repeats the first; load must fail.
+
+[[miss]]
+pad = "sky130_fd_io__top_gpiov2"
+corner = "tt_tt_025C_1v80_3v30"
+class = "plain"
+entry = "PAD<-OUT:cell_rise"
+
+[[miss]]
+pad = "sky130_fd_io__top_gpiov2"
+corner = "tt_tt_025C_1v80_3v30"
+class = "extracted"
+entry = "PAD<-OUT:cell_rise"
+
+[[miss]]
+pad = "sky130_fd_io__top_gpiov2"
+corner = "tt_tt_025C_1v80_3v30"
+class = "plain"
+entry = "PAD<-OUT:cell_rise"

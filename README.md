@@ -1,99 +1,195 @@
 # napin
 
 Pad datasheets and pin models for the I/O pads of the open sky130 kit
-(`sky130_fd_io`), written in Rust. napin reads the kit's SPICE netlist and
-the `sky130_fd_pr` models, runs ngspice, and writes Liberty, Verilog with
-`specify` blocks, and SDF for a small pad ring. Every value comes from the
-project's own ngspice runs. The kit's Liberty is read only for its header
-(thresholds, slew derate, units, supplies) and as the reference napin's
-values are compared against; no table of it is copied.
+(`sky130_fd_io`), written in Rust. napin reads the kit's SPICE netlist, or
+extracts the kit's layout with Magic, runs ngspice on the `sky130_fd_pr`
+models, and writes Liberty, Verilog with `specify` blocks, and SDF for a
+small pad ring. Every value comes from the project's own ngspice runs. The
+kit's Liberty is read only for its header (thresholds, slew derate, units,
+supplies) and as the reference napin's values are compared against; no
+table of it is copied.
 
 Built so far: one pad (`sky130_fd_io__top_gpiov2`), one corner (the kit's
 `tt_tt_025C_1v80_3v30`: model section `tt`, 25 C, supplies from that
 Liberty's `voltage_map`), one drive mode (the kit's OUT-to-PAD arc with
-`when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"`). Everything the
-specification asks for that is not built or not met is printed by
-`napin unmet` and by CI; `samples/unmet.txt` is that list as of the run
-below.
+`when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"`), two netlist
+classes (below). Everything the specification asks for that is not built or
+not met is printed by `napin unmet` and by CI; `samples/unmet.txt` is that
+list as of the run below.
 
 ## The two commands
 
-On a fresh machine of this project's kind (ngspice 45, OpenSTA, Yosys,
-Icarus and the sky130A kit under `$PDK_ROOT` come with the machine;
+On a fresh machine of this project's kind (ngspice 45, Magic 8.3, OpenSTA,
+Yosys, Icarus and the sky130A kit under `$PDK_ROOT` come with the machine;
 `scripts/setup.sh` checks each one and fails if one is missing; cargo
 fetches the crates):
 
 ```sh
-make run     # the main job on defaults: this pad and corner, libraries under out/
+make run     # the main job on defaults: this pad and corner, both classes, libraries under out/
 make test    # passes the tests: cargo tests, the main job afresh with checks a-e, the planted faults (f)
 ```
 
 CI (`.ci/run`) runs `make test` with an empty HOME and a fresh ngspice work
 folder, then prints the unmet list (g) and a pass/fail total.
+`napin run --class plain` (or `--class extracted`) runs one class.
+
+## Netlist classes
+
+- `plain`: the kit's SPICE netlist (`libs.ref/sky130_fd_io/spice`),
+  flattened by napin. It carries no junction areas (no MOSFET has
+  AD/AS/PD/PS), no wiring and no capacitor.
+- `extracted`: a flat Magic extraction of the kit's layout
+  (`libs.ref/sky130_fd_io/mag`): devices with their junction areas and
+  perimeters, wiring capacitance (to substrate and between nets) and the
+  drawn resistors. Wire resistance is not extracted: this Magic build
+  crashes on `extresist` and `extract do resistance` (on the unmet list).
+  - Extraction (`src/extract.rs`, `templates/magic_extract.tcl`,
+    `templates/magic_ext2spice.tcl`): Magic in batch on a copy of the mag
+    folder made outside the repository, flattened then extracted
+    (hierarchical extraction of this pad ends in 79 errors, among them
+    overlapping rmetal/metal), `ext2spice cthresh 0` with `resistor tee on`
+    (each extracted metal resistor in two halves, its body capacitance on
+    the node between them; without it those 211 body nodes hold only
+    capacitors and ngspice's matrix is singular). The extraction style is a
+    stated input (`[extracted] style` in the pad's configuration; empty
+    keeps the kit magicrc's default, `ngspice()`). Results are cached under
+    the work folder, keyed by a hash of the whole mag folder, the
+    templates, the style, the magicrc, the tech file and Magic's version.
+    Magic's feedback and log warnings are parsed, counted and printed as
+    kit findings; a crash, a non-zero exit, an error line, "Cannot read
+    extract file", a cell read from outside the copy, an unknown `.ext`
+    line, or a netlist whose devices or ports disagree with the `.ext` is a
+    failure naming the cell and the file.
+  - Declared fix-ups (`src/netlist/fixup.rs`), each printed with its count:
+    the ESD nfet that the layout draws at W=5.57 L=0.6 (no model bin)
+    through the substitution table (`config/substitutions.toml`, second
+    row); 7437 capacitors of value zero dropped; a node touched by
+    capacitors only is an error naming the netlist (none is left with
+    `resistor tee on`); parallel MOSFET fingers merged into one device with
+    `m` and the mean junction areas and perimeters per node (1799 -> 963
+    MOSFETs; a group with a finger whose perimeter is below its W is left
+    as it is, since BSIM4 clamps the sidewall there). Ports are mapped to
+    deck nodes by name, never by order (the layout's port order differs
+    from the schematic's).
+  - Operating point: every extracted deck's `.spiceinit` adds
+    `optran 0 0 0 1n 300n 0` (a 300 ns transient operating point; stated
+    in `[extracted] spiceinit` and in each report).
+
+Each class is run, checked, written and released on its own: its files
+carry the class in their names and its Liberty header comment names it.
 
 ## What `make run` writes
 
-- `build/<pad>/<corner>/candidate.lib`: every measured entry (the candidate library)
-- `out/lib/<pad>__<corner>.lib`: only the entries that passed both accuracy
-  gates (the released library); `out/napin_sky130_fd_io__<corner>.lib`
-  merges all pads of a corner (a make rule)
-- `out/verilog/<pad>.v`: model with a `specify` block, delays from the
-  candidate library's tables at 0.3 ns and 5 pF + napin's PAD capacitance
-- `out/ring/napin_ring.v`, `napin_ring.sdf`: a pad ring (a
-  `sky130_fd_sc_hd__buf_2` driving the pad's OUT) and its SDF
-- `build/<pad>/<corner>/report.md`, `results.json`, `verdicts.json`, `tools.txt`
+For each class `<class>` (`plain`, `extracted`):
+
+- `build/<pad>/<corner>/<class>/candidate.lib`: every measured entry (the
+  candidate library); `candidate_caps.lib`: the capacitances alone, checked
+  before any arc is run
+- `out/lib/<pad>__<corner>__<class>.lib`: only the entries that passed both
+  accuracy checks (the released library);
+  `out/napin_sky130_fd_io__<corner>__<class>.lib` merges all pads of a
+  corner and class (a make rule); `build/candidate/...` likewise for the
+  candidates
+- the Verilog model with a `specify` block and the pad ring with its SDF
+  (a `sky130_fd_sc_hd__buf_2` driving the pad's OUT): written from the
+  released library to `out/verilog/` and `out/ring/` when it holds an
+  OUT-to-PAD arc with both delay tables; until then from the candidate
+  library, under `build/<pad>/<corner>/<class>/verilog/` and `ring/`, with
+  a first line saying so, and a row on the unmet list
+- `build/<pad>/<corner>/<class>/report.md`, `results.json`,
+  `references.json`, `verdicts.json`; `build/<pad>/<corner>/tools_*.txt`
+
+A run of a class first removes that class's earlier released library and
+build folder, so a failed run leaves nothing of an earlier one to be
+mistaken for its own.
 
 ngspice runs in `$NAPIN_WORK` (default `build/work`, ignored by git): one
 run folder per worker, one thread per ngspice process (`OMP_NUM_THREADS=1`,
 `set num_threads=1`), a pool of `$NAPIN_JOBS` workers (default: the core
-count), `set rndseed=1`, results cached by a hash of the deck and the files
-it includes. A one-section copy of the combined model library is made
-there at run time.
+count), `set rndseed=1`, results cached by a hash of the `.spiceinit`, the
+deck and the files it includes; one progress line per finished run. A
+one-section copy of the combined model library is made there at run time.
 
-## Measured (commit e3b4f10)
+## Gates
 
-From `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit `e3b4f10`
-(8 cores, 7 minutes, 212 passed, 0 failed); the files it wrote are in
-`samples/`. An earlier run of the same command held to 2 cores
-(`taskset -c 0,1`), on a clean clone of commit `876296a`, took 11 minutes;
-its verdicts are identical to those below.
+- Independent check (d): napin's written tables and capacitances against
+  direct ngspice `.meas` runs on the same class's netlist as written (the
+  kit's netlist, or Magic's output with the substitution applied by a text
+  scan; never napin's flattened or merged copy), at points the tables never
+  held. Limits: 5 % or 2 ps (delay, transition), 5 % or 0.2 fF
+  (capacitance), the specification's. Any miss, of either class, fails the
+  run: this check measures napin's own machinery. The capacitances are
+  checked before the arc grid is run, so a run that misses there stops
+  early.
+- Kit comparison (e): the median relative error of each entry against the
+  kit's table, at the kit's 49 index points, at the same input transition
+  and the same external load (the kit indexes its tables by its own PAD
+  capacitance, 1.117215 pF, plus the load; napin by its own). Limits: 25 %
+  (plain), 10 % (extracted), the specification's. An entry that misses is
+  left out of the released library (a delay table goes with its transition
+  table) and stands on the unmet list with its error. The committed list
+  `tests/cases/expected_kit_misses.toml` names every expected miss by pad,
+  corner, class and entry; a run whose misses differ from it fails: a new
+  miss, and a listed miss that now passes.
+- Unseen points (`config/pads/sky130_fd_io__top_gpiov2.toml`,
+  `[independent]`): six points fixed on 2026-12-17 by a written rule before
+  any result at them (off the grid in both axes, at least one in the first
+  and one in the last interval of each axis), and five marked
+  `used_for_grid`: the spine's four, and (0.1 ns, 0.3 pF), whose miss on
+  the plain class's fall_transition (5.21 %) led to two more loads below
+  0.5 pF; a new unseen point (0.4 ns, 0.05 pF) took its place in the first
+  load interval. Reports mark the used points. The grid's density rule is
+  stated beside it.
+- Read-back: every library is read back before it is judged; only "no such
+  group or attribute" counts as absent; a duplicate, a parse error, a
+  missing attribute or a timing group matching no arc fails.
 
-- Independent check (d), ngspice on the kit's own netlist at 4 points the
-  tables never held (limits: 5 % or 2 ps; 5 % or 0.2 fF): worst error
-  cell_rise 1.7 %, cell_fall 2.3 %, rise_transition 1.5 %,
-  fall_transition 4.9 % (at 1 ns, 13 pF), PAD and OUT capacitance
-  0.01-0.03 %; timing sense positive_unate at all 4 points. All pass.
-- Kit comparison (e), median relative error at the kit's 49 index points
-  (limit 25 %): cell_rise 29.8 %, cell_fall 29.8 %, rise_transition 33.9 %
-  (all missed; napin is faster, mean signed error -27 %, -26 %, -29 %),
-  fall_transition 20.1 % (met). Capacitance: PAD 0.590 pF against the kit's
-  1.117 pF (47 %), OUT 11.5 fF against 36.8 fF (69 %): missed.
-- So the released library holds no measured entry yet: every capacitance
-  and the cell_rise, cell_fall and rise_transition tables missed the kit
-  median, and fall_transition, which met both checks, is left out with its
-  cell_fall (an STA tool needs both). Each miss stands on the unmet list.
-- Tools (a-c): OpenSTA reads all four libraries with no error or warning
-  and reports the pad arc from the SDF (2.831844 / 2.892968 ns); Yosys maps
-  a design with the pad to sky130_fd_sc_hd with no warning; Icarus
-  `-gspecify` gives the Liberty delay to the femtosecond.
-- Planted faults (f), each caught by the independent check on a value:
-  capacitance in fF under a pF unit (PAD capacitance 999x off), cell_rise
-  and cell_fall swapped (32 % off at 1.2 ns, 370 pF), wrong timing sense (4
-  of 4 reference waveforms disagree), first-stage pfet on OUT with its
-  length doubled (OUT capacitance 25 % off).
+## Cost and the choices behind it
+
+Each deck simulates the whole pad (no cut at a net: not built). napin's
+arc decks take a largest step of the window over 150, the reference decks
+over 300 (twice as fine). On the plain netlist at (1.5 ns, 0.01 pF),
+against the window over 1000, the step of 150 gives +0.49 % on cell_rise,
+-0.67 % on rise_transition, +0.36 % on cell_fall and +0.06 % on
+fall_transition, that of 300 +0.17 %, -0.15 %, +0.09 %, +0.02 %.
+Capacitance decks ramp up, hold 10 ns and ramp down, with the ramp over
+100 as the largest step (200 in the reference decks), never below 10 ps:
+on the extracted netlist a 10 ns hold gives OUT's falling value within
+0.02 % of a 20 ns hold (the spine's), a 5 ns hold 0.26 % below it. At the
+ramp sweep's 10 ps ramp the 10 ps floor leaves the step to ngspice's error
+control (3.5 % below a run at 1 ps steps, on the plain PAD). Cutting a
+ramp into many short PWL pieces, to force time points, stopped ngspice 45
+with "Timestep too small" in three decks and was dropped. The
+parallel-finger merge makes an extracted arc run about 1.5 times faster
+than Magic's netlist as written (45 s against 67 s at one point, with
+measurements equal to 0.02 %).
+
+## Measured
+
+FIGURES
 
 ## Kit findings
 
-- `sky130_fd_pr__esd_nfet_g5v0d10v5` at W=5.4 L=0.6 (two instances in this
-  pad) lies outside the only bin of its model in `combined/sky130.lib.spice`
-  and ngspice stops on it (`cargo test --release --test netlist_ngspice`
-  runs the kit as shipped and expects that stop). `config/substitutions.toml`
-  declares a same-size `sky130_fd_pr__nfet_g5v0d10v5` in its place; every
-  run prints each substitution and the report lists them.
-- The pad's netlist holds no capacitor elements: flattened, it is 585
+- `sky130_fd_pr__esd_nfet_g5v0d10v5` at W=5.4 L=0.6 (two instances in the
+  plain netlist; W=5.57 L=0.6 in the layout) lies outside the only bin of
+  its model in `combined/sky130.lib.spice` and ngspice stops on it
+  (`cargo test --release --test netlist_ngspice` runs the kit as shipped
+  and expects that stop). `config/substitutions.toml` declares a same-size
+  `sky130_fd_pr__nfet_g5v0d10v5` in its place; every run prints each
+  substitution and the report lists them.
+- The plain netlist holds no capacitor elements: flattened, it is 585
   nfets, 424 pfets and 249 resistors (`cargo test --release --test
-  netlist_kit`). This bears on the capacitance and delay differences against
-  the kit's tables above; no extracted netlist has been tried.
+  netlist_kit`). The extraction has 1799 MOSFET lines (Magic writes each
+  finger), 422 metal-resistor halves, 37 poly resistors and 11085 non-zero
+  capacitors.
+- Magic reports 27 feedback entries on the flat extraction: `VSSA`,
+  `VDDIO` and `VSSIO` labels on more than one unconnected node (16; in the
+  SPICE output they carry the same name and so are joined, as the pad
+  ring's abutment would join them), and 11 devices missing a terminal that
+  Magic connects to `VSSD` (8), `PAD` (2) or `VDDIO_Q` (1). Every run
+  prints them.
+- PAD's charge-based capacitance depends on the ramp: part of it sits
+  behind PAD's 75 and 250 ohm series resistors (the report's ramp sweep).
 - The kit on this machine has no Liberty for `sky130_fd_io__top_gpio_ovtv2`,
   and three of its `sky130_fd_io` Liberty files (`top_pwrdetv2` tt,
   `top_sio_macro` tt 025C and 100C) do not parse: stray ` *` lines after
@@ -104,15 +200,17 @@ its verdicts are identical to those below.
 ## Stages
 
 netlist reader (`netlist/`: parse, flatten with the declared substitution
-table, first-stage devices) -> deck templates (`templates/*.sp`, runnable
-by hand) and the runner (`runner.rs`) -> measurements
-(`measure/capacitance.rs`, `measure/timing.rs`) -> writers (`liberty/`,
-`verilog.rs`, `sdf.rs`) -> checks (`verify/`: independent ngspice runs on
-the kit's own netlist, kit comparison, the released library; `checks/` and
+table, the extracted class's fix-ups, first-stage devices) and the
+extraction stage (`extract.rs`, Magic) -> deck templates
+(`templates/*.sp`, runnable by hand) and the runner (`runner.rs`) ->
+measurements (`measure/capacitance.rs`, `measure/timing.rs`) -> writers
+(`liberty/`, `verilog.rs`, `sdf.rs`) -> checks (`verify/`: independent
+ngspice runs on the class's netlist as written, kit comparison, the
+expected-miss list, read-back, the released library; `checks/` and
 `tools.rs`: OpenSTA, Yosys, Icarus) -> `unmet.rs`. Per-pad settings, each
 static pin with its reason, in `config/pads/<pad>.toml`. Planted faults are
 patches in `tests/faults/`, applied to a copy of the source by
-`tests/faults/run.sh`.
+`tests/faults/run.sh`, each on both classes.
 
 Crates used: serde, serde_json, toml, thiserror, sha2. nalgebra and rayon,
 which the specification names for napin's own transient solver, are not
