@@ -43,10 +43,13 @@ while IFS='|' read -r patch class check entry; do
     if ! (cd "$copy" && git apply --whitespace=nowarn "$ROOT/tests/faults/$patch"); then
       echo "faults: $patch does not apply"; fail=$((fail+1)); continue
     fi
-    if ! (cd "$copy" && cargo build --release --locked -q 2> "$FAULT_ROOT/$name.build.log"); then
+    # a debug build: the copies' Rust runs for seconds, their ngspice runs
+    # are what take time, and a debug build of each copy is several times
+    # faster to make than a release one
+    if ! (cd "$copy" && cargo build --locked -q 2> "$FAULT_ROOT/$name.build.log"); then
       echo "faults: $patch: copy does not build (see $FAULT_ROOT/$name.build.log)"; fail=$((fail+1)); continue
     fi
-    cp "$CARGO_TARGET_DIR/release/napin" "$copy/napin-fault"
+    cp "$CARGO_TARGET_DIR/debug/napin" "$copy/napin-fault"
     touch "$copy/.napin-fault-built"
   fi
   (cd "$copy" && ./napin-fault run --pad "$PAD" --class "$class" > "$FAULT_ROOT/$name.$class.run.log" 2>&1)

@@ -189,10 +189,17 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
     };
 
     // phase 1: pin capacitance, checked against the independent reference
-    // before any arc is run
-    let mut ch = flow::measure_caps(&s, runner)?;
+    // before any arc is run (napin's decks and the reference decks in one
+    // batch, so that no core waits for another phase)
+    let jobs_a = flow::cap_jobs(&s)?;
+    let n_a = jobs_a.len();
+    let mut batch = jobs_a;
+    batch.extend(verify::independent::cap_ref_jobs(&s)?);
+    eprintln!("napin: {pad} {class}: phase 1, {} capacitance runs and {} reference runs", n_a, batch.len() - n_a);
+    let runs = runner.run_all(batch)?;
+    let mut ch = flow::caps_from_runs(&s, &runs[..n_a])?;
     write_json(&bdir.join("results.json"), &ch)?;
-    let cap_refs = verify::independent::run_cap_references(&s, runner)?;
+    let cap_refs = verify::independent::cap_refs_from_runs(&s, &runs[n_a..])?;
     let caps_cell = flow::cell_model(&s, &ch)?;
     let caps_path = bdir.join("candidate_caps.lib");
     crate::error::write(&caps_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_caps"), "capacitance-only candidate"), std::slice::from_ref(&caps_cell))?)?;
@@ -209,16 +216,30 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
         fail_early(&cap_verdicts, &ch, &(cap_refs.clone(), vec![]))?;
     }
 
-    // phase 2: the ramp sweep, the arc, then both checks on the whole
-    // written candidate
-    flow::measure_ramp_sweep(&s, runner, &mut ch)?;
-    flow::measure_arc(&s, runner, &mut ch)?;
+    // phase 2: the arc references (the longest runs, first in the queue),
+    // the ramp sweep and the arc grid in one batch, then both checks on
+    // the whole written candidate
+    let refs_jobs = verify::independent::arc_ref_jobs(&s, ch.pad_cap_f)?;
+    let sweep_jobs = flow::sweep_jobs(&s)?;
+    let arc_jobs = flow::arc_jobs(&s, ch.pad_cap_f)?;
+    let (n_r, n_s, n_g) = (refs_jobs.len(), sweep_jobs.len(), arc_jobs.len());
+    eprintln!(
+        "napin: {pad} {class}: phase 2, {n_r} arc reference runs, {n_s} runs of the PAD capacitance ramp sweep, {n_g} arc runs ({} input transitions x {} loads)",
+        s.cfg.grid.input_transition_s.len(),
+        s.cfg.grid.load_f.len()
+    );
+    let mut batch = refs_jobs;
+    batch.extend(sweep_jobs);
+    batch.extend(arc_jobs);
+    let runs = runner.run_all(batch)?;
+    let arc_refs = verify::independent::arc_refs_from_runs(&s, &runs[..n_r])?;
+    flow::sweep_from_runs(&s, &mut ch, &runs[n_r..n_r + n_s])?;
+    flow::arc_from_runs(&s, &mut ch, &runs[n_r + n_s..])?;
     write_json(&bdir.join("results.json"), &ch)?;
     let candidate = flow::cell_model(&s, &ch)?;
     let cand_path = bdir.join("candidate.lib");
     crate::error::write(&cand_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_candidate"), "candidate"), std::slice::from_ref(&candidate))?)?;
     let cand_back = verify::readback::read_back(&cand_path, &candidate)?;
-    let arc_refs = verify::independent::run_arc_references(&s, runner, ch.pad_cap_f)?;
     let refs = (cap_refs, arc_refs);
     write_json(&bdir.join("references.json"), &refs)?;
     let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, &refs.1, &s.cfg.independent.used_for_grid)?;

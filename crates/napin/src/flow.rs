@@ -4,7 +4,7 @@ use crate::error::{Error, Result};
 use crate::liberty;
 use crate::measure::{capacitance, timing};
 use crate::model::{CellModel, NetlistClass, PinCap, Table2, TimingArc};
-use crate::runner::Runner;
+use crate::runner::{Job, RunResult};
 use crate::setup::Setup;
 use serde::{Deserialize, Serialize};
 use std::path::{Path, PathBuf};
@@ -62,15 +62,16 @@ pub fn lef_area(pad: &str) -> Result<f64> {
     Err(Error::Kit(format!("{}: no SIZE for MACRO {pad}", lef.display())))
 }
 
-/// Phase 1: pin capacitance on the flat netlist, every case at the main
-/// ramp. The arc fields stay empty until [`measure_arc`], the ramp sweep
-/// until [`measure_ramp_sweep`].
-pub fn measure_caps(s: &Setup, runner: &Runner) -> Result<Characterisation> {
-    let cases = capacitance::cases(s);
-    let jobs = capacitance::jobs(s, &cases, &s.flat_netlist)?;
-    eprintln!("napin: {} {}: {} capacitance runs", s.cfg.pad, s.class, jobs.len());
-    let runs = runner.run_all(jobs)?;
-    let caps = capacitance::from_runs(s, &cases, &runs)?;
+/// Phase 1 decks: pin capacitance on the flat netlist, every case at the
+/// main ramp.
+pub fn cap_jobs(s: &Setup) -> Result<Vec<Job>> {
+    capacitance::jobs(s, &capacitance::cases(s), &s.flat_netlist)
+}
+
+/// Phase 1 results, from the runs of [`cap_jobs`]. The arc and ramp sweep
+/// fields stay empty until [`arc_from_runs`] and [`sweep_from_runs`].
+pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation> {
+    let caps = capacitance::from_runs(s, &capacitance::cases(s), runs)?;
     let pad_cap_f = caps
         .iter()
         .find(|c| c.pin == s.cfg.arc.pin)
@@ -111,29 +112,37 @@ pub fn measure_caps(s: &Setup, runner: &Runner) -> Result<Characterisation> {
     })
 }
 
-/// PAD's capacitance at the other ramps of `capacitance.ramp_sweep_s`.
-pub fn measure_ramp_sweep(s: &Setup, runner: &Runner, ch: &mut Characterisation) -> Result<()> {
-    let sweep = capacitance::ramp_sweep_cases(s);
-    let jobs = capacitance::jobs(s, &sweep, &s.flat_netlist)?;
-    eprintln!("napin: {} {}: {} runs of the PAD capacitance ramp sweep", s.cfg.pad, s.class, jobs.len());
-    let runs = runner.run_all(jobs)?;
+/// Decks of PAD's capacitance at the other ramps of
+/// `capacitance.ramp_sweep_s`.
+pub fn sweep_jobs(s: &Setup) -> Result<Vec<Job>> {
+    capacitance::jobs(s, &capacitance::ramp_sweep_cases(s), &s.flat_netlist)
+}
+
+pub fn sweep_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) -> Result<()> {
     ch.runs += runs.len();
     ch.runs_cached += runs.iter().filter(|r| r.cached).count();
-    ch.ramp_sweep = capacitance::from_runs(s, &sweep, &runs)?;
+    ch.ramp_sweep = capacitance::from_runs(s, &capacitance::ramp_sweep_cases(s), runs)?;
     Ok(())
 }
 
-/// Phase 2: the arc grid, its tables and its timing sense.
-pub fn measure_arc(s: &Setup, runner: &Runner, ch: &mut Characterisation) -> Result<()> {
+/// Phase 2 decks: the arc grid, input transition major.
+pub fn arc_jobs(s: &Setup, pad_cap_f: f64) -> Result<Vec<Job>> {
     let g = &s.cfg.grid;
     let mut jobs = Vec::new();
     for (i, &slew) in g.input_transition_s.iter().enumerate() {
         for (j, &load) in g.load_f.iter().enumerate() {
-            jobs.push(timing::job(s, &s.flat_netlist, slew, load, ch.pad_cap_f, timing::STEPS_PER_WINDOW, &format!("arc_{i}_{j}"))?);
+            jobs.push(timing::job(s, &s.flat_netlist, slew, load, pad_cap_f, timing::STEPS_PER_WINDOW, &format!("arc_{i}_{j}"))?);
         }
     }
-    eprintln!("napin: {} {}: {} arc runs ({} input transitions x {} loads)", s.cfg.pad, s.class, jobs.len(), g.input_transition_s.len(), g.load_f.len());
-    let runs = runner.run_all(jobs)?;
+    Ok(jobs)
+}
+
+/// The arc's tables and timing sense from the runs of [`arc_jobs`].
+pub fn arc_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) -> Result<()> {
+    let g = &s.cfg.grid;
+    if runs.len() != g.input_transition_s.len() * g.load_f.len() {
+        return Err(Error::Check { check: "characterise".into(), msg: format!("{} arc runs for a {} x {} grid", runs.len(), g.input_transition_s.len(), g.load_f.len()) });
+    }
     ch.runs += runs.len();
     ch.runs_cached += runs.iter().filter(|r| r.cached).count();
     let mut points = Vec::new();

@@ -1,7 +1,9 @@
 //! napin: pad datasheets and pin models for sky130_fd_io.
 //!
-//! Stages, one module each: `netlist` (read and flatten the kit's netlist,
-//! find first-stage devices) -> `deck`, `models` and `runner` (ngspice) ->
+//! Stages, one module each: `extract` (Magic extraction of the kit's
+//! layout, for the `extracted` netlist class) and `netlist` (read and
+//! flatten the kit's netlist or the extraction, the extraction's fix-ups,
+//! first-stage devices) -> `deck`, `models` and `runner` (ngspice) ->
 //! `measure` (capacitance, delay, transition) -> `liberty`, `verilog`,
 //! `sdf` (writers) -> `verify` (independent ngspice runs, kit comparison,
 //! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`

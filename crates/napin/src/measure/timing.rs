@@ -22,9 +22,10 @@ pub const T_TAIL_S: f64 = 1e-9;
 /// deck at the window over 1000, for cell_rise, rise_transition, cell_fall
 /// and fall_transition: at 150, +0.49 %, -0.67 %, +0.36 %, +0.06 % (17 s);
 /// at 200, +0.32 %, -0.27 %, +0.25 %, +0.10 % (22 s); at 100, +0.92 %,
-/// -0.88 %, +0.78 %, +0.21 % (14 s). 150 is chosen for the cost of two
-/// netlist classes in CI.
-pub const STEPS_PER_WINDOW: f64 = 150.0;
+/// -0.88 %, +0.78 %, +0.21 % (14 s). 100 is chosen for the cost of two
+/// netlist classes in CI (the independent check, at twice this, bounds
+/// what it costs in accuracy).
+pub const STEPS_PER_WINDOW: f64 = 100.0;
 pub const TSTEP_MIN_S: f64 = 10e-12;
 pub const TSTEP_MAX_S: f64 = 500e-12;
 /// The output must have moved this share of its swing by a window's end.

@@ -10,7 +10,7 @@
 use crate::error::{Error, Result};
 use crate::measure::capacitance;
 use crate::model::{CellModel, TimingArc};
-use crate::runner::{Job, Runner};
+use crate::runner::{Job, RunResult};
 use crate::setup::Setup;
 use crate::verify::gate::{Limit, Verdict};
 use std::path::{Path, PathBuf};
@@ -21,9 +21,9 @@ pub const CAP_LIMIT: Limit = Limit { rel: 0.05, abs: 0.2e-15 };
 /// Largest time step of the reference runs: the window over this count,
 /// twice as fine as napin's own decks (`measure::timing::STEPS_PER_WINDOW`).
 /// Measured on the plain netlist at (1.5 ns, 0.01 pF) against the same deck
-/// at the window over 1000: cell_rise +0.17 %, rise_transition -0.15 %,
-/// cell_fall +0.09 %, fall_transition +0.02 %.
-pub const STEPS_PER_WINDOW: f64 = 300.0;
+/// at the window over 1000: cell_rise +0.32 %, rise_transition -0.27 %,
+/// cell_fall +0.25 %, fall_transition +0.10 %.
+pub const STEPS_PER_WINDOW: f64 = 200.0;
 /// Largest time step of the reference capacitance decks: the ramp over
 /// this count (twice napin's own), not below the floor.
 pub const CAP_STEPS_PER_RAMP: f64 = 200.0;
@@ -175,34 +175,41 @@ fn overrides_for(s: &Setup) -> Result<PathBuf> {
     overrides(&s.ref_netlist, &s.substitutions_file, &s.work.join("netlists").join(format!("{}.{}.overrides.spice", s.cfg.pad, s.class)))
 }
 
-/// Run the capacitance reference decks: each measured pin at the main ramp.
-pub fn run_cap_references(s: &Setup, runner: &Runner) -> Result<Vec<RefCap>> {
+/// The capacitance reference decks: each measured pin at the main ramp.
+pub fn cap_ref_jobs(s: &Setup) -> Result<Vec<Job>> {
     let over = overrides_for(s)?;
+    capacitance::cases(s).iter().map(|c| cap_job(s, &over, c)).collect()
+}
+
+pub fn cap_refs_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Vec<RefCap>> {
     let cases = capacitance::cases(s);
-    let jobs = cases.iter().map(|c| cap_job(s, &over, c)).collect::<Result<Vec<_>>>()?;
-    let runs = runner.run_all(jobs)?;
+    if runs.len() != cases.len() {
+        return Err(Error::Check { check: "independent".into(), msg: format!("{} reference runs for {} pins", runs.len(), cases.len()) });
+    }
     let mut caps = Vec::new();
-    for (c, r) in cases.iter().zip(&runs) {
+    for (c, r) in cases.iter().zip(runs) {
         caps.push(RefCap { pin: c.pin.clone(), rise_f: r.get("cr")?, fall_f: r.get("cf")? });
     }
     Ok(caps)
 }
 
-/// Run the arc reference decks at every configured point (unseen points
+/// The arc reference decks at every configured point (unseen points
 /// first, then those used to choose the grid).
-pub fn run_arc_references(s: &Setup, runner: &Runner, pad_cap_f: f64) -> Result<Vec<RefPoint>> {
+pub fn arc_ref_jobs(s: &Setup, pad_cap_f: f64) -> Result<Vec<Job>> {
     let over = overrides_for(s)?;
-    let points = s.cfg.independent.all_points();
     let mut jobs = Vec::new();
-    for (i, (p, _)) in points.iter().enumerate() {
+    for (i, (p, _)) in s.cfg.independent.all_points().iter().enumerate() {
         jobs.push(arc_job(s, &over, p[0], p[1], pad_cap_f, &format!("ref_arc_{i}"))?);
     }
-    let runs = runner.run_all(jobs)?;
-    let mut pts = Vec::new();
-    for ((p, _), r) in points.iter().zip(&runs) {
-        pts.push(ref_point(s, p[0], p[1], r)?);
+    Ok(jobs)
+}
+
+pub fn arc_refs_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Vec<RefPoint>> {
+    let points = s.cfg.independent.all_points();
+    if runs.len() != points.len() {
+        return Err(Error::Check { check: "independent".into(), msg: format!("{} reference runs for {} points", runs.len(), points.len()) });
     }
-    Ok(pts)
+    points.iter().zip(runs).map(|((p, _), r)| ref_point(s, p[0], p[1], r)).collect()
 }
 
 /// How a verdict names a reference point: its input transition and

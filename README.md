@@ -147,11 +147,12 @@ one-section copy of the combined model library is made there at run time.
 ## Cost and the choices behind it
 
 Each deck simulates the whole pad (no cut at a net: not built). napin's
-arc decks take a largest step of the window over 150, the reference decks
-over 300 (twice as fine). On the plain netlist at (1.5 ns, 0.01 pF),
-against the window over 1000, the step of 150 gives +0.49 % on cell_rise,
--0.67 % on rise_transition, +0.36 % on cell_fall and +0.06 % on
-fall_transition, that of 300 +0.17 %, -0.15 %, +0.09 %, +0.02 %.
+arc decks take a largest step of the window over 100, the reference decks
+over 200 (twice as fine). On the plain netlist at (1.5 ns, 0.01 pF),
+against the window over 1000, the step of 100 gives +0.92 % on cell_rise,
+-0.88 % on rise_transition, +0.78 % on cell_fall and +0.21 % on
+fall_transition, that of 200 +0.32 %, -0.27 %, +0.25 %, +0.10 %; a deck
+took 14, 22 and 101 s at 100, 200 and 1000.
 Capacitance decks ramp up, hold 10 ns and ramp down, with the ramp over
 100 as the largest step (200 in the reference decks), never below 10 ps:
 on the extracted netlist a 10 ns hold gives OUT's falling value within
