@@ -14,10 +14,14 @@ use crate::setup::Setup;
 use std::collections::BTreeMap;
 
 /// Settling time before the first ramp, and the hold between the two
-/// ramps (the pad settles at the high level before the falling ramp). The
-/// spine's runs used a 20 ns hold; 10 ns halves the cost of a deck.
+/// ramps (the pad settles at the high level before the falling ramp).
+/// Measured on the extracted netlist's OUT (1 ns ramp, 1 pF on PAD), the
+/// falling value with a 5 ns hold is 0.26 % below that with 20 ns (the
+/// spine's hold), with 10 ns 0.02 % below; PAD's is the same to 0.001 %
+/// with 5 and 10 ns. 5 ns is chosen for the cost of two netlist classes
+/// in CI; the reference decks share the stimulus.
 pub const T_SETTLE_S: f64 = 2e-9;
-pub const T_HOLD_S: f64 = 10e-9;
+pub const T_HOLD_S: f64 = 5e-9;
 /// The run goes on this long after the falling ramp ends.
 pub const T_TAIL_S: f64 = 1e-9;
 /// Largest time step: the ramp over this count, but not below

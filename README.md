@@ -153,10 +153,11 @@ against the window over 1000, the step of 100 gives +0.92 % on cell_rise,
 -0.88 % on rise_transition, +0.78 % on cell_fall and +0.21 % on
 fall_transition, that of 200 +0.32 %, -0.27 %, +0.25 %, +0.10 %; a deck
 took 14, 22 and 101 s at 100, 200 and 1000.
-Capacitance decks ramp up, hold 10 ns and ramp down, with the ramp over
+Capacitance decks ramp up, hold 5 ns and ramp down, with the ramp over
 100 as the largest step (200 in the reference decks), never below 10 ps:
-on the extracted netlist a 10 ns hold gives OUT's falling value within
-0.02 % of a 20 ns hold (the spine's), a 5 ns hold 0.26 % below it. At the
+on the extracted netlist OUT's falling value with a 5 ns hold is 0.26 %
+below that with the spine's 20 ns hold (0.02 % with 10 ns), PAD's the
+same to 0.001 %. At the
 ramp sweep's 10 ps ramp the 10 ps floor leaves the step to ngspice's error
 control (3.5 % below a run at 1 ps steps, on the plain PAD). Cutting a
 ramp into many short PWL pieces, to force time points, stopped ngspice 45
