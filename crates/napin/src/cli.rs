@@ -207,7 +207,7 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
     let cap_verdicts = verify::independent::judge(&caps_back, ch.pad_cap_f, &cap_refs, &[], &[])?;
     let fail_early = |verdicts: &[gate::Verdict], ch: &flow::Characterisation, refs: &(Vec<verify::independent::RefCap>, Vec<verify::independent::RefPoint>)| -> Result<()> {
         write_json(&bdir.join("verdicts.json"), &verdicts)?;
-        let report = crate::report::render(ch, refs, verdicts, &[], &commit, &command);
+        let report = crate::report::render(ch, refs, &s.cfg.independent.used_for_grid, verdicts, &[], &commit, &command);
         crate::error::write(&bdir.join("report.md"), &report)?;
         print_verdicts(verdicts);
         gate::require_all_pass(verdicts, "independent")
@@ -255,7 +255,7 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
     let rel_back = verify::readback::read_back(&rel_path, &released)?;
     write_json(&bdir.join("released_model.json"), &released)?;
     write_json(&bdir.join("candidate_model.json"), &candidate)?;
-    let report = crate::report::render(&ch, &refs, &verdicts, &removed, &commit, &command);
+    let report = crate::report::render(&ch, &refs, &s.cfg.independent.used_for_grid, &verdicts, &removed, &commit, &command);
     crate::error::write(&bdir.join("report.md"), &report)?;
     print_verdicts(&verdicts);
     for r in &removed {

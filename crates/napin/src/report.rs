@@ -14,7 +14,7 @@ fn ff(f: f64) -> String {
     format!("{:.2} fF", f * 1e15)
 }
 
-pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdicts: &[Verdict], removed: &[String], commit: &str, command: &str) -> String {
+pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), used_for_grid: &[[f64; 2]], verdicts: &[Verdict], removed: &[String], commit: &str, command: &str) -> String {
     let h = &ch.header;
     let mut s = String::new();
     s.push_str(&format!("# napin report: {} at {}, netlist class `{}`\n\n", ch.pad, ch.corner.name, ch.class));
@@ -109,10 +109,12 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
         s.push_str(&format!("| {} | {} | {} | {} |\n", ps(c.ramp_s), ff(c.rise_f), ff(c.fall_f), ff(c.capacitance_f())));
     }
     s.push_str("\nOnly the value at the main ramp is written to Liberty and checked against an independent run; the others are evidence for the kit finding that the charge-based value depends on the ramp (part of PAD's capacitance sits behind its series resistors) and have no independent check (on the unmet list).\n\n");
-    s.push_str("## Reference points (class netlist as written, .meas) against the written tables\n\n| input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |\n|---|---|---|---|---|---|---|\n");
+    s.push_str("## Reference points (class netlist as written, .meas) against the written tables\n\n| point | input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |\n|---|---|---|---|---|---|---|---|\n");
     for p in &refs.1 {
+        let used = crate::verify::independent::point_label(p.slew_s, p.load_f, used_for_grid).contains(crate::verify::independent::USED_MARK);
         s.push_str(&format!(
-            "| {} | {:.2} pF | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {:.2} pF | {} | {} | {} | {} | {} |\n",
+            if used { "used to choose the grid" } else { "unseen" },
             ps(p.slew_s),
             p.load_f * 1e12,
             ps(p.cell_rise_s),
@@ -123,9 +125,9 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), verdic
         ));
     }
     if refs.1.is_empty() {
-        s.push_str("| - | - | - | - | - | - | not run |\n");
+        s.push_str("| - | - | - | - | - | - | - | not run |\n");
     }
-    s.push_str("\nPoints marked `[used to choose the grid]` in the verdicts were seen when the load grid was chosen; the others were fixed by a written rule (config) before any result at them.\n");
+    s.push_str("\nPoints marked as used were seen when the load grid was chosen; the unseen ones were fixed by a written rule (the pad's configuration) before any result at them. Each arc verdict below gives its worst error over all points and over the unseen points alone.\n");
     s.push_str("\n## Verdicts\n\n| check | entry | figure | limit | pass | detail |\n|---|---|---|---|---|---|\n");
     for v in verdicts {
         s.push_str(&format!("| {} | {} | {:.2}% | {} | {} | {} |\n", v.check, v.entry, v.value * 100.0, v.limit, if v.pass { "yes" } else { "**no**" }, v.detail));

@@ -212,11 +212,14 @@ pub fn arc_refs_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Vec<RefPoint>
     points.iter().zip(runs).map(|((p, _), r)| ref_point(s, p[0], p[1], r)).collect()
 }
 
+/// The mark of a point used to choose the grid, in verdict details.
+pub const USED_MARK: &str = " [used to choose the grid]";
+
 /// How a verdict names a reference point: its input transition and
 /// external load, marked when the point was used to choose the grid.
 pub fn point_label(slew_s: f64, load_f: f64, used_for_grid: &[[f64; 2]]) -> String {
     let used = used_for_grid.iter().any(|u| (u[0] - slew_s).abs() <= 1e-6 * u[0] && (u[1] - load_f).abs() <= 1e-6 * u[1]);
-    format!("({slew_s:.4e} s, {load_f:.4e} F){}", if used { " [used to choose the grid]" } else { "" })
+    format!("({slew_s:.4e} s, {load_f:.4e} F){}", if used { USED_MARK } else { "" })
 }
 
 /// Compare a written cell against the references. One verdict per entry:
@@ -266,7 +269,14 @@ pub fn judge_arc(arc: &TimingArc, pad_cap_f: f64, pts: &[RefPoint], used_for_gri
             let ours = t.interp(p.slew_s, p.load_f + pad_cap_f)?;
             pairs.push((point_label(p.slew_s, p.load_f, used_for_grid), ours, get(p)));
         }
-        out.push(Verdict::worst("independent", &entry, &pairs, DELAY_LIMIT, "s"));
+        let mut v = Verdict::worst("independent", &entry, &pairs, DELAY_LIMIT, "s");
+        // the same figure over the unseen points alone, for the report
+        let unseen: Vec<(String, f64, f64)> = pairs.iter().filter(|(at, _, _)| !at.contains(USED_MARK)).cloned().collect();
+        if !unseen.is_empty() && unseen.len() < pairs.len() {
+            let u = Verdict::worst("independent", &entry, &unseen, DELAY_LIMIT, "s");
+            v.detail.push_str(&format!("; over the {} unseen points alone: {:.2}% ({})", unseen.len(), u.value * 100.0, u.detail));
+        }
+        out.push(v);
     }
     // timing sense: every reference waveform must show the written sense
     let entry = arc.entry("timing_sense");
@@ -297,5 +307,30 @@ mod tests {
         let used = [[1e-9, 13e-12]];
         assert!(point_label(1e-9, 13e-12, &used).contains("used to choose the grid"));
         assert!(!point_label(1e-9, 14e-12, &used).contains("used"));
+    }
+    #[test]
+    fn the_unseen_points_get_their_own_worst_figure() {
+        use crate::measure::timing::ArcPoint;
+        use crate::model::{Table2, TimingArc};
+        // a flat 1 ns table; the used point is 4 % off, the unseen ones 1 % and 2 %
+        let t = Table2::new(vec![0.0, 2e-9], vec![0.0, 1e-12], vec![vec![1e-9, 1e-9], vec![1e-9, 1e-9]]).unwrap();
+        let arc = TimingArc {
+            pin: "PAD".into(),
+            related_pin: "OUT".into(),
+            timing_type: "combinational".into(),
+            timing_sense: "positive_unate".into(),
+            when: String::new(),
+            sdf_cond: String::new(),
+            cell_rise: Some(t.clone()),
+            cell_fall: Some(t.clone()),
+            rise_transition: Some(t.clone()),
+            fall_transition: Some(t),
+        };
+        let p = |slew: f64, load: f64, v: f64| ArcPoint { slew_s: slew, load_f: load, cell_rise_s: v, cell_fall_s: v, rise_transition_s: v, fall_transition_s: v, sense: "positive_unate".into() };
+        let pts = [p(1e-9, 0.5e-12, 1.04e-9), p(0.5e-9, 0.2e-12, 1.01e-9), p(1.5e-9, 0.7e-12, 1.02e-9)];
+        let vs = judge_arc(&arc, 0.0, &pts, &[[1e-9, 0.5e-12]]).unwrap();
+        let cr = &vs[0];
+        assert!(cr.pass && (cr.value - 0.04 / 1.04).abs() < 1e-9, "{}", cr.value);
+        assert!(cr.detail.contains("over the 2 unseen points alone: 1.96%"), "{}", cr.detail);
     }
 }
