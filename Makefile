@@ -7,7 +7,10 @@ CORNER  ?= tt_tt_025C_1v80_3v30
 # netlist classes: the kit's plain netlist, and Magic's extraction of its layout
 CLASSES ?= plain extracted
 NAPIN   := target/release/napin
-export NAPIN_WORK ?= $(CURDIR)/build/work
+# napin reads PDK_ROOT and PDK (default sky130A) itself and writes under
+# this folder (out/, build/; ngspice results in build/work unless
+# NAPIN_WORK names another folder). An unknown PAD, CORNER or class stops
+# `napin run` before any simulation.
 
 .PHONY: all setup build run merge check faults unit test unmet clean
 
@@ -22,9 +25,9 @@ build: setup
 # one file per pad, corner and class under out/lib/, merged per class by
 # the rules below
 run: build
-	$(NAPIN) run --pad $(PAD) $(foreach c,$(CLASSES),--class $(c))
+	$(NAPIN) run --pad $(PAD) --corner $(CORNER) $(foreach c,$(CLASSES),--class $(c))
 	$(MAKE) merge
-	$(NAPIN) check-tools --pad $(PAD) $(foreach c,$(CLASSES),--class $(c))
+	$(NAPIN) check-tools --pad $(PAD) --corner $(CORNER) $(foreach c,$(CLASSES),--class $(c))
 
 merge: $(foreach c,$(CLASSES),out/napin_sky130_fd_io__$(CORNER)__$(c).lib build/candidate/napin_sky130_fd_io__$(CORNER)__$(c).lib)
 

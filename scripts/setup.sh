@@ -11,13 +11,18 @@ for t in ngspice magic sta yosys iverilog vvp cargo git make python3; do
     missing=1
   fi
 done
-PDK_ROOT=${PDK_ROOT:-/opt/pdk}
-for f in "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice" \
-         "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" \
-         "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
-         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag" \
-         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib" \
-         "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"; do
+# the kit napin reads: $PDK_ROOT (required) and $PDK under it (default sky130A)
+if [ -z "${PDK_ROOT:-}" ]; then
+  echo "setup: PDK_ROOT is not set: it must name the folder holding the kits (e.g. /opt/pdk)" >&2
+  exit 1
+fi
+KIT="$PDK_ROOT/${PDK:-sky130A}"
+for f in "$KIT/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice" \
+         "$KIT/libs.tech/combined/sky130.lib.spice" \
+         "$KIT/libs.tech/magic/${PDK:-sky130A}.magicrc" \
+         "$KIT/libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag" \
+         "$KIT/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib" \
+         "$KIT/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"; do
   if [ ! -f "$f" ]; then
     echo "setup: kit file missing: $f" >&2
     missing=1

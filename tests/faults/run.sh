@@ -52,9 +52,10 @@ while IFS='|' read -r patch class check entry; do
     cp "$CARGO_TARGET_DIR/debug/napin" "$copy/napin-fault"
     touch "$copy/.napin-fault-built"
   fi
-  (cd "$copy" && ./napin-fault run --pad "$PAD" --class "$class" > "$FAULT_ROOT/$name.$class.run.log" 2>&1)
+  (cd "$copy" && ./napin-fault run --pad "$PAD" --corner "$CORNER" --class "$class" > "$FAULT_ROOT/$name.$class.run.log" 2>&1)
   rc=$?
-  got="$copy/build/$PAD/$CORNER/$class/verdicts.json"
+  # a run that ends in an error keeps its outputs under build/.failed/
+  if [ "$rc" = 0 ]; then got="$copy/build/$PAD/$CORNER/$class/verdicts.json"; else got="$copy/build/.failed/$PAD/$CORNER/$class/verdicts.json"; fi
   if [ ! -f "$got" ]; then
     echo "faults: $patch ($class): NOT CAUGHT on a value -- the run ended (status $rc) without verdicts; see $FAULT_ROOT/$name.$class.run.log"; fail=$((fail+1)); continue
   fi

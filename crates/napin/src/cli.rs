@@ -1,6 +1,9 @@
-//! Command line: `napin run`, `napin check-tools`, `napin merge`,
-//! `napin unmet`.
-use crate::config::{repo_root, PadConfig};
+//! Command line (clap): `napin run`, `check-tools`, `merge`, `unmet`,
+//! `cache verify|clear`. Every pad, corner and class named is checked
+//! before the first deck runs; outputs go under the project folder (see
+//! [`crate::env::project`]) or `--out`.
+use crate::config::PadConfig;
+use crate::corner::CornerRecord;
 use crate::error::{write_json, Error, Result};
 use crate::flow;
 use crate::liberty::{self, LibraryOut};
@@ -8,22 +11,168 @@ use crate::model::NetlistClass;
 use crate::runner::Runner;
 use crate::setup::Setup;
 use crate::verify::{self, gate};
+use clap::{Args, Parser, Subcommand, ValueEnum};
 use std::path::{Path, PathBuf};
 
 pub const DEFAULT_PAD: &str = "sky130_fd_io__top_gpiov2";
 
-const USAGE: &str = "usage:
-  napin run [--pad PAD] [--class plain|extracted]...
-                                   characterise PAD (default sky130_fd_io__top_gpiov2) on each netlist class
-                                   (default both), write libraries and checks a, d, e
-  napin check-tools [--pad PAD] [--class plain|extracted]...
-                                   OpenSTA, Yosys and Icarus checks (a, b, c) on what `run` wrote
-  napin merge --name NAME --out FILE LIB...   merge per-pad libraries into one
-  napin unmet                      print the list of unmet figures and unbuilt parts";
+#[derive(Parser, Debug)]
+#[command(name = "napin", version, propagate_version = true, about = "Pin models, Liberty, Verilog and SDF for the sky130_fd_io pads, from napin's own ngspice runs", after_help = crate::env::variables_help())]
+pub struct Cli {
+    #[command(subcommand)]
+    pub command: Command,
+}
+
+#[derive(Subcommand, Debug)]
+pub enum Command {
+    /// Characterise pads: capacitance and OUT-to-PAD runs, the independent
+    /// and kit checks, the candidate and released libraries (checks a, d, e)
+    #[command(after_help = crate::env::variables_help())]
+    Run(RunArgs),
+    /// OpenSTA, Yosys and Icarus checks (a, b, c) on what `run` wrote
+    #[command(after_help = crate::env::variables_help())]
+    CheckTools(Selection),
+    /// Merge per-pad libraries into one
+    #[command(after_help = crate::env::variables_help())]
+    Merge(MergeArgs),
+    /// Print the list of unmet figures and unbuilt parts
+    #[command(after_help = crate::env::variables_help())]
+    Unmet(OutArg),
+    /// Check or empty the ngspice result cache
+    #[command(subcommand, after_help = crate::env::variables_help())]
+    Cache(CacheCommand),
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq, ValueEnum)]
+pub enum ClassArg {
+    Plain,
+    Extracted,
+}
+
+impl From<ClassArg> for NetlistClass {
+    fn from(c: ClassArg) -> NetlistClass {
+        match c {
+            ClassArg::Plain => NetlistClass::Plain,
+            ClassArg::Extracted => NetlistClass::Extracted,
+        }
+    }
+}
+
+#[derive(Args, Debug, Clone)]
+pub struct Selection {
+    /// Pad (repeatable); one of the files in config/pads/
+    #[arg(long = "pad", value_name = "PAD", default_value = DEFAULT_PAD)]
+    pub pads: Vec<String>,
+    /// Corner (repeatable); one stated in config/corners.toml
+    #[arg(long = "corner", value_name = "CORNER", default_value = crate::corner::DEFAULT_CORNER)]
+    pub corners: Vec<String>,
+    /// Netlist class (repeatable): the kit's plain netlist, or Magic's
+    /// extraction of the kit's layout [default: both]
+    #[arg(long = "class", value_name = "CLASS", value_enum)]
+    pub classes: Vec<ClassArg>,
+    #[command(flatten)]
+    pub out: OutArg,
+}
+
+#[derive(Args, Debug, Clone)]
+pub struct OutArg {
+    /// Output folder: libraries under <OUT>/lib, runs under <OUT>/build
+    /// [default: out/ and build/ in the project folder]
+    #[arg(long = "out", value_name = "DIR")]
+    pub out: Option<PathBuf>,
+}
+
+#[derive(Args, Debug, Clone)]
+pub struct RunArgs {
+    #[command(flatten)]
+    pub sel: Selection,
+    /// ngspice work folder and result cache [default: $NAPIN_WORK, or
+    /// build/work in the project folder]
+    #[arg(long = "work", value_name = "DIR")]
+    pub work: Option<PathBuf>,
+}
+
+#[derive(Args, Debug, Clone)]
+pub struct MergeArgs {
+    /// Name of the merged library
+    #[arg(long)]
+    pub name: String,
+    /// File to write
+    #[arg(long)]
+    pub out: PathBuf,
+    /// Libraries to merge
+    #[arg(required = true)]
+    pub libs: Vec<PathBuf>,
+}
+
+#[derive(Subcommand, Debug)]
+pub enum CacheCommand {
+    /// Check every entry's checksum and the files it was made from; exits 1
+    /// if any entry is bad
+    #[command(after_help = crate::env::variables_help())]
+    Verify(WorkArg),
+    /// Remove every entry
+    #[command(after_help = crate::env::variables_help())]
+    Clear(WorkArg),
+}
+
+#[derive(Args, Debug, Clone)]
+pub struct WorkArg {
+    /// ngspice work folder [default: $NAPIN_WORK, or build/work in the
+    /// project folder]
+    #[arg(long = "work", value_name = "DIR")]
+    pub work: Option<PathBuf>,
+}
+
+/// Where a command writes: libraries under `out`, runs under `build`.
+#[derive(Debug, Clone)]
+pub struct Outputs {
+    pub out: PathBuf,
+    pub build: PathBuf,
+}
+
+impl Outputs {
+    /// `--out DIR` gives `DIR` and `DIR/build`; none gives `out/` and
+    /// `build/` in the project folder.
+    pub fn new(out: Option<&Path>) -> Result<Outputs> {
+        match out {
+            Some(d) => {
+                std::fs::create_dir_all(d).map_err(|e| Error::io(d, e))?;
+                let d = std::fs::canonicalize(d).map_err(|e| Error::io(d, e))?;
+                Ok(Outputs { build: d.join("build"), out: d })
+            }
+            None => {
+                let p = crate::env::project()?;
+                Ok(Outputs { out: p.join("out"), build: p.join("build") })
+            }
+        }
+    }
+    pub fn released_lib(&self, pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
+        self.out.join("lib").join(format!("{pad}__{corner}__{}.lib", class.name()))
+    }
+    pub fn build_dir(&self, pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
+        self.build.join(pad).join(corner).join(class.name())
+    }
+    /// Where a run of a class is written until it ends without error.
+    pub fn staging_dir(&self, pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
+        self.build.join(".staging").join(pad).join(corner).join(class.name())
+    }
+    /// Where a failed run's partial outputs are kept.
+    pub fn failed_dir(&self, pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
+        self.build.join(".failed").join(pad).join(corner).join(class.name())
+    }
+}
 
 pub fn main() -> i32 {
-    let args: Vec<String> = std::env::args().skip(1).collect();
-    match dispatch(&args) {
+    let cli = match Cli::try_parse() {
+        Ok(c) => c,
+        Err(e) => {
+            // --help and --version print and exit 0; a usage error exits 2
+            let _ = e.print();
+            return if e.use_stderr() { 2 } else { 0 };
+        }
+    };
+    match dispatch(cli) {
         Ok(code) => code,
         Err(e) => {
             eprintln!("napin: error: {e}");
@@ -32,51 +181,112 @@ pub fn main() -> i32 {
     }
 }
 
-fn opt(args: &[String], name: &str) -> Result<Option<String>> {
-    match args.iter().position(|a| a == name) {
-        None => Ok(None),
-        Some(i) => args.get(i + 1).cloned().map(Some).ok_or_else(|| Error::Tool { tool: "napin".into(), msg: format!("{name} needs a value\n{USAGE}") }),
-    }
-}
-
-fn dispatch(args: &[String]) -> Result<i32> {
-    let cmd = args.first().map(String::as_str).unwrap_or("");
-    let rest = &args[args.len().min(1)..];
-    match cmd {
-        "run" => run(&opt(rest, "--pad")?.unwrap_or_else(|| DEFAULT_PAD.into()), &classes(rest)?).map(|_| 0),
-        "check-tools" => crate::tools::check_tools(&opt(rest, "--pad")?.unwrap_or_else(|| DEFAULT_PAD.into()), &classes(rest)?),
-        "merge" => merge(rest).map(|_| 0),
-        "unmet" => {
-            let rows = crate::unmet::all_rows(&repo_root())?;
+fn dispatch(cli: Cli) -> Result<i32> {
+    match cli.command {
+        Command::Run(a) => run(&a),
+        Command::CheckTools(sel) => {
+            let plan = Plan::resolve(&sel)?;
+            let outputs = Outputs::new(sel.out.out.as_deref())?;
+            let mut code = 0;
+            for (cfg, rec) in &plan.targets {
+                code = code.max(crate::tools::check_tools(&cfg.pad, rec, &plan.classes, &outputs)?);
+            }
+            Ok(code)
+        }
+        Command::Merge(a) => {
+            let text = liberty::merge_libraries(&a.libs, &a.name)?;
+            crate::error::write(&a.out, &text)?;
+            Ok(0)
+        }
+        Command::Unmet(o) => {
+            let outputs = Outputs::new(o.out.as_deref())?;
+            let rows = crate::unmet::all_rows(&outputs.build)?;
             println!("unmet: {} rows", rows.len());
             for r in &rows {
                 println!("- {r}");
             }
             Ok(0)
         }
-        _ => {
-            eprintln!("{USAGE}");
-            Ok(2)
+        Command::Cache(CacheCommand::Verify(w)) => {
+            let work = work_dir(w.work.as_deref())?;
+            let rep = crate::cache::verify(&work)?;
+            print!("{rep}");
+            Ok(if rep.all_good() { 0 } else { 1 })
+        }
+        Command::Cache(CacheCommand::Clear(w)) => {
+            let work = work_dir(w.work.as_deref())?;
+            let n = crate::cache::clear(&work)?;
+            println!("cache: {n} entries removed from {}", work.join("cache").display());
+            Ok(0)
         }
     }
 }
 
-/// The ngspice work folder: `$NAPIN_WORK`, or `build/work`, as an
-/// absolute path without `..` (decks name their includes by this path, so
-/// two spellings of one folder would not share the cache).
-pub fn work_dir() -> PathBuf {
-    let w = std::env::var("NAPIN_WORK").map(PathBuf::from).unwrap_or_else(|_| repo_root().join("build/work"));
-    let _ = std::fs::create_dir_all(&w);
-    std::fs::canonicalize(&w).unwrap_or(w)
+/// The pads, checked corners and classes of a command, all resolved before
+/// anything runs: an unknown pad, corner or class is an error listing the
+/// known ones.
+pub struct Plan {
+    pub targets: Vec<(PadConfig, CornerRecord)>,
+    pub classes: Vec<NetlistClass>,
 }
 
-/// The commit of the source tree, with `-dirty` when it has uncommitted
+impl Plan {
+    pub fn resolve(sel: &Selection) -> Result<Plan> {
+        crate::env::kit()?;
+        let mut targets = Vec::new();
+        for pad in dedup(&sel.pads) {
+            let cfg = PadConfig::for_pad(&pad)?;
+            for corner in dedup(&sel.corners) {
+                let rec = crate::corner::resolve(&pad, &corner)?;
+                targets.push((cfg.clone(), rec));
+            }
+        }
+        let mut classes: Vec<NetlistClass> = Vec::new();
+        for c in &sel.classes {
+            let c = NetlistClass::from(*c);
+            if !classes.contains(&c) {
+                classes.push(c);
+            }
+        }
+        if classes.is_empty() {
+            classes = NetlistClass::ALL.to_vec();
+        }
+        Ok(Plan { targets, classes })
+    }
+}
+
+fn dedup(v: &[String]) -> Vec<String> {
+    let mut out: Vec<String> = Vec::new();
+    for x in v {
+        if !out.contains(x) {
+            out.push(x.clone());
+        }
+    }
+    out
+}
+
+/// The ngspice work folder: `--work`, `$NAPIN_WORK`, or `build/work` in the
+/// project folder, as an absolute path without `..` (decks name their
+/// includes by this path, so two spellings of one folder would not share
+/// the cache).
+pub fn work_dir(arg: Option<&Path>) -> Result<PathBuf> {
+    let w = match (arg, std::env::var_os("NAPIN_WORK").filter(|v| !v.is_empty())) {
+        (Some(a), _) => a.to_path_buf(),
+        (None, Some(v)) => PathBuf::from(v),
+        (None, None) => crate::env::project()?.join("build/work"),
+    };
+    std::fs::create_dir_all(&w).map_err(|e| Error::io(&w, e))?;
+    std::fs::canonicalize(&w).map_err(|e| Error::io(&w, e))
+}
+
+/// The commit of the project folder, with `-dirty` when it has uncommitted
 /// changes, or `unknown` outside a git work tree.
 fn commit() -> String {
+    let Ok(root) = crate::env::project() else { return "unknown".into() };
     let git = |args: &[&str]| {
         std::process::Command::new("git")
             .args(args)
-            .current_dir(repo_root())
+            .current_dir(&root)
             .output()
             .ok()
             .filter(|o| o.status.success())
@@ -91,73 +301,144 @@ fn commit() -> String {
     }
 }
 
-pub fn released_lib_path(pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
-    repo_root().join("out/lib").join(format!("{pad}__{corner}__{}.lib", class.name()))
-}
-
 /// The committed list of expected kit misses.
-pub fn expected_misses_path() -> PathBuf {
-    repo_root().join("tests/cases/expected_kit_misses.toml")
+pub fn expected_misses_path() -> Result<PathBuf> {
+    Ok(crate::env::project()?.join("tests/cases/expected_kit_misses.toml"))
 }
 
-/// `--class K` (repeatable); both classes when none is given.
-fn classes(args: &[String]) -> Result<Vec<NetlistClass>> {
-    let mut out = Vec::new();
-    let mut it = args.iter();
-    while let Some(a) = it.next() {
-        if a == "--class" {
-            let v = it.next().ok_or_else(|| Error::Tool { tool: "napin".into(), msg: format!("--class needs a value\n{USAGE}") })?;
-            let c = NetlistClass::parse(v).ok_or_else(|| Error::Tool {
-                tool: "napin".into(),
-                msg: format!("unknown class `{v}`; known: {}", NetlistClass::ALL.map(|c| c.name()).join(", ")),
-            })?;
-            if !out.contains(&c) {
-                out.push(c);
-            }
-        }
-    }
-    Ok(if out.is_empty() { NetlistClass::ALL.to_vec() } else { out })
+/// What one class's run measured and released, for the closing summary.
+#[derive(Debug, Clone)]
+pub struct ClassSummary {
+    pub measured: usize,
+    pub released: usize,
+    pub left_out: Vec<String>,
+    pub cell_released: bool,
 }
 
-/// Run every class of `pad`; a class that fails does not stop the next
-/// one, and the command fails if any did.
-fn run(pad: &str, classes: &[NetlistClass]) -> Result<()> {
-    let work = work_dir();
+/// Run every pad, corner and class; a class that fails does not stop the
+/// next one, and the command fails if any did.
+fn run(a: &RunArgs) -> Result<i32> {
+    let plan = Plan::resolve(&a.sel)?;
+    let outputs = Outputs::new(a.sel.out.out.as_deref())?;
+    let work = work_dir(a.work.as_deref())?;
     let runner = Runner::new(&work)?;
+    let t0 = std::time::Instant::now();
     let mut failed = Vec::new();
-    for &class in classes {
-        match run_class(pad, class, &runner, &work) {
-            Ok(()) => eprintln!("napin: {pad} {class}: done"),
-            Err(e) => {
-                eprintln!("napin: {pad} {class}: FAILED: {e}");
-                failed.push(format!("{class}: {e}"));
+    let mut summary = Vec::new();
+    for (cfg, rec) in &plan.targets {
+        for &class in &plan.classes {
+            let (pad, corner) = (cfg.pad.as_str(), rec.corner.name.as_str());
+            let stage = outputs.staging_dir(pad, corner, class);
+            let r = run_class(cfg.clone(), rec, class, &runner, &work, &outputs, &stage).and_then(|s| {
+                commit_outputs(&outputs, pad, corner, class, &stage)?;
+                Ok(s)
+            });
+            match r {
+                Ok(s) => {
+                    eprintln!("napin: {pad} {corner} {class}: done; outputs in {} and {}", outputs.build_dir(pad, corner, class).display(), outputs.released_lib(pad, corner, class).display());
+                    summary.push(format!(
+                        "{pad} {corner} {class}: {} entries measured, {} released, {} left out{}",
+                        s.measured,
+                        s.released,
+                        s.left_out.len(),
+                        if s.cell_released { String::new() } else { " (the cell is left out of the released library whole; the library is empty)".into() }
+                    ));
+                }
+                Err(e) => {
+                    let kept = keep_failed(&outputs, pad, corner, class, &stage, &e.to_string());
+                    eprintln!("napin: {pad} {corner} {class}: FAILED: {e}");
+                    eprintln!(
+                        "napin: {pad} {corner} {class}: the outputs of any earlier run ({} and {}) are left untouched; this run's partial outputs: {}",
+                        outputs.build_dir(pad, corner, class).display(),
+                        outputs.released_lib(pad, corner, class).display(),
+                        kept
+                    );
+                    summary.push(format!("{pad} {corner} {class}: FAILED ({kept})"));
+                    failed.push(format!("{pad} {corner} {class}: {e}"));
+                }
             }
         }
     }
+    let unmet = crate::unmet::all_rows(&outputs.build).map(|r| r.len().to_string()).unwrap_or_else(|e| format!("unknown ({e})"));
+    eprintln!("napin: summary after {:.0} s:", t0.elapsed().as_secs_f64());
+    for s in &summary {
+        eprintln!("napin:   {s}");
+    }
+    eprintln!("napin:   unmet list: {unmet} rows (`napin unmet`)");
     if failed.is_empty() {
-        Ok(())
+        Ok(0)
     } else {
-        Err(Error::Check { check: format!("napin run --pad {pad}"), msg: failed.join("\n") })
+        Err(Error::Check { check: "napin run".into(), msg: failed.join("\n") })
     }
 }
 
-fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Result<()> {
-    let cfg = PadConfig::for_pad(pad)?;
-    let corner = cfg.corner_name()?;
-    let root = repo_root();
-    let bdir = flow::build_dir(&root, pad, &corner, class);
-    let rel_path = released_lib_path(pad, &corner, class);
-    // nothing of an earlier run of this class stays to be mistaken for this one's
-    for f in [rel_path.clone()] {
-        if f.exists() {
-            std::fs::remove_file(&f).map_err(|e| Error::io(&f, e))?;
-        }
+/// Move a finished run's staging folder into place: the build folder of
+/// the class and its released library replace the earlier ones, and an
+/// earlier failure record of the class is removed.
+fn commit_outputs(o: &Outputs, pad: &str, corner: &str, class: NetlistClass, stage: &Path) -> Result<()> {
+    let bdir = o.build_dir(pad, corner, class);
+    let lib = o.released_lib(pad, corner, class);
+    let staged_lib = stage.join("released.lib");
+    if !staged_lib.is_file() {
+        return Err(Error::Check { check: "napin run".into(), msg: format!("{} missing: the run wrote no released library", staged_lib.display()) });
     }
+    if let Some(p) = lib.parent() {
+        std::fs::create_dir_all(p).map_err(|e| Error::io(p, e))?;
+    }
+    std::fs::rename(&staged_lib, &lib).map_err(|e| Error::io(&lib, e))?;
     if bdir.exists() {
         std::fs::remove_dir_all(&bdir).map_err(|e| Error::io(&bdir, e))?;
     }
-    eprintln!("napin: {pad} at {corner}, {class} netlist: {} workers, work folder {}", runner.workers, work.display());
-    let s = Setup::new(cfg, class, work)?;
+    if let Some(p) = bdir.parent() {
+        std::fs::create_dir_all(p).map_err(|e| Error::io(p, e))?;
+    }
+    std::fs::rename(stage, &bdir).map_err(|e| Error::io(&bdir, e))?;
+    let f = o.failed_dir(pad, corner, class);
+    if f.exists() {
+        std::fs::remove_dir_all(&f).map_err(|e| Error::io(&f, e))?;
+    }
+    Ok(())
+}
+
+/// Keep a failed run's staging folder under `build/.failed/`, with the
+/// error; returns where, for the message.
+fn keep_failed(o: &Outputs, pad: &str, corner: &str, class: NetlistClass, stage: &Path, err: &str) -> String {
+    let f = o.failed_dir(pad, corner, class);
+    let r = (|| -> std::io::Result<()> {
+        if f.exists() {
+            std::fs::remove_dir_all(&f)?;
+        }
+        std::fs::create_dir_all(f.parent().unwrap_or(Path::new(".")))?;
+        if stage.exists() {
+            std::fs::rename(stage, &f)?;
+        } else {
+            std::fs::create_dir_all(&f)?;
+        }
+        std::fs::write(f.join("error.txt"), format!("{err}\n"))
+    })();
+    match r {
+        Ok(()) => f.display().to_string(),
+        Err(e) => format!("{} (could not be kept in {}: {e})", stage.display(), f.display()),
+    }
+}
+
+fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, outputs: &Outputs, bdir: &Path) -> Result<ClassSummary> {
+    let pad = cfg.pad.clone();
+    let corner = rec.corner.name.clone();
+    if bdir.exists() {
+        std::fs::remove_dir_all(bdir).map_err(|e| Error::io(bdir, e))?;
+    }
+    std::fs::create_dir_all(bdir).map_err(|e| Error::io(bdir, e))?;
+    let rel_path = bdir.join("released.lib");
+    eprintln!(
+        "napin: {pad} at {corner} ({}, {} C), {class} netlist: {} workers, work folder {}, writing to {} until the run ends",
+        rec.corner.model_section,
+        rec.corner.temperature_c,
+        runner.workers,
+        work.display(),
+        bdir.display()
+    );
+    let s = Setup::new(cfg, rec, class, work)?;
     for a in &s.flat.substitutions {
         eprintln!("napin: kit finding: substitution {}", flow::describe_substitution(a));
     }
@@ -174,7 +455,7 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
         );
     }
     let commit = commit();
-    let command = format!("napin run --pad {pad} --class {class}");
+    let command = format!("napin run --pad {pad} --corner {corner} --class {class}");
     let lib_out = |name: String, what: &str| LibraryOut {
         name,
         header: s.header.clone(),
@@ -244,17 +525,21 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
     write_json(&bdir.join("references.json"), &refs)?;
     let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, &refs.1, &s.cfg.independent.used_for_grid)?;
     if verdicts.iter().any(|v| !v.pass) {
-        return fail_early(&verdicts, &ch, &refs);
+        fail_early(&verdicts, &ch, &refs)?;
     }
     verdicts.extend(verify::kit::judge(&cand_back, &s.kit_lib, &s.header, ch.pad_cap_f, class.kit_median_limit())?);
     write_json(&bdir.join("verdicts.json"), &verdicts)?;
 
-    // the released library: only entries that passed both checks
-    let (released, removed) = gate::release(&candidate, &verdicts);
-    crate::error::write(&rel_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}"), "released"), std::slice::from_ref(&released))?)?;
-    let rel_back = verify::readback::read_back(&rel_path, &released)?;
+    // the released library: only entries that passed both checks, and the
+    // cell only if every pin capacitance the kit gives is among them
+    let required = flow::required_caps(&s)?;
+    let (released, removed) = gate::release_cell(&candidate, &verdicts, &required);
+    let rel_cells: Vec<crate::model::CellModel> = released.iter().cloned().collect();
+    crate::error::write(&rel_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}"), "released"), &rel_cells)?)?;
+    let rel_back = verify::readback::read_back_opt(&rel_path, released.as_ref(), &pad)?;
     write_json(&bdir.join("released_model.json"), &released)?;
     write_json(&bdir.join("candidate_model.json"), &candidate)?;
+    write_json(&bdir.join("required_caps.json"), &required)?;
     let report = crate::report::render(&ch, &refs, &s.cfg.independent.used_for_grid, &verdicts, &removed, &commit, &command);
     crate::error::write(&bdir.join("report.md"), &report)?;
     print_verdicts(&verdicts);
@@ -263,38 +548,23 @@ fn run_class(pad: &str, class: NetlistClass, runner: &Runner, work: &Path) -> Re
     }
     // the accuracy gates: a released entry that misses fails the run, and
     // so do kit misses that differ from the committed list
-    gate::gate_released(&rel_back, &verdicts, &["independent", "kit"])?;
-    let expected = verify::expected::load(&expected_misses_path())?;
-    verify::expected::compare(&expected, pad, &corner, class.name(), &verdicts).require(&expected_misses_path())?;
-    eprintln!("napin: wrote {} and {}", cand_path.display(), rel_path.display());
-    Ok(())
+    if let Some(rb) = &rel_back {
+        gate::gate_released(rb, &verdicts, &["independent", "kit"])?;
+    }
+    let expected_path = expected_misses_path()?;
+    let expected = verify::expected::load(&expected_path)?;
+    verify::expected::compare(&expected, &pad, &corner, class.name(), &verdicts).require(&expected_path)?;
+    let _ = outputs;
+    Ok(ClassSummary {
+        measured: gate::measured_entries(&candidate).len(),
+        released: rel_back.as_ref().map(|c| gate::measured_entries(c).len()).unwrap_or(0),
+        left_out: removed,
+        cell_released: rel_back.is_some(),
+    })
 }
 
 fn print_verdicts(verdicts: &[gate::Verdict]) {
     for v in verdicts {
         eprintln!("napin: {} {} {}: {:.2}% ({}) {}", if v.pass { "pass" } else { "MISS" }, v.check, v.entry, v.value * 100.0, v.limit, v.detail);
     }
-}
-
-fn merge(args: &[String]) -> Result<()> {
-    let name = opt(args, "--name")?.ok_or_else(|| Error::Tool { tool: "napin merge".into(), msg: format!("--name missing\n{USAGE}") })?;
-    let out = opt(args, "--out")?.ok_or_else(|| Error::Tool { tool: "napin merge".into(), msg: format!("--out missing\n{USAGE}") })?;
-    let mut libs = Vec::new();
-    let mut skip = false;
-    for a in args {
-        if skip {
-            skip = false;
-            continue;
-        }
-        if a == "--name" || a == "--out" {
-            skip = true;
-            continue;
-        }
-        libs.push(PathBuf::from(a));
-    }
-    if libs.is_empty() {
-        return Err(Error::Tool { tool: "napin merge".into(), msg: "no library to merge".into() });
-    }
-    let text = liberty::merge_libraries(&libs, &name)?;
-    crate::error::write(Path::new(&out), &text)
 }

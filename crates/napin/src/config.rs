@@ -9,8 +9,6 @@ use std::path::{Path, PathBuf};
 #[serde(deny_unknown_fields)]
 pub struct PadConfig {
     pub pad: String,
-    pub kit_liberty: String,
-    pub model_section: String,
     pub arc: ArcConfig,
     #[serde(rename = "static")]
     pub static_pins: BTreeMap<String, StaticPin>,
@@ -103,17 +101,16 @@ impl ExtractedConfig {
     }
 }
 
-/// `$PDK_ROOT` (default /opt/pdk) joined with the kit name sky130A.
-pub fn kit_root() -> PathBuf {
-    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".into());
-    let pdk = std::env::var("NAPIN_PDK").unwrap_or_else(|_| "sky130A".into());
-    PathBuf::from(root).join(pdk)
-}
 
-/// The workspace root (holds config/, templates/, tcl/).
-pub fn repo_root() -> PathBuf {
-    let p = Path::new(env!("CARGO_MANIFEST_DIR")).join("../..");
-    std::fs::canonicalize(&p).unwrap_or(p)
+/// The pads with a configuration in `dir` (file stems, sorted).
+pub fn known_pads(dir: &Path) -> Result<Vec<String>> {
+    let mut v: Vec<String> = std::fs::read_dir(dir)
+        .map_err(|e| Error::io(dir, e))?
+        .filter_map(|e| e.ok())
+        .filter_map(|e| e.file_name().to_str().and_then(|n| n.strip_suffix(".toml")).map(String::from))
+        .collect();
+    v.sort();
+    Ok(v)
 }
 
 impl PadConfig {
@@ -125,8 +122,15 @@ impl PadConfig {
         Ok(c)
     }
 
+    /// `<project>/config/pads/<pad>.toml`; an unknown pad is an error
+    /// listing the known ones.
     pub fn for_pad(pad: &str) -> Result<PadConfig> {
-        Self::load(&repo_root().join("config/pads").join(format!("{pad}.toml")))
+        let dir = crate::env::project()?.join("config/pads");
+        let path = dir.join(format!("{pad}.toml"));
+        if !path.is_file() {
+            return Err(Error::Config { path: dir.clone(), msg: format!("unknown pad `{pad}`; pads configured: {}", known_pads(&dir)?.join(", ")) });
+        }
+        Self::load(&path)
     }
 
     fn err(&self, msg: impl Into<String>) -> Error {
@@ -180,21 +184,6 @@ impl PadConfig {
         Ok(())
     }
 
-    /// The kit Liberty of this pad and corner.
-    pub fn kit_liberty_path(&self) -> PathBuf {
-        kit_root().join("libs.ref/sky130_fd_io/lib").join(&self.kit_liberty)
-    }
-
-    /// The corner name, read off the kit Liberty's file name
-    /// (`<pad>_<corner>.lib`).
-    pub fn corner_name(&self) -> Result<String> {
-        let stem = self.kit_liberty.strip_suffix(".lib").ok_or_else(|| self.err("kit_liberty must end in .lib"))?;
-        let rest = stem
-            .strip_prefix(&self.pad)
-            .and_then(|r| r.strip_prefix('_'))
-            .ok_or_else(|| self.err(format!("kit_liberty `{}` is not named after pad `{}`", self.kit_liberty, self.pad)))?;
-        Ok(rest.to_string())
-    }
 }
 
 #[cfg(test)]
@@ -203,11 +192,11 @@ mod tests {
     #[test]
     fn shipped_config_loads_and_names_its_corner() {
         let c = PadConfig::for_pad("sky130_fd_io__top_gpiov2").unwrap();
-        assert_eq!(c.corner_name().unwrap(), "tt_tt_025C_1v80_3v30");
-        assert_eq!(c.model_section, "tt");
+        assert_eq!(c.pad, "sky130_fd_io__top_gpiov2");
     }
     #[test]
     fn unknown_pad_fails() {
-        assert!(PadConfig::for_pad("nokit_pad").is_err());
+        let e = PadConfig::for_pad("nokit_pad").unwrap_err().to_string();
+        assert!(e.contains("unknown pad `nokit_pad`") && e.contains("sky130_fd_io__top_gpiov2"), "{e}");
     }
 }

@@ -6,16 +6,16 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// The folder holding the deck templates: `$NAPIN_TEMPLATES`, or
-/// `templates/` at the workspace root.
-pub fn template_dir() -> PathBuf {
+/// `templates/` in the project folder.
+pub fn template_dir() -> Result<PathBuf> {
     if let Ok(d) = std::env::var("NAPIN_TEMPLATES") {
-        return PathBuf::from(d);
+        return Ok(PathBuf::from(d));
     }
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../templates")
+    Ok(crate::env::project()?.join("templates"))
 }
 
 pub fn load(name: &str) -> Result<(PathBuf, String)> {
-    let path = template_dir().join(name);
+    let path = template_dir()?.join(name);
     let text = crate::error::read_to_string(&path)?;
     Ok((path, text))
 }

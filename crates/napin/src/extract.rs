@@ -59,17 +59,17 @@ pub struct ExtractRequest {
 
 impl ExtractRequest {
     /// A cell of the kit's `sky130_fd_io` mag folder under
-    /// [`crate::config::kit_root`]; Magic is `$NAPIN_MAGIC` or `magic`.
-    pub fn for_kit(cell: &str, style: Option<String>) -> ExtractRequest {
-        let kit = crate::config::kit_root();
+    /// [`crate::env::kit_root`]; Magic is `$NAPIN_MAGIC` or `magic`.
+    pub fn for_kit(cell: &str, style: Option<String>) -> Result<ExtractRequest> {
+        let kit = crate::env::kit_root()?;
         let name = kit.file_name().map(|n| n.to_string_lossy().into_owned()).unwrap_or_default();
-        ExtractRequest {
+        Ok(ExtractRequest {
             cell: cell.to_string(),
             mag_dir: kit.join("libs.ref/sky130_fd_io/mag"),
             magicrc: kit.join("libs.tech/magic").join(format!("{name}.magicrc")),
             style,
             magic: std::env::var("NAPIN_MAGIC").unwrap_or_else(|_| "magic".into()),
-        }
+        })
     }
 
     /// The name of the flattened cell and of its `.ext`: `<cell>__flat`.

@@ -7,7 +7,7 @@ use crate::model::{CellModel, NetlistClass, PinCap, Table2, TimingArc};
 use crate::runner::{Job, RunResult};
 use crate::setup::Setup;
 use serde::{Deserialize, Serialize};
-use std::path::{Path, PathBuf};
+use std::path::PathBuf;
 
 /// What one run of one class measured, written to
 /// `build/<pad>/<corner>/<class>/results.json`.
@@ -42,7 +42,7 @@ pub struct Characterisation {
 
 /// Cell area from the kit LEF's `SIZE w BY h` of the macro (um^2).
 pub fn lef_area(pad: &str) -> Result<f64> {
-    let lef = crate::config::kit_root().join("libs.ref/sky130_fd_io/lef/sky130_fd_io.lef");
+    let lef = crate::env::kit_root()?.join("libs.ref/sky130_fd_io/lef/sky130_fd_io.lef");
     let text = crate::error::read_to_string(&lef)?;
     let mut inside = false;
     for (i, line) in text.lines().enumerate() {
@@ -92,7 +92,7 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
         pad: s.cfg.pad.clone(),
         corner: s.corner.clone(),
         class: s.class,
-        kit_liberty: s.cfg.kit_liberty_path(),
+        kit_liberty: s.corner.kit_liberty.clone(),
         header: s.header.clone(),
         netlist: s.flat_netlist.clone(),
         ref_netlist: s.ref_netlist.clone(),
@@ -247,6 +247,23 @@ pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
     Ok(model)
 }
 
-pub fn build_dir(root: &Path, pad: &str, corner: &str, class: NetlistClass) -> PathBuf {
-    root.join("build").join(pad).join(corner).join(class.name())
+/// The pin capacitances the released cell must carry: on every signal pin,
+/// each of `capacitance`, `rise_capacitance` and `fall_capacitance` that
+/// the kit's Liberty gives there.
+pub fn required_caps(s: &Setup) -> Result<Vec<crate::verify::gate::RequiredCap>> {
+    let cell = liberty::kit::find_cell(&s.kit_lib, &s.cfg.pad)?;
+    let (pins, buses) = liberty::kit::all_pins(cell)?;
+    let mut out = Vec::new();
+    for p in pins.iter().chain(buses.iter().flat_map(|b| b.pins.iter())) {
+        let k = liberty::kit::pin_caps(cell, &p.name, &s.header)?;
+        let attrs: Vec<String> = [("capacitance", k.capacitance_f), ("rise_capacitance", k.rise_capacitance_f), ("fall_capacitance", k.fall_capacitance_f)]
+            .iter()
+            .filter(|(_, v)| v.is_some())
+            .map(|(n, _)| n.to_string())
+            .collect();
+        if !attrs.is_empty() {
+            out.push(crate::verify::gate::RequiredCap { pin: p.name.clone(), attrs });
+        }
+    }
+    Ok(out)
 }

@@ -11,8 +11,11 @@
 pub mod checks;
 pub mod cli;
 pub mod condition;
+pub mod cache;
 pub mod config;
+pub mod corner;
 pub mod deck;
+pub mod env;
 pub mod error;
 pub mod extract;
 pub mod flow;

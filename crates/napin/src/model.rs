@@ -191,6 +191,10 @@ pub struct Corner {
     pub temperature_c: f64,
     /// supply net name -> volts, from the kit Liberty's voltage_map
     pub supplies: BTreeMap<String, f64>,
+    /// the kit Liberty of the pad at this corner (header read, tables
+    /// compared against)
+    #[serde(default)]
+    pub kit_liberty: PathBuf,
 }
 
 /// The netlist a run simulates: the kit's plain SPICE netlist, or a flat

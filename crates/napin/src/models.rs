@@ -5,8 +5,8 @@ use crate::error::{Error, Result};
 use std::path::{Path, PathBuf};
 
 /// The kit's combined library: `<kit>/libs.tech/combined/sky130.lib.spice`.
-pub fn combined_lib() -> PathBuf {
-    crate::config::kit_root().join("libs.tech/combined/sky130.lib.spice")
+pub fn combined_lib() -> Result<PathBuf> {
+    Ok(crate::env::kit_root()?.join("libs.tech/combined/sky130.lib.spice"))
 }
 
 /// Write the lines of section `section` of `lib` (between `.lib <section>`
@@ -66,7 +66,7 @@ mod tests {
     #[test]
     fn tt_section_of_the_kit() {
         let d = std::env::temp_dir().join(format!("napin-models-test-{}", std::process::id()));
-        let p = one_section_copy(&combined_lib(), "tt", &d).unwrap();
+        let p = one_section_copy(&combined_lib().unwrap(), "tt", &d).unwrap();
         let t = std::fs::read_to_string(&p).unwrap();
         assert!(t.contains("parameters_fet_tt.spice"));
         assert!(!t.contains("parameters_fet_ss.spice"));
@@ -76,7 +76,7 @@ mod tests {
     #[test]
     fn missing_section_fails() {
         let d = std::env::temp_dir().join(format!("napin-models-test2-{}", std::process::id()));
-        assert!(one_section_copy(&combined_lib(), "nokit", &d).is_err());
+        assert!(one_section_copy(&combined_lib().unwrap(), "nokit", &d).is_err());
         std::fs::remove_dir_all(&d).ok();
     }
 }

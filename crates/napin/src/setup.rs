@@ -5,6 +5,7 @@
 //! copy, and each pin's node and logic levels.
 use crate::condition::levels_of_when;
 use crate::config::PadConfig;
+use crate::corner::CornerRecord;
 use crate::error::{Error, Result};
 use crate::liberty;
 use crate::model::{Corner, LibHeader, NetlistClass, PgPin};
@@ -60,8 +61,8 @@ pub fn node_of(pin: &str) -> String {
     pin.replace('[', "_").replace(']', "_")
 }
 
-pub fn kit_netlist_path() -> PathBuf {
-    crate::config::kit_root().join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice")
+pub fn kit_netlist_path() -> Result<PathBuf> {
+    Ok(crate::env::kit_root()?.join("libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"))
 }
 
 /// The ports of `.subckt name` as written in `path`, by a plain text scan
@@ -94,28 +95,22 @@ pub fn subckt_ports_by_text(path: &Path, name: &str) -> Result<Vec<String>> {
 }
 
 impl Setup {
-    pub fn new(cfg: PadConfig, class: NetlistClass, work: &Path) -> Result<Setup> {
-        let lib_path = cfg.kit_liberty_path();
-        if !lib_path.exists() {
-            return Err(Error::Kit(format!("kit Liberty {} does not exist", lib_path.display())));
-        }
-        let header = liberty::header::read_header(&lib_path)?;
+    /// Everything for `cfg`'s pad at the checked corner `rec` (see
+    /// [`crate::corner::resolve`]) on netlist class `class`.
+    pub fn new(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, work: &Path) -> Result<Setup> {
+        let lib_path = rec.corner.kit_liberty.clone();
+        let header = rec.header.clone();
         let kit_lib = liberty::ast::parse_file(&lib_path)?;
         let cell = liberty::kit::find_cell(&kit_lib, &cfg.pad)?;
         let pg_pins = liberty::kit::pg_pins(cell)?;
-        let corner = Corner {
-            name: cfg.corner_name()?,
-            model_section: cfg.model_section.clone(),
-            temperature_c: header.nom_temperature,
-            supplies: header.voltage_map.clone(),
-        };
+        let corner: Corner = rec.corner.clone();
 
-        let kit_netlist = kit_netlist_path();
+        let kit_netlist = kit_netlist_path()?;
         let nl = netlist::parse::parse_file(&kit_netlist)?;
         let sub = nl
             .subckt(&cfg.pad)
             .ok_or_else(|| Error::Kit(format!("{}: no subckt {}", kit_netlist.display(), cfg.pad)))?;
-        let substitutions_file = crate::config::repo_root().join("config/substitutions.toml");
+        let substitutions_file = crate::env::project()?.join("config/substitutions.toml");
         let subs = netlist::subst::load_substitutions(&substitutions_file)?;
         let (flat, extraction, fixups, ref_netlist, ref_top, spiceinit) = match class {
             NetlistClass::Plain => {
@@ -123,7 +118,7 @@ impl Setup {
                 (flat, None, None, kit_netlist.clone(), cfg.pad.clone(), String::new())
             }
             NetlistClass::Extracted => {
-                let req = crate::extract::ExtractRequest::for_kit(&cfg.pad, cfg.extracted.style());
+                let req = crate::extract::ExtractRequest::for_kit(&cfg.pad, cfg.extracted.style())?;
                 let ex = crate::extract::extract(&req, work)?;
                 let enl = netlist::parse::parse_file(&ex.netlist)?;
                 let mut flat = netlist::flatten::flatten(&enl, &ex.flat_cell, &subs)?;
@@ -152,7 +147,7 @@ impl Setup {
             )));
         }
 
-        let models = crate::models::one_section_copy(&crate::models::combined_lib(), &cfg.model_section, work)?;
+        let models = crate::models::one_section_copy(&crate::models::combined_lib()?, &corner.model_section, work)?;
 
         // pins in subckt order, with their levels read from the kit Liberty
         let volts_of_pg = |pg: &str| -> Result<f64> {

@@ -5,7 +5,9 @@
 //! 1 ps), on what `napin run` wrote. Any failure, missing file or missing
 //! tool makes the command exit non-zero.
 use crate::checks::{self, Kit, Tools};
-use crate::config::{repo_root, PadConfig};
+use crate::cli::Outputs;
+use crate::config::PadConfig;
+use crate::corner::CornerRecord;
 use crate::error::{read_json, Error, Result};
 use crate::model::{CellModel, NetlistClass};
 use std::path::Path;
@@ -28,29 +30,31 @@ struct Outcome {
 /// A header line for a model or SDF written from the candidate library.
 pub const FROM_CANDIDATE: &str = "written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables";
 
-pub fn check_tools(pad: &str, classes: &[NetlistClass]) -> Result<i32> {
+pub fn check_tools(pad: &str, rec: &CornerRecord, classes: &[NetlistClass], o: &Outputs) -> Result<i32> {
     let mut out: Vec<Outcome> = Vec::new();
     let mut notes = Vec::new();
     for &class in classes {
-        let r = check_class(pad, class, &mut out, &mut notes);
+        let r = check_class(pad, rec, class, o, &mut out, &mut notes);
         if let Err(e) = r {
             out.push(Outcome { name: format!("{class}: inputs of check-tools"), result: Err(e) });
         }
     }
-    finish(pad, classes, out, notes)
+    finish(pad, &rec.corner.name, classes, o, out, notes)
 }
 
-fn check_class(pad: &str, class: NetlistClass, out: &mut Vec<Outcome>, notes: &mut Vec<String>) -> Result<()> {
+fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, out: &mut Vec<Outcome>, notes: &mut Vec<String>) -> Result<()> {
     let cfg = PadConfig::for_pad(pad)?;
-    let corner = cfg.corner_name()?;
-    let root = repo_root();
-    let bdir = crate::flow::build_dir(&root, pad, &corner, class);
+    let corner = rec.corner.name.clone();
+    let bdir = o.build_dir(pad, &corner, class);
     let cand_lib = bdir.join("candidate.lib");
-    let rel_lib = crate::cli::released_lib_path(pad, &corner, class);
-    let merged = root.join("out").join(format!("napin_sky130_fd_io__{corner}__{class}.lib"));
-    let merged_cand = root.join("build/candidate").join(format!("napin_sky130_fd_io__{corner}__{class}.lib"));
+    let rel_lib = o.released_lib(pad, &corner, class);
+    let merged = o.out.join(format!("napin_sky130_fd_io__{corner}__{class}.lib"));
+    let merged_cand = o.build.join("candidate").join(format!("napin_sky130_fd_io__{corner}__{class}.lib"));
     let candidate = crate::verify::readback::read_back(&cand_lib, &read_json::<CellModel>(&bdir.join("candidate_model.json"))?)?;
-    let released = crate::verify::readback::read_back(&rel_lib, &read_json::<CellModel>(&bdir.join("released_model.json"))?)?;
+    let released_model: Option<CellModel> = read_json(&bdir.join("released_model.json"))?;
+    let released = crate::verify::readback::read_back_opt(&rel_lib, released_model.as_ref(), pad)?;
+    let required: Vec<crate::verify::gate::RequiredCap> = read_json(&bdir.join("required_caps.json"))?;
+    let required_pins: Vec<(String, String)> = required.iter().map(|r| (pad.to_string(), r.pin.clone())).collect();
     let results: crate::flow::Characterisation = read_json(&bdir.join("results.json"))?;
     let tdir = bdir.join("tools");
     let tools = Tools::default();
@@ -60,15 +64,25 @@ fn check_class(pad: &str, class: NetlistClass, out: &mut Vec<Outcome>, notes: &m
     // a: every written library is read with no error or warning
     // each in its own OpenSTA session: two libraries holding the same cell
     // in one session make OpenSTA compare them (Warning 1111)
-    for (label, lib, dir) in [
-        ("candidate", &cand_lib, "sta_read_candidate"),
-        ("released", &rel_lib, "sta_read_released"),
-        ("merged released", &merged, "sta_read_merged"),
-        ("merged candidate", &merged_cand, "sta_read_merged_candidate"),
-    ] {
+    for (label, lib, dir) in [("candidate", &cand_lib, "sta_read_candidate"), ("merged candidate", &merged_cand, "sta_read_merged_candidate")] {
         out.push(Outcome {
             name: format!("{class} a: OpenSTA reads the {label} library with no error or warning"),
             result: checks::sta::sta_read(&[lib.clone()], &tdir.join(dir)).map(|r| format!("{} cells, log {}", r.libs.iter().map(|l| l.cells).sum::<usize>(), r.log_path.display())),
+        });
+    }
+    // a released library may hold no cell (each left out whole), never a
+    // released pin without capacitance
+    for (label, lib, dir) in [("released", &rel_lib, "sta_read_released"), ("merged released", &merged, "sta_read_merged")] {
+        out.push(Outcome {
+            name: format!("{class} a: OpenSTA reads the {label} library with no error or warning, and every pin the kit gives a capacitance has one"),
+            result: checks::sta::sta_read_released(&tools, lib, &required_pins, &tdir.join(dir)).map(|r| {
+                let cells = r.libs.iter().map(|l| l.cells).sum::<usize>();
+                if cells == 0 {
+                    format!("0 cells (every cell left out whole), log {}", r.log_path.display())
+                } else {
+                    format!("{cells} cells, {} pins with capacitance checked, log {}", required_pins.len(), r.log_path.display())
+                }
+            }),
         });
     }
     // a: the ring through the pad, SDF delay reported
@@ -92,18 +106,23 @@ fn check_class(pad: &str, class: NetlistClass, out: &mut Vec<Outcome>, notes: &m
         Outcome { name: format!("{class} a: ring through the pad, {label}"), result: r }
     };
     out.push(ring_for("candidate library", &candidate, &cand_lib, "ring_candidate"));
-    let released_has_arc = released.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some());
+    let released_arc_cell = released.as_ref().filter(|c| c.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()));
+    let released_has_arc = released_arc_cell.is_some();
     // Verilog and SDF are written from the released library; while it
     // holds no arc, from the candidate, under build/, marked as such
-    let (model_cell, ring_dir, model_path, ring_out, header) = if released_has_arc {
-        out.push(ring_for("released library", &released, &rel_lib, "ring_released"));
-        (&released, "ring_released", root.join("out/verilog").join(format!("{pad}__{corner}__{class}.v")), root.join("out/ring"), None)
-    } else {
-        notes.push(format!("{class} a: ring on the released library not run, and the Verilog model and ring SDF are written from the candidate library under {}: the released library holds no OUT-to-PAD arc with both delay tables (see the unmet list)", bdir.display()));
-        (&candidate, "ring_candidate", bdir.join("verilog").join(format!("{pad}.v")), bdir.join("ring"), Some(FROM_CANDIDATE))
+    let (model_cell, ring_dir, model_path, ring_out, header) = match released_arc_cell {
+        Some(rc) => {
+            out.push(ring_for("released library", rc, &rel_lib, "ring_released"));
+            (rc, "ring_released", o.out.join("verilog").join(format!("{pad}__{corner}__{class}.v")), o.out.join("ring"), None)
+        }
+        None => {
+            let why = if released.is_none() { "the released library holds no cell (the cell was left out whole)" } else { "the released library holds no OUT-to-PAD arc with both delay tables" };
+            notes.push(format!("{class} a: ring on the released library not run, and the Verilog model and ring SDF are written from the candidate library under {}: {why} (see the unmet list)", bdir.display()));
+            (&candidate, "ring_candidate", bdir.join("verilog").join(format!("{pad}.v")), bdir.join("ring"), Some(FROM_CANDIDATE))
+        }
     };
     // nothing of an earlier run stays in out/ to be mistaken for this one's
-    for f in [root.join("out/verilog").join(format!("{pad}__{corner}__{class}.v")), root.join("out/ring").join(format!("napin_ring__{corner}__{class}.v")), root.join("out/ring").join(format!("napin_ring__{corner}__{class}.sdf"))] {
+    for f in [o.out.join("verilog").join(format!("{pad}__{corner}__{class}.v")), o.out.join("ring").join(format!("napin_ring__{corner}__{class}.v")), o.out.join("ring").join(format!("napin_ring__{corner}__{class}.sdf"))] {
         if f.exists() {
             std::fs::remove_file(&f).map_err(|e| Error::io(&f, e))?;
         }
@@ -121,8 +140,16 @@ fn check_class(pad: &str, class: NetlistClass, out: &mut Vec<Outcome>, notes: &m
         }
     }
 
-    // b: Yosys maps a design instantiating the pad, with each library
-    for (label, lib, dir) in [("candidate", &cand_lib, "yosys_candidate"), ("released", &rel_lib, "yosys_released")] {
+    // b: Yosys maps a design instantiating the pad, with each library that
+    // holds it
+    if released.is_none() {
+        notes.push(format!("{class} b: Yosys not run on the released library: it holds no cell (the cell was left out whole)"));
+    }
+    let mut yosys_libs = vec![("candidate", &cand_lib, "yosys_candidate")];
+    if released.is_some() {
+        yosys_libs.push(("released", &rel_lib, "yosys_released"));
+    }
+    for (label, lib, dir) in yosys_libs {
         out.push(Outcome {
             name: format!("{class} b: Yosys synthesis with the {label} library"),
             result: checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
@@ -156,7 +183,7 @@ fn check_class(pad: &str, class: NetlistClass, out: &mut Vec<Outcome>, notes: &m
     Ok(())
 }
 
-fn finish(pad: &str, classes: &[NetlistClass], out: Vec<Outcome>, notes: Vec<String>) -> Result<i32> {
+fn finish(pad: &str, corner: &str, classes: &[NetlistClass], o: &Outputs, out: Vec<Outcome>, notes: Vec<String>) -> Result<i32> {
     let mut failed = 0;
     let mut lines = Vec::new();
     for o in &out {
@@ -174,10 +201,8 @@ fn finish(pad: &str, classes: &[NetlistClass], out: Vec<Outcome>, notes: Vec<Str
     for l in &lines {
         println!("check-tools: {l}");
     }
-    let cfg = PadConfig::for_pad(pad)?;
-    let corner = cfg.corner_name()?;
     let names: Vec<&str> = classes.iter().map(|c| c.name()).collect();
-    crate::error::write(&repo_root().join("build").join(pad).join(&corner).join(format!("tools_{}.txt", names.join("_"))), &(lines.join("\n") + "\n"))?;
+    crate::error::write(&o.build.join(pad).join(corner).join(format!("tools_{}.txt", names.join("_"))), &(lines.join("\n") + "\n"))?;
     println!("check-tools: {} passed, {} failed", out.len() - failed, failed);
     Ok(if failed == 0 { 0 } else { 1 })
 }

@@ -15,7 +15,8 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("pad", "sky130_fd_io__top_gpio_ovtv2: not characterised; the kit on this machine has no Liberty for it, and its netlist instantiates the resistor models sky130_fd_pr__res_generic_m1/m2 on X lines, which napin's flattener and ngspice both reject (a declared X-to-R rewrite is not built)"),
     ("pad", "sky130_fd_io__top_xres4v2: not characterised"),
     ("pad", "two more pads of the kit's list with both a netlist and a Liberty entry: not chosen, not characterised (found while building this pad: top_sio_macro and top_refgen_new do not flatten, their subckts use parameters they do not declare; the kit Liberty of top_pwrdetv2 tt and of top_sio_macro tt 025C and 100C do not parse)"),
-    ("corner", "sky130_fd_io__top_gpiov2 at every corner other than tt_tt_025C_1v80_3v30 (supply and temperature points between -40 and 125 C): not run"),
+    ("corner", "sky130_fd_io__top_gpiov2 at every corner other than tt_tt_025C_1v80_3v30: not run (the eight other corners of config/corners.toml can be run with `napin run --corner`; none has been, and the committed list of expected kit misses holds tt rows only)"),
+    ("corner", "sky130_fd_io__top_gpiov2 at the kit's mixed-process corners (ff_ss_*, ss_ff_*) and the `_nointpwr` variants: not stated in config/corners.toml, so not runnable (no section of sky130.lib.spice sets the core and I/O devices to different corners)"),
     ("arc", "sky130_fd_io__top_gpiov2 PAD-to-IN delay and transition tables: not built"),
     ("arc", "sky130_fd_io__top_gpiov2 OUT-to-PAD in drive modes other than `!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW`: not built (the Verilog model's behaviour also covers that mode only; in any other it releases PAD)"),
     ("entry", "capacitance, rise_capacitance, fall_capacitance on every core-side input of sky130_fd_io__top_gpiov2 other than OUT (OE_N, DM[2:0], SLOW, INP_DIS, HLD_OVR, IB_MODE_SEL, VTRIP_SEL, ANALOG_EN, ANALOG_POL, ANALOG_SEL, ENABLE_VDDIO, ...): not measured"),
@@ -40,16 +41,30 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("next release", "LVF sigma tables written from the quadrature model: not built"),
 ];
 
-/// Rows from the verdicts of every run under `<root>/build`: each failing
-/// verdict, i.e. each entry left out of the released library.
-pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
-    let build = root.join("build");
+/// Rows from every run under the build folder `build`: each failing
+/// verdict (each entry left out of the released library), each cell left
+/// out whole, and each run whose last attempt failed.
+pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
+    let build = build.to_path_buf();
     let mut files = Vec::new();
     let mut rows = Vec::new();
+    // runs that failed: their partial outputs are kept under .failed/
+    let failed = build.join(".failed");
+    if failed.is_dir() {
+        let mut errs = Vec::new();
+        collect_named(&failed, "error.txt", &mut errs)?;
+        errs.sort();
+        for e in errs {
+            let where_ = e.parent().and_then(|p| p.strip_prefix(&failed).ok()).map(|p| p.display().to_string()).unwrap_or_default();
+            let text = crate::error::read_to_string(&e)?;
+            rows.push(format!("{where_}: the last run failed, so any outputs of this class are an earlier run's: {}", text.lines().next().unwrap_or("").trim()));
+        }
+    }
     if build.is_dir() {
         for pad in std::fs::read_dir(&build).map_err(|e| Error::io(&build, e))? {
             let pad = pad.map_err(|e| Error::io(&build, e))?.path();
-            if !pad.is_dir() {
+            let hidden = pad.file_name().map(|n| n.to_string_lossy().starts_with('.')).unwrap_or(true);
+            if !pad.is_dir() || hidden {
                 continue;
             }
             for corner in std::fs::read_dir(&pad).map_err(|e| Error::io(&pad, e))? {
@@ -82,8 +97,11 @@ pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
         let where_ = f.parent().and_then(|p| p.strip_prefix(&build).ok()).map(|p| p.display().to_string()).unwrap_or_default();
         let released = f.with_file_name("released_model.json");
         if released.exists() {
-            let m: crate::model::CellModel = crate::error::read_json(&released)?;
-            if !m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()) {
+            let m: Option<crate::model::CellModel> = crate::error::read_json(&released)?;
+            if m.is_none() {
+                rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list)"));
+            }
+            if !m.iter().any(|m| m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some())) {
                 rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only, and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
             }
         } else {
@@ -97,9 +115,23 @@ pub fn dynamic_rows(root: &Path) -> Result<Vec<String>> {
     Ok(rows)
 }
 
-pub fn all_rows(root: &Path) -> Result<Vec<String>> {
+/// Files named `name` anywhere under `dir`.
+fn collect_named(dir: &Path, name: &str, out: &mut Vec<std::path::PathBuf>) -> Result<()> {
+    for e in std::fs::read_dir(dir).map_err(|e| Error::io(dir, e))? {
+        let p = e.map_err(|e| Error::io(dir, e))?.path();
+        if p.is_dir() {
+            collect_named(&p, name, out)?;
+        } else if p.file_name().map(|n| n == name).unwrap_or(false) {
+            out.push(p);
+        }
+    }
+    Ok(())
+}
+
+/// The static rows and the rows of the runs under the build folder `build`.
+pub fn all_rows(build: &Path) -> Result<Vec<String>> {
     let mut rows: Vec<String> = NOT_BUILT.iter().map(|(k, t)| format!("{k}: {t}")).collect();
-    for r in dynamic_rows(root)? {
+    for r in dynamic_rows(build)? {
         rows.push(format!("figure: {r}"));
     }
     Ok(rows)

@@ -52,7 +52,7 @@ impl Drop for Tmp {
 }
 
 fn kit_mag_dir() -> PathBuf {
-    ExtractRequest::for_kit(SMALL, None).mag_dir
+    ExtractRequest::for_kit(SMALL, None).unwrap().mag_dir
 }
 
 /// Copy `cell`'s `.mag` and those of all its subcells (their `use` lines)
@@ -78,7 +78,7 @@ fn assemble(cell: &str, into: &Path) -> usize {
 }
 
 fn small_request(mag: &Path, style: Option<String>) -> ExtractRequest {
-    ExtractRequest { mag_dir: mag.to_path_buf(), ..ExtractRequest::for_kit(SMALL, style) }
+    ExtractRequest { mag_dir: mag.to_path_buf(), ..ExtractRequest::for_kit(SMALL, style).unwrap() }
 }
 
 /// Temporary copies of the mag folder this process left for `cell`.
@@ -181,7 +181,7 @@ fn extracts_a_small_kit_cell_and_reuses_it() {
 #[test]
 fn missing_layout_names_the_mag_file() {
     let work = Tmp::new("work");
-    let req = ExtractRequest::for_kit("nokit_cell", None);
+    let req = ExtractRequest::for_kit("nokit_cell", None).unwrap();
     let err = extract(&req, work.path()).unwrap_err();
     let want = req.mag_dir.join("nokit_cell.mag");
     assert!(matches!(err, Error::Kit(_)), "{err:?}");
@@ -200,7 +200,7 @@ fn a_subcell_magic_cannot_read_is_an_error() {
     )
     .unwrap();
     let work = Tmp::new("work");
-    let req = ExtractRequest { mag_dir: mag.path().to_path_buf(), ..ExtractRequest::for_kit("nokit_cell", None) };
+    let req = ExtractRequest { mag_dir: mag.path().to_path_buf(), ..ExtractRequest::for_kit("nokit_cell", None).unwrap() };
     let err = extract(&req, work.path()).unwrap_err().to_string();
     assert!(err.contains("nokit_cell") && err.contains("couldn't be read"), "{err}");
     assert!(leftover_copies("nokit_cell").is_empty());
@@ -241,7 +241,7 @@ fn magic_exiting_1_names_the_cell() {
 #[test]
 fn magic_that_cannot_start_names_the_cell() {
     let work = Tmp::new("work");
-    let req = ExtractRequest { magic: "nokit_magic".into(), ..ExtractRequest::for_kit(SMALL, None) };
+    let req = ExtractRequest { magic: "nokit_magic".into(), ..ExtractRequest::for_kit(SMALL, None).unwrap() };
     let err = extract(&req, work.path()).unwrap_err().to_string();
     assert!(err.contains(SMALL) && err.contains("cannot start"), "{err}");
 }
@@ -256,7 +256,7 @@ fn garbled_ext_fails_in_the_reader_and_in_ext2spice() {
         }
         other => panic!("expected a parse error at line 13, got {other:?}"),
     }
-    let req = ExtractRequest::for_kit("nokit_cell", None);
+    let req = ExtractRequest::for_kit("nokit_cell", None).unwrap();
 
     // lines 1-12 alone are a valid .ext: read, and turned into a netlist
     let good = Tmp::new("good");
@@ -294,7 +294,7 @@ fn cannot_read_extract_file_with_exit_0_is_an_error() {
     let fake = case("fake_magic_cannot_read.sh").display().to_string();
     let dir = Tmp::new("fake");
     std::fs::copy(case("garbled.ext"), dir.path().join("nokit_cell__flat.ext")).unwrap();
-    let req = ExtractRequest { magic: fake.clone(), ..ExtractRequest::for_kit("nokit_cell", None) };
+    let req = ExtractRequest { magic: fake.clone(), ..ExtractRequest::for_kit("nokit_cell", None).unwrap() };
     let err = ext2spice(&req, dir.path(), "nokit_cell__flat", &dir.path().join("n.spice")).unwrap_err().to_string();
     assert!(err.contains("nokit_cell__flat") && err.contains("Cannot read extract file"), "{err}");
 
@@ -333,7 +333,7 @@ fn extract_top_gpiov2() {
     };
     let cell = "sky130_fd_io__top_gpiov2";
     let t0 = std::time::Instant::now();
-    let e = extract(&ExtractRequest::for_kit(cell, None), &work).expect("extraction of the pad");
+    let e = extract(&ExtractRequest::for_kit(cell, None).unwrap(), &work).expect("extraction of the pad");
     let secs = t0.elapsed().as_secs_f64();
     assert!(leftover_copies(cell).is_empty());
     let (pins, dev) = netlist_devices(&e.netlist);

@@ -128,8 +128,10 @@ fn writer_refuses_what_it_cannot_write() {
     let lib = kit_library_out("napin_bad");
     let good = test_cell("napin_pad_a");
 
-    let e = write_err(&lib, &[]);
-    assert!(e.contains("no cells"), "{e}");
+    // no cell is a valid library (a released library whose cell was left
+    // out whole); its header is still checked
+    let empty = write_library(&lib, &[]).expect("an empty library");
+    assert!(empty.contains("library (napin_bad)") && !empty.contains("cell ("), "{empty}");
 
     let e = write_err(&lib, &[good.clone(), good.clone()]);
     assert!(e.contains("given twice"), "{e}");

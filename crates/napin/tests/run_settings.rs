@@ -9,13 +9,13 @@ use std::collections::BTreeMap;
 fn setup() -> Setup {
     let cfg = PadConfig::for_pad("sky130_fd_io__top_gpiov2").unwrap();
     let work = std::env::temp_dir().join(format!("napin-settings-{}", std::process::id()));
-    Setup::new(cfg, napin::model::NetlistClass::Plain, &work).unwrap()
+    Setup::new(cfg, &napin::corner::resolve("sky130_fd_io__top_gpiov2", napin::corner::DEFAULT_CORNER).unwrap(), napin::model::NetlistClass::Plain, &work).unwrap()
 }
 
 #[test]
 fn run_uses_the_kit_header_and_corner() {
     let s = setup();
-    let kit = read_header(&s.cfg.kit_liberty_path()).unwrap();
+    let kit = read_header(&s.corner.kit_liberty).unwrap();
     assert_eq!(s.header, kit);
     // the values as the kit header states them
     assert_eq!(kit.input_threshold_pct_rise, 50.0);
@@ -80,7 +80,7 @@ fn decks_carry_the_header_thresholds() {
 /// The limits in the code are the specification's, read from its text.
 #[test]
 fn limits_are_the_specifications() {
-    let spec = napin::config::repo_root().join("../shared/docs/napin-specification.md");
+    let spec = napin::env::project().unwrap().join("../shared/docs/napin-specification.md");
     let text = std::fs::read_to_string(&spec).unwrap_or_else(|e| panic!("{}: {e}", spec.display()));
     assert!(text.contains("the worst error is 5% or 2 ps on delay, and 5% or 0.2 fF on capacitance"));
     assert!(text.contains("Median error against the shipped tables stays within 25%"));

@@ -21,8 +21,8 @@ fn ports_of_instance(inst: &str) -> Vec<String> {
 #[test]
 fn extracted_ports_are_mapped_by_name() {
     let cfg = PadConfig::for_pad("sky130_fd_io__top_gpiov2").unwrap();
-    let plain = Setup::new(cfg.clone(), NetlistClass::Plain, &work()).unwrap();
-    let s = Setup::new(cfg, NetlistClass::Extracted, &work()).unwrap();
+    let plain = Setup::new(cfg.clone(), &tt(), NetlistClass::Plain, &work()).unwrap();
+    let s = Setup::new(cfg, &tt(), NetlistClass::Extracted, &work()).unwrap();
     // the layout's port order is not the schematic's
     assert_ne!(s.flat.pins, plain.flat.pins);
     let mut a = s.flat.pins.clone();
@@ -44,4 +44,8 @@ fn extracted_ports_are_mapped_by_name() {
     assert_eq!(s.ref_netlist, s.extraction.as_ref().unwrap().netlist);
     assert!(s.spiceinit.contains("optran"));
     assert!(plain.spiceinit.is_empty());
+}
+
+fn tt() -> napin::corner::CornerRecord {
+    napin::corner::resolve("sky130_fd_io__top_gpiov2", napin::corner::DEFAULT_CORNER).unwrap()
 }

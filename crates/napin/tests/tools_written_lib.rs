@@ -52,7 +52,7 @@ fn written_lib(dir: &std::path::Path) -> PathBuf {
     let lib = LibraryOut {
         name: "napin_written_sample".into(),
         header,
-        corner: Corner { name: "napin_sample".into(), model_section: "tt".into(), temperature_c: 25.0, supplies },
+        corner: Corner { name: "napin_sample".into(), model_section: "tt".into(), temperature_c: 25.0, supplies, kit_liberty: Default::default() },
         comment: "MADE-UP TEST INPUT: written by napin's Liberty writer from the made-up sample CellModel.".into(),
     };
     let text = write_library(&lib, &[sample_cell()]).unwrap();

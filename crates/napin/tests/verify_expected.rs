@@ -26,7 +26,7 @@ const ENTRIES: &[&str] = &[
 ];
 
 fn case(name: &str) -> PathBuf {
-    napin::config::repo_root().join("tests/cases/verify").join(name)
+    napin::env::project().unwrap().join("tests/cases/verify").join(name)
 }
 
 fn two_classes() -> Vec<MissKey> {

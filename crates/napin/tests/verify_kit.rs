@@ -9,7 +9,7 @@ use napin::model::{CellModel, Table2};
 use napin::verify::kit::judge;
 
 fn kit() -> KitLib {
-    let p = napin::config::repo_root().join("tests/cases/verify/kit_small.lib");
+    let p = napin::env::project().unwrap().join("tests/cases/verify/kit_small.lib");
     KitLib::open(&p).unwrap()
 }
 

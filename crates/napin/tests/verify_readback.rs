@@ -10,7 +10,7 @@ use std::path::{Path, PathBuf};
 use verify_common::pin;
 
 fn kit_small() -> PathBuf {
-    napin::config::repo_root().join("tests/cases/verify/kit_small.lib")
+    napin::env::project().unwrap().join("tests/cases/verify/kit_small.lib")
 }
 
 /// A library in kit_small.lib's header (1ns, 1pF).
@@ -21,6 +21,7 @@ fn lib_out() -> LibraryOut {
         model_section: "tt".into(),
         temperature_c: header.nom_temperature,
         supplies: header.voltage_map.clone(),
+        kit_liberty: Default::default(),
     };
     LibraryOut { name: "napin_readback".into(), header, corner, comment: "written by tests/verify_readback.rs".into() }
 }

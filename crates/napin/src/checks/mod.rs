@@ -145,11 +145,9 @@ pub struct Kit {
 }
 
 impl Kit {
-    /// `$PDK_ROOT/$PDK`; both variables must be set and the folder must exist.
+    /// The kit every subcommand uses ([`crate::env::kit`]: `$PDK_ROOT/$PDK`).
     pub fn from_env() -> Result<Kit> {
-        let root = std::env::var_os("PDK_ROOT").ok_or_else(|| Error::Kit("PDK_ROOT is not set".into()))?;
-        let pdk = std::env::var("PDK").map_err(|_| Error::Kit("PDK is not set".into()))?;
-        Kit::new(Path::new(&root), &pdk)
+        Ok(Kit { root: crate::env::kit_root()? })
     }
 
     /// `<pdk_root>/<pdk>`, which must exist.

@@ -56,9 +56,21 @@ pub struct LibRead {
     pub cells: usize,
 }
 
+/// One pin of a cell as OpenSTA read it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinRead {
+    pub library: String,
+    pub cell: String,
+    pub pin: String,
+    pub direction: String,
+    /// in the library's capacitive_load_unit; 0 when none is written
+    pub capacitance: f64,
+}
+
 #[derive(Debug, Clone)]
 pub struct StaReport {
     pub libs: Vec<LibRead>,
+    pub pins: Vec<PinRead>,
     pub raw_log: String,
     pub log_path: PathBuf,
 }
@@ -70,6 +82,34 @@ pub fn sta_read(libs: &[PathBuf], run_dir: &Path) -> Result<StaReport> {
 }
 
 pub fn sta_read_with(tools: &Tools, libs: &[PathBuf], run_dir: &Path) -> Result<StaReport> {
+    sta_read_inner(tools, libs, run_dir, false)
+}
+
+/// Check (a) on a released library: OpenSTA reads it with no error or
+/// warning (a library with no cell is valid: every cell was left out
+/// whole), and every pin of `required` (cell, pin) of a cell it holds
+/// reads a capacitance above zero. OpenSTA reads a pin with no
+/// capacitance as 0, which is what this catches.
+pub fn sta_read_released(tools: &Tools, lib: &Path, required: &[(String, String)], run_dir: &Path) -> Result<StaReport> {
+    let r = sta_read_inner(tools, &[lib.to_path_buf()], run_dir, true)?;
+    let mut bad = Vec::new();
+    for (cell, pin) in required {
+        if !r.pins.iter().any(|p| &p.cell == cell) {
+            continue; // the cell is not in this library
+        }
+        match r.pins.iter().find(|p| &p.cell == cell && &p.pin == pin) {
+            None => bad.push(format!("{cell}/{pin}: not in the library")),
+            Some(p) if !(p.capacitance > 0.0) => bad.push(format!("{cell}/{pin}: OpenSTA reads capacitance {} (none written)", p.capacitance)),
+            Some(_) => {}
+        }
+    }
+    if !bad.is_empty() {
+        return Err(err(format!("{}: released pins without capacitance: {} (log {})", lib.display(), bad.join("; "), r.log_path.display())));
+    }
+    Ok(r)
+}
+
+fn sta_read_inner(tools: &Tools, libs: &[PathBuf], run_dir: &Path, allow_empty: bool) -> Result<StaReport> {
     if libs.is_empty() {
         return Err(err("no Liberty file to read"));
     }
@@ -84,6 +124,7 @@ pub fn sta_read_with(tools: &Tools, libs: &[PathBuf], run_dir: &Path) -> Result<
     let run = tools.run("sta", &["-no_init", "-no_splash", "-exit", "sta_read.tcl"], run_dir, &[("NAPIN_LIBS", &joined)], "sta_read")?;
     require_clean(&run)?;
     let mut read = Vec::new();
+    let mut pins = Vec::new();
     let mut ended = false;
     for (i, line) in run.stdout.lines().enumerate() {
         let n = i + 1;
@@ -95,6 +136,13 @@ pub fn sta_read_with(tools: &Tools, libs: &[PathBuf], run_dir: &Path) -> Result<
         }
         if line == "napin-end" {
             ended = true;
+        } else if let Some(rest) = line.strip_prefix("napin-pin: ") {
+            let w: Vec<&str> = rest.split_whitespace().collect();
+            let [lib, cell, pin, dir, cap] = w.as_slice() else {
+                return Err(Error::parse(&run.stdout_path, n, format!("malformed `{line}`")));
+            };
+            let capacitance: f64 = cap.parse().map_err(|_| Error::parse(&run.stdout_path, n, format!("capacitance `{cap}`")))?;
+            pins.push(PinRead { library: lib.to_string(), cell: cell.to_string(), pin: pin.to_string(), direction: dir.to_string(), capacitance });
         } else if let Some(rest) = line.strip_prefix("napin-lib: ") {
             let mut parts = rest.splitn(3, ' ');
             let (lib, cells, path) = match (parts.next(), parts.next(), parts.next()) {
@@ -117,11 +165,11 @@ pub fn sta_read_with(tools: &Tools, libs: &[PathBuf], run_dir: &Path) -> Result<
         if r.path != *l {
             return Err(err(format!("reported {} where {} was expected", r.path.display(), l.display())));
         }
-        if r.cells == 0 {
+        if r.cells == 0 && !allow_empty {
             return Err(err(format!("{} (library {}) holds no cell", l.display(), r.library)));
         }
     }
-    Ok(StaReport { libs: read, raw_log: run.stdout, log_path: run.stdout_path })
+    Ok(StaReport { libs: read, pins, raw_log: run.stdout, log_path: run.stdout_path })
 }
 
 /// What `sta_ring` needs besides the files: the core library, the pad

@@ -65,12 +65,8 @@ pub fn merge_libraries(paths: &[PathBuf], name: &str) -> Result<String> {
         if l.kind != "library" {
             return Err(Error::parse(p, l.line, format!("top-level group is `{}`, not `library`", l.kind)));
         }
-        if l.groups_of("cell").next().is_none() {
-            return Err(Error::Check {
-                check: "liberty merge".into(),
-                msg: format!("{}: library holds no cell", p.display()),
-            });
-        }
+        // a library with no cell is valid (a released library whose every
+        // cell was left out whole) and adds nothing
     }
     let first = &libs[0];
     for (l, p) in libs.iter().zip(paths).skip(1) {

@@ -92,9 +92,8 @@ pub fn write_library(lib: &LibraryOut, cells: &[CellModel]) -> Result<String> {
     if lib.name.trim().is_empty() {
         return Err(err("library", "empty library name".into()));
     }
-    if cells.is_empty() {
-        return Err(err("cell", "no cells to write".into()));
-    }
+    // no cell is a valid library: a released library whose every cell was
+    // left out
     check_corner(lib, &err)?;
 
     // distinct table shapes and bus types over all cells

@@ -174,6 +174,48 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
     (cell, removed)
 }
 
+/// A pin capacitance a cell must carry to be released: the pin and which
+/// of `capacitance`, `rise_capacitance`, `fall_capacitance` the reference
+/// (the kit's Liberty) gives on it.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct RequiredCap {
+    pub pin: String,
+    pub attrs: Vec<String>,
+}
+
+/// The released library's cell: [`release`]'s cell when it keeps every
+/// capacitance of `required`, or `None` (the cell left out whole; an empty
+/// library is written) with the reason at the end of the removed list. A
+/// cell is never released with a pin capacitance missing: a tool reading
+/// the library would take it as zero.
+pub fn release_cell(candidate: &CellModel, verdicts: &[Verdict], required: &[RequiredCap]) -> (Option<CellModel>, Vec<String>) {
+    let (cell, mut removed) = release(candidate, verdicts);
+    let mut missing = Vec::new();
+    for r in required {
+        let Some(p) = cell.signal_pins().find(|p| p.name == r.pin) else {
+            missing.push(format!("{} (no such pin in the model)", r.pin));
+            continue;
+        };
+        let lacking: Vec<&str> = r
+            .attrs
+            .iter()
+            .filter(|a| p.caps().iter().any(|(n, v)| n == a && v.is_none()) || !p.caps().iter().any(|(n, _)| n == a))
+            .map(String::as_str)
+            .collect();
+        if lacking.is_empty() {
+            continue;
+        }
+        let was_measured = candidate.signal_pins().any(|c| c.name == r.pin && c.capacitance_f.is_some());
+        missing.push(format!("{} ({}: {})", r.pin, lacking.join(", "), if was_measured { "left out by a failed check" } else { "not measured" }));
+    }
+    if missing.is_empty() {
+        (Some(cell), removed)
+    } else {
+        removed.push(format!("cell {} (whole): {} of {} pins lack a released capacitance: {}", candidate.name, missing.len(), required.len(), missing.join("; ")));
+        (None, removed)
+    }
+}
+
 /// The accuracy gate on a released cell: every measured entry it holds must
 /// have a passing verdict from each of `checks`. Fails CI otherwise.
 pub fn gate_released(released: &CellModel, verdicts: &[Verdict], checks: &[&str]) -> Result<()> {

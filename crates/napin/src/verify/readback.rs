@@ -40,6 +40,23 @@ fn check_timing_children(t: &Group, arc: &TimingArc) -> Result<()> {
     Ok(())
 }
 
+/// A library that may hold no cell: with `like` given, as [`read_back`];
+/// with `None`, the file must parse, have a header and hold no cell at
+/// all (a released library whose cell was left out whole). `cell` names
+/// the cell for the message.
+pub fn read_back_opt(path: &Path, like: Option<&CellModel>, cell: &str) -> Result<Option<CellModel>> {
+    match like {
+        Some(c) => read_back(path, c).map(Some),
+        None => {
+            let lib = KitLib::open(path)?;
+            if let Some(g) = lib.root.groups_of("cell").next() {
+                return Err(g.attr_error("cell", format!("line {}: the library should hold no cell ({cell} was left out whole)", g.line)));
+            }
+            Ok(None)
+        }
+    }
+}
+
 /// The measured entries of `like`'s pins and arcs, as `path` holds them.
 /// An arc of `like` with no timing group in the file is left out; a table
 /// or capacitance the file lacks is `None`. Everything else that is wrong

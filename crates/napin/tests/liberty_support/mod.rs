@@ -179,6 +179,7 @@ pub fn kit_library_out(name: &str) -> LibraryOut {
         model_section: "tt".into(),
         temperature_c: header.nom_temperature,
         supplies: header.voltage_map.clone(),
+        kit_liberty: Default::default(),
     };
     LibraryOut {
         name: name.into(),
