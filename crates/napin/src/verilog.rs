@@ -2,10 +2,13 @@
 //! a small pad ring (`napin_ring`) for OpenSTA.
 //!
 //! Everything about the arc (pin, related pin, `when`, `sdf_cond`, tables)
-//! is taken from the `CellModel` given. What the behavioural model itself
-//! assumes about the pad (which pins enable the driver, which outputs follow
-//! PAD) is named in the constants below; a cell that lacks one of those pins
-//! is an error, never a silent default.
+//! is taken from the `CellModel` given, and so is the model's logic: the
+//! Liberty `function` of each output, and the `function` and `three_state`
+//! of the arc's pin (the `CellModel` pins carry the kit cell's). What napin
+//! adds is which states drive with a delay: the arc's pin drives its
+//! function only in the measured arc's condition and `x` in every other
+//! state with its driver enabled. A cell that lacks a function the model
+//! needs is an error, never a silent default.
 use crate::error::{Error, Result};
 use crate::model::{CellModel, TimingArc};
 use std::collections::BTreeMap;
@@ -159,16 +162,466 @@ pub fn ns6(seconds: f64) -> String {
     format!("{:.6}", seconds * 1e9)
 }
 
-/// The behavioural model's drive condition. This first version models one
-/// mode only: the output enabled (OE_N low) in the push-pull strong drive
-/// mode DM = 3'b110. Any other state of these pins releases PAD ('bz).
-pub const DRIVE_ENABLE: &[(&str, bool)] = &[("OE_N", false), ("DM[2]", true), ("DM[1]", true), ("DM[0]", false)];
-
-/// Outputs of the behavioural model that follow PAD with no delay.
+/// Outputs the ring (`RingPlan`) may wire to `core_out`, in order of
+/// preference. Only the ring's wiring uses this list; what the model's
+/// outputs do is written from their Liberty functions.
 pub const RECEIVER_OUTPUTS: &[&str] = &["IN", "IN_H"];
 
-/// Outputs of the behavioural model held at a constant.
-pub const TIE_OUTPUTS: &[(&str, bool)] = &[("TIE_HI_ESD", true), ("TIE_LO_ESD", false)];
+/// A Liberty pin function (`function`, `three_state`) as an expression.
+/// The grammar read is the Liberty one: `!A` and `A'` invert, `^` is XOR,
+/// `&`, `*` or a blank between two operands is AND, `|` and `+` are OR,
+/// `0` and `1` are constants; binding from tightest: inversion, XOR, AND,
+/// OR (as OpenSTA reads it). A pin is `NAME` or a bus bit `NAME[digits]`.
+#[derive(Debug, Clone, PartialEq, Eq)]
+pub enum LibExpr {
+    Const(bool),
+    Pin(String),
+    Not(Box<LibExpr>),
+    And(Box<LibExpr>, Box<LibExpr>),
+    Or(Box<LibExpr>, Box<LibExpr>),
+    Xor(Box<LibExpr>, Box<LibExpr>),
+}
+
+/// A Verilog net level: `0`, `1`, `x` or `z`.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub enum Level {
+    L0,
+    L1,
+    X,
+    Z,
+}
+
+impl Level {
+    pub fn of_bool(b: bool) -> Level {
+        if b {
+            Level::L1
+        } else {
+            Level::L0
+        }
+    }
+
+    /// The level as Verilog's `%b` prints it.
+    pub fn as_char(self) -> char {
+        match self {
+            Level::L0 => '0',
+            Level::L1 => '1',
+            Level::X => 'x',
+            Level::Z => 'z',
+        }
+    }
+
+    pub fn from_char(c: char) -> Option<Level> {
+        match c {
+            '0' => Some(Level::L0),
+            '1' => Some(Level::L1),
+            'x' | 'X' => Some(Level::X),
+            'z' | 'Z' => Some(Level::Z),
+            _ => None,
+        }
+    }
+
+    /// As an operand of a Verilog bitwise operator: z reads as x.
+    fn operand(self) -> Level {
+        if self == Level::Z {
+            Level::X
+        } else {
+            self
+        }
+    }
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Tok {
+    Pin(String),
+    Const(bool),
+    Open,
+    Close,
+    Not,
+    Postfix,
+    And,
+    Or,
+    Xor,
+}
+
+fn fn_err(text: &str, msg: impl std::fmt::Display) -> Error {
+    Error::Check { check: "function".into(), msg: format!("Liberty function \"{text}\": {msg}") }
+}
+
+fn lex(text: &str) -> Result<Vec<Tok>> {
+    let c: Vec<char> = text.chars().collect();
+    let mut out = Vec::new();
+    let mut i = 0;
+    while i < c.len() {
+        let ch = c[i];
+        match ch {
+            ' ' | '\t' | '\n' | '\r' => {
+                i += 1;
+                continue;
+            }
+            '(' => out.push(Tok::Open),
+            ')' => out.push(Tok::Close),
+            '!' => out.push(Tok::Not),
+            '\'' => out.push(Tok::Postfix),
+            '&' | '*' => out.push(Tok::And),
+            '|' | '+' => out.push(Tok::Or),
+            '^' => out.push(Tok::Xor),
+            '0' | '1' if !c.get(i + 1).is_some_and(|n| n.is_ascii_alphanumeric() || *n == '_') => out.push(Tok::Const(ch == '1')),
+            _ if ch.is_ascii_alphabetic() || ch == '_' => {
+                let start = i;
+                while i < c.len() && (c[i].is_ascii_alphanumeric() || c[i] == '_') {
+                    i += 1;
+                }
+                if i < c.len() && c[i] == '[' {
+                    while i < c.len() && c[i] != ']' {
+                        i += 1;
+                    }
+                    i += 1;
+                }
+                let name: String = c[start..i.min(c.len())].iter().collect();
+                if !is_signal(&name) {
+                    return Err(fn_err(text, format!("`{name}` is not a pin or bus bit")));
+                }
+                out.push(Tok::Pin(name));
+                continue;
+            }
+            _ => return Err(fn_err(text, format!("unexpected `{ch}`"))),
+        }
+        i += 1;
+    }
+    Ok(out)
+}
+
+struct FnParser<'a> {
+    toks: Vec<Tok>,
+    pos: usize,
+    text: &'a str,
+}
+
+impl FnParser<'_> {
+    fn peek(&self) -> Option<&Tok> {
+        self.toks.get(self.pos)
+    }
+    fn or(&mut self) -> Result<LibExpr> {
+        let mut l = self.and()?;
+        while self.peek() == Some(&Tok::Or) {
+            self.pos += 1;
+            l = LibExpr::Or(Box::new(l), Box::new(self.and()?));
+        }
+        Ok(l)
+    }
+    fn and(&mut self) -> Result<LibExpr> {
+        let mut l = self.xor()?;
+        loop {
+            match self.peek() {
+                Some(Tok::And) => self.pos += 1,
+                // two operands side by side: Liberty's implicit AND
+                Some(Tok::Pin(_)) | Some(Tok::Const(_)) | Some(Tok::Open) | Some(Tok::Not) => {}
+                _ => return Ok(l),
+            }
+            l = LibExpr::And(Box::new(l), Box::new(self.xor()?));
+        }
+    }
+    fn xor(&mut self) -> Result<LibExpr> {
+        let mut l = self.unary()?;
+        while self.peek() == Some(&Tok::Xor) {
+            self.pos += 1;
+            l = LibExpr::Xor(Box::new(l), Box::new(self.unary()?));
+        }
+        Ok(l)
+    }
+    fn unary(&mut self) -> Result<LibExpr> {
+        if self.peek() == Some(&Tok::Not) {
+            self.pos += 1;
+            return Ok(LibExpr::Not(Box::new(self.unary()?)));
+        }
+        let mut e = self.primary()?;
+        while self.peek() == Some(&Tok::Postfix) {
+            self.pos += 1;
+            e = LibExpr::Not(Box::new(e));
+        }
+        Ok(e)
+    }
+    fn primary(&mut self) -> Result<LibExpr> {
+        let t = self.peek().cloned();
+        self.pos += 1;
+        match t {
+            Some(Tok::Pin(p)) => Ok(LibExpr::Pin(p)),
+            Some(Tok::Const(b)) => Ok(LibExpr::Const(b)),
+            Some(Tok::Open) => {
+                let e = self.or()?;
+                if self.peek() != Some(&Tok::Close) {
+                    return Err(fn_err(self.text, "a `(` is not closed"));
+                }
+                self.pos += 1;
+                Ok(e)
+            }
+            Some(other) => Err(fn_err(self.text, format!("unexpected {other:?}"))),
+            None => Err(fn_err(self.text, "ends where an operand is expected")),
+        }
+    }
+}
+
+impl LibExpr {
+    /// Parse a Liberty function; anything left over or malformed is an error.
+    pub fn parse(text: &str) -> Result<LibExpr> {
+        let toks = lex(text)?;
+        if toks.is_empty() {
+            return Err(fn_err(text, "empty"));
+        }
+        let mut p = FnParser { toks, pos: 0, text };
+        let e = p.or()?;
+        if p.pos != p.toks.len() {
+            return Err(fn_err(text, format!("unexpected {:?}", p.toks[p.pos])));
+        }
+        Ok(e)
+    }
+
+    /// The pins the expression reads, in order of first use.
+    pub fn pins(&self) -> Vec<String> {
+        fn walk(e: &LibExpr, out: &mut Vec<String>) {
+            match e {
+                LibExpr::Const(_) => {}
+                LibExpr::Pin(p) => {
+                    if !out.contains(p) {
+                        out.push(p.clone())
+                    }
+                }
+                LibExpr::Not(a) => walk(a, out),
+                LibExpr::And(a, b) | LibExpr::Or(a, b) | LibExpr::Xor(a, b) => {
+                    walk(a, out);
+                    walk(b, out)
+                }
+            }
+        }
+        let mut out = Vec::new();
+        walk(self, &mut out);
+        out
+    }
+
+    /// The expression in Verilog's bitwise operators, parenthesised.
+    pub fn verilog(&self) -> String {
+        match self {
+            LibExpr::Const(b) => format!("1'b{}", *b as u8),
+            LibExpr::Pin(p) => p.clone(),
+            LibExpr::Not(a) => format!("~{}", a.verilog()),
+            LibExpr::And(a, b) => format!("({} & {})", a.verilog(), b.verilog()),
+            LibExpr::Or(a, b) => format!("({} | {})", a.verilog(), b.verilog()),
+            LibExpr::Xor(a, b) => format!("({} ^ {})", a.verilog(), b.verilog()),
+        }
+    }
+
+    /// The level Verilog gives the expression written by `verilog()`,
+    /// with each pin at `level(pin)`: a bare pin passes its level (z
+    /// included), an operator reads z as x.
+    pub fn eval(&self, level: &dyn Fn(&str) -> Level) -> Level {
+        use Level::*;
+        match self {
+            LibExpr::Const(b) => Level::of_bool(*b),
+            LibExpr::Pin(p) => level(p),
+            LibExpr::Not(a) => match a.eval(level).operand() {
+                L0 => L1,
+                L1 => L0,
+                _ => X,
+            },
+            LibExpr::And(a, b) => match (a.eval(level).operand(), b.eval(level).operand()) {
+                (L0, _) | (_, L0) => L0,
+                (L1, L1) => L1,
+                _ => X,
+            },
+            LibExpr::Or(a, b) => match (a.eval(level).operand(), b.eval(level).operand()) {
+                (L1, _) | (_, L1) => L1,
+                (L0, L0) => L0,
+                _ => X,
+            },
+            LibExpr::Xor(a, b) => match (a.eval(level).operand(), b.eval(level).operand()) {
+                (L0, L0) | (L1, L1) => L0,
+                (L0, L1) | (L1, L0) => L1,
+                _ => X,
+            },
+        }
+    }
+}
+
+/// What napin's behavioural model of a cell does, read from the cell's
+/// Liberty pin functions (`CellModel` pins carry the kit cell's
+/// `function` and `three_state`) and the one arc written as its specify
+/// path.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ModelLogic {
+    /// the arc's pin (PAD) and related pin (OUT)
+    pub pad: String,
+    pub data: String,
+    /// Liberty `function` of the arc's pin, as written in the cell and parsed
+    pub pad_function_text: String,
+    pub pad_function: LibExpr,
+    /// Liberty `three_state` of the arc's pin: while it is 1 the pin is
+    /// released; `None` when the cell gives none (the pin always drives)
+    pub pad_three_state_text: Option<String>,
+    pub pad_three_state: Option<LibExpr>,
+    /// the arc's condition: with the driver enabled, the arc's pin drives
+    /// its function only while this holds, and `x` otherwise
+    pub timed: Vec<Literal>,
+    /// output pins written from their Liberty functions, in port order:
+    /// (pin, function text, function)
+    pub outputs: Vec<(String, String, LibExpr)>,
+    /// other arcs of the cell from the same related pin to the same pin
+    /// (their `when`), which this model does not write
+    pub unwritten_arcs: Vec<String>,
+}
+
+impl ModelLogic {
+    /// The model's logic for `arc` of `cell`. Errors: the arc's pin has no
+    /// `function`, or one that does not name the arc's related pin; a
+    /// function or three_state that does not parse or names a pin the cell
+    /// lacks as an input (or, for a receiver, the arc's pin); the arc's
+    /// condition does not hold three_state at 0; another output or inout
+    /// with a three_state, or another inout with a function.
+    pub fn of(cell: &CellModel, arc: &TimingArc) -> Result<ModelLogic> {
+        let bad = |msg: String| Error::Check { check: "verilog".into(), msg: format!("cell {}: {msg}", cell.name) };
+        let ports = Ports::of(cell)?;
+        let timed = arc_literals(arc)?;
+        let pad_pin = cell
+            .signal_pins()
+            .find(|p| p.name == arc.pin)
+            .ok_or_else(|| bad(format!("no pin {}", arc.pin)))?;
+        let pad_function_text = pad_pin
+            .function
+            .clone()
+            .ok_or_else(|| bad(format!("pin {} has no Liberty function; the model is written from it", arc.pin)))?;
+        let pad_function = LibExpr::parse(&pad_function_text)?;
+        let input = |p: &str| ports.direction_of(p) == Some("input");
+        let fpins = pad_function.pins();
+        if !fpins.contains(&arc.related_pin) {
+            return Err(bad(format!(
+                "the function \"{pad_function_text}\" of {} does not read {}, the arc's related pin",
+                arc.pin, arc.related_pin
+            )));
+        }
+        for p in &fpins {
+            if !input(p) {
+                return Err(bad(format!("the function \"{pad_function_text}\" of {} reads {p}, which is not an input", arc.pin)));
+            }
+        }
+        let (pad_three_state_text, pad_three_state) = match &pad_pin.three_state {
+            Some(t) => {
+                let e = LibExpr::parse(t)?;
+                for p in e.pins() {
+                    if !input(&p) {
+                        return Err(bad(format!("the three_state \"{t}\" of {} reads {p}, which is not an input", arc.pin)));
+                    }
+                }
+                let off = e.eval(&|p| timed.iter().find(|l| l.signal == p).map(|l| Level::of_bool(l.value)).unwrap_or(Level::X));
+                if off != Level::L0 {
+                    return Err(bad(format!(
+                        "the arc's condition \"{}\" does not hold the three_state \"{t}\" of {} at 0",
+                        arc.when.trim(),
+                        arc.pin
+                    )));
+                }
+                (Some(t.clone()), Some(e))
+            }
+            None => (None, None),
+        };
+        let mut outputs = Vec::new();
+        for p in cell.signal_pins() {
+            if p.name == arc.pin {
+                continue;
+            }
+            if p.three_state.is_some() {
+                return Err(bad(format!("pin {} has a three_state; the model writes a driver only for {}", p.name, arc.pin)));
+            }
+            let f = match &p.function {
+                Some(f) => f,
+                None => continue,
+            };
+            if p.direction != "output" {
+                return Err(bad(format!("{} pin {} has a function; the model writes functions of outputs only", p.direction, p.name)));
+            }
+            let e = LibExpr::parse(f)?;
+            for q in e.pins() {
+                if !(input(&q) || q == arc.pin) {
+                    return Err(bad(format!("the function \"{f}\" of {} reads {q}, which is neither an input nor {}", p.name, arc.pin)));
+                }
+            }
+            outputs.push((p.name.clone(), f.clone(), e));
+        }
+        let unwritten_arcs = cell
+            .arcs
+            .iter()
+            .filter(|a| a.pin == arc.pin && a.related_pin == arc.related_pin && a.when.trim() != arc.when.trim())
+            .map(|a| a.when.trim().to_string())
+            .collect();
+        Ok(ModelLogic {
+            pad: arc.pin.clone(),
+            data: arc.related_pin.clone(),
+            pad_function_text,
+            pad_function,
+            pad_three_state_text,
+            pad_three_state,
+            timed,
+            outputs,
+            unwritten_arcs,
+        })
+    }
+
+    /// What the model drives on the arc's pin with the inputs at
+    /// `level(pin)`: `z` while three_state is 1, the function while the
+    /// arc's condition holds, `x` otherwise (as the written `?:` gives it
+    /// for unknown selects: equal branches pass, others give x).
+    pub fn pad_drive(&self, level: &dyn Fn(&str) -> Level) -> Level {
+        let merge = |a: Level, b: Level| if a == b { a } else { Level::X };
+        let on = self.pad_function.eval(level);
+        let timed = self.timed.iter().fold(Level::L1, |acc, l| {
+            let v = match level(&l.signal).operand() {
+                Level::X => Level::X,
+                v => Level::of_bool((v == Level::L1) == l.value),
+            };
+            match (acc, v) {
+                (Level::L0, _) | (_, Level::L0) => Level::L0,
+                (Level::L1, Level::L1) => Level::L1,
+                _ => Level::X,
+            }
+        });
+        let enabled = match timed {
+            Level::L1 => on,
+            Level::L0 => Level::X,
+            _ => merge(on, Level::X),
+        };
+        match self.pad_three_state.as_ref().map(|t| t.eval(level).operand()) {
+            None | Some(Level::L0) => enabled,
+            Some(Level::L1) => Level::Z,
+            _ => merge(Level::Z, enabled),
+        }
+    }
+}
+
+/// `DM[2]`, `DM[1]`, `DM[0]` at 1, 1, 0 as `DM=3'b110`; scalar pins as
+/// `OE_N=0`. A bus given on only some bits is written bit by bit.
+fn describe_levels(cell: &CellModel, lits: &[Literal]) -> String {
+    let mut parts = Vec::new();
+    let mut done = std::collections::BTreeSet::new();
+    for l in lits {
+        if done.contains(&l.signal) {
+            continue;
+        }
+        let bus = cell.buses.iter().find(|b| b.pins.iter().any(|p| p.name == l.signal));
+        if let Some(b) = bus {
+            let vals: Option<Vec<bool>> =
+                b.pins.iter().map(|p| lits.iter().find(|m| m.signal == p.name).map(|m| m.value)).collect();
+            if let Some(vals) = vals {
+                let bits: String = vals.iter().map(|v| if *v { '1' } else { '0' }).collect();
+                parts.push(format!("{}={}'b{bits}", b.name, vals.len()));
+                for p in &b.pins {
+                    done.insert(p.name.clone());
+                }
+                continue;
+            }
+        }
+        parts.push(format!("{}={}", l.signal, l.value as u8));
+        done.insert(l.signal.clone());
+    }
+    parts.join(", ")
+}
 
 /// Port directions of a cell by name (scalar pins and buses), and the bits
 /// each bus has. Errors on a name that is not a Verilog identifier, an
@@ -228,7 +681,10 @@ impl Ports {
 }
 
 /// The behavioural Verilog model of `cell` with a `specify` path for the arc
-/// `delays` names, under `timescale 1ns/1fs`.
+/// `delays` names, under `timescale 1ns/1fs`. The logic is the cell's
+/// Liberty pin functions (see `ModelLogic`); the arc's pin drives its
+/// function only in the arc's condition, `x` in every other state with its
+/// driver enabled, and `z` while its `three_state` is 1.
 pub fn write_pad_model(cell: &CellModel, delays: &SpecifyDelays) -> Result<String> {
     delays.validate()?;
     let arc = delays.find_arc(cell)?;
@@ -251,31 +707,87 @@ pub fn write_pad_model(cell: &CellModel, delays: &SpecifyDelays) -> Result<Strin
         Some("output") | Some("inout") => {}
         _ => return Err(bad(format!("pin {} is not an output or inout", arc.pin))),
     }
-    for (sig, val) in DRIVE_ENABLE {
-        if ports.direction_of(sig) != Some("input") {
-            return Err(bad(format!("the behavioural model needs input {sig} (drive enable); the cell has none")));
-        }
-        if !lits.iter().any(|l| l.signal == *sig && l.value == *val) {
-            return Err(bad(format!(
-                "arc condition \"{}\" does not hold {sig} at {} : it is not the push-pull mode this model drives",
-                arc.when,
-                *val as u8
-            )));
+    if let Some((n, _, _)) = ports.list.iter().find(|(n, _, _)| n.starts_with("napin_")) {
+        return Err(bad(format!("port {n}: names starting napin_ are the model's own wires")));
+    }
+    let logic = ModelLogic::of(cell, arc)?;
+    let (pad, data) = (&arc.pin, &arc.related_pin);
+
+    // pins the model reads: the functions, the three_state, the arc's condition
+    let mut read: Vec<String> = logic.pad_function.pins();
+    if let Some(t) = &logic.pad_three_state {
+        read.extend(t.pins());
+    }
+    read.extend(lits.iter().map(|l| l.signal.clone()));
+    for (_, _, e) in &logic.outputs {
+        read.extend(e.pins());
+    }
+    let base = |s: &str| s.split('[').next().unwrap_or(s).to_string();
+    let unread: Vec<&str> = ports
+        .list
+        .iter()
+        .filter(|(n, d, _)| d == "input" && !read.iter().any(|r| base(r) == *n))
+        .map(|(n, _, _)| n.as_str())
+        .collect();
+    let undriven: Vec<&str> = ports
+        .list
+        .iter()
+        .filter(|(n, d, _)| {
+            (d == "output" || d == "inout")
+                && n != pad
+                && !logic.outputs.iter().any(|(o, _, _)| base(o) == *n)
+                && !cell.pg_pins.iter().any(|pg| pg.name == *n)
+        })
+        .map(|(n, _, _)| n.as_str())
+        .collect();
+    // the pins of the arc's condition that three_state does not name: the
+    // mode the measured arc is for
+    let ts_pins = logic.pad_three_state.as_ref().map(|t| t.pins()).unwrap_or_default();
+    let mode_lits: Vec<Literal> = lits.iter().filter(|l| !ts_pins.contains(&l.signal)).cloned().collect();
+    let mut mode_pins: Vec<String> = Vec::new();
+    for l in &mode_lits {
+        let b = base(&l.signal);
+        if !mode_pins.contains(&b) {
+            mode_pins.push(b);
         }
     }
 
     let mut v = String::new();
-    let _ = writeln!(v, "// {} : behavioural model with specify path delays, written by napin.", cell.name);
-    let _ = writeln!(v, "// Behaviour is simplified and is napin's, not the kit's model:");
-    let _ = writeln!(
-        v,
-        "//   {} follows {} only while {} (first version: the output enabled in",
-        arc.pin,
-        arc.related_pin,
-        DRIVE_ENABLE.iter().map(|(s, b)| format!("{s}={}", *b as u8)).collect::<Vec<_>>().join(", ")
-    );
-    let _ = writeln!(v, "//   the push-pull mode DM=3'b110 only); in every other state {} is released ('bz).", arc.pin);
-    let _ = writeln!(v, "//   Receiver outputs follow {} with no delay; supply pins are ports with no behaviour.", arc.pin);
+    let c = |v: &mut String, s: String| {
+        let _ = writeln!(v, "// {s}");
+    };
+    c(&mut v, format!("{} : behavioural model with specify path delays, written by napin.", cell.name));
+    c(&mut v, "The logic is the cell's Liberty pin functions (function, three_state), as".into());
+    c(&mut v, "the library napin writes carries them; napin adds which states drive with".into());
+    c(&mut v, "a measured delay.".into());
+    for (o, f, _) in &logic.outputs {
+        c(&mut v, format!("  {o} = {f}  (Liberty function of {o}, with no delay)"));
+    }
+    c(&mut v, format!("  {pad}: Liberty function \"{}\", three_state \"{}\".", logic.pad_function_text, logic.pad_three_state_text.as_deref().unwrap_or("none")));
+    match &logic.pad_three_state_text {
+        Some(t) => c(&mut v, format!("    While {t} is 1, {pad} is released ('bz).")),
+        None => c(&mut v, format!("    The cell gives no three_state: {pad} is never released.")),
+    }
+    c(&mut v, format!("    With the driver enabled, {pad} drives \"{}\" only in the state of the measured", logic.pad_function_text));
+    c(&mut v, format!("    {data} -> {pad} arc, with the delays of the specify path below:"));
+    c(&mut v, format!("      {}  ({})", arc.when.trim(), describe_levels(cell, &lits)));
+    if mode_pins.is_empty() {
+        c(&mut v, format!("    In every other enabled state {pad} is driven 'bx."));
+    } else {
+        c(&mut v, format!("    In every other enabled state (another value of {}) no arc", mode_pins.join(" or ")));
+        c(&mut v, format!("    was measured and {pad} is driven 'bx, not {data}."));
+    }
+    if !logic.unwritten_arcs.is_empty() {
+        c(&mut v, format!("    Arcs of the library not written as a specify path here (driven 'bx in this model): {}", logic.unwritten_arcs.join(" ; ")));
+    }
+    c(&mut v, format!("    Changes of {pad} caused by pins other than {data} take no delay: no arc for them is written."));
+    if !unread.is_empty() {
+        c(&mut v, format!("  Inputs that no function, three_state or arc condition names are not read: {}.", unread.join(", ")));
+    }
+    if !undriven.is_empty() {
+        c(&mut v, format!("  Pins with no Liberty function are not driven: {}.", undriven.join(", ")));
+    }
+    c(&mut v, "  Supply pins are ports with no behaviour.".into());
     let _ = writeln!(v, "`timescale 1ns/1fs");
     let names: Vec<&str> = ports.list.iter().map(|(n, _, _)| n.as_str()).collect();
     let _ = writeln!(v, "module {} (", cell.name);
@@ -293,19 +805,22 @@ pub fn write_pad_model(cell: &CellModel, delays: &SpecifyDelays) -> Result<Strin
             }
         }
     }
-    let enable: Vec<Literal> = DRIVE_ENABLE.iter().map(|(s, b)| Literal { signal: s.to_string(), value: *b }).collect();
     let _ = writeln!(v);
-    let _ = writeln!(v, "  wire napin_drive = {};", verilog_cond(&enable));
-    let _ = writeln!(v, "  assign {} = napin_drive ? {} : 1'bz;", arc.pin, arc.related_pin);
-    for r in RECEIVER_OUTPUTS {
-        if ports.direction_of(r) == Some("output") {
-            let _ = writeln!(v, "  assign {r} = {};", arc.pin);
-        }
-    }
-    for (t, val) in TIE_OUTPUTS {
-        if ports.direction_of(t) == Some("output") {
-            let _ = writeln!(v, "  assign {t} = 1'b{};", *val as u8);
-        }
+    let off = match &logic.pad_three_state {
+        Some(t) => t.verilog(),
+        None => "1'b0".to_string(),
+    };
+    let _ = writeln!(v, "  // three_state of {pad}: {pad} released while 1");
+    let _ = writeln!(v, "  wire napin_pad_off = {off};");
+    let _ = writeln!(v, "  // the measured arc's condition, as in the specify path");
+    let _ = writeln!(v, "  wire napin_pad_timed = {};", verilog_cond(&lits));
+    let _ = writeln!(
+        v,
+        "  assign {pad} = napin_pad_off ? 1'bz : napin_pad_timed ? {} : 1'bx;",
+        logic.pad_function.verilog()
+    );
+    for (o, _, e) in &logic.outputs {
+        let _ = writeln!(v, "  assign {o} = {};", e.verilog());
     }
     let _ = writeln!(v);
     let _ = writeln!(v, "  specify");
@@ -497,6 +1012,38 @@ mod tests {
         for bad in ["", "!OE_N | SLOW", "A & !A", "DM[]", "A & (B | C)"] {
             assert!(parse_when(bad).is_err(), "{bad}");
         }
+    }
+
+    #[test]
+    fn liberty_functions_parse_with_liberty_precedence() {
+        let e = LibExpr::parse("(PAD&!INP_DIS)").unwrap();
+        assert_eq!(e.verilog(), "(PAD & ~INP_DIS)");
+        assert_eq!(e.pins(), vec!["PAD".to_string(), "INP_DIS".to_string()]);
+        assert_eq!(LibExpr::parse("(OUT)").unwrap().verilog(), "OUT");
+        assert_eq!(LibExpr::parse("1").unwrap(), LibExpr::Const(true));
+        assert_eq!(LibExpr::parse(" 0 ").unwrap().verilog(), "1'b0");
+        // a blank is AND; XOR binds tighter than AND, AND tighter than OR
+        assert_eq!(LibExpr::parse("A B").unwrap().verilog(), "(A & B)");
+        assert_eq!(LibExpr::parse("A+B*C").unwrap().verilog(), "(A | (B & C))");
+        assert_eq!(LibExpr::parse("A&B^C").unwrap().verilog(), "(A & (B ^ C))");
+        assert_eq!(LibExpr::parse("A'|!(B|C)").unwrap().verilog(), "(~A | ~(B | C))");
+        assert_eq!(LibExpr::parse("DM[2] * !DM[0]").unwrap().pins(), vec!["DM[2]".to_string(), "DM[0]".to_string()]);
+        for bad in ["", "A &", "(A", "A)", "A $ B", "DM[x]", "2", "!"] {
+            assert!(LibExpr::parse(bad).is_err(), "{bad}");
+        }
+    }
+
+    #[test]
+    fn liberty_functions_evaluate_as_verilog_does() {
+        let e = LibExpr::parse("(PAD&!INP_DIS)").unwrap();
+        let at = |pad: Level, dis: Level| e.eval(&move |p: &str| if p == "PAD" { pad } else { dis });
+        assert_eq!(at(Level::L1, Level::L0), Level::L1);
+        assert_eq!(at(Level::L1, Level::L1), Level::L0);
+        assert_eq!(at(Level::X, Level::L1), Level::L0);
+        assert_eq!(at(Level::Z, Level::L1), Level::L0);
+        assert_eq!(at(Level::Z, Level::L0), Level::X);
+        // a bare pin passes z, as `assign Y = A;` does
+        assert_eq!(LibExpr::parse("A").unwrap().eval(&|_| Level::Z), Level::Z);
     }
 
     #[test]

@@ -1,7 +1,10 @@
 //! Icarus check, run with the real `iverilog` and `vvp`. A missing tool
 //! fails these tests; nothing is skipped.
 mod tools_common;
-use napin::checks::icarus::{icarus_run_model, icarus_specify, icarus_specify_with, icarus_verdict, parse_vvp, ICARUS_TOL_S};
+use napin::checks::icarus::{
+    function_states, icarus_functions, icarus_run_model, icarus_specify, icarus_specify_with, icarus_verdict, parse_states, parse_vvp,
+    ICARUS_TOL_S,
+};
 use napin::checks::Tools;
 use napin::model::Edge;
 use napin::verilog::write_pad_model;
@@ -20,9 +23,47 @@ fn the_model_reproduces_the_liberty_delays() {
     assert!((r.rise_s - d.rise_s).abs() < 1.5e-15, "{} {}", r.rise_s, d.rise_s);
     assert!((r.fall_s - d.fall_s).abs() < 1.5e-15, "{} {}", r.fall_s, d.fall_s);
     assert!((d.rise_s - d.fall_s).abs() > 100.0 * ICARUS_TOL_S, "the sample's rise and fall must differ");
-    for f in ["pad_model.v", "napin_tb.v", "vvp.stdout", "iverilog.stdout"] {
+    for f in ["pad_model.v", "napin_tb.v", "vvp.stdout", "iverilog.stdout", "states_tb.v", "vvp_states.stdout"] {
         assert!(dir.join(f).is_file(), "{f}");
     }
+    // the functions check ran on the same model and found it faithful
+    let f = r.functions.as_ref().expect("icarus_specify runs the functions check");
+    assert!(f.mismatches.is_empty(), "{:?}", f.mismatches);
+    assert_eq!(f.states, function_states(&cell, &d).unwrap().len());
+}
+
+/// The states reader refuses garbled vvp output: a real output of the
+/// functions check, garbled.
+#[test]
+fn garbled_states_output_fails() {
+    let cell = sample_cell();
+    let d = sample_delays();
+    let model = write_pad_model(&cell, &d).unwrap();
+    let f = icarus_functions(&Tools::default(), &cell, &d, &model, &run_dir("icarus_states_for_garbling")).unwrap();
+    let good = f.run.raw_log.clone();
+    let watched = f.run.watched.clone();
+    let n = f.states;
+    let log = Path::new("vvp_states.stdout");
+    parse_states(&good, log, &watched, n).unwrap();
+    let level_line = good.lines().find(|l| l.starts_with("napin-level 3 PAD ")).unwrap().to_string();
+    let edge_line = good.lines().find(|l| l.starts_with("napin-edge PAD ")).unwrap().to_string();
+    let cases: Vec<(&str, String)> = vec![
+        ("no end line", good.replace("napin-end\n", "")),
+        ("a level line missing", good.replacen(&format!("{level_line}\n"), "", 1)),
+        ("a level that is not 0, 1, x or z", good.replacen(&level_line, &format!("{}q", &level_line[..level_line.len() - 1]), 1)),
+        ("a level of an unknown pin", good.replacen(&level_line, &level_line.replace(" PAD ", " NAPIN_NONE "), 1)),
+        ("a state out of order", good.replacen(&level_line, &level_line.replace("level 3 ", "level 7 "), 1)),
+        ("an edge time with 3 decimals", good.replacen(&edge_line, &edge_line[..edge_line.len() - 3], 1)),
+        ("an unknown line", good.replacen("napin-end", "VCD info: dumpfile\nnapin-end", 1)),
+        ("text after the end", good.replacen("napin-end", "napin-end\nnapin-level 0 PAD 1", 1)),
+        ("empty", String::new()),
+    ];
+    for (what, bad) in cases {
+        assert_ne!(bad, good, "{what}: the garbling changed nothing");
+        assert!(parse_states(&bad, log, &watched, n).is_err(), "{what} was accepted");
+    }
+    // one state fewer than asked for
+    assert!(parse_states(&good, log, &watched, n + 1).is_err());
 }
 
 /// Delays written into the model off the Liberty values by `rise_off` and
@@ -82,8 +123,11 @@ fn a_model_whose_path_condition_is_not_the_arcs_fails() {
     let cell = sample_cell();
     let d = sample_delays();
     let good = write_pad_model(&cell, &d).unwrap();
-    assert!(good.contains("(SLOW == 1'b0)"));
-    let bad = good.replace("(SLOW == 1'b0)", "(SLOW == 1'b1)");
+    // only the specify path's condition: the drive condition stays the arc's
+    let path = good.lines().find(|l| l.trim_start().starts_with("if (")).unwrap();
+    assert!(path.contains("(SLOW == 1'b0)"));
+    let bad = good.replace(path, &path.replace("(SLOW == 1'b0)", "(SLOW == 1'b1)"));
+    assert_eq!(bad.matches("(SLOW == 1'b1)").count(), 1);
     let r = icarus_run_model(&Tools::default(), &cell, &d, &bad, &run_dir("icarus_cond")).unwrap();
     assert!(!icarus_verdict(&r, &cell, &d).unwrap().pass());
 }

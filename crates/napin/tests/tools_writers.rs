@@ -26,8 +26,69 @@ fn the_model_declares_every_port_and_the_arcs_specify_path() {
         d.fall_s * 1e9
     );
     assert!(v.contains(&line), "{v}");
-    assert!(v.contains("assign PAD = napin_drive ? OUT : 1'bz;"));
-    assert!(v.contains("assign IN = PAD;"));
+}
+
+/// The model's logic is the cell's Liberty functions: IN and IN_H are
+/// "(PAD&!INP_DIS)", PAD is "(OUT)" with three_state "OE_N", the ties are
+/// the constants "1" and "0"; PAD drives OUT only in the measured arc's
+/// condition and x in the other enabled states.
+#[test]
+fn the_model_logic_is_the_liberty_functions() {
+    let cell = sample_cell();
+    let v = write_pad_model(&cell, &sample_delays()).unwrap();
+    for s in [
+        "  wire napin_pad_off = OE_N;",
+        "  wire napin_pad_timed = (OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0);",
+        "  assign PAD = napin_pad_off ? 1'bz : napin_pad_timed ? OUT : 1'bx;",
+        "  assign IN = (PAD & ~INP_DIS);",
+        "  assign IN_H = (PAD & ~INP_DIS);",
+        "  assign TIE_HI_ESD = 1'b1;",
+        "  assign TIE_LO_ESD = 1'b0;",
+    ] {
+        assert!(v.lines().any(|l| l == s), "{s} missing:\n{v}");
+    }
+    assert!(!v.contains("assign IN = PAD;"), "{v}");
+    // the header names the measured mode and says the others drive x
+    for s in [
+        "//   IN = (PAD&!INP_DIS)  (Liberty function of IN, with no delay)",
+        "//   PAD: Liberty function \"(OUT)\", three_state \"OE_N\".",
+        "//     While OE_N is 1, PAD is released ('bz).",
+        "//       !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW  (OE_N=0, DM=3'b110, SLOW=0)",
+        "//     In every other enabled state (another value of DM or SLOW) no arc",
+        "//     was measured and PAD is driven 'bx, not OUT.",
+    ] {
+        assert!(v.lines().any(|l| l == s), "{s} missing:\n{v}");
+    }
+    let header: Vec<&str> = v.lines().take_while(|l| l.starts_with("//")).collect();
+    let unread = header.iter().find(|l| l.contains("are not read:")).unwrap_or_else(|| panic!("{v}"));
+    for p in ["ENABLE_H", "HLD_H_N", "VTRIP_SEL", "IB_MODE_SEL", "ANALOG_EN"] {
+        assert!(unread.contains(p), "{p}: {unread}");
+    }
+    for p in ["OE_N", "INP_DIS", " DM", "SLOW", " OUT"] {
+        assert!(!unread.contains(p), "{p}: {unread}");
+    }
+}
+
+/// The driven mode is the arc's: an arc measured in another mode is the
+/// one the model drives, and any other combinational arc of the cell on
+/// the same pins is named in the header as not written (driven x).
+#[test]
+fn the_driven_mode_is_the_arcs() {
+    let mut cell = sample_cell();
+    cell.arcs[0].when = "!OE_N & DM[2] & !DM[1] & DM[0] & SLOW".into();
+    cell.arcs[0].sdf_cond = "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b0 & DM[0]==1'b1 & SLOW==1'b1".into();
+    let d = SpecifyDelays::from_tables(&cell, 0, 0.05e-9, 0.07e-9, 12e-12, 12e-12).unwrap();
+    let v = write_pad_model(&cell, &d).unwrap();
+    assert!(v.contains("wire napin_pad_timed = (OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b0) && (DM[0] == 1'b1) && (SLOW == 1'b1);"), "{v}");
+    assert!(v.contains("(OE_N=0, DM=3'b101, SLOW=1)"), "{v}");
+    let mut two = sample_cell();
+    let mut other = two.arcs[0].clone();
+    other.when = "!OE_N & DM[2] & DM[1] & !DM[0] & SLOW".into();
+    other.sdf_cond = "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b1".into();
+    two.arcs.push(other);
+    let v = write_pad_model(&two, &sample_delays()).unwrap();
+    assert!(v.contains("Arcs of the library not written as a specify path here (driven 'bx in this model): !OE_N & DM[2] & DM[1] & !DM[0] & SLOW"), "{v}");
+    assert_eq!(v.matches("(OUT => PAD)").count(), 1);
 }
 
 /// The condition comes from the CellModel: an arc with one more condition
@@ -65,17 +126,39 @@ fn the_model_writer_refuses_what_it_cannot_write_truly() {
         assert!(write_pad_model(&sample_cell(), &x).is_err(), "{bad}");
         assert!(write_ring_sdf(&sample_cell(), "u_pad", &x, "napin_ring").is_err(), "{bad}");
     }
-    // an arc whose condition is not the push-pull mode the model drives
+    // an arc whose condition does not hold PAD's three_state (OE_N) at 0:
+    // the Liberty functions would have PAD released in part of it
     let mut cell = sample_cell();
-    cell.arcs[0].when = "!OE_N & DM[2] & !DM[1] & !DM[0] & !SLOW".into();
-    cell.arcs[0].sdf_cond = "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b0 & DM[0]==1'b0 & SLOW==1'b0".into();
+    cell.arcs[0].when = "DM[2] & DM[1] & !DM[0] & !SLOW".into();
+    cell.arcs[0].sdf_cond = "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0".into();
     let mut x = d.clone();
     x.when = cell.arcs[0].when.clone();
-    assert!(write_pad_model(&cell, &x).is_err());
-    // a cell without the drive-enable pin
+    let e = write_pad_model(&cell, &x).unwrap_err();
+    assert!(e.to_string().contains("three_state"), "{e}");
+    // a cell without the pin PAD's three_state names
     let mut cell = sample_cell();
     cell.pins.retain(|p| p.name != "OE_N");
     assert!(write_pad_model(&cell, &d).is_err());
+    // functions the model is written from: missing, not parsing, not
+    // reading the arc's related pin, reading a pin the cell lacks
+    let set_fn = |pin: &str, f: Option<&str>| {
+        let mut c = sample_cell();
+        c.pins.iter_mut().find(|p| p.name == pin).unwrap().function = f.map(|s| s.to_string());
+        c
+    };
+    for (what, cell) in [
+        ("PAD without a function", set_fn("PAD", None)),
+        ("PAD's function not parsing", set_fn("PAD", Some("(OUT"))),
+        ("PAD's function not reading OUT", set_fn("PAD", Some("(SLOW)"))),
+        ("IN's function reading a pin the cell lacks", set_fn("IN", Some("(PAD&!NAPIN_NONE)"))),
+        ("IN's function reading an output", set_fn("IN", Some("(PAD&IN_H)"))),
+        ("an inout with a function", set_fn("AMUXBUS_A", Some("OUT"))),
+    ] {
+        assert!(write_pad_model(&cell, &d).is_err(), "{what} was accepted");
+    }
+    let mut cell = sample_cell();
+    cell.pins.iter_mut().find(|p| p.name == "PAD").unwrap().three_state = Some("OE_N &".into());
+    assert!(write_pad_model(&cell, &d).is_err(), "a three_state that does not parse");
     // a timing type other than combinational
     let mut cell = sample_cell();
     cell.arcs[0].timing_type = "three_state_enable".into();

@@ -2,7 +2,9 @@
  * Every number in this file is invented: the delay and transition tables
  * come from smooth made-up formulas in t (ns) and C (pF), rounded to
  * 0.1 ps; the pin capacitances are round made-up values. Nothing here was
- * measured or taken from the kit's Liberty. It describes the port list of
+ * measured. The pin functions and PAD's three_state are copied from the
+ * kit's Liberty (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib), as
+ * napin's written libraries carry the kit cell's. It describes the port list of
  * sky130_fd_io__top_gpiov2 and the one OUT->PAD arc napin characterises,
  * so that the checks can run before napin's own Liberty writer exists.
  * The same numbers, in SI units, are in pad_sample_model.json beside it. */
@@ -93,8 +95,8 @@ library ("napin_sample_pad") {
         pin ("HLD_H_N") { direction : "input"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; capacitance : 0.004; }
         pin ("HLD_OVR") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
         pin ("IB_MODE_SEL") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
-        pin ("IN") { direction : "output"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; }
-        pin ("IN_H") { direction : "output"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; }
+        pin ("IN") { direction : "output"; function : "(PAD&!INP_DIS)"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; }
+        pin ("IN_H") { direction : "output"; function : "(PAD&!INP_DIS)"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; }
         pin ("INP_DIS") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
         pin ("OE_N") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
         pin ("OUT") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
@@ -102,8 +104,8 @@ library ("napin_sample_pad") {
         pin ("PAD_A_ESD_1_H") { direction : "inout"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; capacitance : 0.5; }
         pin ("PAD_A_NOESD_H") { direction : "inout"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; capacitance : 0.5; }
         pin ("SLOW") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
-        pin ("TIE_HI_ESD") { direction : "output"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; }
-        pin ("TIE_LO_ESD") { direction : "output"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; }
+        pin ("TIE_HI_ESD") { direction : "output"; function : "1"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; }
+        pin ("TIE_LO_ESD") { direction : "output"; function : "0"; related_power_pin : "VDDIO"; related_ground_pin : "VSSIO"; }
         pin ("VTRIP_SEL") { direction : "input"; related_power_pin : "VCCD"; related_ground_pin : "VSSD"; capacitance : 0.004; }
         bus ("DM") {
             bus_type : "napin_sample_dm_bus";
@@ -115,6 +117,8 @@ library ("napin_sample_pad") {
         pin ("PAD") {
             direction : "inout";
             is_pad : true;
+            function : "(OUT)";
+            three_state : "OE_N";
             related_power_pin : "VDDIO";
             related_ground_pin : "VSSIO";
             capacitance : 2.0;

@@ -1,6 +1,10 @@
 # tests/cases/ring: made-up inputs for the tool checks
 
-Written for napin's tests; nothing here was measured or taken from the kit.
+Written for napin's tests; nothing here was measured. The pin functions and
+PAD's `three_state` in both files are copied from the kit Liberty
+(`sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib`), as napin's written
+libraries carry the kit cell's; the Verilog model is written from them
+(test `verilog_functions` checks the copy against the kit).
 
 | file | what it is |
 |---|---|
