@@ -179,7 +179,7 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
             d.fall_s * 1e9
         ))
     })();
-    out.push(Outcome { name: format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps ({} library)", if released_has_arc { "released" } else { "candidate" }), result: icarus });
+    out.push(Outcome { name: format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps, and the model follows the Liberty functions in every state of OE_N, DM, SLOW, OUT, INP_DIS and PAD ({} library)", if released_has_arc { "released" } else { "candidate" }), result: icarus });
     Ok(())
 }
 
