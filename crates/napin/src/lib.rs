@@ -8,6 +8,7 @@
 //! `sdf` (writers) -> `verify` (independent ngspice runs, kit comparison,
 //! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
 //! (what is not yet built or met).
+pub mod cache;
 pub mod checks;
 pub mod cli;
 pub mod condition;

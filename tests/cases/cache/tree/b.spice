@@ -1,0 +1,2 @@
+* level 2
+.param rval=1k

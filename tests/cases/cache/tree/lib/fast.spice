@@ -1,0 +1,2 @@
+* fast corner
+.param cval=1p

@@ -1,0 +1,2 @@
+* slow corner
+.param cval=2p
