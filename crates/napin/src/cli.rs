@@ -211,7 +211,7 @@ fn dispatch(cli: Cli) -> Result<i32> {
             let work = work_dir(w.work.as_deref())?;
             let rep = crate::cache::verify(&work)?;
             print!("{rep}");
-            Ok(if rep.all_good() { 0 } else { 1 })
+            Ok(rep.exit_code())
         }
         Command::Cache(CacheCommand::Clear(w)) => {
             let work = work_dir(w.work.as_deref())?;

@@ -7,12 +7,13 @@
 //! `measure` (capacitance, delay, transition) -> `liberty`, `verilog`,
 //! `sdf` (writers) -> `verify` (independent ngspice runs, kit comparison,
 //! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
-//! (what is not yet built or met).
+//! (what is not yet built or met). Around them: `env` (the kit and the
+//! project folder, read once), `corner` (corners as checked records),
+//! `cache` (the verified ngspice result cache) and `cli` (the command line).
 pub mod cache;
 pub mod checks;
 pub mod cli;
 pub mod condition;
-pub mod cache;
 pub mod config;
 pub mod corner;
 pub mod deck;
