@@ -8,7 +8,7 @@ use napin::runner::{Job, Runner};
 fn tt_tree_is_hashed_once_per_runner() {
     let work = std::env::temp_dir().join(format!("napin-cache-kit-{}", std::process::id()));
     std::fs::remove_dir_all(&work).ok();
-    let models = napin::models::one_section_copy(&napin::models::combined_lib(), "tt", &work).unwrap();
+    let models = napin::models::one_section_copy(&napin::models::combined_lib().unwrap(), "tt", &work).unwrap();
     let runner = Runner::with_ngspice(&work, 1, "ngspice").unwrap();
     let job = |i: usize| Job {
         name: format!("d{i}"),
