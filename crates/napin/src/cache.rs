@@ -484,7 +484,7 @@ impl Entry {
         let from_log = crate::runner::parse_log(&self.body.log, &names).map_err(|m| format!("its log: {m}"))?;
         for (k, v) in &self.body.meas {
             if from_log.get(k) != Some(v) {
-                return Err(format!("measurement `{k}` = {v} but its log gives {:?}", from_log.get(k)));
+                return Err(format!("measurement `{k}` = {v} but its log gives {}", from_log.get(k).map(|x| x.to_string()).unwrap_or_else(|| "none".into())));
             }
         }
         Ok(())
@@ -543,7 +543,7 @@ pub fn check_entry(path: &Path, key: &Key, wanted: &[String]) -> std::result::Re
     for w in wanted {
         match e.body.meas.get(w) {
             None => return Err(format!("measurement `{w}` not recorded")),
-            Some(v) if from_log.get(w) != Some(v) => return Err(format!("measurement `{w}` = {v}, its log gives {:?}", from_log.get(w))),
+            Some(v) if from_log.get(w) != Some(v) => return Err(format!("measurement `{w}` = {v}, its log gives {}", from_log.get(w).map(|x| x.to_string()).unwrap_or_else(|| "none".into()))),
             _ => {}
         }
     }

@@ -121,3 +121,20 @@ fn outside_a_project_fails_naming_the_folder() {
     assert!(t.contains("not inside a napin project") && t.contains(out.to_str().unwrap()), "{t}");
     nothing_ran(&out);
 }
+
+#[test]
+fn make_run_passes_the_corner_to_every_napin_command() {
+    // the trial: `make run CORNER=ff_ff_n40C_1v95_5v50` ran tt, then failed
+    // in the merge; now every napin command of the rule names the corner
+    let root = napin::env::project().unwrap();
+    let o = Command::new("make").current_dir(&root).args(["-n", "run", "CORNER=ff_ff_n40C_1v95_5v50"]).output().unwrap();
+    let t = text(&o);
+    assert!(o.status.success(), "{t}");
+    let napin_lines: Vec<&str> = t.lines().filter(|l| l.contains("target/release/napin run") || l.contains("target/release/napin check-tools")).collect();
+    assert_eq!(napin_lines.len(), 2, "{t}");
+    for l in napin_lines {
+        assert!(l.contains("--corner ff_ff_n40C_1v95_5v50"), "{l}");
+        assert!(!l.contains("tt_tt_025C"), "{l}");
+    }
+    assert!(!t.contains("NAPIN_WORK"), "make sets no work folder of its own: {t}");
+}

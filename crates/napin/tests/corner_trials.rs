@@ -38,9 +38,11 @@ fn minus_50_c_is_refused_with_the_range() {
     // the trial: a header at -50 C under a 025C name ran at -50 C before
     let p = edited("m50", T25, "nom_temperature : -50.000000;");
     let e = record("tt_tt_025C_1v80_3v30", "tt", &p).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("-50") && e.contains("-40") && e.contains("125"), "{e}");
     // and under a name that says -50 C
     let e = record("tt_tt_n50C_1v80_3v30", "tt", &p).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("-50") && e.contains("outside") && e.contains("-40 to 125"), "{e}");
 }
 
@@ -48,6 +50,7 @@ fn minus_50_c_is_refused_with_the_range() {
 fn one_fifty_c_is_refused_with_the_range() {
     let p = edited("p150", T25, "nom_temperature : 150.000000;");
     let e = record("tt_tt_150C_1v80_3v30", "tt", &p).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("150") && e.contains("outside") && e.contains("-40 to 125"), "{e}");
 }
 
@@ -65,6 +68,7 @@ fn the_range_ends_are_run_and_just_past_them_refused() {
 fn a_name_whose_temperature_disagrees_with_its_header_names_both() {
     let p = edited("t100", T25, "nom_temperature : 100.000000;");
     let e = record("tt_tt_025C_1v80_3v30", "tt", &p).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("25 C") && e.contains("100 C") && e.contains("t100.lib"), "{e}");
 }
 
@@ -72,17 +76,21 @@ fn a_name_whose_temperature_disagrees_with_its_header_names_both() {
 fn a_name_whose_supplies_disagree_names_both() {
     let p = edited("vccd", "voltage_map(\"VCCD\",1.800000);", "voltage_map(\"VCCD\",1.950000);");
     let e = record("tt_tt_025C_1v80_3v30", "tt", &p).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("VCCD") && e.contains("1.8") && e.contains("1.95"), "{e}");
     let p = edited("vddio", "voltage_map(\"VDDIO\",3.300000);", "voltage_map(\"VDDIO\",5.500000);");
     let e = record("tt_tt_025C_1v80_3v30", "tt", &p).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("VDDIO") && e.contains("3.3") && e.contains("5.5"), "{e}");
 }
 
 #[test]
 fn process_letters_must_match_the_model_section() {
     let e = record("tt_tt_025C_1v80_3v30", "ff", &fixture()).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("`tt`") && e.contains("`ff`"), "{e}");
     let e = record("ff_ss_025C_1v80_3v30", "ff", &fixture()).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("`ff`") && e.contains("`ss`") && e.contains("differ"), "{e}");
 }
 
@@ -92,6 +100,7 @@ fn a_garbled_or_missing_header_fails() {
     assert!(record("tt_tt_025C_1v80_3v30", "tt", &p).is_err());
     let missing = std::env::temp_dir().join("napin-corner-nokit.lib");
     let e = record("tt_tt_025C_1v80_3v30", "tt", &missing).unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("napin-corner-nokit.lib"), "{e}");
 }
 
@@ -110,5 +119,6 @@ fn every_stated_corner_agrees_with_the_kit_liberty() {
         assert!((r.corner.supplies["VDDIO"] - n.vddio_v).abs() < 1e-9, "{name}");
     }
     let e = resolve("sky130_fd_io__top_gpiov2", "ff_ss_100C_1v95_1v65").unwrap_err().to_string();
+    println!("{e}");
     assert!(e.contains("unknown corner") && e.contains("tt_tt_025C_1v80_3v30"), "{e}");
 }
