@@ -1,7 +1,7 @@
 /*
- * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30: values from napin's own ngspice runs on the kit netlist (commit e3b4f10); the kit Liberty's header supplied units, thresholds, derate and supplies.
+ * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit 2a76262); the kit Liberty's header supplied units, thresholds, derate and supplies.
  */
-library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30_candidate) {
+library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candidate) {
   delay_model : table_lookup ;
   time_unit : "1ns" ;
   voltage_unit : "1V" ;
@@ -41,11 +41,11 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30_candidate) {
     tree_type : balanced_tree ;
   }
   default_operating_conditions : tt_tt_025C_1v80_3v30 ;
-  lu_table_template (napin_del_3x10) {
+  lu_table_template (napin_del_3x16) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
     index_1 ("1, 2, 3") ;
-    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10") ;
+    index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16") ;
   }
   type (sky130_fd_io__top_gpiov2_dm_bus) {
     base_type : array ;
@@ -161,9 +161,9 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30_candidate) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
-      capacitance : 0.01150671296 ;
-      rise_capacitance : 0.01226472222 ;
-      fall_capacitance : 0.0107487037 ;
+      capacitance : 0.04335962963 ;
+      rise_capacitance : 0.04493944444 ;
+      fall_capacitance : 0.04177981481 ;
     }
     pin (ENABLE_INP_H) {
       direction : input ;
@@ -239,42 +239,42 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30_candidate) {
       is_pad : true ;
       function : "(OUT)" ;
       three_state : OE_N ;
-      capacitance : 0.5896515152 ;
-      rise_capacitance : 0.5905707071 ;
-      fall_capacitance : 0.5887323232 ;
+      capacitance : 1.909416667 ;
+      rise_capacitance : 1.906792929 ;
+      fall_capacitance : 1.912040404 ;
       timing () {
         related_pin : OUT ;
         timing_type : combinational ;
         timing_sense : positive_unate ;
         when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )" ;
         sdf_cond : "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0" ;
-        cell_rise (napin_del_3x10) {
+        cell_rise (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("0.5996515152, 1.589651515, 3.089651515, 5.589651515, 10.58965152, 20.58965152, 50.58965152, 100.5896515, 200.5896515, 560.5896515") ;
-          values ("1.77642, 2.21879, 2.53496, 2.81404, 3.2108, 3.88491, 5.8208, 8.97158, 14.99347, 35.06697", \
-            "1.9204, 2.36247, 2.6792, 2.95853, 3.35679, 4.03087, 5.96112, 9.10293, 15.14083, 35.39503", \
-            "2.03034, 2.47258, 2.78952, 3.06896, 3.46723, 4.13981, 6.07407, 9.2245, 15.0999, 35.607") ;
+          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
+          values ("3.19553, 3.23499, 3.30182, 3.41086, 3.60211, 3.94791, 4.28457, 4.76446, 5.14769, 5.50555, 6.19385, 7.53205, 10.83997, 17.33377, 29.65437, 39.10447", \
+            "3.34703, 3.38793, 3.45425, 3.56647, 3.75112, 4.07855, 4.42951, 4.92308, 5.28076, 5.668, 6.34299, 7.64659, 10.96523, 17.51813, 29.91153, 39.39693", \
+            "3.45354, 3.49625, 3.56628, 3.6788, 3.86263, 4.22056, 4.56927, 5.02519, 5.42647, 5.79906, 6.4836, 7.793, 11.0777, 17.3804, 29.7031, 39.1525") ;
         }
-        rise_transition (napin_del_3x10) {
+        rise_transition (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("0.5996515152, 1.589651515, 3.089651515, 5.589651515, 10.58965152, 20.58965152, 50.58965152, 100.5896515, 200.5896515, 560.5896515") ;
-          values ("0.59232, 0.77624, 0.86525, 0.91694, 1.24294, 2.10481, 4.91666, 9.45983, 17.84999, 45.2159", \
-            "0.59236, 0.7762, 0.86523, 0.91716, 1.24299, 2.10485, 4.91586, 9.45478, 17.86114, 45.3754", \
-            "0.59275, 0.77625, 0.86522, 0.91717, 1.24291, 2.10485, 4.91861, 9.45259, 17.71545, 45.4611") ;
+          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
+          values ("1.23075, 1.24551, 1.2673, 1.30102, 1.35642, 1.44812, 1.48885, 1.67393, 2.02859, 2.44829, 3.37035, 5.32043, 10.13041, 19.4049, 36.4841, 49.4643", \
+            "1.2306, 1.24489, 1.26784, 1.30186, 1.35571, 1.44788, 1.48862, 1.67409, 2.02864, 2.44648, 3.36879, 5.32123, 10.3272, 19.5107, 36.6288, 49.6091", \
+            "1.23099, 1.2451, 1.26777, 1.30173, 1.35581, 1.44787, 1.48882, 1.67334, 2.02847, 2.44561, 3.36756, 5.34687, 10.13448, 19.3775, 36.4668, 49.4495") ;
         }
-        cell_fall (napin_del_3x10) {
+        cell_fall (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("0.5996515152, 1.589651515, 3.089651515, 5.589651515, 10.58965152, 20.58965152, 50.58965152, 100.5896515, 200.5896515, 560.5896515") ;
-          values ("1.83035, 2.28505, 2.56585, 2.8788, 3.4342, 4.4723, 6.2848, 8.0999, 11.298, 21.974", \
-            "2.04462, 2.49842, 2.7791, 3.0991, 3.6542, 4.685, 6.5091, 8.3273, 11.5935, 22.136", \
-            "2.3394, 2.7904, 3.0744, 3.3919, 3.9419, 4.9776, 6.8088, 8.623, 11.8692, 22.653") ;
+          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
+          values ("3.58201, 3.61301, 3.66171, 3.73191, 3.85101, 4.1151, 4.4851, 5.0805, 5.6151, 6.1454, 7.0731, 8.4329, 10.6806, 13.8527, 18.882, 22.566", \
+            "3.81158, 3.84188, 3.89008, 3.9596, 4.0782, 4.3583, 4.7051, 5.2992, 5.8488, 6.3722, 7.2848, 8.6484, 10.8726, 14.006, 19.037, 22.719", \
+            "4.2231, 4.2519, 4.2969, 4.3742, 4.5099, 4.7856, 5.1234, 5.7295, 6.2675, 6.8255, 7.6992, 9.1389, 11.3586, 14.4888, 19.512, 23.19") ;
         }
-        fall_transition (napin_del_3x10) {
+        fall_transition (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("0.5996515152, 1.589651515, 3.089651515, 5.589651515, 10.58965152, 20.58965152, 50.58965152, 100.5896515, 200.5896515, 560.5896515") ;
-          values ("0.5127, 0.7169, 0.814, 1.0205, 1.6723, 2.6207, 3.5576, 5.0512, 8.9966, 22.24", \
-            "0.5126, 0.7169, 0.8141, 1.0205, 1.6722, 2.6201, 3.5582, 5.0514, 9.0616, 22.156", \
-            "0.5127, 0.7169, 0.8138, 1.0205, 1.6723, 2.6206, 3.5601, 5.085, 9.0359, 22.377") ;
+          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
+          values ("0.9704, 0.9812, 0.9975, 1.0247, 1.0697, 1.1845, 1.4216, 2.0097, 2.6372, 3.1575, 3.8302, 4.6299, 5.9583, 8.4287, 13.572, 17.992", \
+            "0.9711, 0.982, 0.9987, 1.0264, 1.0699, 1.1847, 1.4223, 2.0091, 2.6369, 3.1564, 3.8333, 4.6306, 5.9626, 8.4281, 13.576, 17.993", \
+            "0.971, 0.9828, 0.999, 1.0235, 1.068, 1.1855, 1.4209, 2.0088, 2.6369, 3.157, 3.8259, 4.6239, 5.9602, 8.4205, 13.572, 17.988") ;
         }
       }
     }

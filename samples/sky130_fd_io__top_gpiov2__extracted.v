@@ -1,3 +1,4 @@
+// written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables
 // sky130_fd_io__top_gpiov2 : behavioural model with specify path delays, written by napin.
 // Behaviour is simplified and is napin's, not the kit's model:
 //   PAD follows OUT only while OE_N=0, DM[2]=1, DM[1]=1, DM[0]=0 (first version: the output enabled in
@@ -90,7 +91,7 @@ module sky130_fd_io__top_gpiov2 (
 
   specify
     // OUT -> PAD when "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )": cell_rise at input transition 0.300000 ns, cell_fall at 0.300000 ns,
-    // at total output net capacitance 5.589652 pF (rise) and 5.589652 pF (fall)
-    if ((OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0)) (OUT => PAD) = (2.899554, 3.009182);
+    // at total output net capacitance 6.909417 pF (rise) and 6.909417 pF (fall)
+    if ((OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0)) (OUT => PAD) = (4.370351, 4.615304);
   endspecify
 endmodule

@@ -1,18 +1,0 @@
-(DELAYFILE
-  (SDFVERSION "3.0")
-  (DESIGN "napin_ring")
-  (VENDOR "napin")
-  (PROGRAM "napin")
-  (VERSION "0.1.0")
-  (DIVIDER /)
-  (TIMESCALE 1ns)
-  (CELL
-    (CELLTYPE "sky130_fd_io__top_gpiov2")
-    (INSTANCE u_pad)
-    (DELAY
-      (ABSOLUTE
-        (COND OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0 (IOPATH OUT PAD (2.831844:2.831844:2.831844) (2.892968:2.892968:2.892968)))
-      )
-    )
-  )
-)

@@ -166,9 +166,67 @@ parallel-finger merge makes an extracted arc run about 1.5 times faster
 than Magic's netlist as written (45 s against 67 s at one point, with
 measurements equal to 0.02 %).
 
-## Measured
+## Measured (commit 2a76262)
 
-FIGURES
+From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
+commit `2a76262`, held to 2 cores: green in 40 min 59 s, 276 tests and checks passed, 0 failed. It runs both
+classes afresh, the extraction included; the files it wrote are in
+`samples/`. (The same command on commit `94322d8`, which differs only in
+how the reports word the independent check, took 47 min 43 s while other
+runs shared the machine's other cores.)
+
+Independent check (d), worst error over the 11 reference points (over the
+6 unseen points alone in brackets); limits 5 % or 2 ps, 5 % or 0.2 fF:
+
+| entry | plain | extracted |
+|---|---|---|
+| cell_rise | 1.92 % (1.68 %) | 1.66 % (1.66 %) |
+| cell_fall | 0.94 % (0.94 %) | 1.55 % (1.55 %) |
+| rise_transition | 2.51 % (2.51 %) | 2.43 % (2.43 %) |
+| fall_transition | 1.65 % (1.13 %) | 1.21 % (0.83 %) |
+| PAD, OUT capacitance (rise, fall, mean) | at most 0.03 % | at most 0.01 % |
+| timing_sense | positive_unate at all 11 points | positive_unate at all 11 points |
+
+Kit comparison (e), median relative error at the kit's 49 index points
+(limit 25 % plain, 10 % extracted; "miss" entries are on the committed
+list of expected misses and left out of the released library):
+
+| entry | plain | extracted |
+|---|---|---|
+| cell_rise | 31.2 % miss (napin faster, mean -30.5 %) | 2.8 % |
+| cell_fall | 31.0 % miss (-28.4 %) | 6.8 % |
+| rise_transition | 34.9 % miss (-32.8 %) | 3.2 % |
+| fall_transition | 22.7 % (-17.4 %) | 14.7 % miss (+9.9 %) |
+| PAD capacitance | 0.590 pF against 1.117 pF: 47.2 % miss | 1.909 pF: 70.9 % miss |
+| OUT capacitance | 11.5 fF against 36.8 fF: 68.7 % miss | 43.4 fF: 17.9 % miss |
+| timing_sense | same as the kit | same as the kit |
+
+Released: the extracted class's OUT-to-PAD cell_rise and rise_transition
+tables, the first measured entries napin releases; its cell_fall (6.8 %,
+met) is left out with fall_transition. The plain class releases no
+measured entry (fall_transition, met, is left out with cell_fall). No
+released library holds an arc with both delay tables, so the Verilog
+models and ring SDFs are written from the candidate libraries, under
+`build/`, marked so in their first line (and on the unmet list).
+
+PAD capacitance against the ramp (mean of rise and fall), the evidence that
+part of it sits behind PAD's series resistors:
+
+| ramp | plain | extracted |
+|---|---|---|
+| 0.01 ns | 0.254 pF | 1.229 pF |
+| 0.1 ns | 0.423 pF | 1.600 pF |
+| 1 ns (written) | 0.590 pF | 1.909 pF |
+| 5 ns | 0.639 pF | 2.003 pF |
+
+Tools (a-c), both classes: OpenSTA reads every written library with no
+error or warning and reports the pad arc from the SDF; Yosys maps a design
+with the pad; Icarus `-gspecify` gives the Liberty delay to the
+femtosecond. Planted faults (f), each on both classes, each caught by the
+independent check on a value: capacitance in fF under a pF unit (999x off),
+cell_rise and cell_fall swapped (36 % and 40 % off), wrong timing sense (11
+of 11 reference waveforms disagree), the first-stage pfet on OUT with its
+length doubled (OUT capacitance 25 % off plain, 6.2 % extracted).
 
 ## Kit findings
 

@@ -1,13 +1,23 @@
 # samples
 
-Written by `HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-`e3b4f10` (which runs `make test`), copied here from that clone's `build/`
-and `out/`, with the clone's path cut from the paths in `report.md` and
-`tools.txt`; `faults.txt` and `unmet.txt` are the lines CI printed:
+Written by `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
+of commit `2a76262` (which runs `make test`: both netlist classes of
+`sky130_fd_io__top_gpiov2` at `tt_tt_025C_1v80_3v30`, afresh, extraction
+included), copied here from that clone's `build/` and `out/`, with the
+clone's path cut from the paths in the reports and `tools.txt` and CI's
+fresh ngspice work folder written as `$NAPIN_WORK`;
+`faults.txt` and `unmet.txt` are the lines CI printed. `<class>` is
+`plain` (the kit's SPICE netlist) or `extracted` (Magic's extraction of the
+kit's layout).
 
-- `*.candidate.lib`: every measured entry; `*.released.lib`: the entries
-  that passed both accuracy gates (none yet: see `report.md`)
-- `report.md`: settings as run, kit findings, measured values, verdicts
+- `*__<class>.candidate.lib`: every measured entry of the class;
+  `*__<class>.released.lib`: the entries that passed both accuracy checks
+  (the extracted class releases OUT-to-PAD cell_rise and rise_transition;
+  the plain class no measured entry; see the reports)
+- `report_<class>.md`: settings as run, kit findings, measured values, the
+  PAD capacitance ramp sweep, verdicts, what was left out
 - `tools.txt`: checks a-c; `faults.txt`: check f; `unmet.txt`: check g
-- `sky130_fd_io__top_gpiov2.v`, `napin_ring.v`, `napin_ring.sdf`: the
-  Verilog model and the pad ring with its SDF
+- `sky130_fd_io__top_gpiov2__<class>.v`, `napin_ring__<class>.v`,
+  `napin_ring__<class>.sdf`: the Verilog model and the pad ring with its
+  SDF, written from the candidate library (first line says so: no released
+  library holds an OUT-to-PAD arc with both delay tables yet)

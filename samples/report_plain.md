@@ -1,6 +1,6 @@
-# napin report: sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30
+# napin report: sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `plain`
 
-Made by `napin run --pad sky130_fd_io__top_gpiov2` at commit `e3b4f10`: 32 ngspice runs (0 reused from the deck-hash cache of the same work folder).
+Made by `napin run --pad sky130_fd_io__top_gpiov2 --class plain` at commit `2a76262`: 53 ngspice runs (0 reused from the deck-hash cache of the same work folder).
 
 ## Settings as run (read from the kit)
 
@@ -9,7 +9,11 @@ Made by `napin run --pad sky130_fd_io__top_gpiov2` at commit `e3b4f10`: 32 ngspi
 - supplies (voltage_map): VCCD 1.8 V, VCCHIB 1.8 V, VDDA 3.3 V, VDDIO 3.3 V, VDDIO_Q 3.3 V, VSS 0 V, VSSA 0 V, VSSD 0 V, VSSIO 0 V, VSSIO_Q 0 V, VSWITCH 3.3 V
 - thresholds: input 50/50 %, output 50/50 %, slew 20-80 % (rise) 20-80 % (fall), slew_derate_from_library 1
 - units: time 1e-9 s, capacitance 1e-12 F
-- capacitance ramp (0-100 %): 1000.0 ps (a stated input: the result depends on it)
+- capacitance ramp (0-100 %): 1000.0 ps (a stated input: the result depends on it; see the ramp sweep below)
+- simulated netlist: `$NAPIN_WORK/netlists/sky130_fd_io__top_gpiov2.plain.flat.spice`; the independent check includes `/opt/pdk/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice` as written
+- netlist class `plain`: the kit's SPICE netlist, flattened; it carries no junction areas, no wiring and no capacitor
+- operating point: ngspice's DC operating point
+- devices simulated: 71 sky130_fd_pr__nfet_01v8, 34 sky130_fd_pr__nfet_01v8_lvt, 34 sky130_fd_pr__nfet_05v0_nvt, 446 sky130_fd_pr__nfet_g5v0d10v5, 15 sky130_fd_pr__pfet_01v8, 60 sky130_fd_pr__pfet_01v8_hvt, 349 sky130_fd_pr__pfet_g5v0d10v5, 131 sky130_fd_pr__res_generic_m1, 78 sky130_fd_pr__res_generic_m2, 2 sky130_fd_pr__res_generic_m3, 1 sky130_fd_pr__res_generic_m4, 37 sky130_fd_pr__res_generic_po
 
 ## Kit findings
 
@@ -59,49 +63,69 @@ Made by `napin run --pad sky130_fd_io__top_gpiov2` at commit `e3b4f10`: 32 ngspi
   - gate: Xopath_q0.Xopath_q0.Xdatoe_q0.Xdat_ls_q0.XI34 sky130_fd_pr__nfet_01v8 W=1 L=0.25 m=2
   - gate: Xopath_q0.Xopath_q0.Xdatoe_q0.Xdat_ls_q0.XI32 sky130_fd_pr__pfet_01v8_hvt W=3 L=0.25 m=1
 
-## Pin capacitance (napin, flattened netlist) and reference (kit netlist)
+## Pin capacitance (napin, plain netlist) and reference (plain netlist as written)
 
 | pin | rise | fall | reference rise | reference fall | condition |
 |---|---|---|---|---|---|
-| PAD | 590.57 fF | 588.73 fF | 590.51 fF | 588.68 fF | output driver disabled (OE_N=1, OUT=0); other pins per the arc's when and the static pins |
+| PAD | 590.57 fF | 588.75 fF | 590.51 fF | 588.70 fF | output driver disabled (OE_N=1, OUT=0); other pins per the arc's when and the static pins |
 | OUT | 12.26 fF | 10.75 fF | 12.26 fF | 10.75 fF | drive mode (  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW ) with 1.000000000e-12 F on PAD |
 
-index_2 of the tables is the external load plus napin's PAD capacitance, 589.65 fF.
+index_2 of the tables is the external load plus napin's PAD capacitance, 589.66 fF.
 
-## Unseen points (kit netlist, .meas) against the written tables
+### PAD capacitance against the ramp (0-100 %) of the charging source
 
-| input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |
-|---|---|---|---|---|---|---|
-| 250.0 ps | 2.00 pF | 2543.0 ps | 2603.6 ps | 848.3 ps | 786.3 ps | positive_unate |
-| 1000.0 ps | 13.00 pF | 3630.3 ps | 4126.3 ps | 1486.4 ps | 2057.5 ps | positive_unate |
-| 700.0 ps | 40.00 pF | 5350.6 ps | 6101.0 ps | 3983.9 ps | 3326.6 ps | positive_unate |
-| 1200.0 ps | 370.00 pF | 24824.6 ps | 16921.4 ps | 31012.2 ps | 15471.4 ps | positive_unate |
+| ramp | rise | fall | mean |
+|---|---|---|---|
+| 10.0 ps | 253.01 fF | 255.76 fF | 254.38 fF |
+| 100.0 ps | 410.72 fF | 436.23 fF | 423.47 fF |
+| 1000.0 ps | 590.57 fF | 588.75 fF | 589.66 fF |
+| 5000.0 ps | 648.19 fF | 629.79 fF | 638.99 fF |
+
+Only the value at the main ramp is written to Liberty and checked against an independent run; the others are evidence for the kit finding that the charge-based value depends on the ramp (part of PAD's capacitance sits behind its series resistors) and have no independent check (on the unmet list).
+
+## Reference points (class netlist as written, .meas) against the written tables
+
+| point | input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |
+|---|---|---|---|---|---|---|---|
+| unseen | 400.0 ps | 0.05 pF | 1926.5 ps | 2031.2 ps | 611.7 ps | 546.0 ps | positive_unate |
+| unseen | 1300.0 ps | 0.70 pF | 2332.8 ps | 2620.7 ps | 739.5 ps | 689.4 ps | positive_unate |
+| unseen | 300.0 ps | 7.00 pF | 3086.3 ps | 3243.4 ps | 1027.7 ps | 1268.8 ps | positive_unate |
+| unseen | 800.0 ps | 150.00 pF | 12027.4 ps | 10015.6 ps | 13471.6 ps | 6996.6 ps | positive_unate |
+| unseen | 100.0 ps | 470.00 pF | 30241.6 ps | 19533.5 ps | 38579.6 ps | 19222.5 ps | positive_unate |
+| unseen | 1300.0 ps | 300.00 pF | 20621.2 ps | 14868.8 ps | 25431.8 ps | 12951.6 ps | positive_unate |
+| used to choose the grid | 100.0 ps | 0.30 pF | 1953.0 ps | 2025.2 ps | 678.8 ps | 636.1 ps | positive_unate |
+| used to choose the grid | 250.0 ps | 2.00 pF | 2540.8 ps | 2598.9 ps | 848.6 ps | 787.3 ps | positive_unate |
+| used to choose the grid | 1000.0 ps | 13.00 pF | 3639.5 ps | 4126.9 ps | 1486.9 ps | 2056.7 ps | positive_unate |
+| used to choose the grid | 700.0 ps | 40.00 pF | 5379.1 ps | 6102.8 ps | 3981.4 ps | 3320.9 ps | positive_unate |
+| used to choose the grid | 1200.0 ps | 370.00 pF | 24509.9 ps | 17045.2 ps | 30754.1 ps | 15613.8 ps | positive_unate |
+
+Points marked as used were seen when the load grid was chosen; the unseen ones were fixed by a written rule (the pad's configuration) before any result at them. Each arc verdict below gives its worst error over all points and over the unseen points alone.
 
 ## Verdicts
 
 | check | entry | figure | limit | pass | detail |
 |---|---|---|---|---|---|
-| independent | PAD:capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.896515e-13 F, reference 5.895985e-13 F, error 5.301520e-17 F |
+| independent | PAD:capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.896616e-13 F, reference 5.896080e-13 F, error 5.361620e-17 F |
 | independent | PAD:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.905707e-13 F, reference 5.905140e-13 F, error 5.670710e-17 F |
-| independent | PAD:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.887323e-13 F, reference 5.886830e-13 F, error 4.932320e-17 F |
-| independent | OUT:capacitance | 0.02% | 5% or 2e-16 F | yes | ours 1.150671e-14 F, reference 1.150445e-14 F, error 2.262960e-18 F |
+| independent | PAD:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.887525e-13 F, reference 5.887020e-13 F, error 5.052530e-17 F |
+| independent | OUT:capacitance | 0.02% | 5% or 2e-16 F | yes | ours 1.150731e-14 F, reference 1.150505e-14 F, error 2.264810e-18 F |
 | independent | OUT:rise_capacitance | 0.03% | 5% or 2e-16 F | yes | ours 1.226472e-14 F, reference 1.226110e-14 F, error 3.622220e-18 F |
-| independent | OUT:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 1.074870e-14 F, reference 1.074780e-14 F, error 9.037000e-19 F |
-| independent | PAD<-OUT:cell_rise | 1.69% | 5% or 2e-12 s | yes | worst of 4 points at (2.5000e-10 s, 2.0000e-12 F): ours 2.500127e-9 s, reference 2.543005e-9 s, error -4.287827e-11 s (0.34 of the allowed) |
-| independent | PAD<-OUT:cell_fall | 2.30% | 5% or 2e-12 s | yes | worst of 4 points at (7.0000e-10 s, 4.0000e-11 F): ours 5.960533e-9 s, reference 6.100969e-9 s, error -1.404357e-10 s (0.46 of the allowed) |
-| independent | PAD<-OUT:rise_transition | 1.50% | 5% or 2e-12 s | yes | worst of 4 points at (2.5000e-10 s, 2.0000e-12 F): ours 8.355669e-10 s, reference 8.482510e-10 s, error -1.268406e-11 s (0.30 of the allowed) |
-| independent | PAD<-OUT:fall_transition | 4.90% | 5% or 2e-12 s | yes | worst of 4 points at (1.0000e-9 s, 1.3000e-11 F): ours 1.956680e-9 s, reference 2.057519e-9 s, error -1.008390e-10 s (0.98 of the allowed) |
+| independent | OUT:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 1.074991e-14 F, reference 1.074900e-14 F, error 9.074100e-19 F |
+| independent | PAD<-OUT:cell_rise | 1.92% | 5% or 2e-12 s | yes | worst of 11 points at (7.0000e-10 s, 4.0000e-11 F) [used to choose the grid]: ours 5.275918e-9 s, reference 5.379136e-9 s, error -1.032180e-10 s (0.38 of the allowed); over the 6 unseen points alone: 1.68% (worst of 6 points at (1.3000e-9 s, 3.0000e-10 F): ours 2.096683e-8 s, reference 2.062120e-8 s, error 3.456260e-10 s (0.34 of the allowed)) |
+| independent | PAD<-OUT:cell_fall | 0.94% | 5% or 2e-12 s | yes | worst of 11 points at (1.3000e-9 s, 3.0000e-10 F): ours 1.500893e-8 s, reference 1.486877e-8 s, error 1.401600e-10 s (0.19 of the allowed); over the 6 unseen points alone: 0.94% (worst of 6 points at (1.3000e-9 s, 3.0000e-10 F): ours 1.500893e-8 s, reference 1.486877e-8 s, error 1.401600e-10 s (0.19 of the allowed)) |
+| independent | PAD<-OUT:rise_transition | 2.51% | 5% or 2e-12 s | yes | worst of 11 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.053523e-9 s, reference 1.027738e-9 s, error 2.578453e-11 s (0.50 of the allowed); over the 6 unseen points alone: 2.51% (worst of 6 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.053523e-9 s, reference 1.027738e-9 s, error 2.578453e-11 s (0.50 of the allowed)) |
+| independent | PAD<-OUT:fall_transition | 1.65% | 5% or 2e-12 s | yes | worst of 11 points at (1.0000e-9 s, 1.3000e-11 F) [used to choose the grid]: ours 2.022790e-9 s, reference 2.056683e-9 s, error -3.389300e-11 s (0.33 of the allowed); over the 6 unseen points alone: 1.13% (worst of 6 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.283085e-9 s, reference 1.268768e-9 s, error 1.431731e-11 s (0.23 of the allowed)) |
 | independent | PAD<-OUT:timing_sense | 0.00% | 0 reference points with another sense | yes | written positive_unate matches every reference waveform |
-| kit | OUT:capacitance | 68.73% | median 25% | **no** | ours 1.150671e-14 F, kit 3.679300e-14 F |
+| kit | OUT:capacitance | 68.72% | median 25% | **no** | ours 1.150731e-14 F, kit 3.679300e-14 F |
 | kit | OUT:rise_capacitance | 67.22% | median 25% | **no** | ours 1.226472e-14 F, kit 3.741800e-14 F |
-| kit | OUT:fall_capacitance | 70.28% | median 25% | **no** | ours 1.074870e-14 F, kit 3.616700e-14 F |
-| kit | PAD:capacitance | 47.22% | median 25% | **no** | ours 5.896515e-13 F, kit 1.117215e-12 F |
+| kit | OUT:fall_capacitance | 70.28% | median 25% | **no** | ours 1.074991e-14 F, kit 3.616700e-14 F |
+| kit | PAD:capacitance | 47.22% | median 25% | **no** | ours 5.896616e-13 F, kit 1.117215e-12 F |
 | kit | PAD:rise_capacitance | 47.14% | median 25% | **no** | ours 5.905707e-13 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
-| kit | PAD:fall_capacitance | 47.30% | median 25% | **no** | ours 5.887323e-13 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
-| kit | PAD<-OUT:cell_rise | 29.81% | median 25% | **no** | 49 kit points; mean signed error -27.1% |
-| kit | PAD<-OUT:cell_fall | 29.77% | median 25% | **no** | 49 kit points; mean signed error -25.6% |
-| kit | PAD<-OUT:rise_transition | 33.85% | median 25% | **no** | 49 kit points; mean signed error -28.8% |
-| kit | PAD<-OUT:fall_transition | 20.06% | median 25% | yes | 49 kit points; mean signed error -13.1% |
+| kit | PAD:fall_capacitance | 47.30% | median 25% | **no** | ours 5.887525e-13 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
+| kit | PAD<-OUT:cell_rise | 31.17% | median 25% | **no** | 49 kit points at the kit's external loads; mean signed error -30.5% |
+| kit | PAD<-OUT:cell_fall | 30.95% | median 25% | **no** | 49 kit points at the kit's external loads; mean signed error -28.4% |
+| kit | PAD<-OUT:rise_transition | 34.88% | median 25% | **no** | 49 kit points at the kit's external loads; mean signed error -32.8% |
+| kit | PAD<-OUT:fall_transition | 22.73% | median 25% | yes | 49 kit points at the kit's external loads; mean signed error -17.4% |
 | kit | PAD<-OUT:timing_sense | 0.00% | same as the kit | yes | ours positive_unate, kit positive_unate |
 
 ## Left out of the released library
