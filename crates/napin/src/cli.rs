@@ -340,7 +340,7 @@ fn run(a: &RunArgs) -> Result<i32> {
                         "{pad} {corner} {class}: {} entries measured, {} released, {} left out{}",
                         s.measured,
                         s.released,
-                        s.left_out.len(),
+                        s.measured - s.released,
                         if s.cell_released { String::new() } else { " (the cell is left out of the released library whole; the library is empty)".into() }
                     ));
                 }

@@ -9,9 +9,10 @@ kit's Liberty is read only for its header (thresholds, slew derate, units,
 supplies) and as the reference napin's values are compared against; no
 table of it is copied.
 
-Built so far: one pad (`sky130_fd_io__top_gpiov2`), one corner (the kit's
-`tt_tt_025C_1v80_3v30`: model section `tt`, 25 C, supplies from that
-Liberty's `voltage_map`), one drive mode (the kit's OUT-to-PAD arc with
+Built so far: one pad (`sky130_fd_io__top_gpiov2`), one corner run (the
+kit's `tt_tt_025C_1v80_3v30`: model section `tt`, 25 C, supplies from that
+Liberty's `voltage_map`; eight more are stated in `config/corners.toml` and
+can be run, none has been), one drive mode (the kit's OUT-to-PAD arc with
 `when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"`), two netlist
 classes (below). Everything the specification asks for that is not built or
 not met is printed by `napin unmet` and by CI; `samples/unmet.txt` is that
@@ -22,7 +23,7 @@ list as of the run below.
 On a fresh machine of this project's kind (ngspice 45, Magic 8.3, OpenSTA,
 Yosys, Icarus and the sky130A kit under `$PDK_ROOT` come with the machine;
 `scripts/setup.sh` checks each one and fails if one is missing; cargo
-fetches the crates):
+fetches the crates), with `PDK_ROOT` set (here `/opt/pdk`):
 
 ```sh
 make run     # the main job on defaults: this pad and corner, both classes, libraries under out/
@@ -31,7 +32,64 @@ make test    # passes the tests: cargo tests, the main job afresh with checks a-
 
 CI (`.ci/run`) runs `make test` with an empty HOME and a fresh ngspice work
 folder, then prints the unmet list (g) and a pass/fail total.
-`napin run --class plain` (or `--class extracted`) runs one class.
+`make run CORNER=ff_ff_n40C_1v95_5v50` runs that corner (or stops before any
+simulation if it is not a stated corner); `PAD=` and `CLASSES=` likewise.
+
+## Command line
+
+`napin --help`, `napin <command> --help` and `--version` on every command
+print without running anything.
+
+```sh
+napin run [--pad P]... [--corner C]... [--class plain|extracted]... [--out DIR] [--work DIR]
+napin check-tools [--pad P]... [--corner C]... [--class K]... [--out DIR]   # checks a-c on what run wrote
+napin merge --name NAME --out FILE LIB...                                   # one library from per-pad ones
+napin unmet [--out DIR]                                                     # the unmet list (g)
+napin cache verify [--work DIR]                                             # exit 1 if any entry is bad
+napin cache clear [--work DIR]
+```
+
+Defaults: `--pad sky130_fd_io__top_gpiov2`, `--corner tt_tt_025C_1v80_3v30`,
+both classes. Every pad, corner and class named is checked before the first
+deck runs; an unknown one is an error listing the known ones (pads: the
+files of `config/pads/`; corners: `config/corners.toml`). napin works in
+the project folder: the nearest folder at or above the current one that
+holds `config/pads/` (an error outside one; never the folder it was
+compiled in). It writes under that folder's `out/` and `build/`, or under
+`--out DIR` (`DIR/lib`, `DIR/build`).
+
+Environment (each read once per command, by every command):
+
+| variable | meaning |
+|---|---|
+| `PDK_ROOT` | folder holding the kits (required) |
+| `PDK` | kit under it (default `sky130A`); a name with no `libs.ref/sky130_fd_io` there (e.g. `PDK=nokit`) stops every command, listing the kits found |
+| `NAPIN_WORK` | ngspice work folder and result cache (default `build/work` in the project; `--work` overrides) |
+| `NAPIN_JOBS` | ngspice processes at once (default: the core count) |
+| `NAPIN_NGSPICE`, `NAPIN_MAGIC` | the ngspice and Magic programs (default `ngspice`, `magic`) |
+| `NAPIN_TEMPLATES` | deck template folder (default `templates/` in the project) |
+| `NAPIN_EXTRACT_WORK` | work folder of the extraction test (tests only) |
+
+Progress, on stderr: one line per finished ngspice run with the batch's
+count, then a closing summary (PROGRESS_RUN):
+
+```
+PROGRESS_LINES
+```
+
+## Corners
+
+A corner is a stated record: `config/corners.toml` names it and its model
+section of `combined/sky130.lib.spice`; the kit Liberty of the pad at that
+corner (`<pad>_<corner>.lib`) gives the temperature and every supply.
+Before any simulation the name is checked against that header: the process
+letters against the model section, the temperature against
+`nom_temperature`, the two voltages against `VCCD` and `VDDIO`. A
+disagreement is an error naming both values; a temperature outside -40 to
+125 C is refused with that range. Stated: the kit's gpiov2 corners whose
+core and I/O process letters agree (tt, ff at 100 and -40 C, six ss). The
+mixed ones (`ff_ss_*`, `ss_ff_*`) are not stated: no section of the
+combined library sets the core and I/O devices to different corners.
 
 ## Netlist classes
 
@@ -91,6 +149,9 @@ For each class `<class>` (`plain`, `extracted`):
   corner and class (a make rule); `build/candidate/...` likewise for the
   candidates
 - the Verilog model with a `specify` block and the pad ring with its SDF
+  (the model's logic is the cell's Liberty functions: IN and IN_H are
+  `PAD & !INP_DIS`; PAD is z while OE_N is 1, follows OUT with the specify
+  delays in the measured arc's mode, and is x in every other enabled mode)
   (a `sky130_fd_sc_hd__buf_2` driving the pad's OUT): written from the
   released library to `out/verilog/` and `out/ring/` when it holds an
   OUT-to-PAD arc with both delay tables; until then from the candidate
@@ -99,16 +160,35 @@ For each class `<class>` (`plain`, `extracted`):
 - `build/<pad>/<corner>/<class>/report.md`, `results.json`,
   `references.json`, `verdicts.json`; `build/<pad>/<corner>/tools_*.txt`
 
-A run of a class first removes that class's earlier released library and
-build folder, so a failed run leaves nothing of an earlier one to be
-mistaken for its own.
+A run of a class writes into `build/.staging/<pad>/<corner>/<class>/` and
+is moved into place (its build folder and its released library) only when
+it ends without error. A failed run leaves the outputs of any earlier run
+untouched, says so, and keeps its own partial outputs and its error under
+`build/.failed/<pad>/<corner>/<class>/`; `napin unmet` lists it until a run
+of that class succeeds.
+
+The released library holds a cell only if every pin capacitance the kit's
+Liberty gives (capacitance, rise_capacitance, fall_capacitance on PAD,
+AMUXBUS_A/B and 19 inputs) was measured and passed both checks; otherwise
+the cell is left out whole and the library is written with no cell, never
+with a pin whose capacitance a tool would read as zero. OpenSTA check (a)
+fails on a released library with such a pin. Today napin measures PAD and
+OUT only, so both classes' released libraries are empty.
 
 ngspice runs in `$NAPIN_WORK` (default `build/work`, ignored by git): one
 run folder per worker, one thread per ngspice process (`OMP_NUM_THREADS=1`,
 `set num_threads=1`), a pool of `$NAPIN_JOBS` workers (default: the core
-count), `set rndseed=1`, results cached by a hash of the `.spiceinit`, the
-deck and the files it includes; one progress line per finished run. A
-one-section copy of the combined model library is made there at run time.
+count), `set rndseed=1`. A one-section copy of the combined model library
+is made there at run time. Results are cached (`src/cache.rs`): an entry's
+key covers the ngspice version, the `.spiceinit`, the deck and every file it
+reads, followed down every `.include` and `.lib` section (about 120 files
+for a deck on the tt models, hashed once per command, 34-57 ms); the entry
+holds its inputs, its measurements, the ngspice log and its own checksum,
+and is written to a temporary name and renamed. On reading, a checksum that
+disagrees, inputs that changed, a log that gives other values, or a
+truncated file make napin print `napin: cache entry <file> rejected:
+<reason>; rerunning <deck>` and run the deck again; it is never used.
+`napin cache verify` checks every entry, `napin cache clear` removes them.
 
 ## Gates
 
@@ -259,7 +339,8 @@ length doubled (OUT capacitance 25 % off plain, 6.2 % extracted).
 
 ## Stages
 
-netlist reader (`netlist/`: parse, flatten with the declared substitution
+`env.rs` (the kit and the project folder, read once), `corner.rs` (corners
+as checked records), `cli.rs` (clap) around: netlist reader (`netlist/`: parse, flatten with the declared substitution
 table, the extracted class's fix-ups, first-stage devices) and the
 extraction stage (`extract.rs`, Magic) -> deck templates
 (`templates/*.sp`, runnable by hand) and the runner (`runner.rs`) ->
@@ -267,11 +348,12 @@ measurements (`measure/capacitance.rs`, `measure/timing.rs`) -> writers
 (`liberty/`, `verilog.rs`, `sdf.rs`) -> checks (`verify/`: independent
 ngspice runs on the class's netlist as written, kit comparison, the
 expected-miss list, read-back, the released library; `checks/` and
-`tools.rs`: OpenSTA, Yosys, Icarus) -> `unmet.rs`. Per-pad settings, each
+`tools.rs`: OpenSTA, Yosys, Icarus) -> `unmet.rs`; `cache.rs` keeps the
+ngspice results. Per-pad settings, each
 static pin with its reason, in `config/pads/<pad>.toml`. Planted faults are
 patches in `tests/faults/`, applied to a copy of the source by
 `tests/faults/run.sh`, each on both classes.
 
-Crates used: serde, serde_json, toml, thiserror, sha2. nalgebra and rayon,
+Crates used: serde, serde_json, toml, thiserror, sha2, clap. nalgebra and rayon,
 which the specification names for napin's own transient solver, are not
 used yet: that solver is not built (see the unmet list).
