@@ -1,5 +1,5 @@
 /*
- * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit 2a76262); the kit Liberty's header supplied units, thresholds, derate and supplies.
+ * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit 58621c6); the kit Liberty's header supplied units, thresholds, derate and supplies.
  */
 library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candidate) {
   delay_model : table_lookup ;
@@ -252,7 +252,7 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
           index_1 ("0.01, 0.5, 1.5") ;
           index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
           values ("3.19553, 3.23499, 3.30182, 3.41086, 3.60211, 3.94791, 4.28457, 4.76446, 5.14769, 5.50555, 6.19385, 7.53205, 10.83997, 17.33377, 29.65437, 39.10447", \
-            "3.34703, 3.38793, 3.45425, 3.56647, 3.75112, 4.07855, 4.42951, 4.92308, 5.28076, 5.668, 6.34299, 7.64659, 10.96523, 17.51813, 29.91153, 39.39693", \
+            "3.34703, 3.38793, 3.45425, 3.56647, 3.75112, 4.07855, 4.42951, 4.92308, 5.28076, 5.668, 6.34299, 7.64659, 10.96523, 17.51813, 29.91153, 39.39683", \
             "3.45354, 3.49625, 3.56628, 3.6788, 3.86263, 4.22056, 4.56927, 5.02519, 5.42647, 5.79906, 6.4836, 7.793, 11.0777, 17.3804, 29.7031, 39.1525") ;
         }
         rise_transition (napin_del_3x16) {

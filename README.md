@@ -71,10 +71,18 @@ Environment (each read once per command, by every command):
 | `NAPIN_EXTRACT_WORK` | work folder of the extraction test (tests only) |
 
 Progress, on stderr: one line per finished ngspice run with the batch's
-count, then a closing summary (PROGRESS_RUN):
+count, then a closing summary (lines of CI's run at commit `58621c6`, below):
 
 ```
-PROGRESS_LINES
+napin: sky130_fd_io__top_gpiov2 plain: phase 1, 2 capacitance runs and 2 reference runs
+napin: [1/4] plain_cap_PAD_1000ps: 31 s (cached 0, failed 0, elapsed 31 s)
+...
+napin: [5/62] plain_ref_arc_5: 23 s (cached 0, failed 0, elapsed 53 s)
+...
+napin: summary after 2038 s:
+napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 plain: 11 entries measured, 0 released, 11 left out (the cell is left out of the released library whole; the library is empty)
+napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 extracted: 11 entries measured, 0 released, 11 left out (the cell is left out of the released library whole; the library is empty)
+napin:   unmet list: 49 rows (`napin unmet`)
 ```
 
 ## Corners
@@ -246,14 +254,15 @@ parallel-finger merge makes an extracted arc run about 1.5 times faster
 than Magic's netlist as written (45 s against 67 s at one point, with
 measurements equal to 0.02 %).
 
-## Measured (commit 2a76262)
+## Measured (commits 2a76262 and 58621c6)
 
-From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
-commit `2a76262`, held to 2 cores: green in 40 min 59 s, 276 tests and checks passed, 0 failed. It runs both
-classes afresh, the extraction included; the files it wrote are in
-`samples/`. (The same command on commit `94322d8`, which differs only in
-how the reports word the independent check, took 47 min 43 s while other
-runs shared the machine's other cores.)
+From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone,
+held to 2 cores, both classes afresh, the extraction included: at commit
+`2a76262` green in 40 min 59 s (276 tests and checks passed, 0 failed); at
+commit `58621c6` (the command line, corners, verified cache, staged outputs
+and whole-cell release) green in 44 min 53 s (330 passed, 0 failed), with
+every verdict's value identical to the earlier run's. The files of the
+`58621c6` run are in `samples/`.
 
 Independent check (d), worst error over the 11 reference points (over the
 6 unseen points alone in brackets); limits 5 % or 2 ps, 5 % or 0.2 fF:
@@ -281,13 +290,14 @@ list of expected misses and left out of the released library):
 | OUT capacitance | 11.5 fF against 36.8 fF: 68.7 % miss | 43.4 fF: 17.9 % miss |
 | timing_sense | same as the kit | same as the kit |
 
-Released: the extracted class's OUT-to-PAD cell_rise and rise_transition
-tables, the first measured entries napin releases; its cell_fall (6.8 %,
-met) is left out with fall_transition. The plain class releases no
-measured entry (fall_transition, met, is left out with cell_fall). No
-released library holds an arc with both delay tables, so the Verilog
-models and ring SDFs are written from the candidate libraries, under
-`build/`, marked so in their first line (and on the unmet list).
+Released: at `2a76262`, the extracted class's OUT-to-PAD cell_rise and
+rise_transition tables (its cell_fall, 6.8 %, met, left out with
+fall_transition), and no measured entry of the plain class. From `58621c6`
+on, a cell is released only with every pin capacitance the kit gives, and
+both classes' PAD capacitance misses and 20 of the kit's 22 pins are not
+measured, so both released libraries hold no cell. The Verilog models and
+ring SDFs are written from the candidate libraries, under `build/`, marked
+so in their first line (and on the unmet list).
 
 PAD capacitance against the ramp (mean of rise and fall), the evidence that
 part of it sits behind PAD's series resistors:
@@ -299,10 +309,13 @@ part of it sits behind PAD's series resistors:
 | 1 ns (written) | 0.590 pF | 1.909 pF |
 | 5 ns | 0.639 pF | 2.003 pF |
 
-Tools (a-c), both classes: OpenSTA reads every written library with no
-error or warning and reports the pad arc from the SDF; Yosys maps a design
-with the pad; Icarus `-gspecify` gives the Liberty delay to the
-femtosecond. Planted faults (f), each on both classes, each caught by the
+Tools (a-c), both classes, at `58621c6`: OpenSTA reads every written
+library with no error or warning (the released ones hold no cell) and
+reports the pad arc from the candidate's SDF; Yosys maps a design with the
+pad on the candidate library (not run on the empty released library, a
+note in `tools.txt`); Icarus `-gspecify` gives the Liberty delay to the
+femtosecond, and the Verilog model agrees with the Liberty functions in all
+132 states checked. Planted faults (f), each on both classes, each caught by the
 independent check on a value: capacitance in fF under a pF unit (999x off),
 cell_rise and cell_fall swapped (36 % and 40 % off), wrong timing sense (11
 of 11 reference waveforms disagree), the first-stage pfet on OUT with its

@@ -1,7 +1,7 @@
 # samples
 
 Written by `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
-of commit `2a76262` (which runs `make test`: both netlist classes of
+of commit `58621c6` (which runs `make test`: both netlist classes of
 `sky130_fd_io__top_gpiov2` at `tt_tt_025C_1v80_3v30`, afresh, extraction
 included), copied here from that clone's `build/` and `out/`, with the
 clone's path cut from the paths in the reports and `tools.txt` and CI's
@@ -11,13 +11,16 @@ fresh ngspice work folder written as `$NAPIN_WORK`;
 kit's layout).
 
 - `*__<class>.candidate.lib`: every measured entry of the class;
-  `*__<class>.released.lib`: the entries that passed both accuracy checks
-  (the extracted class releases OUT-to-PAD cell_rise and rise_transition;
-  the plain class no measured entry; see the reports)
+  `*__<class>.released.lib`: the released library, which holds a cell only
+  if every pin capacitance the kit gives passed both accuracy checks; both
+  are written with no cell (PAD's capacitance misses the kit in both
+  classes, and 20 of the kit's 22 pins with a capacitance are not measured
+  yet; see the reports' left-out lists)
 - `report_<class>.md`: settings as run, kit findings, measured values, the
   PAD capacitance ramp sweep, verdicts, what was left out
 - `tools.txt`: checks a-c; `faults.txt`: check f; `unmet.txt`: check g
 - `sky130_fd_io__top_gpiov2__<class>.v`, `napin_ring__<class>.v`,
   `napin_ring__<class>.sdf`: the Verilog model and the pad ring with its
   SDF, written from the candidate library (first line says so: no released
-  library holds an OUT-to-PAD arc with both delay tables yet)
+  library holds the cell yet); the model's logic is the cell's Liberty
+  functions

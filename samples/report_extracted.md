@@ -1,6 +1,6 @@
 # napin report: sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted`
 
-Made by `napin run --pad sky130_fd_io__top_gpiov2 --class extracted` at commit `2a76262`: 53 ngspice runs (0 reused from the deck-hash cache of the same work folder).
+Made by `napin run --pad sky130_fd_io__top_gpiov2 --corner tt_tt_025C_1v80_3v30 --class extracted` at commit `58621c6`: 53 ngspice runs (0 reused from the deck-hash cache of the same work folder).
 
 ## Settings as run (read from the kit)
 
@@ -150,3 +150,4 @@ Points marked as used were seen when the load grid was chosen; the unseen ones w
 - PAD:fall_capacitance
 - PAD<-OUT:cell_fall (passed, left out with PAD<-OUT:fall_transition)
 - PAD<-OUT:fall_transition
+- cell sky130_fd_io__top_gpiov2 (whole): 22 of 22 pins lack a released capacitance: ENABLE_VSWITCH_H (capacitance, rise_capacitance, fall_capacitance: not measured); ANALOG_EN (capacitance, rise_capacitance, fall_capacitance: not measured); ENABLE_VDDIO (capacitance, rise_capacitance, fall_capacitance: not measured); ANALOG_SEL (capacitance, rise_capacitance, fall_capacitance: not measured); OUT (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); ENABLE_INP_H (capacitance, rise_capacitance, fall_capacitance: not measured); VTRIP_SEL (capacitance, rise_capacitance, fall_capacitance: not measured); ANALOG_POL (capacitance, rise_capacitance, fall_capacitance: not measured); IB_MODE_SEL (capacitance, rise_capacitance, fall_capacitance: not measured); HLD_H_N (capacitance, rise_capacitance, fall_capacitance: not measured); OE_N (capacitance, rise_capacitance, fall_capacitance: not measured); INP_DIS (capacitance, rise_capacitance, fall_capacitance: not measured); ENABLE_H (capacitance, rise_capacitance, fall_capacitance: not measured); ENABLE_VDDA_H (capacitance, rise_capacitance, fall_capacitance: not measured); HLD_OVR (capacitance, rise_capacitance, fall_capacitance: not measured); SLOW (capacitance, rise_capacitance, fall_capacitance: not measured); PAD (capacitance: left out by a failed check); AMUXBUS_A (capacitance, rise_capacitance, fall_capacitance: not measured); AMUXBUS_B (capacitance, rise_capacitance, fall_capacitance: not measured); DM[2] (capacitance, rise_capacitance, fall_capacitance: not measured); DM[1] (capacitance, rise_capacitance, fall_capacitance: not measured); DM[0] (capacitance, rise_capacitance, fall_capacitance: not measured)
