@@ -1,5 +1,5 @@
 //! The ngspice result cache under `<work>/cache/`: one entry per deck key,
-//! written atomically, verified on every read.
+//! written atomically, checked on every read.
 //!
 //! The key is a SHA-256 over a [`KeyInput`]: the cache format, the ngspice
 //! version (`ngspice -v`), the SHA-256 of the `.spiceinit` text and of the
@@ -207,8 +207,9 @@ struct Memo {
 /// guarded by the file's device, inode, size, mtime and ctime: a file whose
 /// metadata changed is read again.
 ///
-/// Measured (tests/cache_kit.rs, release build, 8-core machine shared with
-/// other jobs, files in the page cache, six runs): the key of a deck
+/// Measured by `cargo test --release --test cache_kit -- --nocapture` at
+/// commit 23652b6 (8-core machine shared with other jobs, files in the page
+/// cache, six runs): the key of a deck
 /// including the kit's tt one-section model copy covers 119 files, 2.9 MB;
 /// the first deck of a Runner reads and hashes them in 34 to 57 ms, each
 /// later deck takes 3.2 to 4.7 ms (a canonicalize and a stat per file, no
@@ -538,14 +539,10 @@ pub fn check_entry(path: &Path, key: &Key, wanted: &[String]) -> std::result::Re
     if e.body.key != key.key {
         return Err(format!("records key {}, the deck's key now is {}", e.body.key, key.key));
     }
+    // every recorded measurement equals its log's value (check_consistency)
     e.check_consistency(path)?;
-    let from_log = crate::runner::parse_log(&e.body.log, wanted).map_err(|m| format!("its log: {m}"))?;
-    for w in wanted {
-        match e.body.meas.get(w) {
-            None => return Err(format!("measurement `{w}` not recorded")),
-            Some(v) if from_log.get(w) != Some(v) => return Err(format!("measurement `{w}` = {v}, its log gives {}", from_log.get(w).map(|x| x.to_string()).unwrap_or_else(|| "none".into()))),
-            _ => {}
-        }
+    if let Some(w) = wanted.iter().find(|w| !e.body.meas.contains_key(*w)) {
+        return Err(format!("measurement `{w}` not recorded"));
     }
     Ok(e)
 }

@@ -311,7 +311,6 @@ pub fn expected_misses_path() -> Result<PathBuf> {
 pub struct ClassSummary {
     pub measured: usize,
     pub released: usize,
-    pub left_out: Vec<String>,
     pub cell_released: bool,
 }
 
@@ -329,7 +328,7 @@ fn run(a: &RunArgs) -> Result<i32> {
         for &class in &plan.classes {
             let (pad, corner) = (cfg.pad.as_str(), rec.corner.name.as_str());
             let stage = outputs.staging_dir(pad, corner, class);
-            let r = run_class(cfg.clone(), rec, class, &runner, &work, &outputs, &stage).and_then(|s| {
+            let r = run_class(cfg.clone(), rec, class, &runner, &work, &stage).and_then(|s| {
                 commit_outputs(&outputs, pad, corner, class, &stage)?;
                 Ok(s)
             });
@@ -422,7 +421,7 @@ fn keep_failed(o: &Outputs, pad: &str, corner: &str, class: NetlistClass, stage:
     }
 }
 
-fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, outputs: &Outputs, bdir: &Path) -> Result<ClassSummary> {
+fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, bdir: &Path) -> Result<ClassSummary> {
     let pad = cfg.pad.clone();
     let corner = rec.corner.name.clone();
     if bdir.exists() {
@@ -554,11 +553,9 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let expected_path = expected_misses_path()?;
     let expected = verify::expected::load(&expected_path)?;
     verify::expected::compare(&expected, &pad, &corner, class.name(), &verdicts).require(&expected_path)?;
-    let _ = outputs;
     Ok(ClassSummary {
         measured: gate::measured_entries(&candidate).len(),
         released: rel_back.as_ref().map(|c| gate::measured_entries(c).len()).unwrap_or(0),
-        left_out: removed,
         cell_released: rel_back.is_some(),
     })
 }

@@ -73,7 +73,14 @@ static KIT: OnceLock<std::result::Result<KitEnv, String>> = OnceLock::new();
 /// The kit, read from the environment at the first call and the same for
 /// the rest of the process.
 pub fn kit() -> Result<&'static KitEnv> {
-    KIT.get_or_init(|| KitEnv::from_env().map_err(|e| e.to_string())).as_ref().map_err(|e| Error::Kit(e.trim_start_matches("kit: ").to_string()))
+    KIT.get_or_init(|| {
+        KitEnv::from_env().map_err(|e| match e {
+            Error::Kit(m) => m,
+            other => other.to_string(),
+        })
+    })
+    .as_ref()
+    .map_err(|m| Error::Kit(m.clone()))
 }
 
 /// `<PDK_ROOT>/<PDK>`.
@@ -104,10 +111,13 @@ pub fn project() -> Result<PathBuf> {
         .get_or_init(|| {
             let cwd = std::env::current_dir().map_err(|e| format!("cannot read the current folder: {e}"))?;
             let cwd = std::fs::canonicalize(&cwd).unwrap_or(cwd);
-            find_project(&cwd).map_err(|e| e.to_string())
+            find_project(&cwd).map_err(|e| match e {
+                Error::Tool { msg, .. } => msg,
+                other => other.to_string(),
+            })
         })
         .clone()
-        .map_err(|e| Error::Tool { tool: "napin".into(), msg: e.trim_start_matches("tool `napin`: ").to_string() })
+        .map_err(|msg| Error::Tool { tool: "napin".into(), msg })
 }
 
 /// The usage's list of environment variables.

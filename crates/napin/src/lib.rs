@@ -9,7 +9,8 @@
 //! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
 //! (what is not yet built or met). Around them: `env` (the kit and the
 //! project folder, read once), `corner` (corners as checked records),
-//! `cache` (the verified ngspice result cache) and `cli` (the command line).
+//! `cache` (the ngspice result cache, each entry checked on reading) and
+//! `cli` (the command line).
 pub mod cache;
 pub mod checks;
 pub mod cli;

@@ -28,7 +28,7 @@ struct Outcome {
 }
 
 /// A header line for a model or SDF written from the candidate library.
-pub const FROM_CANDIDATE: &str = "written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables";
+pub const FROM_CANDIDATE: &str = "written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables (or no cell at all; see the unmet list)";
 
 pub fn check_tools(pad: &str, rec: &CornerRecord, classes: &[NetlistClass], o: &Outputs) -> Result<i32> {
     let mut out: Vec<Outcome> = Vec::new();

@@ -35,6 +35,8 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("check", "SDC against the specification's values: the specification states none; the ring's constraints (virtual clock 100 ns, zero input and output delay, 0.1 ns transition on core_in, 5 pF on pad) are stated inputs and are compared with nothing"),
     ("corner", "the RC term of a corner pair: the plain class carries no RC; the extracted class is run with the kit magicrc's default extraction style only (the tech file's minimum- and maximum-capacitance styles are not paired with process corners), so no RC corner is run or compared"),
     ("netlist class", "extracted class: wire resistance is not extracted (this Magic build, 8.3.629, crashes on `extresist` and on `extract do resistance`): the class is devices, junction areas, wiring capacitance and the drawn resistors only"),
+    ("check", "the ngspice result cache's key covers the ngspice version word and every file a deck reads through `.include`, `.inc` and `.lib` lines, not ngspice's own start-up files (spinit) or code models; `napin cache verify` checks each entry's checksum and recorded files, not its ngspice version (a lookup during a run does)"),
+    ("check", "the cost choices stated in the README (arc step of the window over 100, references over 200; capacitance hold of 5 ns; the 10 ps step floor; the finger merge's speed-up) rest on one-off ngspice runs with the setting edited by hand (commits 298aea2 and 94322d8): no command in the repository reproduces those figures"),
     ("check", "PAD capacitance at the ramps of the report's ramp sweep other than the main 1 ns ramp (0.01, 0.1 and 5 ns, each class): reported as evidence for a kit finding, with no independent check"),
     ("check", "an attribute OpenSTA does not know, in a written library, is not caught: OpenSTA 3.1 reads it without a warning, and no Liberty-side attribute check is built"),
     ("fault", "planted fault `the Miller term dropped, on a pin whose Miller share exceeds tolerance`: not built (no Miller part yet)"),
@@ -101,7 +103,7 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
         if released.exists() {
             let m: Option<crate::model::CellModel> = crate::error::read_json(&released)?;
             if m.is_none() {
-                rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list)"));
+                rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b and the ring check are not run on the released library, only on the candidate"));
             }
             if !m.iter().any(|m| m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some())) {
                 rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only, and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));

@@ -4,104 +4,30 @@
 //! progress lines on stderr, `cache::verify` and `cache::clear`, the
 //! ngspice version read, include errors and the per-file hash memo.
 //! Real ngspice runs of the RC decks in tests/cases/cache/, one at a time.
+mod cache_common;
+use cache_common::{lock, Case};
 use napin::cache::{self, Entry, Lookup};
-use napin::runner::{Job, RunResult, Runner};
+use napin::runner::Runner;
 use std::path::{Path, PathBuf};
-use std::process::Command;
-use std::sync::Mutex;
 
-/// One test at a time: each runs ngspice.
-static NGSPICE: Mutex<()> = Mutex::new(());
-
-fn lock() -> std::sync::MutexGuard<'static, ()> {
-    NGSPICE.lock().unwrap_or_else(|e| e.into_inner())
+/// Add `delta` to the `tdr` an entry file records, as a hand edit would
+/// (valid JSON, checksum left as it was); the value before the edit.
+fn hand_edit_tdr(path: &Path, delta: f64) -> f64 {
+    let text = std::fs::read_to_string(path).unwrap();
+    let mut j: serde_json::Value = serde_json::from_str(&text).unwrap();
+    let v = j["body"]["meas"]["tdr"].as_f64().unwrap();
+    j["body"]["meas"]["tdr"] = serde_json::json!(v + delta);
+    std::fs::write(path, serde_json::to_string_pretty(&j).unwrap()).unwrap();
+    v
 }
 
-fn cases() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/cache")
-}
-
-fn copy_dir(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for e in std::fs::read_dir(from).unwrap() {
-        let e = e.unwrap();
-        let p = e.path();
-        if p.is_dir() {
-            copy_dir(&p, &to.join(e.file_name()));
-        } else {
-            std::fs::copy(&p, to.join(e.file_name())).unwrap();
-        }
-    }
-}
-
-/// A folder holding `tree/` (a copy of the test tree) and `work/`,
-/// removed when dropped.
-struct Case {
-    root: PathBuf,
-}
-
-impl Case {
-    fn new(name: &str) -> Case {
-        let root = std::env::temp_dir().join(format!("napin-cache-entries-{name}-{}", std::process::id()));
-        std::fs::remove_dir_all(&root).ok();
-        copy_dir(&cases().join("tree"), &root.join("tree"));
-        std::fs::create_dir_all(root.join("work")).unwrap();
-        Case { root }
-    }
-    /// The case folder a parent process made (child side; not removed).
-    fn at(root: &Path) -> std::mem::ManuallyDrop<Case> {
-        std::mem::ManuallyDrop::new(Case { root: root.to_path_buf() })
-    }
-    fn tree(&self) -> PathBuf {
-        self.root.join("tree")
-    }
-    fn work(&self) -> PathBuf {
-        self.root.join("work")
-    }
-    fn cache(&self) -> PathBuf {
-        self.work().join("cache")
-    }
-    fn job(&self, deck: &str) -> Job {
-        let text = std::fs::read_to_string(cases().join(deck)).unwrap();
-        Job {
-            name: deck.trim_end_matches(".sp").to_string(),
-            deck: text.replace("@TREE@", &self.tree().display().to_string()),
-            meas: vec!["tdr".to_string()],
-            init: String::new(),
-        }
-    }
-    fn runner(&self) -> Runner {
-        Runner::with_ngspice(&self.work(), 1, "ngspice").unwrap()
-    }
-    fn run(&self, deck: &str) -> RunResult {
-        self.runner().run_all(vec![self.job(deck)]).unwrap().remove(0)
-    }
-    fn files(&self) -> Vec<String> {
-        let mut v: Vec<String> = std::fs::read_dir(self.cache()).unwrap().map(|e| e.unwrap().file_name().to_string_lossy().into_owned()).collect();
-        v.sort();
-        v
-    }
-    fn edit(&self, rel: &str, from: &str, to: &str) {
-        let p = self.tree().join(rel);
-        let t = std::fs::read_to_string(&p).unwrap();
-        assert!(t.contains(from), "{}", p.display());
-        std::fs::write(&p, t.replace(from, to)).unwrap();
-    }
-    /// Run this test binary's `child` test with `scenario`; its output.
-    fn child(&self, scenario: &str) -> std::process::Output {
-        Command::new(std::env::current_exe().unwrap())
-            .args(["--exact", "child", "--nocapture", "--test-threads", "1"])
-            .env("NAPIN_CACHE_CHILD", scenario)
-            .env("NAPIN_CACHE_CASE", &self.root)
-            .output()
-            .unwrap()
-    }
-}
-
-impl Drop for Case {
-    fn drop(&mut self) {
-        std::fs::remove_dir_all(&self.root).ok();
-    }
+/// Run `deck` and read back the entry it left: the result, the entry's
+/// file and the entry.
+fn run_and_read(c: &Case, deck: &str) -> (napin::runner::RunResult, PathBuf, Entry) {
+    let r = c.run(deck);
+    let path = cache::entry_path(&c.cache(), &r.hash);
+    let e = Entry::read(&path).unwrap();
+    (r, path, e)
 }
 
 fn write_entry_file(path: &Path, e: &Entry) {
@@ -146,7 +72,7 @@ fn child() {
 #[test]
 fn writer_stopped_before_the_rename_leaves_no_entry() {
     let _g = lock();
-    let c = Case::new("abort");
+    let c = Case::new("cache-entries", "abort");
     let out = c.child("abort-before-rename");
     let err = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success(), "the child was to abort: {err}");
@@ -185,10 +111,8 @@ fn writer_stopped_before_the_rename_leaves_no_entry() {
 #[test]
 fn in_process_write_without_rename_is_not_read() {
     let _g = lock();
-    let c = Case::new("parts");
-    let first = c.run("rc.sp");
-    let path = cache::entry_path(&c.cache(), &first.hash);
-    let mut e = Entry::read(&path).unwrap();
+    let c = Case::new("cache-entries", "parts");
+    let (first, path, mut e) = run_and_read(&c, "rc.sp");
     std::fs::remove_file(&path).unwrap();
     e.body.meas.insert("tdr".into(), 1.0);
     e.body.log = "tdr = 1.0\n".into();
@@ -211,15 +135,11 @@ fn in_process_write_without_rename_is_not_read() {
 #[test]
 fn edited_entry_is_rejected_with_its_name_on_stderr_and_progress_lines() {
     let _g = lock();
-    let c = Case::new("progress");
+    let c = Case::new("cache-entries", "progress");
     c.run("rc_lib.sp");
     let rc = c.run("rc.sp");
     let path = cache::entry_path(&c.cache(), &rc.hash);
-    let text = std::fs::read_to_string(&path).unwrap();
-    let mut j: serde_json::Value = serde_json::from_str(&text).unwrap();
-    let v = j["body"]["meas"]["tdr"].as_f64().unwrap();
-    j["body"]["meas"]["tdr"] = serde_json::json!(v + 0.5e-9);
-    std::fs::write(&path, serde_json::to_string_pretty(&j).unwrap()).unwrap();
+    let v = hand_edit_tdr(&path, 0.5e-9);
     let out = c.child("progress");
     let err = String::from_utf8_lossy(&out.stderr);
     // shown with --nocapture
@@ -253,10 +173,8 @@ fn edited_entry_is_rejected_with_its_name_on_stderr_and_progress_lines() {
 #[test]
 fn resealed_edit_disagrees_with_the_log_and_is_rejected() {
     let _g = lock();
-    let c = Case::new("resealed");
-    let first = c.run("rc.sp");
-    let path = cache::entry_path(&c.cache(), &first.hash);
-    let mut e = Entry::read(&path).unwrap();
+    let c = Case::new("cache-entries", "resealed");
+    let (first, path, mut e) = run_and_read(&c, "rc.sp");
     *e.body.meas.get_mut("tdr").unwrap() += 0.5e-9;
     e.seal();
     write_entry_file(&path, &e);
@@ -278,10 +196,8 @@ fn resealed_edit_disagrees_with_the_log_and_is_rejected() {
 #[test]
 fn wrong_ngspice_version_in_an_entry_is_rejected() {
     let _g = lock();
-    let c = Case::new("version");
-    let first = c.run("rc.sp");
-    let path = cache::entry_path(&c.cache(), &first.hash);
-    let mut e = Entry::read(&path).unwrap();
+    let c = Case::new("cache-entries", "version");
+    let (first, path, mut e) = run_and_read(&c, "rc.sp");
     let runner = c.runner();
     assert_eq!(e.body.input.ngspice, runner.ngspice_version());
     e.body.input.ngspice = "ngspice-1".into();
@@ -298,7 +214,7 @@ fn wrong_ngspice_version_in_an_entry_is_rejected() {
 #[test]
 fn another_ngspice_version_does_not_reuse_results() {
     let _g = lock();
-    let c = Case::new("other-version");
+    let c = Case::new("cache-entries", "other-version");
     let script = c.root.join("ngspice-44");
     std::fs::write(
         &script,
@@ -321,7 +237,7 @@ fn another_ngspice_version_does_not_reuse_results() {
 #[test]
 fn ngspice_version_that_cannot_be_read_is_an_error() {
     let _g = lock();
-    let c = Case::new("no-version");
+    let c = Case::new("cache-entries", "no-version");
     assert!(Runner::with_ngspice(&c.work(), 1, "/nonexistent/ngspice").is_err());
     use std::os::unix::fs::PermissionsExt;
     for (name, body) in [("silent", "#!/bin/sh\nexit 0\n"), ("fails", "#!/bin/sh\necho '** ngspice-45 : x'\nexit 3\n")] {
@@ -337,7 +253,7 @@ fn ngspice_version_that_cannot_be_read_is_an_error() {
 #[test]
 fn verify_names_an_edited_entry_and_clear_empties_the_folder() {
     let _g = lock();
-    let c = Case::new("verify");
+    let c = Case::new("cache-entries", "verify");
     let rc = c.run("rc.sp");
     let lib = c.run("rc_lib.sp");
     let rep = cache::verify(&c.work()).unwrap();
@@ -347,11 +263,7 @@ fn verify_names_an_edited_entry_and_clear_empties_the_folder() {
     assert!(rep.to_string().ends_with("2 entries, 2 good, 0 bad"), "{rep}");
     // a hand edit of one value
     let path = cache::entry_path(&c.cache(), &rc.hash);
-    let text = std::fs::read_to_string(&path).unwrap();
-    let mut j: serde_json::Value = serde_json::from_str(&text).unwrap();
-    let v = j["body"]["meas"]["tdr"].as_f64().unwrap();
-    j["body"]["meas"]["tdr"] = serde_json::json!(v + 0.5e-9);
-    std::fs::write(&path, serde_json::to_string_pretty(&j).unwrap()).unwrap();
+    hand_edit_tdr(&path, 0.5e-9);
     let rep = cache::verify(&c.work()).unwrap();
     assert_eq!(rep.good, 1, "{rep}");
     assert_eq!(rep.bad.len(), 1, "{rep}");
@@ -384,14 +296,14 @@ fn verify_names_an_edited_entry_and_clear_empties_the_folder() {
     let rep = cache::verify(&c.work()).unwrap();
     assert_eq!((rep.good, rep.bad.len()), (0, 0));
     assert_eq!(cache::clear(&c.work()).unwrap(), 0);
-    // a work folder without a cache folder cannot be verified
+    // a work folder without a cache folder cannot be checked by verify
     assert!(cache::verify(&c.root.join("nowhere")).is_err());
 }
 
 #[test]
 fn unreadable_include_names_it_and_its_includer() {
     let _g = lock();
-    let c = Case::new("missing");
+    let c = Case::new("cache-entries", "missing");
     c.edit("a.spice", "\"b.spice\"", "\"gone.spice\"");
     let runner = Runner::with_ngspice(&c.work(), 1, "ngspice").unwrap();
     let e = runner.run_all(vec![c.job("rc.sp")]).unwrap_err().to_string();
@@ -407,7 +319,7 @@ fn unreadable_include_names_it_and_its_includer() {
 #[test]
 fn include_cycle_is_an_error() {
     let _g = lock();
-    let c = Case::new("cycle");
+    let c = Case::new("cache-entries", "cycle");
     std::fs::write(c.tree().join("b.spice"), "* level 2, back to level 1\n.include \"a.spice\"\n.param rval=1k\n").unwrap();
     let runner = Runner::with_ngspice(&c.work(), 1, "ngspice").unwrap();
     let e = runner.run_all(vec![c.job("rc.sp")]).unwrap_err().to_string();
@@ -417,7 +329,7 @@ fn include_cycle_is_an_error() {
 #[test]
 fn file_hashes_are_read_once_per_runner_until_a_file_changes() {
     let _g = lock();
-    let c = Case::new("memo");
+    let c = Case::new("cache-entries", "memo");
     let runner = Runner::with_ngspice(&c.work(), 1, "ngspice").unwrap();
     let job = c.job("rc.sp");
     let dir = runner.run_dir(0);

@@ -3,86 +3,8 @@
 //! These tests use only `Runner::new`, `run_all` and `RunResult`, and real
 //! ngspice runs of the small RC decks in tests/cases/cache/ (one ngspice at
 //! a time).
-use napin::runner::{Job, RunResult, Runner};
-use std::path::{Path, PathBuf};
-use std::sync::Mutex;
-
-/// One test at a time: each runs ngspice.
-static NGSPICE: Mutex<()> = Mutex::new(());
-
-fn cases() -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/cache")
-}
-
-fn copy_dir(from: &Path, to: &Path) {
-    std::fs::create_dir_all(to).unwrap();
-    for e in std::fs::read_dir(from).unwrap() {
-        let e = e.unwrap();
-        let p = e.path();
-        if p.is_dir() {
-            copy_dir(&p, &to.join(e.file_name()));
-        } else {
-            std::fs::copy(&p, to.join(e.file_name())).unwrap();
-        }
-    }
-}
-
-/// A fresh folder holding `tree/` (a copy of the test tree) and `work/`.
-struct Case {
-    root: PathBuf,
-}
-
-impl Case {
-    fn new(name: &str) -> Case {
-        let root = std::env::temp_dir().join(format!("napin-cache-reuse-{name}-{}", std::process::id()));
-        std::fs::remove_dir_all(&root).ok();
-        copy_dir(&cases().join("tree"), &root.join("tree"));
-        std::fs::create_dir_all(root.join("work")).unwrap();
-        Case { root }
-    }
-    fn tree(&self) -> PathBuf {
-        self.root.join("tree")
-    }
-    fn work(&self) -> PathBuf {
-        self.root.join("work")
-    }
-    fn job(&self, deck: &str) -> Job {
-        let text = std::fs::read_to_string(cases().join(deck)).unwrap();
-        Job {
-            name: deck.trim_end_matches(".sp").to_string(),
-            deck: text.replace("@TREE@", &self.tree().display().to_string()),
-            meas: vec!["tdr".to_string()],
-            init: String::new(),
-        }
-    }
-    fn run(&self, deck: &str) -> RunResult {
-        let runner = Runner::new(&self.work()).unwrap();
-        let mut r = runner.run_all(vec![self.job(deck)]).unwrap();
-        r.remove(0)
-    }
-    /// The one cache entry file (`<key>.json`).
-    fn entry(&self) -> PathBuf {
-        let mut v: Vec<PathBuf> = std::fs::read_dir(self.work().join("cache"))
-            .unwrap()
-            .map(|e| e.unwrap().path())
-            .filter(|p| p.file_name().unwrap().to_string_lossy().ends_with(".json"))
-            .collect();
-        assert_eq!(v.len(), 1, "{v:?}");
-        v.remove(0)
-    }
-    fn edit(&self, rel: &str, from: &str, to: &str) {
-        let p = self.tree().join(rel);
-        let t = std::fs::read_to_string(&p).unwrap();
-        assert!(t.contains(from), "{}", p.display());
-        std::fs::write(&p, t.replace(from, to)).unwrap();
-    }
-}
-
-impl Drop for Case {
-    fn drop(&mut self) {
-        std::fs::remove_dir_all(&self.root).ok();
-    }
-}
+mod cache_common;
+use cache_common::{lock, Case};
 
 /// Find the object `meas` anywhere in `v` and add `delta` to its `tdr`.
 fn bump_tdr(v: &mut serde_json::Value, delta: f64) -> bool {
@@ -107,8 +29,8 @@ fn close(a: f64, b: f64) -> bool {
 
 #[test]
 fn edited_value_is_rejected_and_rerun() {
-    let _g = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
-    let c = Case::new("edited");
+    let _g = lock();
+    let c = Case::new("cache-reuse", "edited");
     let first = c.run("rc.sp");
     assert!(!first.cached);
     let v = first.meas["tdr"];
@@ -130,8 +52,8 @@ fn edited_value_is_rejected_and_rerun() {
 
 #[test]
 fn truncated_entry_is_rejected_and_later_runs_work() {
-    let _g = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
-    let c = Case::new("truncated");
+    let _g = lock();
+    let c = Case::new("cache-reuse", "truncated");
     let v = c.run("rc.sp").meas["tdr"];
     let path = c.entry();
     let text = std::fs::read(&path).unwrap();
@@ -151,8 +73,8 @@ fn truncated_entry_is_rejected_and_later_runs_work() {
 
 #[test]
 fn file_two_include_levels_down_changes_the_key() {
-    let _g = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
-    let c = Case::new("two-levels");
+    let _g = lock();
+    let c = Case::new("cache-reuse", "two-levels");
     let first = c.run("rc.sp");
     let v = first.meas["tdr"];
     assert!(c.run("rc.sp").cached);
@@ -171,8 +93,8 @@ fn file_two_include_levels_down_changes_the_key() {
 
 #[test]
 fn file_in_a_library_section_changes_the_key() {
-    let _g = NGSPICE.lock().unwrap_or_else(|e| e.into_inner());
-    let c = Case::new("lib-section");
+    let _g = lock();
+    let c = Case::new("cache-reuse", "lib-section");
     // deck -(.lib models.lib rc_fast)-> fast.spice: C 1p
     let first = c.run("rc_lib.sp");
     let v = first.meas["tdr"];

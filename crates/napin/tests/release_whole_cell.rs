@@ -5,25 +5,19 @@
 //! fails on a released library whose pin has no capacitance.
 mod verify_common;
 use napin::checks::{sta::sta_read_released, Tools};
-use napin::liberty::{read_header, write_library, LibraryOut};
-use napin::model::{CellModel, Corner, PgPin, Table2};
+use napin::liberty::{write_library, LibraryOut};
+use napin::model::{CellModel, PgPin, Table2};
 use napin::verify::gate::{release_cell, RequiredCap, Verdict};
 use napin::verify::readback::read_back_opt;
 use std::path::{Path, PathBuf};
 use verify_common::pin;
 
 fn lib_out() -> LibraryOut {
-    let kit_small = napin::env::project().unwrap().join("tests/cases/verify/kit_small.lib");
-    let header = read_header(&kit_small).expect("kit_small header");
-    let corner = Corner { name: "tt_test".into(), model_section: "tt".into(), temperature_c: header.nom_temperature, supplies: header.voltage_map.clone(), kit_liberty: Default::default() };
-    LibraryOut { name: "napin_release".into(), header, corner, comment: "written by tests/release_whole_cell.rs".into() }
+    verify_common::kit_small_lib_out("napin_release", "written by tests/release_whole_cell.rs")
 }
 
 fn table(k: f64) -> Table2 {
-    let i1 = vec![0.01e-9, 0.5e-9, 1.5e-9];
-    let i2 = vec![1e-12, 5e-12, 20e-12];
-    let v = i1.iter().enumerate().map(|(i, _)| (0..3).map(|j| k * (1.0 + 0.3 * i as f64 + 0.07 * j as f64 + 0.011 * (i * j) as f64) * 1e-9).collect()).collect();
-    Table2::new(i1, i2, v).unwrap()
+    verify_common::table3(k)
 }
 
 fn model() -> CellModel {

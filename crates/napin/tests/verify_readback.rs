@@ -4,7 +4,7 @@
 //! error or a missing file is an error naming the file.
 mod verify_common;
 use napin::liberty::{read_header, write_library, LibraryOut};
-use napin::model::{CellModel, Corner, PgPin, Table2, TimingArc};
+use napin::model::{CellModel, PgPin, Table2, TimingArc};
 use napin::verify::readback::read_back;
 use std::path::{Path, PathBuf};
 use verify_common::pin;
@@ -15,23 +15,11 @@ fn kit_small() -> PathBuf {
 
 /// A library in kit_small.lib's header (1ns, 1pF).
 fn lib_out() -> LibraryOut {
-    let header = read_header(&kit_small()).expect("kit_small header");
-    let corner = Corner {
-        name: "tt_test".into(),
-        model_section: "tt".into(),
-        temperature_c: header.nom_temperature,
-        supplies: header.voltage_map.clone(),
-        kit_liberty: Default::default(),
-    };
-    LibraryOut { name: "napin_readback".into(), header, corner, comment: "written by tests/verify_readback.rs".into() }
+    verify_common::kit_small_lib_out("napin_readback", "written by tests/verify_readback.rs")
 }
 
-/// A 3x3 table, every value different.
 fn table(k: f64) -> Table2 {
-    let i1 = vec![0.01e-9, 0.5e-9, 1.5e-9];
-    let i2 = vec![1e-12, 5e-12, 20e-12];
-    let v = i1.iter().enumerate().map(|(i, _)| (0..3).map(|j| k * (1.0 + 0.3 * i as f64 + 0.07 * j as f64 + 0.011 * (i * j) as f64) * 1e-9).collect()).collect();
-    Table2::new(i1, i2, v).unwrap()
+    verify_common::table3(k)
 }
 
 /// Pins OUT, PAD, IN; arcs PAD<-OUT and IN<-PAD.

@@ -8,27 +8,10 @@
 mod tools_common;
 use napin::checks::icarus::{function_states, icarus_functions, icarus_run_model, icarus_states, icarus_verdict, StatesRun, TbState};
 use napin::checks::Tools;
-use napin::liberty::kit::{all_pins, find_cell, pg_pins};
-use napin::liberty::KitLib;
 use napin::model::CellModel;
 use napin::verilog::{write_pad_model, Level, SpecifyDelays};
 use tools_common::*;
 
-const KIT_GPIOV2_TT: &str = "libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib";
-
-/// The sample cell with the kit cell's interface (pins, buses, supply pins,
-/// with their functions) in place of the sample's: the sample's made-up arc
-/// on the kit's pins.
-fn kit_interface_cell() -> CellModel {
-    let lib = KitLib::open(&kit().root.join(KIT_GPIOV2_TT)).unwrap_or_else(|e| panic!("{e}"));
-    let cell = find_cell(&lib.root, "sky130_fd_io__top_gpiov2").unwrap();
-    let (pins, buses) = all_pins(cell).unwrap();
-    let mut m = sample_cell();
-    m.pins = pins;
-    m.buses = buses;
-    m.pg_pins = pg_pins(cell).unwrap();
-    m
-}
 
 /// Hold of each state: ten times the longer delay in whole ns, plus 10 ns.
 fn hold_ns(d: &SpecifyDelays) -> f64 {

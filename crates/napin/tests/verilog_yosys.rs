@@ -3,26 +3,10 @@
 //! passes, and no warning or error is printed. A missing `yosys` fails.
 mod tools_common;
 use napin::checks::{problem_lines, Tools};
-use napin::liberty::kit::{all_pins, find_cell, pg_pins};
-use napin::liberty::KitLib;
-use napin::model::CellModel;
 use napin::verilog::write_pad_model;
 use std::path::Path;
 use tools_common::*;
 
-const KIT_GPIOV2_TT: &str = "libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib";
-
-/// The sample cell with the kit cell's interface and functions.
-fn kit_interface_cell() -> CellModel {
-    let lib = KitLib::open(&kit().root.join(KIT_GPIOV2_TT)).unwrap_or_else(|e| panic!("{e}"));
-    let cell = find_cell(&lib.root, "sky130_fd_io__top_gpiov2").unwrap();
-    let (pins, buses) = all_pins(cell).unwrap();
-    let mut m = sample_cell();
-    m.pins = pins;
-    m.buses = buses;
-    m.pg_pins = pg_pins(cell).unwrap();
-    m
-}
 
 /// `read_slang` the model, elaborate it as the top, `proc`, `check
 /// -assert`, `stat`; Err with the problem lines on a failed run or any

@@ -155,13 +155,11 @@ fn testbench(cell: &CellModel, delays: &SpecifyDelays, period_ns: f64) -> Result
     Ok(t)
 }
 
-/// Read the delays from vvp's output: lines `napin-edge <sig> <value>
-/// <ns>`, then `napin-end` and vvp's `$finish called` line. From one period
-/// on, the events must be exactly: input 1, output 1, input 0, output 0.
-/// Anything else (a missing or extra edge, an x or z, an unknown line) is
-/// an error.
-pub fn parse_vvp(text: &str, log: &Path, input: &str, output: &str, period_ns: f64) -> Result<(f64, f64)> {
-    let mut events = Vec::new();
+/// The lines vvp printed before `napin-end`, each with its line number,
+/// as printed and split at blanks. After `napin-end` only vvp's `$finish called` line
+/// and blank lines may follow; a missing `napin-end` is an error.
+fn vvp_lines<'a>(text: &'a str, log: &Path) -> Result<Vec<(usize, &'a str, Vec<&'a str>)>> {
+    let mut out = Vec::new();
     let mut ended = false;
     for (k, line) in text.lines().enumerate() {
         let n = k + 1;
@@ -175,25 +173,42 @@ pub fn parse_vvp(text: &str, log: &Path, input: &str, output: &str, period_ns: f
             ended = true;
             continue;
         }
-        let tok: Vec<&str> = line.split_whitespace().collect();
+        out.push((n, line, line.split_whitespace().collect()));
+    }
+    if !ended {
+        return Err(err(format!("no napin-end line in vvp's output (log {})", log.display())));
+    }
+    Ok(out)
+}
+
+/// A time printed by the testbench: ns with exactly 6 decimals.
+fn vvp_time(t: &str, log: &Path, n: usize) -> Result<f64> {
+    if t.split_once('.').map(|(_, f)| f.len()) != Some(6) {
+        return Err(Error::parse(log, n, format!("time `{t}` is not printed with 6 decimals")));
+    }
+    let v: f64 = t.parse().map_err(|_| Error::parse(log, n, format!("time `{t}`")))?;
+    if !v.is_finite() {
+        return Err(Error::parse(log, n, format!("time `{t}`")));
+    }
+    Ok(v)
+}
+
+/// Read the delays from vvp's output: lines `napin-edge <sig> <value>
+/// <ns>`, then `napin-end` and vvp's `$finish called` line. From one period
+/// on, the events must be exactly: input 1, output 1, input 0, output 0.
+/// Anything else (a missing or extra edge, an x or z, an unknown line) is
+/// an error.
+pub fn parse_vvp(text: &str, log: &Path, input: &str, output: &str, period_ns: f64) -> Result<(f64, f64)> {
+    let mut events = Vec::new();
+    for (n, line, tok) in vvp_lines(text, log)? {
         if tok.len() != 4 || tok[0] != "napin-edge" {
             return Err(Error::parse(log, n, format!("unexpected line `{line}`")));
         }
         if tok[1] != input && tok[1] != output {
             return Err(Error::parse(log, n, format!("edge of unknown signal `{}`", tok[1])));
         }
-        let frac = tok[3].split_once('.').map(|(_, f)| f.len());
-        if frac != Some(6) {
-            return Err(Error::parse(log, n, format!("time `{}` is not printed with 6 decimals", tok[3])));
-        }
-        let t: f64 = tok[3].parse().map_err(|_| Error::parse(log, n, format!("time `{}`", tok[3])))?;
-        if !t.is_finite() {
-            return Err(Error::parse(log, n, format!("time `{}`", tok[3])));
-        }
+        let t = vvp_time(tok[3], log, n)?;
         events.push((n, tok[1].to_string(), tok[2].to_string(), t));
-    }
-    if !ended {
-        return Err(err(format!("no napin-end line in vvp's output (log {})", log.display())));
     }
     let late: Vec<&(usize, String, String, f64)> = events.iter().filter(|e| e.3 >= period_ns - 1e-9).collect();
     let want = [(input, "1"), (output, "1"), (input, "0"), (output, "0")];
@@ -423,7 +438,6 @@ type StatesLog = (Vec<(String, Level, f64)>, Vec<BTreeMap<String, Level>>);
 pub fn parse_states(text: &str, log: &Path, watched: &[String], n_states: usize) -> Result<StatesLog> {
     let mut edges = Vec::new();
     let mut levels: Vec<BTreeMap<String, Level>> = Vec::new();
-    let mut ended = false;
     let lvl = |s: &str, n: usize| -> Result<Level> {
         let mut c = s.chars();
         match (c.next().and_then(Level::from_char), c.next()) {
@@ -431,31 +445,13 @@ pub fn parse_states(text: &str, log: &Path, watched: &[String], n_states: usize)
             _ => Err(Error::parse(log, n, format!("`{s}` is not a level 0, 1, x or z"))),
         }
     };
-    for (k, line) in text.lines().enumerate() {
-        let n = k + 1;
-        if ended {
-            if line.contains("$finish called at") || line.trim().is_empty() {
-                continue;
-            }
-            return Err(Error::parse(log, n, format!("text after napin-end: `{line}`")));
-        }
-        if line == "napin-end" {
-            ended = true;
-            continue;
-        }
-        let tok: Vec<&str> = line.split_whitespace().collect();
+    for (n, line, tok) in vvp_lines(text, log)? {
         match tok.as_slice() {
             ["napin-edge", pin, v, t] => {
                 if !watched.iter().any(|w| w == pin) {
                     return Err(Error::parse(log, n, format!("edge of unknown pin `{pin}`")));
                 }
-                if t.split_once('.').map(|(_, f)| f.len()) != Some(6) {
-                    return Err(Error::parse(log, n, format!("time `{t}` is not printed with 6 decimals")));
-                }
-                let time: f64 = t.parse().map_err(|_| Error::parse(log, n, format!("time `{t}`")))?;
-                if !time.is_finite() {
-                    return Err(Error::parse(log, n, format!("time `{t}`")));
-                }
+                let time = vvp_time(t, log, n)?;
                 edges.push((pin.to_string(), lvl(v, n)?, time));
             }
             ["napin-level", idx, pin, v] => {
@@ -475,9 +471,6 @@ pub fn parse_states(text: &str, log: &Path, watched: &[String], n_states: usize)
             }
             _ => return Err(Error::parse(log, n, format!("unexpected line `{line}`"))),
         }
-    }
-    if !ended {
-        return Err(err(format!("no napin-end line in vvp's output (log {})", log.display())));
     }
     if levels.len() != n_states || levels.iter().any(|m| m.len() != watched.len()) {
         return Err(err(format!(

@@ -15,7 +15,9 @@ use std::collections::BTreeMap;
 
 /// Settling time before the first ramp, and the hold between the two
 /// ramps (the pad settles at the high level before the falling ramp).
-/// Measured on the extracted netlist's OUT (1 ns ramp, 1 pF on PAD), the
+/// Measured on the extracted netlist's OUT (1 ns ramp, 1 pF on PAD) by
+/// one-off ngspice runs of this deck with the hold edited by hand, at
+/// commit 298aea2 (no command reproduces them; on the unmet list): the
 /// falling value with a 5 ns hold is 0.26 % below that with 20 ns (the
 /// spine's hold), with 10 ns 0.02 % below; PAD's is the same to 0.001 %
 /// with 5 and 10 ns. 5 ns is chosen for the cost of two netlist classes

@@ -196,12 +196,7 @@ pub fn release_cell(candidate: &CellModel, verdicts: &[Verdict], required: &[Req
             missing.push(format!("{} (no such pin in the model)", r.pin));
             continue;
         };
-        let lacking: Vec<&str> = r
-            .attrs
-            .iter()
-            .filter(|a| p.caps().iter().any(|(n, v)| n == a && v.is_none()) || !p.caps().iter().any(|(n, _)| n == a))
-            .map(String::as_str)
-            .collect();
+        let lacking: Vec<&str> = r.attrs.iter().filter(|a| !p.caps().iter().any(|(n, v)| n == a && v.is_some())).map(String::as_str).collect();
         if lacking.is_empty() {
             continue;
         }

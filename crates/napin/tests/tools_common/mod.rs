@@ -40,7 +40,23 @@ pub fn empty_path_dir(name: &str) -> PathBuf {
 }
 
 pub fn kit() -> Kit {
-    Kit::from_env().expect("PDK_ROOT and PDK must name the kit on this machine")
+    Kit::from_env().expect("PDK_ROOT (and PDK, default sky130A) must name the kit on this machine")
+}
+
+/// The sample cell with the kit cell's interface (pins, buses, supply pins,
+/// with their functions) from the kit's gpiov2 tt Liberty in place of the
+/// sample's: the sample's made-up arc on the kit's pins.
+pub fn kit_interface_cell() -> CellModel {
+    use napin::liberty::kit::{all_pins, find_cell, pg_pins};
+    let path = kit().root.join("libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib");
+    let lib = napin::liberty::KitLib::open(&path).unwrap_or_else(|e| panic!("{e}"));
+    let cell = find_cell(&lib.root, "sky130_fd_io__top_gpiov2").unwrap();
+    let (pins, buses) = all_pins(cell).unwrap();
+    let mut m = sample_cell();
+    m.pins = pins;
+    m.buses = buses;
+    m.pg_pins = pg_pins(cell).unwrap();
+    m
 }
 
 /// Static pins the test ring ties besides the arc's condition.

@@ -1,6 +1,7 @@
 //! Shared by the verify_* tests: a made-up pad cell with one PAD<-OUT arc.
 #![allow(dead_code)]
-use napin::model::{CellModel, PinDecl, Table2, TimingArc};
+use napin::liberty::{read_header, LibraryOut};
+use napin::model::{CellModel, Corner, PinDecl, Table2, TimingArc};
 
 pub fn pin(name: &str, c: Option<f64>, r: f64, fl: f64) -> PinDecl {
     PinDecl {
@@ -44,4 +45,27 @@ pub fn cell(pins: Vec<PinDecl>, when: &str, tables: [Table2; 4]) -> CellModel {
             fall_transition: Some(ft),
         }],
     }
+}
+
+/// A library named `name` in the header of tests/cases/verify/kit_small.lib
+/// (1ns, 1pF), for tests that write a library and read it back.
+pub fn kit_small_lib_out(name: &str, comment: &str) -> LibraryOut {
+    let kit_small = napin::env::project().unwrap().join("tests/cases/verify/kit_small.lib");
+    let header = read_header(&kit_small).expect("kit_small header");
+    let corner = Corner {
+        name: "tt_test".into(),
+        model_section: "tt".into(),
+        temperature_c: header.nom_temperature,
+        supplies: header.voltage_map.clone(),
+        kit_liberty: Default::default(),
+    };
+    LibraryOut { name: name.into(), header, corner, comment: comment.into() }
+}
+
+/// A 3x3 table scaled by `k`, every value different.
+pub fn table3(k: f64) -> Table2 {
+    let i1 = vec![0.01e-9, 0.5e-9, 1.5e-9];
+    let i2 = vec![1e-12, 5e-12, 20e-12];
+    let v = i1.iter().enumerate().map(|(i, _)| (0..3).map(|j| k * (1.0 + 0.3 * i as f64 + 0.07 * j as f64 + 0.011 * (i * j) as f64) * 1e-9).collect()).collect();
+    Table2::new(i1, i2, v).unwrap()
 }

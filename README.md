@@ -190,7 +190,8 @@ count), `set rndseed=1`. A one-section copy of the combined model library
 is made there at run time. Results are cached (`src/cache.rs`): an entry's
 key covers the ngspice version, the `.spiceinit`, the deck and every file it
 reads, followed down every `.include` and `.lib` section (about 120 files
-for a deck on the tt models, hashed once per command, 34-57 ms); the entry
+for a deck on the tt models, hashed once per command, 34-57 ms, from
+`cargo test --release --test cache_kit -- --nocapture` at commit 23652b6); the entry
 holds its inputs, its measurements, the ngspice log and its own checksum,
 and is written to a temporary name and renamed. On reading, a checksum that
 disagrees, inputs that changed, a log that gives other values, or a
@@ -234,6 +235,12 @@ truncated file make napin print `napin: cache entry <file> rejected:
 
 ## Cost and the choices behind it
 
+The figures of this section come from one-off ngspice runs of napin's
+decks with the setting in question edited by hand, made while these
+settings were chosen (commits 298aea2 and 94322d8); no command in the
+repository reproduces them and CI does not check them (a row on the unmet
+list says so).
+
 Each deck simulates the whole pad (no cut at a net: not built). napin's
 arc decks take a largest step of the window over 100, the reference decks
 over 200 (twice as fine). On the plain netlist at (1.5 ns, 0.01 pF),
@@ -259,7 +266,7 @@ measurements equal to 0.02 %).
 From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone,
 held to 2 cores, both classes afresh, the extraction included: at commit
 `2a76262` green in 40 min 59 s (276 tests and checks passed, 0 failed); at
-commit `58621c6` (the command line, corners, verified cache, staged outputs
+commit `58621c6` (the command line, corners, the checked cache, staged outputs
 and whole-cell release) green in 44 min 53 s (330 passed, 0 failed), with
 every verdict's value identical to the earlier run's. The files of the
 `58621c6` run are in `samples/`.
