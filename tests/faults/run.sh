@@ -24,8 +24,12 @@ v=m[0]
 print("pass" if v["pass"] else "fail", v["value"], v["limit"], "|", v["detail"])
 PY
 }
-while IFS='|' read -r patch class check entry; do
+while IFS='|' read -r patch class check entry pins; do
+  case "$patch" in ''|\#*) continue;; esac
   patch=$(echo "$patch" | xargs); class=$(echo "$class" | xargs); check=$(echo "$check" | xargs); entry=$(echo "$entry" | xargs)
+  # the optional fifth column: the only pins whose capacitance the faulty
+  # run measures (`napin run --pin`), for a patch that changes every deck
+  pin_args=(); for p in $(echo "${pins:-}" | tr ',' ' '); do pin_args+=(--pin "$p"); done
   case "$patch" in ''|\#*) continue;; esac
   name=${patch%.patch}
   copy="$FAULT_ROOT/$name"
@@ -52,7 +56,7 @@ while IFS='|' read -r patch class check entry; do
     cp "$CARGO_TARGET_DIR/debug/napin" "$copy/napin-fault"
     touch "$copy/.napin-fault-built"
   fi
-  (cd "$copy" && ./napin-fault run --pad "$PAD" --corner "$CORNER" --class "$class" > "$FAULT_ROOT/$name.$class.run.log" 2>&1)
+  (cd "$copy" && ./napin-fault run --pad "$PAD" --corner "$CORNER" --class "$class" "${pin_args[@]}" > "$FAULT_ROOT/$name.$class.run.log" 2>&1)
   rc=$?
   # a run that ends in an error keeps its outputs under build/.failed/
   if [ "$rc" = 0 ]; then got="$copy/build/$PAD/$CORNER/$class/verdicts.json"; else got="$copy/build/.failed/$PAD/$CORNER/$class/verdicts.json"; fi

@@ -90,6 +90,12 @@ pub struct RunArgs {
     /// build/work in the project folder]
     #[arg(long = "work", value_name = "DIR")]
     pub work: Option<PathBuf>,
+    /// Measure only this pin's capacitance (repeatable; one of the pad
+    /// configuration's capacitance.pins); the arc's pins are always
+    /// measured. A run that leaves out a pin the kit gives a capacitance
+    /// releases no cell. [default: every configured pin]
+    #[arg(long = "pin", value_name = "PIN")]
+    pub pins: Vec<String>,
 }
 
 #[derive(Args, Debug, Clone)]
@@ -328,13 +334,17 @@ fn run(a: &RunArgs) -> Result<i32> {
         for &class in &plan.classes {
             let (pad, corner) = (cfg.pad.as_str(), rec.corner.name.as_str());
             let stage = outputs.staging_dir(pad, corner, class);
-            let r = run_class(cfg.clone(), rec, class, &runner, &work, &stage).and_then(|s| {
+            let r = run_class(cfg.clone(), rec, class, &runner, &work, &stage, &a.pins).and_then(|s| {
                 commit_outputs(&outputs, pad, corner, class, &stage)?;
                 Ok(s)
             });
             match r {
                 Ok(s) => {
                     eprintln!("napin: {pad} {corner} {class}: done; outputs in {} and {}", outputs.build_dir(pad, corner, class).display(), outputs.released_lib(pad, corner, class).display());
+                    match crate::datasheet::write(&outputs.out, &|c| outputs.build_dir(pad, corner, c), pad, corner, &commit()) {
+                        Ok(p) => eprintln!("napin: datasheet {}", p.display()),
+                        Err(e) => failed.push(format!("{pad} {corner}: datasheet: {e}")),
+                    }
                     summary.push(format!(
                         "{pad} {corner} {class}: {} entries measured, {} released, {} left out{}",
                         s.measured,
@@ -421,7 +431,7 @@ fn keep_failed(o: &Outputs, pad: &str, corner: &str, class: NetlistClass, stage:
     }
 }
 
-fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, bdir: &Path) -> Result<ClassSummary> {
+fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, bdir: &Path, pins: &[String]) -> Result<ClassSummary> {
     let pad = cfg.pad.clone();
     let corner = rec.corner.name.clone();
     if bdir.exists() {
@@ -437,7 +447,9 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         work.display(),
         bdir.display()
     );
-    let s = Setup::new(cfg, rec, class, work)?;
+    let mut s = Setup::new(cfg, rec, class, work)?;
+    s.select_pins(pins)?;
+    let s = s;
     for a in &s.flat.substitutions {
         eprintln!("napin: kit finding: substitution {}", flow::describe_substitution(a));
     }
@@ -468,18 +480,25 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         ),
     };
 
-    // phase 1: pin capacitance, checked against the independent reference
-    // before any arc is run (napin's decks and the reference decks in one
-    // batch, so that no core waits for another phase)
-    let jobs_a = flow::cap_jobs(&s)?;
-    let n_a = jobs_a.len();
-    let mut batch = jobs_a;
-    batch.extend(verify::independent::cap_ref_jobs(&s)?);
-    eprintln!("napin: {pad} {class}: phase 1, {} capacitance runs and {} reference runs", n_a, batch.len() - n_a);
+    // phase 1: every measured pin's capacitance with its first stage
+    // switching, the reference decks (the longer runs) first in the queue,
+    // napin's and the reference's in one batch so that no core waits for
+    // another phase; checked before any arc is run
+    let ref_jobs = verify::independent::cap_ref_jobs(&s)?;
+    let n_r1 = ref_jobs.len();
+    let mut batch = ref_jobs;
+    batch.extend(flow::cap_jobs(&s)?);
+    let n_pins = crate::measure::capacitance::cases(&s)?.len();
+    eprintln!("napin: {pad} {class}: phase 1, {n_pins} pins' capacitance in {} decks and {n_r1} reference decks", batch.len() - n_r1);
     let runs = runner.run_all(batch)?;
-    let mut ch = flow::caps_from_runs(&s, &runs[..n_a])?;
+    let mut cap_refs = verify::independent::cap_refs_from_runs(&s, &runs[..n_r1])?;
+    let mut ch = flow::caps_from_runs(&s, &runs[n_r1..])?;
     write_json(&bdir.join("results.json"), &ch)?;
-    let cap_refs = verify::independent::cap_refs_from_runs(&s, &runs[n_a..])?;
+    for line in &ch.first_stage {
+        for l in line.lines() {
+            eprintln!("napin: first stage {l}");
+        }
+    }
     let caps_cell = flow::cell_model(&s, &ch)?;
     let caps_path = bdir.join("candidate_caps.lib");
     crate::error::write(&caps_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_caps"), "capacitance-only candidate"), std::slice::from_ref(&caps_cell))?)?;
@@ -495,27 +514,44 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     if cap_verdicts.iter().any(|v| !v.pass) {
         fail_early(&cap_verdicts, &ch, &(cap_refs.clone(), vec![]))?;
     }
+    eprintln!("napin: {pad} {class}: phase 1 capacitances pass the independent check ({} entries)", cap_verdicts.len());
 
-    // phase 2: the arc references (the longest runs, first in the queue),
-    // the ramp sweep and the arc grid in one batch, then both checks on
-    // the whole written candidate
+    // phase 2: the reference Miller decks and the arc references (the
+    // longest runs, first in the queue), napin's held decks (each first
+    // stage held at the levels napin's switching decks measured; the
+    // reference's at the levels its own measured), the ramp sweep and the
+    // arc grid in one batch, then both checks on the whole written
+    // candidate
+    let miller_jobs = verify::independent::miller_ref_jobs(&s, &cap_refs)?;
     let refs_jobs = verify::independent::arc_ref_jobs(&s, ch.pad_cap_f)?;
+    let held_jobs = flow::held_jobs(&s, &ch)?;
     let sweep_jobs = flow::sweep_jobs(&s)?;
     let arc_jobs = flow::arc_jobs(&s, ch.pad_cap_f)?;
-    let (n_r, n_s, n_g) = (refs_jobs.len(), sweep_jobs.len(), arc_jobs.len());
+    let (n_m, n_r, n_h, n_s, n_g) = (miller_jobs.len(), refs_jobs.len(), held_jobs.len(), sweep_jobs.len(), arc_jobs.len());
     eprintln!(
-        "napin: {pad} {class}: phase 2, {n_r} arc reference runs, {n_s} runs of the PAD capacitance ramp sweep, {n_g} arc runs ({} input transitions x {} loads)",
+        "napin: {pad} {class}: phase 2, {n_m} reference Miller decks, {n_r} arc reference runs, {n_h} held decks, {n_s} runs of the PAD capacitance ramp sweep, {n_g} arc runs ({} input transitions x {} loads)",
         s.cfg.grid.input_transition_s.len(),
         s.cfg.grid.load_f.len()
     );
-    let mut batch = refs_jobs;
+    let mut batch = miller_jobs;
+    batch.extend(refs_jobs);
+    batch.extend(held_jobs);
     batch.extend(sweep_jobs);
     batch.extend(arc_jobs);
     let runs = runner.run_all(batch)?;
-    let arc_refs = verify::independent::arc_refs_from_runs(&s, &runs[..n_r])?;
-    flow::sweep_from_runs(&s, &mut ch, &runs[n_r..n_r + n_s])?;
-    flow::arc_from_runs(&s, &mut ch, &runs[n_r + n_s..])?;
+    let mut k = 0;
+    let mut next = |n: usize| {
+        let r = &runs[k..k + n];
+        k += n;
+        r
+    };
+    verify::independent::miller_refs_from_runs(&s, &mut cap_refs, next(n_m))?;
+    let arc_refs = verify::independent::arc_refs_from_runs(&s, next(n_r))?;
+    flow::held_from_runs(&s, &mut ch, next(n_h))?;
+    flow::sweep_from_runs(&s, &mut ch, next(n_s))?;
+    flow::arc_from_runs(&s, &mut ch, next(n_g))?;
     write_json(&bdir.join("results.json"), &ch)?;
+    print_miller(&ch);
     let candidate = flow::cell_model(&s, &ch)?;
     let cand_path = bdir.join("candidate.lib");
     crate::error::write(&cand_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_candidate"), "candidate"), std::slice::from_ref(&candidate))?)?;
@@ -523,6 +559,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let refs = (cap_refs, arc_refs);
     write_json(&bdir.join("references.json"), &refs)?;
     let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, &refs.1, &s.cfg.independent.used_for_grid)?;
+    verdicts.extend(verify::independent::judge_miller(&ch.caps, &refs.0)?);
     if verdicts.iter().any(|v| !v.pass) {
         fail_early(&verdicts, &ch, &refs)?;
     }
@@ -558,6 +595,21 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         released: rel_back.as_ref().map(|c| gate::measured_entries(c).len()).unwrap_or(0),
         cell_released: rel_back.is_some(),
     })
+}
+
+/// Each pin's Miller share, and the largest, as measured (the planted
+/// Miller fault acts on the pin with the largest share).
+fn print_miller(ch: &flow::Characterisation) {
+    let mut shares = Vec::new();
+    for c in &ch.caps {
+        if let Some((r, f)) = c.miller_share() {
+            eprintln!("napin: Miller share {}: rise {:.1} %, fall {:.1} % (switching {:.3}/{:.3} fF, held {:.3}/{:.3} fF)", c.pin, r * 100.0, f * 100.0, c.rise_f * 1e15, c.fall_f * 1e15, c.held_rise_f.unwrap_or(f64::NAN) * 1e15, c.held_fall_f.unwrap_or(f64::NAN) * 1e15);
+            shares.push((c.pin.clone(), r.max(f)));
+        }
+    }
+    if let Ok((pin, v)) = crate::measure::capacitance::largest_miller_share(&shares) {
+        eprintln!("napin: largest Miller share: {pin}, {:.1} % (the larger of its two edges)", v * 100.0);
+    }
 }
 
 fn print_verdicts(verdicts: &[gate::Verdict]) {

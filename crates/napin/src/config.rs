@@ -50,9 +50,36 @@ pub struct CapConfig {
     pub ramp_s: f64,
     /// PAD's capacitance is also measured at these ramps, for the report
     pub ramp_sweep_s: Vec<f64>,
+    /// how many pins one deck measures, one after another
+    pub pins_per_deck: usize,
+    /// named bias states: the other pins' levels and the loads
+    pub states: BTreeMap<String, CapState>,
+    /// every pin whose capacitance is measured, with its bias state
+    pub pins: BTreeMap<String, CapPin>,
+}
+
+/// A bias state of the pad while a pin's capacitance is measured: levels
+/// that override the arc's `when` and the static pins, and capacitors on
+/// other pins.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CapState {
     #[serde(default)]
-    pub pad_overrides: BTreeMap<String, u8>,
-    pub out_pad_load_f: f64,
+    pub levels: BTreeMap<String, u8>,
+    #[serde(default)]
+    pub loads_f: BTreeMap<String, f64>,
+    pub reason: String,
+}
+
+/// A measured pin: the bias state it is measured in, and why that one.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct CapPin {
+    pub state: String,
+    pub reason: String,
+    /// measured in a deck of its own, not after or before other pins
+    #[serde(default)]
+    pub alone: bool,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -159,8 +186,41 @@ impl PadConfig {
                 return Err(self.err(format!("{name} must be positive and strictly increasing")));
             }
         }
-        if !(self.capacitance.ramp_s > 0.0) {
-            return Err(self.err("capacitance.ramp_s must be positive"));
+        let c = &self.capacitance;
+        if !(c.ramp_s > 0.0) || c.ramp_sweep_s.iter().any(|r| !(*r > 0.0)) {
+            return Err(self.err("capacitance.ramp_s and every capacitance.ramp_sweep_s must be positive"));
+        }
+        if c.pins_per_deck == 0 {
+            return Err(self.err("capacitance.pins_per_deck must be at least 1"));
+        }
+        if c.pins.is_empty() {
+            return Err(self.err("capacitance.pins names no pin"));
+        }
+        for (name, st) in &c.states {
+            if st.reason.trim().is_empty() {
+                return Err(self.err(format!("capacitance.states.{name} has no reason")));
+            }
+            if let Some((p, _)) = st.levels.iter().find(|(_, v)| **v > 1) {
+                return Err(self.err(format!("capacitance.states.{name}.levels.{p} must be 0 or 1")));
+            }
+            if let Some((p, _)) = st.loads_f.iter().find(|(_, v)| !(**v > 0.0)) {
+                return Err(self.err(format!("capacitance.states.{name}.loads_f.{p} must be positive")));
+            }
+        }
+        for (pin, cp) in &c.pins {
+            if !c.states.contains_key(&cp.state) {
+                return Err(self.err(format!(
+                    "capacitance.pins.{pin}: state `{}` is not one of capacitance.states ({})",
+                    cp.state,
+                    c.states.keys().cloned().collect::<Vec<_>>().join(", ")
+                )));
+            }
+            if cp.reason.trim().is_empty() {
+                return Err(self.err(format!("capacitance.pins.{pin} has no reason")));
+            }
+        }
+        if !c.pins.contains_key(&self.arc.pin) || !c.pins.contains_key(&self.arc.related_pin) {
+            return Err(self.err(format!("capacitance.pins must hold the arc's pins {} and {}", self.arc.pin, self.arc.related_pin)));
         }
         let (s, l) = (&self.grid.input_transition_s, &self.grid.load_f);
         if self.independent.points.len() < 6 {

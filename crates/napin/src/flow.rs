@@ -33,6 +33,9 @@ pub struct Characterisation {
     pub arc: Option<TimingArc>,
     pub substitutions: Vec<String>,
     pub first_stage: Vec<String>,
+    /// each measured pin's first stage in one line, for the datasheet
+    #[serde(default)]
+    pub first_stage_brief: Vec<(String, String)>,
     pub extraction: Option<crate::extract::Extraction>,
     pub fixups: Option<crate::netlist::fixup::Fixups>,
     pub device_counts: Vec<(String, usize)>,
@@ -62,16 +65,33 @@ pub fn lef_area(pad: &str) -> Result<f64> {
     Err(Error::Kit(format!("{}: no SIZE for MACRO {pad}", lef.display())))
 }
 
-/// Phase 1 decks: pin capacitance on the flat netlist, every case at the
-/// main ramp.
+/// Phase 1a decks: every measured pin's capacitance on the flat netlist,
+/// with the first stages switching, several pins per deck.
 pub fn cap_jobs(s: &Setup) -> Result<Vec<Job>> {
-    capacitance::jobs(s, &capacitance::cases(s), &s.flat_netlist)
+    let groups = capacitance::group(s, &capacitance::cases(s)?);
+    groups.iter().map(|g| capacitance::job(s, g, None).map(|(j, _)| j)).collect()
 }
 
-/// Phase 1 results, from the runs of [`cap_jobs`]. The arc and ramp sweep
-/// fields stay empty until [`arc_from_runs`] and [`sweep_from_runs`].
+/// The switching values (and the held nets' levels) of every case, from
+/// the runs of decks made as [`cap_jobs`] makes them from `cases`.
+pub fn caps_of_runs(s: &Setup, cases: &[capacitance::CapCase], runs: &[RunResult]) -> Result<Vec<PinCap>> {
+    let groups = capacitance::group(s, cases);
+    if runs.len() != groups.len() {
+        return Err(Error::Check { check: "capacitance".into(), msg: format!("{} runs for {} decks", runs.len(), groups.len()) });
+    }
+    let mut caps = Vec::new();
+    for (g, r) in groups.iter().zip(runs) {
+        let spec = capacitance::spec(s, g, capacitance::PIECES_PER_RAMP)?;
+        caps.extend(capacitance::from_run(&spec, g, r)?);
+    }
+    Ok(caps)
+}
+
+/// Phase 1a results, from the runs of [`cap_jobs`]. The held values, the
+/// arc and the ramp sweep stay empty until [`held_from_runs`],
+/// [`arc_from_runs`] and [`sweep_from_runs`].
 pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation> {
-    let caps = capacitance::from_runs(s, &capacitance::cases(s), runs)?;
+    let caps = caps_of_runs(s, &capacitance::cases(s)?, runs)?;
     let pad_cap_f = caps
         .iter()
         .find(|c| c.pin == s.cfg.arc.pin)
@@ -79,9 +99,11 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
         .ok_or_else(|| Error::Check { check: "characterise".into(), msg: "no PAD capacitance".into() })?;
     let substitutions = s.flat.substitutions.iter().map(describe_substitution).collect();
     let mut first_stage = Vec::new();
-    for pin in [&s.cfg.arc.pin, &s.cfg.arc.related_pin] {
-        let fs = crate::netlist::stage::first_stage(&s.flat, pin)?;
+    let mut first_stage_brief = Vec::new();
+    for c in &caps {
+        let fs = crate::netlist::stage::first_stage(&s.flat, &c.pin)?;
         first_stage.push(summarise_first_stage(&s.flat, &fs));
+        first_stage_brief.push((c.pin.clone(), brief_first_stage(&s.flat, &fs)));
     }
     let mut device_counts: std::collections::BTreeMap<String, usize> = std::collections::BTreeMap::new();
     for d in &s.flat.devices {
@@ -104,6 +126,7 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
         arc: None,
         substitutions,
         first_stage,
+        first_stage_brief,
         extraction: s.extraction.clone(),
         fixups: s.fixups.clone(),
         device_counts: device_counts.into_iter().collect(),
@@ -112,16 +135,74 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
     })
 }
 
+/// Largest difference (V) allowed between a held net's level in the held
+/// deck and the level it is held at: the switch's 1 ohm against a first
+/// stage's drive current.
+pub const HELD_LEVEL_TOL_V: f64 = 5e-3;
+
+/// Phase 1b decks: the decks of [`cap_jobs`] again, with each pin's first
+/// stage held at the levels `ch` measured.
+pub fn held_jobs(s: &Setup, ch: &Characterisation) -> Result<Vec<Job>> {
+    let groups = capacitance::group(s, &capacitance::cases(s)?);
+    let mut jobs = Vec::new();
+    for g in &groups {
+        let spec = capacitance::spec(s, g, capacitance::PIECES_PER_RAMP)?;
+        let caps = group_caps(g, &ch.caps)?;
+        let levels = capacitance::levels_for(&spec, &caps)?;
+        jobs.push(capacitance::job(s, g, Some(&levels))?.0);
+    }
+    Ok(jobs)
+}
+
+/// The measured caps of a group's pins, in its order.
+fn group_caps<'a>(g: &[capacitance::CapCase], caps: &'a [PinCap]) -> Result<Vec<&'a PinCap>> {
+    g.iter()
+        .map(|c| caps.iter().find(|p| p.pin == c.pin).ok_or_else(|| Error::Check { check: "held deck".into(), msg: format!("no switching result for {}", c.pin) }))
+        .collect()
+}
+
+/// The held values from the runs of [`held_jobs`]; each held net must sit
+/// at its level within [`HELD_LEVEL_TOL_V`] before each edge.
+pub fn held_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) -> Result<()> {
+    let groups = capacitance::group(s, &capacitance::cases(s)?);
+    if runs.len() != groups.len() {
+        return Err(Error::Check { check: "held deck".into(), msg: format!("{} runs for {} decks", runs.len(), groups.len()) });
+    }
+    ch.runs += runs.len();
+    ch.runs_cached += runs.iter().filter(|r| r.cached).count();
+    for (g, r) in groups.iter().zip(runs) {
+        let spec = capacitance::spec(s, g, capacitance::PIECES_PER_RAMP)?;
+        let want = capacitance::levels_for(&spec, &group_caps(g, &ch.caps)?)?;
+        for (i, c) in g.iter().enumerate() {
+            let (rise, fall) = spec.caps_of(i, r)?;
+            for (j, (got, w)) in spec.levels_of(i, r)?.iter().zip(&want[i]).enumerate() {
+                if (got.0 - w.0).abs() > HELD_LEVEL_TOL_V || (got.1 - w.1).abs() > HELD_LEVEL_TOL_V {
+                    return Err(Error::Run {
+                        deck: r.name.clone(),
+                        log: r.log.clone(),
+                        msg: format!("{}: held node {} at {:?} V, held at {:?} V", c.pin, spec.slots[i].held[j], got, w),
+                    });
+                }
+            }
+            let p = ch.caps.iter_mut().find(|p| p.pin == c.pin).ok_or_else(|| Error::Check { check: "held deck".into(), msg: format!("no result for {}", c.pin) })?;
+            p.held_rise_f = Some(rise);
+            p.held_fall_f = Some(fall);
+        }
+    }
+    Ok(())
+}
+
 /// Decks of PAD's capacitance at the other ramps of
 /// `capacitance.ramp_sweep_s`.
 pub fn sweep_jobs(s: &Setup) -> Result<Vec<Job>> {
-    capacitance::jobs(s, &capacitance::ramp_sweep_cases(s), &s.flat_netlist)
+    let groups = capacitance::group(s, &capacitance::ramp_sweep_cases(s)?);
+    groups.iter().map(|g| capacitance::job(s, g, None).map(|(j, _)| j)).collect()
 }
 
 pub fn sweep_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) -> Result<()> {
     ch.runs += runs.len();
     ch.runs_cached += runs.iter().filter(|r| r.cached).count();
-    ch.ramp_sweep = capacitance::from_runs(s, &capacitance::ramp_sweep_cases(s), runs)?;
+    ch.ramp_sweep = caps_of_runs(s, &capacitance::ramp_sweep_cases(s)?, runs)?;
     Ok(())
 }
 
@@ -190,7 +271,35 @@ pub fn summarise_first_stage(flat: &crate::netlist::flatten::Flat, fs: &crate::n
             s.push_str(&format!("  - {what}: {n} x {r} W={w} L={l} in {parent}\n"));
         }
     }
+    let held = crate::netlist::stage::held_nets(flat, fs);
+    if held.is_empty() {
+        s.push_str("  - output nets of the first stage: none (no gate-connected device; nothing is held)\n");
+    } else {
+        s.push_str(&format!("  - output nets of the first stage (held in the held deck): {}\n", held.join(", ")));
+    }
     s
+}
+
+/// A first stage in one line: gate-connected devices by model and size,
+/// then how many diffusion-connected devices and resistors, and how many
+/// nets the held deck holds.
+pub fn brief_first_stage(flat: &crate::netlist::flatten::Flat, fs: &crate::netlist::stage::FirstStage) -> String {
+    use std::collections::BTreeMap;
+    let um = |v: Option<f64>| v.map(|x| format!("{x}")).unwrap_or_else(|| "-".into());
+    let mut gates: BTreeMap<String, f64> = BTreeMap::new();
+    for &i in &fs.gate_devices {
+        let d = &flat.devices[i];
+        let model = d.reference.trim_start_matches("sky130_fd_pr__");
+        *gates.entry(format!("{model} W={} L={}", um(d.w_um), um(d.l_um))).or_default() += d.m;
+    }
+    let g: Vec<String> = gates.iter().map(|(k, m)| format!("{m}x {k}")).collect();
+    format!(
+        "gate: {}; diffusion: {} devices; resistors: {}; held nets: {}",
+        if g.is_empty() { "none".to_string() } else { g.join(", ") },
+        fs.diffusion_devices.len(),
+        fs.resistors.len(),
+        crate::netlist::stage::held_nets(flat, fs).len()
+    )
 }
 
 /// Tables indexed by (input transition, total output net capacitance).

@@ -5,7 +5,7 @@
 //! flatten the kit's netlist or the extraction, the extraction's fix-ups,
 //! first-stage devices) -> `deck`, `models` and `runner` (ngspice) ->
 //! `measure` (capacitance, delay, transition) -> `liberty`, `verilog`,
-//! `sdf` (writers) -> `verify` (independent ngspice runs, kit comparison,
+//! `sdf`, `datasheet` (writers) -> `verify` (independent ngspice runs, kit comparison,
 //! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
 //! (what is not yet built or met). Around them: `env` (the kit and the
 //! project folder, read once), `corner` (corners as checked records),
@@ -17,6 +17,7 @@ pub mod cli;
 pub mod condition;
 pub mod config;
 pub mod corner;
+pub mod datasheet;
 pub mod deck;
 pub mod env;
 pub mod error;

@@ -46,7 +46,8 @@ pub enum Edge {
     Fall,
 }
 
-/// Charge-based pin capacitance, one value per edge of the pin's own ramp.
+/// Charge-based pin capacitance, one value per edge of the pin's own ramp,
+/// with the first stage switching (the Liberty values) and held.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PinCap {
     pub pin: String,
@@ -56,12 +57,44 @@ pub struct PinCap {
     pub ramp_s: f64,
     /// what the rest of the pad was doing (for the report)
     pub condition: String,
+    /// the bias state's name in the pad's configuration
+    #[serde(default)]
+    pub state: String,
+    /// the same edges with every first-stage output net held at its level
+    /// before the edge (`None` until the held deck has run)
+    #[serde(default)]
+    pub held_rise_f: Option<f64>,
+    #[serde(default)]
+    pub held_fall_f: Option<f64>,
+    /// the held nodes and their levels before each edge, from the
+    /// switching run
+    #[serde(default)]
+    pub held: Vec<HeldLevel>,
+}
+
+/// A first-stage output node and its level before each edge of the pin.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct HeldLevel {
+    /// the deck node, `X_PAD.<net of the flat netlist>`
+    pub node: String,
+    pub before_rise_v: f64,
+    pub before_fall_v: f64,
 }
 
 impl PinCap {
     /// Liberty `capacitance`: the mean of rise and fall, as the kit writes it.
     pub fn capacitance_f(&self) -> f64 {
         0.5 * (self.rise_f + self.fall_f)
+    }
+    /// The Miller part of each edge: switching minus held.
+    pub fn miller_f(&self) -> Option<(f64, f64)> {
+        Some((self.rise_f - self.held_rise_f?, self.fall_f - self.held_fall_f?))
+    }
+    /// The Miller share of each edge: the Miller part over the switching
+    /// value.
+    pub fn miller_share(&self) -> Option<(f64, f64)> {
+        let (r, f) = self.miller_f()?;
+        Some((r / self.rise_f, f / self.fall_f))
     }
 }
 

@@ -88,18 +88,33 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), used_f
     for x in &ch.first_stage {
         s.push_str(x);
     }
-    s.push_str(&format!("\n## Pin capacitance (napin, {} netlist) and reference ({} netlist as written)\n\n| pin | rise | fall | reference rise | reference fall | condition |\n|---|---|---|---|---|---|\n", ch.class, ch.class));
+    s.push_str(&format!(
+        "\n## Pin capacitance (napin, {} netlist) and reference ({} netlist as written)\n\nSwitching: the Liberty values. Held: every output net of the pin's first stage held at its level before the edge (napin: an ideal source through a 1 ohm switch; reference: a 100 pF capacitor whose far plate a source moves between the levels). Miller = switching - held.\n\n| pin | state | rise | fall | reference rise | reference fall | held rise | held fall | reference held rise | reference held fall | Miller share rise | Miller share fall |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+        ch.class, ch.class
+    ));
+    let opt = |v: Option<f64>| v.map(ff).unwrap_or("-".into());
     for c in &ch.caps {
         let r = refs.0.iter().find(|r| r.pin == c.pin);
+        let (shr, shf) = c.miller_share().map(|(a, b)| (format!("{:.1} %", a * 100.0), format!("{:.1} %", b * 100.0))).unwrap_or(("-".into(), "-".into()));
         s.push_str(&format!(
-            "| {} | {} | {} | {} | {} | {} |\n",
+            "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",
             c.pin,
+            c.state,
             ff(c.rise_f),
             ff(c.fall_f),
             r.map(|r| ff(r.rise_f)).unwrap_or("-".into()),
             r.map(|r| ff(r.fall_f)).unwrap_or("-".into()),
-            c.condition
+            opt(c.held_rise_f),
+            opt(c.held_fall_f),
+            opt(r.and_then(|r| r.held_rise_f)),
+            opt(r.and_then(|r| r.held_fall_f)),
+            shr,
+            shf
         ));
+    }
+    s.push_str("\nEach pin's bias state:\n\n");
+    for c in &ch.caps {
+        s.push_str(&format!("- {}: {}\n", c.pin, c.condition));
     }
     s.push_str(&format!("\nindex_2 of the tables is the external load plus napin's PAD capacitance, {}.\n\n", ff(ch.pad_cap_f)));
     s.push_str("### PAD capacitance against the ramp (0-100 %) of the charging source\n\n| ramp | rise | fall | mean |\n|---|---|---|---|\n");

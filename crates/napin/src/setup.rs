@@ -54,6 +54,9 @@ pub struct Setup {
     /// pin levels set by the arc's `when`
     pub when_levels: BTreeMap<String, u8>,
     pub work: PathBuf,
+    /// pins whose capacitance this run measures (empty: every configured
+    /// pin); the arc's pins are always measured
+    pub only_pins: Vec<String>,
 }
 
 /// Node name for a pin in a deck: brackets become underscores.
@@ -92,6 +95,32 @@ pub fn subckt_ports_by_text(path: &Path, name: &str) -> Result<Vec<String>> {
         }
     }
     ports.ok_or_else(|| Error::Kit(format!("{}: no .subckt {name}", path.display())))
+}
+
+/// Every pin that the capacitance settings name (measured pins, the
+/// states' levels and loads) must be a pin of the pad: an unknown one is an
+/// error naming the setting.
+pub fn check_cap_pins(cfg: &PadConfig, pins: &[PinInfo]) -> Result<()> {
+    let known = |k: &str| pins.iter().any(|p| p.name == k);
+    let bad = |what: String| Error::Config { path: cfg.path.clone(), msg: format!("{what} is not a pin of {}", cfg.pad) };
+    for k in cfg.capacitance.pins.keys() {
+        if !known(k) {
+            return Err(bad(format!("capacitance.pins: `{k}`")));
+        }
+    }
+    for (name, st) in &cfg.capacitance.states {
+        for k in st.levels.keys() {
+            if !known(k) {
+                return Err(bad(format!("capacitance.states.{name}.levels: `{k}`")));
+            }
+        }
+        for k in st.loads_f.keys() {
+            if !known(k) {
+                return Err(bad(format!("capacitance.states.{name}.loads_f: `{k}`")));
+            }
+        }
+    }
+    Ok(())
 }
 
 impl Setup {
@@ -185,6 +214,7 @@ impl Setup {
                 return Err(Error::Config { path: cfg.path.clone(), msg: format!("pin `{k}` is not a pin of {}", cfg.pad) });
             }
         }
+        check_cap_pins(&cfg, &pins)?;
         Ok(Setup {
             cfg,
             class,
@@ -205,7 +235,42 @@ impl Setup {
             substitutions_file,
             when_levels,
             work: work.to_path_buf(),
+            only_pins: Vec::new(),
         })
+    }
+
+    /// Measure only these pins' capacitance (and the arc's pins); each must
+    /// be one of `capacitance.pins`.
+    pub fn select_pins(&mut self, pins: &[String]) -> Result<()> {
+        for p in pins {
+            if !self.cfg.capacitance.pins.contains_key(p) {
+                return Err(Error::Config {
+                    path: self.cfg.path.clone(),
+                    msg: format!("--pin {p}: not one of capacitance.pins ({})", self.cfg.capacitance.pins.keys().cloned().collect::<Vec<_>>().join(", ")),
+                });
+            }
+        }
+        self.only_pins = pins.to_vec();
+        Ok(())
+    }
+
+    /// Whether this run measures `pin`'s capacitance.
+    pub fn pin_selected(&self, pin: &str) -> bool {
+        self.only_pins.is_empty() || pin == self.cfg.arc.pin || pin == self.cfg.arc.related_pin || self.only_pins.iter().any(|p| p == pin)
+    }
+
+    /// The level of input `pin` in a deck with `levels` over the arc's
+    /// `when` and the static pins; a terminated pin and a pin that is not
+    /// an input (no level) are 0.
+    pub fn level_in(&self, pin: &str, levels: &BTreeMap<String, u8>) -> Result<u8> {
+        if let Some(l) = levels.get(pin).or_else(|| self.when_levels.get(pin)).copied().or_else(|| self.cfg.static_pins.get(pin).map(|s| s.value)) {
+            return Ok(l);
+        }
+        // a terminated pin, or a pin that is not an input (PAD), starts low
+        if self.cfg.termination.contains_key(pin) || self.pin(pin)?.dir != 'I' {
+            return Ok(0);
+        }
+        Err(Error::Config { path: self.cfg.path.clone(), msg: format!("pin {pin} gets no level (not in the state, the arc's when, static or termination)") })
     }
 
     pub fn pin(&self, name: &str) -> Result<&PinInfo> {

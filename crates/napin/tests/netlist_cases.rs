@@ -273,3 +273,21 @@ fn flatten_structure_errors_and_ground() {
         }
     }
 }
+
+#[test]
+fn held_nets_are_the_first_stage_outputs() {
+    let nl = parse_file(&case("basic.sp")).expect("parses");
+    let flat = flatten(&nl, "top", &substitutions()).expect("flattens");
+    // CORE drives the gates of inverter Xb.Xi1 behind the poly resistor:
+    // its output net is held; the supplies and the pin's own nets are not
+    let core = first_stage(&flat, "CORE").expect("CORE");
+    assert_eq!(held_nets(&flat, &core), ["Xb.n1"]);
+    // PAD reaches only channels (the output inverter's drains, ESD): no
+    // gate-connected first stage, nothing to hold
+    let pad = first_stage(&flat, "PAD").expect("PAD");
+    assert!(held_nets(&flat, &pad).is_empty());
+    // every held net is a net of the flat netlist; a made-up one is not
+    let nets = all_nets(&flat);
+    assert!(nets.contains("xb.n1"));
+    assert!(!nets.contains("xb.nowhere"));
+}

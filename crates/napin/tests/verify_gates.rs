@@ -34,8 +34,8 @@ fn cell() -> CellModel {
 
 fn refs() -> (Vec<RefCap>, Vec<RefPoint>) {
     let caps = vec![
-        RefCap { pin: "PAD".into(), rise_f: 0.60e-12, fall_f: 0.58e-12 },
-        RefCap { pin: "OUT".into(), rise_f: 1.0e-15, fall_f: 1.2e-15 },
+        RefCap::new("PAD", 0.60e-12, 0.58e-12),
+        RefCap::new("OUT", 1.0e-15, 1.2e-15),
     ];
     let pts = [(0.25e-9, 1e-12), (1.0e-9, 50e-12)]
         .iter()

@@ -12,6 +12,6 @@ pub mod write;
 
 pub use flatten::{flatten, is_pr_res_model, pr_device, Device, DeviceKind, Flat, SEP};
 pub use parse::{parse_file, parse_str, spice_number, Instance, Netlist, PinInfoMismatch, Subckt};
-pub use stage::{describe, first_stage, first_stage_depth, FirstStage, RES_DEPTH};
+pub use stage::{all_nets, describe, first_stage, first_stage_depth, held_nets, FirstStage, RES_DEPTH};
 pub use subst::{load_substitutions, AppliedSubstitution, Substitution};
 pub use write::write_flat_subckt;

@@ -134,3 +134,44 @@ pub fn describe(flat: &Flat, fs: &FirstStage) -> String {
     }
     out
 }
+
+/// The nets a first stage drives: every drain and source net of the
+/// MOSFETs whose gate is on the pin's nets, other than a top pin of the
+/// pad (supplies, grounds and signal pins: the deck drives those), ground
+/// and the pin's own nets. A stacked stage's inner nets are among them.
+/// Holding all of them at their levels keeps the stage from switching:
+/// the Miller part of the pin's capacitance is what switching adds.
+/// Sorted by name, each once. A pin whose first stage has no gate-connected
+/// device (a bus that only reaches transistor channels) drives no net and
+/// gets an empty list.
+pub fn held_nets(flat: &Flat, fs: &FirstStage) -> Vec<String> {
+    let pins: HashSet<String> = flat.pins.iter().map(|p| p.to_ascii_lowercase()).collect();
+    let own: HashSet<String> = fs.nets.iter().map(|n| n.to_ascii_lowercase()).collect();
+    let mut seen: HashSet<String> = HashSet::new();
+    let mut out = Vec::new();
+    for &i in &fs.gate_devices {
+        if let Some((d, _g, s, _b)) = flat.devices[i].dgsb() {
+            for n in [d, s] {
+                let k = n.to_ascii_lowercase();
+                if k == "0" || pins.contains(&k) || own.contains(&k) || !seen.insert(k) {
+                    continue;
+                }
+                out.push(n.to_string());
+            }
+        }
+    }
+    out.sort_by_key(|n| n.to_ascii_lowercase());
+    out
+}
+
+/// Every net of `flat` (device terminals and pins), lower-cased: what a
+/// held net must be one of.
+pub fn all_nets(flat: &Flat) -> HashSet<String> {
+    let mut s: HashSet<String> = flat.pins.iter().map(|p| p.to_ascii_lowercase()).collect();
+    for d in &flat.devices {
+        for n in &d.nodes {
+            s.insert(n.to_ascii_lowercase());
+        }
+    }
+    s
+}

@@ -43,7 +43,13 @@ pub struct Verdict {
     pub detail: String,
 }
 
+/// Relative error; against a reference of exactly zero it is 0 when ours
+/// is zero too and the largest finite number otherwise (never NaN or
+/// infinity, which JSON cannot hold).
 fn rel(ours: f64, reference: f64) -> f64 {
+    if reference == 0.0 {
+        return if ours == 0.0 { 0.0 } else { f64::MAX };
+    }
     (ours - reference).abs() / reference.abs()
 }
 

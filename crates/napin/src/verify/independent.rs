@@ -13,6 +13,7 @@ use crate::model::{CellModel, TimingArc};
 use crate::runner::{Job, RunResult};
 use crate::setup::Setup;
 use crate::verify::gate::{Limit, Verdict};
+use crate::deck::{num, Slots};
 use std::path::{Path, PathBuf};
 
 /// The specification's limits for unseen points.
@@ -24,10 +25,18 @@ pub const CAP_LIMIT: Limit = Limit { rel: 0.05, abs: 0.2e-15 };
 /// at the window over 1000: cell_rise +0.32 %, rise_transition -0.27 %,
 /// cell_fall +0.25 %, fall_transition +0.10 %.
 pub const STEPS_PER_WINDOW: f64 = 200.0;
-/// Largest time step of the reference capacitance decks: the ramp over
-/// this count (twice napin's own), not below the floor.
-pub const CAP_STEPS_PER_RAMP: f64 = 200.0;
-pub const CAP_MIN_TSTEP_S: f64 = 5e-12;
+/// PWL pieces per ramp of the reference capacitance decks: twice napin's
+/// (`measure::capacitance::PIECES_PER_RAMP`), so their largest step is
+/// half napin's.
+pub const CAP_PIECES_PER_RAMP: usize = 20;
+/// The reference Miller decks hold each first-stage output node by this
+/// capacitor to a node driven by an ideal source: against a first stage's
+/// own few to some tens of femtofarads, a thousand times or more, so a
+/// Miller charge of a few femtocoulombs moves the node by well under a
+/// millivolt. The source moves the capacitor's far plate, and so the node,
+/// from the level before a pin's first edge to the level before its second
+/// during the hold between them, and back after the second ramp.
+pub const HOLD_CAP_F: f64 = 100e-12;
 
 /// The voltage change between the slew thresholds of a ramp of `swing`
 /// volts, rising and falling: what the reference divides its charge by.
@@ -103,6 +112,23 @@ pub struct RefCap {
     pub pin: String,
     pub rise_f: f64,
     pub fall_f: f64,
+    /// the same with the first stage held by capacitors (`None` until the
+    /// reference Miller deck has run)
+    #[serde(default)]
+    pub held_rise_f: Option<f64>,
+    #[serde(default)]
+    pub held_fall_f: Option<f64>,
+    /// the held nodes' levels before the first and second edge, as the
+    /// reference switching deck measured them
+    #[serde(default)]
+    pub levels: Vec<(f64, f64)>,
+}
+
+impl RefCap {
+    /// A reference of the switching values alone.
+    pub fn new(pin: &str, rise_f: f64, fall_f: f64) -> RefCap {
+        RefCap { pin: pin.into(), rise_f, fall_f, held_rise_f: None, held_fall_f: None, levels: Vec::new() }
+    }
 }
 
 pub fn arc_job(s: &Setup, over: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64, name: &str) -> Result<Job> {
@@ -148,25 +174,96 @@ pub fn ref_point(s: &Setup, slew_s: f64, load_f: f64, r: &crate::runner::RunResu
     Ok(RefPoint { slew_s, load_f, cell_rise_s: cr, cell_fall_s: cf, rise_transition_s: tr, fall_transition_s: tf, sense: sense.into() })
 }
 
-pub fn cap_job(s: &Setup, over: &Path, case: &capacitance::CapCase) -> Result<Job> {
-    let p = s.pin(&case.pin)?;
-    let (dv_rise, dv_fall) = threshold_swings(s.slew_fracs(true), s.slew_fracs(false), p.v_high - p.v_low);
-    // the same stimulus as napin's decks, on the class's netlist as
-    // written, with a finer time step; the charge and its division are
-    // this deck's own
-    let mut v = capacitance::stimulus(s, case, CAP_STEPS_PER_RAMP, CAP_MIN_TSTEP_S)?;
+/// The far-plate source of each held node of `spec` in a reference Miller
+/// deck, and the capacitor: the node list is the union over the deck's
+/// pins (a node two pins share gets one capacitor, moved in each pin's
+/// turn).
+pub fn hold_caps(spec: &capacitance::SeqSpec, levels: &[Vec<(f64, f64)>]) -> Result<String> {
+    if levels.len() != spec.slots.len() {
+        return Err(Error::Check { check: "independent".into(), msg: format!("{} level lists for {} pins", levels.len(), spec.slots.len()) });
+    }
+    // node -> (its level at the start, moves: start of the move, size)
+    let mut nodes: Vec<(String, f64, Vec<(f64, f64)>)> = Vec::new();
+    for (i, sl) in spec.slots.iter().enumerate() {
+        if levels[i].len() != sl.held.len() {
+            return Err(Error::Check { check: "independent".into(), msg: format!("{}: {} levels for {} held nodes", sl.pin, levels[i].len(), sl.held.len()) });
+        }
+        let t = spec.times(i);
+        for (node, (la, lb)) in sl.held.iter().zip(&levels[i]) {
+            let moves = vec![(t.a1 + capacitance::HOLD_MOVE_S, lb - la), (t.b1 + capacitance::HOLD_RELEASE_S, la - lb)];
+            match nodes.iter_mut().find(|(n, _, _)| n.eq_ignore_ascii_case(node)) {
+                Some((_, _, m)) => m.extend(moves),
+                None => nodes.push((node.clone(), *la, moves)),
+            }
+        }
+    }
+    let mut s = String::new();
+    for (k, (node, start, mut moves)) in nodes.into_iter().enumerate() {
+        moves.sort_by(|a, b| a.0.partial_cmp(&b.0).expect("finite"));
+        // the far plate starts at the node's level before its pin's first
+        // edge, which is its level in the settled state: the capacitor
+        // then starts uncharged whether the deck starts from ngspice's DC
+        // operating point (which leaves the node at its own level) or from
+        // a transient operating point that starts every node at zero
+        let mut v = start;
+        let mut pwl = format!("0 {}", num(v));
+        for (t0, dv) in moves {
+            pwl.push_str(&format!(" {} {} {} {}", num(t0), num(v), num(t0 + capacitance::HOLD_MOVE_S), num(v + dv)));
+            v += dv;
+        }
+        s.push_str(&format!("C_RH{k} {node} rf{k} {}\nV_RF{k} rf{k} 0 PWL({pwl})\n", num(HOLD_CAP_F)));
+    }
+    Ok(s)
+}
+
+/// A reference deck for one group of pins: switching (`levels` = None), or
+/// with every held node of the group held by a capacitor ([`hold_caps`]).
+/// The stimulus is napin's, with twice as many ramp pieces; the charge is
+/// measured and divided by this deck's own `.meas` lines.
+pub fn cap_job(s: &Setup, over: &Path, g: &[capacitance::CapCase], levels: Option<&[Vec<(f64, f64)>]>) -> Result<Job> {
+    let spec = capacitance::spec(s, g, CAP_PIECES_PER_RAMP)?;
+    let driven: Vec<&str> = g.iter().map(|c| c.pin.as_str()).collect();
+    let mut meas = String::new();
+    let mut names = Vec::new();
+    for (i, sl) in spec.slots.iter().enumerate() {
+        let t = spec.times(i);
+        let (dv_rise, dv_fall) = threshold_swings(spec.rise_fracs, spec.fall_fracs, sl.v_high - sl.v_low);
+        meas.push_str(&format!(".meas tran qr{i} INTEG i(V_S{i}) FROM={} TO={}\n", num(t.rise.0), num(t.rise.1)));
+        meas.push_str(&format!(".meas tran qf{i} INTEG i(V_S{i}) FROM={} TO={}\n", num(t.fall.0), num(t.fall.1)));
+        meas.push_str(&format!(".meas tran cr{i} PARAM='-qr{i}/{}'\n", num(dv_rise)));
+        meas.push_str(&format!(".meas tran cf{i} PARAM='qf{i}/{}'\n", num(dv_fall)));
+        names.extend([format!("cr{i}"), format!("cf{i}")]);
+    }
+    let holds = match levels {
+        None => {
+            let (l, n) = spec.level_meas();
+            meas.push_str(&l);
+            names.extend(n);
+            String::new()
+        }
+        Some(l) => hold_caps(&spec, l)?,
+    };
+    let mut v = Slots::default();
+    v.put("TITLE", format!("capacitance of {}{}", s.cfg.pad, if levels.is_some() { " with each first stage held by a capacitor" } else { "" }));
+    v.put("PINS", spec.slots.iter().map(|x| x.pin.as_str()).collect::<Vec<_>>().join(", "));
+    v.num("RAMP_S", spec.ramp_s);
+    v.put("LO_PCT", format!("{}", spec.rise_fracs.0 * 100.0));
+    v.put("HI_PCT", format!("{}", spec.rise_fracs.1 * 100.0));
+    v.put("MODELS", s.models.display().to_string());
     v.put("OVERRIDES", over.display().to_string());
     v.put("KIT_NETLIST", s.ref_netlist.display().to_string());
+    v.put("TEMP_C", format!("{}", s.corner.temperature_c));
+    v.put("BIAS", s.bias(&g[0].levels, &driven)?);
+    v.put("SOURCES", spec.sources("V_S"));
+    v.put("LOADS", capacitance::load_lines(s, &g[0])?);
+    v.put("HOLDS", holds);
     v.put("INSTANCE", s.ref_instance()?);
-    v.num("DV_RISE", dv_rise);
-    v.num("DV_FALL", dv_fall);
+    v.num("TSTEP", spec.tstep());
+    v.num("TSTOP", spec.tstop());
+    v.put("MEAS", meas);
     let deck = v.fill_template("independent_cap.sp")?;
-    Ok(Job {
-        name: format!("{}_ref_cap_{}_{:.0}ps", s.class, case.pin, case.ramp_s * 1e12),
-        deck,
-        meas: vec!["cr".into(), "cf".into()],
-        init: s.spiceinit.clone(),
-    })
+    let name = format!("{}_ref{}", capacitance::group_name(s, g), if levels.is_some() { "_held" } else { "" });
+    Ok(Job { name, deck, meas: names, init: s.spiceinit.clone() })
 }
 
 /// The substitutions file applied, by a text scan, to the class's netlist
@@ -175,22 +272,71 @@ fn overrides_for(s: &Setup) -> Result<PathBuf> {
     overrides(&s.ref_netlist, &s.substitutions_file, &s.work.join("netlists").join(format!("{}.{}.overrides.spice", s.cfg.pad, s.class)))
 }
 
-/// The capacitance reference decks: each measured pin at the main ramp.
+/// The reference groups: napin's cases in the reverse order, so that each
+/// pin follows other pins than in napin's decks.
+fn ref_groups(s: &Setup) -> Result<Vec<Vec<capacitance::CapCase>>> {
+    let mut cases = capacitance::cases(s)?;
+    cases.reverse();
+    Ok(capacitance::group(s, &cases))
+}
+
+/// The capacitance reference decks: every measured pin at the main ramp.
 pub fn cap_ref_jobs(s: &Setup) -> Result<Vec<Job>> {
     let over = overrides_for(s)?;
-    capacitance::cases(s).iter().map(|c| cap_job(s, &over, c)).collect()
+    ref_groups(s)?.iter().map(|g| cap_job(s, &over, g, None)).collect()
 }
 
 pub fn cap_refs_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Vec<RefCap>> {
-    let cases = capacitance::cases(s);
-    if runs.len() != cases.len() {
-        return Err(Error::Check { check: "independent".into(), msg: format!("{} reference runs for {} pins", runs.len(), cases.len()) });
+    let groups = ref_groups(s)?;
+    if runs.len() != groups.len() {
+        return Err(Error::Check { check: "independent".into(), msg: format!("{} reference runs for {} decks", runs.len(), groups.len()) });
     }
     let mut caps = Vec::new();
-    for (c, r) in cases.iter().zip(runs) {
-        caps.push(RefCap { pin: c.pin.clone(), rise_f: r.get("cr")?, fall_f: r.get("cf")? });
+    for (g, r) in groups.iter().zip(runs) {
+        let spec = capacitance::spec(s, g, CAP_PIECES_PER_RAMP)?;
+        for (i, c) in g.iter().enumerate() {
+            caps.push(RefCap {
+                pin: c.pin.clone(),
+                rise_f: r.get(&format!("cr{i}"))?,
+                fall_f: r.get(&format!("cf{i}"))?,
+                held_rise_f: None,
+                held_fall_f: None,
+                levels: spec.levels_of(i, r)?,
+            });
+        }
     }
     Ok(caps)
+}
+
+/// The reference Miller decks: the reference groups with each held node
+/// held by a capacitor, moved between the levels the reference switching
+/// decks measured.
+pub fn miller_ref_jobs(s: &Setup, refs: &[RefCap]) -> Result<Vec<Job>> {
+    let over = overrides_for(s)?;
+    let mut jobs = Vec::new();
+    for g in ref_groups(s)? {
+        let levels: Vec<Vec<(f64, f64)>> = g
+            .iter()
+            .map(|c| refs.iter().find(|r| r.pin == c.pin).map(|r| r.levels.clone()).ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no reference for {}", c.pin) }))
+            .collect::<Result<_>>()?;
+        jobs.push(cap_job(s, &over, &g, Some(&levels))?);
+    }
+    Ok(jobs)
+}
+
+pub fn miller_refs_from_runs(s: &Setup, refs: &mut [RefCap], runs: &[RunResult]) -> Result<()> {
+    let groups = ref_groups(s)?;
+    if runs.len() != groups.len() {
+        return Err(Error::Check { check: "independent".into(), msg: format!("{} reference Miller runs for {} decks", runs.len(), groups.len()) });
+    }
+    for (g, r) in groups.iter().zip(runs) {
+        for (i, c) in g.iter().enumerate() {
+            let rc = refs.iter_mut().find(|x| x.pin == c.pin).ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no reference for {}", c.pin) })?;
+            rc.held_rise_f = Some(r.get(&format!("cr{i}"))?);
+            rc.held_fall_f = Some(r.get(&format!("cf{i}"))?);
+        }
+    }
+    Ok(())
 }
 
 /// The arc reference decks at every configured point (unseen points
@@ -246,6 +392,36 @@ pub fn judge(cell: &CellModel, pad_cap_f: f64, caps: &[RefCap], pts: &[RefPoint]
     }
     for arc in &cell.arcs {
         out.extend(judge_arc(arc, pad_cap_f, pts, used_for_grid)?);
+    }
+    Ok(out)
+}
+
+/// The Miller part of each pin and edge (switching minus held) against
+/// the reference's, within the capacitance limit: a factor of 2, a sign
+/// flip or a held value in the switching value's place all break it once
+/// the part is above the limit's 0.2 fF. Every reference pin must have
+/// both napin's and the reference's held values.
+pub fn judge_miller(caps: &[crate::model::PinCap], refs: &[RefCap]) -> Result<Vec<Verdict>> {
+    let mut out = Vec::new();
+    for rc in refs {
+        let c = caps.iter().find(|c| c.pin == rc.pin).ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no measured capacitance of {}", rc.pin) })?;
+        let (mr, mf) = c.miller_f().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{}: napin's held value missing", rc.pin) })?;
+        let (hr, hf) = match (rc.held_rise_f, rc.held_fall_f) {
+            (Some(a), Some(b)) => (a, b),
+            _ => return Err(Error::Check { check: "independent".into(), msg: format!("{}: the reference's held value missing", rc.pin) }),
+        };
+        for (edge, ours, reference, sw, held, rsw, rheld) in [
+            ("rise", mr, rc.rise_f - hr, c.rise_f, c.held_rise_f, rc.rise_f, hr),
+            ("fall", mf, rc.fall_f - hf, c.fall_f, c.held_fall_f, rc.fall_f, hf),
+        ] {
+            let mut v = Verdict::single("independent", &format!("{}:miller_{edge}", rc.pin), ours, reference, CAP_LIMIT, "F");
+            v.detail.push_str(&format!(
+                "; switching/held: ours {sw:.4e}/{:.4e} F, reference {rsw:.4e}/{rheld:.4e} F{}",
+                held.unwrap_or(f64::NAN),
+                if c.held.is_empty() { " (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit)" } else { "" }
+            ));
+            out.push(v);
+        }
     }
     Ok(out)
 }

@@ -13,8 +13,10 @@ Built so far: one pad (`sky130_fd_io__top_gpiov2`), one corner run (the
 kit's `tt_tt_025C_1v80_3v30`: model section `tt`, 25 C, supplies from that
 Liberty's `voltage_map`; eight more are stated in `config/corners.toml` and
 can be run, none has been), one drive mode (the kit's OUT-to-PAD arc with
-`when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"`), two netlist
-classes (below). Everything the specification asks for that is not built or
+`when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"`), the capacitance of
+every pin the kit's Liberty gives one (PAD, AMUXBUS_A/B and 19 inputs),
+rise and fall, with the first stage switching and held (the Miller part),
+and a datasheet of them; two netlist classes (below). Everything the specification asks for that is not built or
 not met is printed by `napin unmet` and by CI; `samples/unmet.txt` is that
 list as of the run below.
 
@@ -41,7 +43,7 @@ simulation if it is not a stated corner); `PAD=` and `CLASSES=` likewise.
 print without running anything.
 
 ```sh
-napin run [--pad P]... [--corner C]... [--class plain|extracted]... [--out DIR] [--work DIR]
+napin run [--pad P]... [--corner C]... [--class plain|extracted]... [--pin PIN]... [--out DIR] [--work DIR]
 napin check-tools [--pad P]... [--corner C]... [--class K]... [--out DIR]   # checks a-c on what run wrote
 napin merge --name NAME --out FILE LIB...                                   # one library from per-pad ones
 napin unmet [--out DIR]                                                     # the unmet list (g)
@@ -50,7 +52,9 @@ napin cache clear [--work DIR]
 ```
 
 Defaults: `--pad sky130_fd_io__top_gpiov2`, `--corner tt_tt_025C_1v80_3v30`,
-both classes. Every pad, corner and class named is checked before the first
+both classes, every pin of the pad configuration's `[capacitance.pins]`
+(`--pin` measures only the pins named, and always the arc's PAD and OUT; a
+run that leaves out a pin the kit gives a capacitance releases no cell). Every pad, corner and class named is checked before the first
 deck runs; an unknown one is an error listing the known ones (pads: the
 files of `config/pads/`; corners: `config/corners.toml`). napin works in
 the project folder: the nearest folder at or above the current one that
@@ -165,8 +169,16 @@ For each class `<class>` (`plain`, `extracted`):
   OUT-to-PAD arc with both delay tables; until then from the candidate
   library, under `build/<pad>/<corner>/<class>/verilog/` and `ring/`, with
   a first line saying so, and a row on the unmet list
-- `build/<pad>/<corner>/<class>/report.md`, `results.json`,
-  `references.json`, `verdicts.json`; `build/<pad>/<corner>/tools_*.txt`
+- `out/datasheet/<pad>__<corner>.md`: the datasheet, a section per class
+  run: each pin's related supply, rise and fall capacitance with the first
+  stage switching (the Liberty values) and held, the Miller part and share,
+  the kit's value and napin's error against it, the bias state and the
+  first-stage devices; rewritten after each class's run from what is under
+  `build/`
+- `build/<pad>/<corner>/<class>/report.md` (settings, kit findings, each
+  pin's first-stage devices, the capacitances with their references, the
+  verdicts), `results.json`, `references.json`, `verdicts.json`;
+  `build/<pad>/<corner>/tools_*.txt`
 
 A run of a class writes into `build/.staging/<pad>/<corner>/<class>/` and
 is moved into place (its build folder and its released library) only when
@@ -180,8 +192,9 @@ Liberty gives (capacitance, rise_capacitance, fall_capacitance on PAD,
 AMUXBUS_A/B and 19 inputs) was measured and passed both checks; otherwise
 the cell is left out whole and the library is written with no cell, never
 with a pin whose capacitance a tool would read as zero. OpenSTA check (a)
-fails on a released library with such a pin. Today napin measures PAD and
-OUT only, so both classes' released libraries are empty.
+fails on a released library with such a pin. napin measures all 22 of
+them; each class misses the kit on some (the committed list of expected
+misses), so both classes' released libraries hold no cell.
 
 ngspice runs in `$NAPIN_WORK` (default `build/work`, ignored by git): one
 run folder per worker, one thread per ngspice process (`OMP_NUM_THREADS=1`,
@@ -210,6 +223,20 @@ truncated file make napin print `napin: cache entry <file> rejected:
   run: this check measures napin's own machinery. The capacitances are
   checked before the arc grid is run, so a run that misses there stops
   early.
+- The Miller part (switching minus held, each pin and edge) against the
+  reference's, within 5 % or 0.2 fF: napin holds each output net of a
+  pin's first stage (the drain and source nets of the MOSFETs whose gate is
+  on the pin's nets, other than the pad's pins) at its level before the
+  edge, measured by napin's switching deck, with an ideal source through a
+  1 ohm switch closed around the pin's two edges; the reference deck, on
+  the class's netlist as written, holds the same nodes by 100 pF
+  capacitors whose far plates a source moves between the levels the
+  reference's own switching deck measured. A factor of 2, a sign flip or a
+  held value in the switching value's place break the limit once the part
+  is above 0.2 fF (`cargo test --release --test verify_miller`). A pin
+  whose first stage has no gate-connected device (AMUXBUS_A/B, which reach
+  only the analog switches' channels) holds nothing: its part is the
+  difference of two runs of the same circuit.
 - Kit comparison (e): the median relative error of each entry against the
   kit's table, at the kit's 49 index points, at the same input transition
   and the same external load (the kit indexes its tables by its own PAD
@@ -248,15 +275,26 @@ against the window over 1000, the step of 100 gives +0.92 % on cell_rise,
 -0.88 % on rise_transition, +0.78 % on cell_fall and +0.21 % on
 fall_transition, that of 200 +0.32 %, -0.27 %, +0.25 %, +0.10 %; a deck
 took 14, 22 and 101 s at 100, 200 and 1000.
-Capacitance decks ramp up, hold 5 ns and ramp down, with the ramp over
-100 as the largest step (200 in the reference decks), never below 10 ps:
-on the extracted netlist OUT's falling value with a 5 ns hold is 0.26 %
-below that with the spine's 20 ns hold (0.02 % with 10 ns), PAD's the
-same to 0.001 %. At the
-ramp sweep's 10 ps ramp the 10 ps floor leaves the step to ngspice's error
-control (3.5 % below a run at 1 ps steps, on the plain PAD). Cutting a
-ramp into many short PWL pieces, to force time points, stopped ngspice 45
-with "Timestep too small" in three decks and was dropped. The
+A capacitance deck measures up to 8 pins of one bias state one after
+another (`capacitance.pins_per_deck`): each pin leaves its own level in a
+ramp, holds 5 ns, comes back, and the pad settles 5 ns before the next
+pin; the netlist parse and operating point (4 to 5 s a deck on the plain
+netlist, about 19 s on the extracted one with its 300 ns transient
+operating point) are paid once per deck. The reference decks run the pins
+in the reverse order, so a pin that left the pad changed would show
+there. On the extracted netlist OUT's falling value with a 5 ns hold is
+0.26 % below that with the spine's 20 ns hold (0.02 % with 10 ns), PAD's
+the same to 0.001 % (commit 298aea2). Each ramp is 10 PWL pieces with the
+threshold crossings as extra points (20 pieces in the reference decks), so
+ngspice puts a time point on both ends of each integration window; the
+largest step is 4 pieces, at most 200 ps. Without those points the
+integral interpolates a current that the trapezoidal step makes ring: 1
+to 3 % off at a 50 to 200 ps largest step. Against the same deck with a
+1 ps largest step (plain netlist, one pin per deck, one-off runs at commit
+80c9f19), 10 pieces and a 500 ps step gave SLOW +0.18/-0.01 % (rise/fall),
+OUT -0.02/-0.09 %, PAD +0.11/+0.01 % at 170 to 190 time points per pin,
+and 20 pieces at 200 ps -0.04/-0.01 %, +0.01/-0.02 %, +0.02/+0.00 % at 260
+to 290, against 1020 time points with the earlier fixed 10 ps step. The
 parallel-finger merge makes an extracted arc run about 1.5 times faster
 than Magic's netlist as written (45 s against 67 s at one point, with
 measurements equal to 0.02 %).
@@ -350,6 +388,23 @@ length doubled (OUT capacitance 25 % off plain, 6.2 % extracted).
   prints them.
 - PAD's charge-based capacitance depends on the ramp: part of it sits
   behind PAD's 75 and 250 ohm series resistors (the report's ramp sweep).
+- On the extracted netlist SLOW's rising capacitance depends on the pad's
+  history: measured in one deck after OUT's ramps had switched PAD it came
+  out 5.1 % above SLOW measured from the operating point (19.39 against
+  18.44 fF; the independent check, whose decks run the pins in the reverse
+  order, failed on it). On the plain netlist the two agree to 0.04 %. OUT is
+  measured in a deck of its own since (`alone` in the pad's
+  configuration), so no pin is measured after PAD has switched.
+- The first stage of most core-side inputs is a level shifter's input
+  inverter (W=1 L=0.25): on the plain netlist 11 of the pins (DM[2:0],
+  SLOW, INP_DIS, HLD_OVR, IB_MODE_SEL, VTRIP_SEL and others) come out at
+  4.00/3.39 fF (rise/fall), with a Miller share of 20.0/5.6 %, where the
+  kit gives 4.7 to 14.1 fF and a different value per pin. The Miller part
+  is negative on ENABLE_INP_H (-8.1/-3.0 % plain, -5.8/-2.6 % extracted)
+  and on PAD's falling edge (-1.1 % plain, -0.3 % extracted): holding the
+  first stage's nets there adds charge rather than removing it. AMUXBUS_A
+  and AMUXBUS_B reach only the analog switches' channels: no gate-connected
+  first stage, no Miller part.
 - The kit on this machine has no Liberty for `sky130_fd_io__top_gpio_ovtv2`,
   and three of its `sky130_fd_io` Liberty files (`top_pwrdetv2` tt,
   `top_sio_macro` tt 025C and 100C) do not parse: stray ` *` lines after
@@ -365,7 +420,7 @@ table, the extracted class's fix-ups, first-stage devices) and the
 extraction stage (`extract.rs`, Magic) -> deck templates
 (`templates/*.sp`, runnable by hand) and the runner (`runner.rs`) ->
 measurements (`measure/capacitance.rs`, `measure/timing.rs`) -> writers
-(`liberty/`, `verilog.rs`, `sdf.rs`) -> checks (`verify/`: independent
+(`liberty/`, `verilog.rs`, `sdf.rs`, `datasheet.rs`) -> checks (`verify/`: independent
 ngspice runs on the class's netlist as written, kit comparison, the
 expected-miss list, read-back, the released library; `checks/` and
 `tools.rs`: OpenSTA, Yosys, Icarus) -> `unmet.rs`; `cache.rs` keeps the
