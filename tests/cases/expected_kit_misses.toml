@@ -9,8 +9,10 @@
 
 # Filled from `napin run --pad sky130_fd_io__top_gpiov2` on 2026-12-17
 # (both classes, every pin of [capacitance.pins]; commit 80c9f19 plus the
-# uncommitted work of issue 7); each row's comment gives the median error
-# that run measured and napin's and the kit's values.
+# uncommitted work of issue 7, which became commit 40bd838); each row's
+# comment gives the median error that run measured and napin's and the
+# kit's values. The run with the extracted class's 100 ns operating point
+# (the next commit) missed exactly these entries again.
 
 # plain: median 61.3 % against 25%; ours 1.091621e-14 F, kit 2.824100e-14 F
 [[miss]]

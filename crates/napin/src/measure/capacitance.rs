@@ -531,36 +531,30 @@ pub fn levels_for(spec: &SeqSpec, caps: &[&PinCap]) -> Result<Vec<Vec<(f64, f64)
         .collect()
 }
 
-/// The largest Miller share over pins (pin, share), ties to the first; an
-/// empty list or a value that is not finite is an error.
-pub fn largest_miller_share(shares: &[(String, f64)]) -> Result<(String, f64)> {
+/// The named value that is largest, ties to the first; an empty list or a
+/// value that is not finite is an error naming `what`, never zero.
+pub fn largest(values: &[(String, f64)], what: &str) -> Result<(String, f64)> {
     let mut best: Option<(String, f64)> = None;
-    for (pin, v) in shares {
+    for (name, v) in values {
         if !v.is_finite() {
-            return Err(Error::Check { check: "Miller share".into(), msg: format!("{pin}: share not finite") });
+            return Err(Error::Check { check: what.into(), msg: format!("{name}: value not finite") });
         }
         match &best {
             Some((_, b)) if *b >= *v => {}
-            _ => best = Some((pin.clone(), *v)),
+            _ => best = Some((name.clone(), *v)),
         }
     }
-    best.ok_or_else(|| Error::Check { check: "Miller share".into(), msg: "no pin given".into() })
+    best.ok_or_else(|| Error::Check { check: what.into(), msg: "no value given".into() })
+}
+
+/// The largest Miller share over pins (pin, share).
+pub fn largest_miller_share(shares: &[(String, f64)]) -> Result<(String, f64)> {
+    largest(shares, "Miller share")
 }
 
 /// The worst-corner (largest) capacitance over several corners' values.
-/// An empty list is an error, never zero.
 pub fn worst_corner_capacitance(values: &[(String, f64)]) -> Result<(String, f64)> {
-    let mut best: Option<(String, f64)> = None;
-    for (corner, v) in values {
-        if !v.is_finite() {
-            return Err(Error::Check { check: "worst-corner capacitance".into(), msg: format!("corner {corner}: value not finite") });
-        }
-        match &best {
-            Some((_, b)) if *b >= *v => {}
-            _ => best = Some((corner.clone(), *v)),
-        }
-    }
-    best.ok_or_else(|| Error::Check { check: "worst-corner capacitance".into(), msg: "no corner given".into() })
+    largest(values, "worst-corner capacitance")
 }
 
 #[cfg(test)]

@@ -25,10 +25,13 @@ pub const CAP_LIMIT: Limit = Limit { rel: 0.05, abs: 0.2e-15 };
 /// at the window over 1000: cell_rise +0.32 %, rise_transition -0.27 %,
 /// cell_fall +0.25 %, fall_transition +0.10 %.
 pub const STEPS_PER_WINDOW: f64 = 200.0;
-/// PWL pieces per ramp of the reference capacitance decks: twice napin's
-/// (`measure::capacitance::PIECES_PER_RAMP`), so their largest step is
-/// half napin's.
-pub const CAP_PIECES_PER_RAMP: usize = 20;
+/// PWL pieces per ramp of the reference capacitance decks: napin's own
+/// (`measure::capacitance::PIECES_PER_RAMP`), so the references run on
+/// napin's time grid and this check does not bound napin's step error
+/// (the README gives one-off runs against a 1 ps step: at most 0.18 %).
+/// Twice as many pieces cost the references 1.6 times as long (a 10-pin
+/// plain deck, 51 against 31 s) and put CI past its hour.
+pub const CAP_PIECES_PER_RAMP: usize = capacitance::PIECES_PER_RAMP;
 /// The reference Miller decks hold each first-stage output node by this
 /// capacitor to a node driven by an ideal source: against a first stage's
 /// own few to some tens of femtofarads, a thousand times or more, so a

@@ -142,8 +142,9 @@ combined library sets the core and I/O devices to different corners.
     deck nodes by name, never by order (the layout's port order differs
     from the schematic's).
   - Operating point: every extracted deck's `.spiceinit` adds
-    `optran 0 0 0 1n 300n 0` (a 300 ns transient operating point; stated
-    in `[extracted] spiceinit` and in each report).
+    `optran 0 0 0 1n 100n 0` (a 100 ns transient operating point; stated
+    in `[extracted] spiceinit`, with the runs behind the choice of 100
+    rather than the earlier 300 ns, and in each report).
 
 Each class is run, checked, written and released on its own: its files
 carry the class in their names and its Liberty header comment names it.
@@ -275,17 +276,18 @@ against the window over 1000, the step of 100 gives +0.92 % on cell_rise,
 -0.88 % on rise_transition, +0.78 % on cell_fall and +0.21 % on
 fall_transition, that of 200 +0.32 %, -0.27 %, +0.25 %, +0.10 %; a deck
 took 14, 22 and 101 s at 100, 200 and 1000.
-A capacitance deck measures up to 8 pins of one bias state one after
+A capacitance deck measures up to 10 pins of one bias state one after
 another (`capacitance.pins_per_deck`): each pin leaves its own level in a
 ramp, holds 5 ns, comes back, and the pad settles 5 ns before the next
 pin; the netlist parse and operating point (4 to 5 s a deck on the plain
-netlist, about 19 s on the extracted one with its 300 ns transient
+netlist, 10 to 20 s on the extracted one with its transient
 operating point) are paid once per deck. The reference decks run the pins
 in the reverse order, so a pin that left the pad changed would show
 there. On the extracted netlist OUT's falling value with a 5 ns hold is
 0.26 % below that with the spine's 20 ns hold (0.02 % with 10 ns), PAD's
 the same to 0.001 % (commit 298aea2). Each ramp is 10 PWL pieces with the
-threshold crossings as extra points (20 pieces in the reference decks), so
+threshold crossings as extra points (the reference decks use the same
+grid, so the independent check does not bound this step's error), so
 ngspice puts a time point on both ends of each integration window; the
 largest step is 4 pieces, at most 200 ps. Without those points the
 integral interpolates a current that the trapezoidal step makes ring: 1
