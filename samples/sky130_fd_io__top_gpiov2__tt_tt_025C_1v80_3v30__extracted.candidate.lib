@@ -1,5 +1,5 @@
 /*
- * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit 58621c6); the kit Liberty's header supplied units, thresholds, derate and supplies.
+ * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit c10468a); the kit Liberty's header supplied units, thresholds, derate and supplies.
  */
 library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candidate) {
   delay_model : table_lookup ;
@@ -107,16 +107,25 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
         direction : input ;
         related_power_pin : VCCD ;
         related_ground_pin : VSSD ;
+        capacitance : 0.007678481481 ;
+        rise_capacitance : 0.008253777778 ;
+        fall_capacitance : 0.007103185185 ;
       }
       pin ("DM[1]") {
         direction : input ;
         related_power_pin : VCCD ;
         related_ground_pin : VSSD ;
+        capacitance : 0.006913648148 ;
+        rise_capacitance : 0.007702935185 ;
+        fall_capacitance : 0.006124361111 ;
       }
       pin ("DM[0]") {
         direction : input ;
         related_power_pin : VCCD ;
         related_ground_pin : VSSD ;
+        capacitance : 0.0103962963 ;
+        rise_capacitance : 0.01096333333 ;
+        fall_capacitance : 0.009829259259 ;
       }
     }
     pin (PAD_A_NOESD_H) {
@@ -141,84 +150,129 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       direction : input ;
       related_power_pin : VSWITCH ;
       related_ground_pin : VSSA ;
+      capacitance : 0.03554906566 ;
+      rise_capacitance : 0.03577914141 ;
+      fall_capacitance : 0.0353189899 ;
     }
     pin (ANALOG_EN) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.03893944444 ;
+      rise_capacitance : 0.03974277778 ;
+      fall_capacitance : 0.03813611111 ;
     }
     pin (ENABLE_VDDIO) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
+      capacitance : 0.06281222222 ;
+      rise_capacitance : 0.06294416667 ;
+      fall_capacitance : 0.06268027778 ;
     }
     pin (ANALOG_SEL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.02588782407 ;
+      rise_capacitance : 0.02608231481 ;
+      fall_capacitance : 0.02569333333 ;
     }
     pin (OUT) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
-      capacitance : 0.04335962963 ;
-      rise_capacitance : 0.04493944444 ;
-      fall_capacitance : 0.04177981481 ;
+      capacitance : 0.04337398148 ;
+      rise_capacitance : 0.04495888889 ;
+      fall_capacitance : 0.04178907407 ;
     }
     pin (ENABLE_INP_H) {
       direction : input ;
       related_power_pin : VDDIO ;
       related_ground_pin : VSSIO ;
+      capacitance : 0.0123465404 ;
+      rise_capacitance : 0.0123640404 ;
+      fall_capacitance : 0.0123290404 ;
     }
     pin (VTRIP_SEL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.008015916667 ;
+      rise_capacitance : 0.008592962963 ;
+      fall_capacitance : 0.00743887037 ;
     }
     pin (ANALOG_POL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.02321226852 ;
+      rise_capacitance : 0.0232625 ;
+      fall_capacitance : 0.02316203704 ;
     }
     pin (IB_MODE_SEL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.005864013889 ;
+      rise_capacitance : 0.006211009259 ;
+      fall_capacitance : 0.005517018519 ;
     }
     pin (HLD_H_N) {
       direction : input ;
       related_power_pin : VDDIO ;
       related_ground_pin : VSSIO ;
+      capacitance : 0.007373914141 ;
+      rise_capacitance : 0.007266616162 ;
+      fall_capacitance : 0.007481212121 ;
     }
     pin (OE_N) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
+      capacitance : 0.02793407407 ;
+      rise_capacitance : 0.02918805556 ;
+      fall_capacitance : 0.02668009259 ;
     }
     pin (INP_DIS) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.007616208333 ;
+      rise_capacitance : 0.008198296296 ;
+      fall_capacitance : 0.00703412037 ;
     }
     pin (ENABLE_H) {
       direction : input ;
       related_power_pin : VDDIO ;
       related_ground_pin : VSSIO ;
+      capacitance : 0.02067856061 ;
+      rise_capacitance : 0.02157166667 ;
+      fall_capacitance : 0.01978545455 ;
     }
     pin (ENABLE_VDDA_H) {
       direction : input ;
       related_power_pin : VDDA ;
       related_ground_pin : VSSA ;
+      capacitance : 0.04150580808 ;
+      rise_capacitance : 0.04161393939 ;
+      fall_capacitance : 0.04139767677 ;
     }
     pin (HLD_OVR) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.008185759259 ;
+      rise_capacitance : 0.008703814815 ;
+      fall_capacitance : 0.007667703704 ;
     }
     pin (SLOW) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
+      capacitance : 0.01792643519 ;
+      rise_capacitance : 0.01844361111 ;
+      fall_capacitance : 0.01740925926 ;
     }
     pin (IN) {
       direction : output ;
@@ -239,9 +293,9 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       is_pad : true ;
       function : "(OUT)" ;
       three_state : OE_N ;
-      capacitance : 1.909416667 ;
-      rise_capacitance : 1.906792929 ;
-      fall_capacitance : 1.912040404 ;
+      capacitance : 1.909032828 ;
+      rise_capacitance : 1.906035354 ;
+      fall_capacitance : 1.912030303 ;
       timing () {
         related_pin : OUT ;
         timing_type : combinational ;
@@ -250,31 +304,31 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
         sdf_cond : "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0" ;
         cell_rise (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
-          values ("3.19553, 3.23499, 3.30182, 3.41086, 3.60211, 3.94791, 4.28457, 4.76446, 5.14769, 5.50555, 6.19385, 7.53205, 10.83997, 17.33377, 29.65437, 39.10447", \
-            "3.34703, 3.38793, 3.45425, 3.56647, 3.75112, 4.07855, 4.42951, 4.92308, 5.28076, 5.668, 6.34299, 7.64659, 10.96523, 17.51813, 29.91153, 39.39683", \
-            "3.45354, 3.49625, 3.56628, 3.6788, 3.86263, 4.22056, 4.56927, 5.02519, 5.42647, 5.79906, 6.4836, 7.793, 11.0777, 17.3804, 29.7031, 39.1525") ;
+          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
+          values ("3.19264, 3.23188, 3.29669, 3.40509, 3.59711, 3.94477, 4.29394, 4.76281, 5.14603, 5.5033, 6.19234, 7.53647, 10.83387, 17.29907, 29.61847, 39.06597", \
+            "3.34576, 3.38658, 3.45301, 3.56508, 3.74839, 4.07927, 4.44424, 4.9208, 5.28221, 5.66594, 6.34013, 7.65306, 10.86503, 17.49043, 29.86583, 39.34093", \
+            "3.4522, 3.49502, 3.56545, 3.67768, 3.86065, 4.21981, 4.54169, 5.02281, 5.42457, 5.80129, 6.48721, 7.7809, 11.0764, 17.3619, 29.6749, 39.1193") ;
         }
         rise_transition (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
-          values ("1.23075, 1.24551, 1.2673, 1.30102, 1.35642, 1.44812, 1.48885, 1.67393, 2.02859, 2.44829, 3.37035, 5.32043, 10.13041, 19.4049, 36.4841, 49.4643", \
-            "1.2306, 1.24489, 1.26784, 1.30186, 1.35571, 1.44788, 1.48862, 1.67409, 2.02864, 2.44648, 3.36879, 5.32123, 10.3272, 19.5107, 36.6288, 49.6091", \
-            "1.23099, 1.2451, 1.26777, 1.30173, 1.35581, 1.44787, 1.48882, 1.67334, 2.02847, 2.44561, 3.36756, 5.34687, 10.13448, 19.3775, 36.4668, 49.4495") ;
+          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
+          values ("1.22922, 1.24372, 1.26678, 1.30131, 1.35491, 1.44701, 1.48805, 1.67323, 2.02847, 2.44846, 3.37206, 5.32145, 10.13318, 19.36991, 36.4581, 49.4409", \
+            "1.22979, 1.24403, 1.26706, 1.30082, 1.35551, 1.44596, 1.48791, 1.67379, 2.02824, 2.44676, 3.37193, 5.31993, 10.13614, 19.475, 36.5864, 49.5666", \
+            "1.23012, 1.24423, 1.267, 1.30098, 1.35502, 1.44651, 1.48798, 1.67339, 2.02834, 2.44751, 3.37186, 5.31905, 10.13516, 19.3603, 36.4455, 49.4269") ;
         }
         cell_fall (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
-          values ("3.58201, 3.61301, 3.66171, 3.73191, 3.85101, 4.1151, 4.4851, 5.0805, 5.6151, 6.1454, 7.0731, 8.4329, 10.6806, 13.8527, 18.882, 22.566", \
-            "3.81158, 3.84188, 3.89008, 3.9596, 4.0782, 4.3583, 4.7051, 5.2992, 5.8488, 6.3722, 7.2848, 8.6484, 10.8726, 14.006, 19.037, 22.719", \
-            "4.2231, 4.2519, 4.2969, 4.3742, 4.5099, 4.7856, 5.1234, 5.7295, 6.2675, 6.8255, 7.6992, 9.1389, 11.3586, 14.4888, 19.512, 23.19") ;
+          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
+          values ("3.58211, 3.61321, 3.66171, 3.73201, 3.85111, 4.1312, 4.4857, 5.08, 5.6101, 6.1454, 7.0781, 8.4244, 10.6803, 13.8532, 18.883, 22.566", \
+            "3.81068, 3.84188, 3.88998, 3.9593, 4.0777, 4.3579, 4.7035, 5.299, 5.8486, 6.372, 7.2846, 8.6488, 10.8751, 14.0063, 19.037, 22.75", \
+            "4.223, 4.2518, 4.2968, 4.374, 4.5097, 4.7853, 5.1231, 5.7292, 6.2673, 6.8256, 7.6988, 9.139, 11.3587, 14.4914, 19.512, 23.2") ;
         }
         fall_transition (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919416667, 2.009416667, 2.159416667, 2.409416667, 2.909416667, 4.409416667, 6.909416667, 11.90941667, 16.90941667, 21.90941667, 31.90941667, 51.90941667, 101.9094167, 201.9094167, 401.9094167, 561.9094167") ;
-          values ("0.9704, 0.9812, 0.9975, 1.0247, 1.0697, 1.1845, 1.4216, 2.0097, 2.6372, 3.1575, 3.8302, 4.6299, 5.9583, 8.4287, 13.572, 17.992", \
-            "0.9711, 0.982, 0.9987, 1.0264, 1.0699, 1.1847, 1.4223, 2.0091, 2.6369, 3.1564, 3.8333, 4.6306, 5.9626, 8.4281, 13.576, 17.993", \
-            "0.971, 0.9828, 0.999, 1.0235, 1.068, 1.1855, 1.4209, 2.0088, 2.6369, 3.157, 3.8259, 4.6239, 5.9602, 8.4205, 13.572, 17.988") ;
+          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
+          values ("0.9701, 0.9808, 0.9972, 1.0243, 1.0694, 1.1822, 1.4218, 2.0095, 2.6371, 3.1576, 3.8359, 4.6236, 5.9584, 8.4285, 13.572, 17.993", \
+            "0.9708, 0.9818, 0.9983, 1.0258, 1.0693, 1.1844, 1.4215, 2.009, 2.6369, 3.1564, 3.833, 4.6305, 5.9603, 8.428, 13.576, 17.991", \
+            "0.9708, 0.9825, 0.9987, 1.0233, 1.0676, 1.1852, 1.4207, 2.0087, 2.6368, 3.157, 3.8261, 4.6238, 5.9604, 8.424, 13.575, 17.99") ;
         }
       }
     }
@@ -290,6 +344,9 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       related_power_pin : VDDA ;
       related_ground_pin : VSSA ;
       signal_voltage_type : analog ;
+      capacitance : 0.1649032828 ;
+      rise_capacitance : 0.1652353535 ;
+      fall_capacitance : 0.1645712121 ;
     }
     pin (TIE_HI_ESD) {
       direction : output ;
@@ -303,6 +360,9 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       related_power_pin : VDDA ;
       related_ground_pin : VSSA ;
       signal_voltage_type : analog ;
+      capacitance : 0.1569108586 ;
+      rise_capacitance : 0.1572479798 ;
+      fall_capacitance : 0.1565737374 ;
     }
   }
 }

@@ -1,5 +1,5 @@
 /*
- * napin released library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit 58621c6); the kit Liberty's header supplied units, thresholds, derate and supplies.
+ * napin released library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit c10468a); the kit Liberty's header supplied units, thresholds, derate and supplies.
  */
 library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted) {
   delay_model : table_lookup ;

@@ -75,18 +75,22 @@ Environment (each read once per command, by every command):
 | `NAPIN_EXTRACT_WORK` | work folder of the extraction test (tests only) |
 
 Progress, on stderr: one line per finished ngspice run with the batch's
-count, then a closing summary (lines of CI's run at commit `58621c6`, below):
+count, the Miller shares, the datasheet's path, then a closing summary
+(lines of CI's run at commit `c10468a`, below):
 
 ```
-napin: sky130_fd_io__top_gpiov2 plain: phase 1, 2 capacitance runs and 2 reference runs
-napin: [1/4] plain_cap_PAD_1000ps: 31 s (cached 0, failed 0, elapsed 31 s)
+napin: sky130_fd_io__top_gpiov2 plain: phase 1, 22 pins' capacitance in 4 decks and 4 reference decks
+napin: [1/8] plain_cap_drive_1000ps_VTRIP_SEL_ref: 49 s (cached 0, failed 0, elapsed 49 s)
 ...
-napin: [5/62] plain_ref_arc_5: 23 s (cached 0, failed 0, elapsed 53 s)
+napin: Miller share SLOW: rise 20.0 %, fall 5.6 % (switching 4.001/3.388 fF, held 3.201/3.199 fF)
 ...
-napin: summary after 2038 s:
-napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 plain: 11 entries measured, 0 released, 11 left out (the cell is left out of the released library whole; the library is empty)
-napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 extracted: 11 entries measured, 0 released, 11 left out (the cell is left out of the released library whole; the library is empty)
-napin:   unmet list: 49 rows (`napin unmet`)
+napin: largest Miller share: HLD_H_N, 25.5 % (the larger of its two edges)
+...
+napin: datasheet <clone>/out/datasheet/sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30.md
+napin: summary after 2473 s:
+napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 plain: 71 entries measured, 0 released, 71 left out (the cell is left out of the released library whole; the library is empty)
+napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 extracted: 71 entries measured, 0 released, 71 left out (the cell is left out of the released library whole; the library is empty)
+napin:   unmet list: 155 rows (`napin unmet`)
 ```
 
 ## Corners
@@ -301,72 +305,104 @@ parallel-finger merge makes an extracted arc run about 1.5 times faster
 than Magic's netlist as written (45 s against 67 s at one point, with
 measurements equal to 0.02 %).
 
-## Measured (commits 2a76262 and 58621c6)
+## Measured (commit c10468a)
 
-From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone,
-held to 2 cores, both classes afresh, the extraction included: at commit
-`2a76262` green in 40 min 59 s (276 tests and checks passed, 0 failed); at
-commit `58621c6` (the command line, corners, the checked cache, staged outputs
-and whole-cell release) green in 44 min 53 s (330 passed, 0 failed), with
-every verdict's value identical to the earlier run's. The files of the
-`58621c6` run are in `samples/`.
+From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
+commit `c10468a`, held to 2 cores, both classes afresh, the extraction
+included: green in 53 min 49 s (349 tests and checks passed, 0 failed;
+planted faults 10 of 10 caught). The files of that run are in `samples/`.
+Earlier runs: `2a76262` green in 40 min 59 s, `58621c6` in 44 min 53 s
+(PAD and OUT capacitance only); `40bd838`, the first with every pin, green
+but in 64 min 55 s, past CI's hour, which the next commit's cost choices
+(the extracted class's 100 ns operating point, the references on napin's
+time grid, 10 pins a deck) brought back.
 
 Independent check (d), worst error over the 11 reference points (over the
 6 unseen points alone in brackets); limits 5 % or 2 ps, 5 % or 0.2 fF:
 
 | entry | plain | extracted |
 |---|---|---|
-| cell_rise | 1.92 % (1.68 %) | 1.66 % (1.66 %) |
-| cell_fall | 0.94 % (0.94 %) | 1.55 % (1.55 %) |
+| cell_rise | 1.92 % (1.68 %) | 1.68 % (1.68 %) |
+| cell_fall | 0.94 % (0.94 %) | 1.54 % (1.54 %) |
 | rise_transition | 2.51 % (2.51 %) | 2.43 % (2.43 %) |
-| fall_transition | 1.65 % (1.13 %) | 1.21 % (0.83 %) |
-| PAD, OUT capacitance (rise, fall, mean) | at most 0.03 % | at most 0.01 % |
+| fall_transition | 1.65 % (1.13 %) | 1.22 % (0.82 %) |
+| 22 pins' capacitance (rise, fall, mean; 66 entries) | at most 0.49 % (ENABLE_INP_H rise) | at most 0.32 % (ENABLE_INP_H rise) |
+| 22 pins' Miller part (rise, fall; 44 entries) | at most 0.11 fF off (PAD fall) | at most 0.09 fF off (PAD fall) |
 | timing_sense | positive_unate at all 11 points | positive_unate at all 11 points |
 
-Kit comparison (e), median relative error at the kit's 49 index points
-(limit 25 % plain, 10 % extracted; "miss" entries are on the committed
-list of expected misses and left out of the released library):
+Kit comparison (e) of the OUT-to-PAD tables, median relative error at the
+kit's 49 index points (mean signed error in brackets; limit 25 % plain,
+10 % extracted; "miss" entries are on the committed list of expected
+misses and left out of the released library):
 
 | entry | plain | extracted |
 |---|---|---|
-| cell_rise | 31.2 % miss (napin faster, mean -30.5 %) | 2.8 % |
-| cell_fall | 31.0 % miss (-28.4 %) | 6.8 % |
-| rise_transition | 34.9 % miss (-32.8 %) | 3.2 % |
-| fall_transition | 22.7 % (-17.4 %) | 14.7 % miss (+9.9 %) |
-| PAD capacitance | 0.590 pF against 1.117 pF: 47.2 % miss | 1.909 pF: 70.9 % miss |
-| OUT capacitance | 11.5 fF against 36.8 fF: 68.7 % miss | 43.4 fF: 17.9 % miss |
+| cell_rise | 31.2 % miss (-30.5 %) | 3.0 % (+1.2 %) |
+| cell_fall | 30.9 % miss (-28.4 %) | 6.8 % (+6.0 %) |
+| rise_transition | 34.9 % miss (-32.8 %) | 3.1 % (+0.3 %) |
+| fall_transition | 22.7 % (-17.4 %) | 14.6 % miss (+9.9 %) |
 | timing_sense | same as the kit | same as the kit |
 
-Released: at `2a76262`, the extracted class's OUT-to-PAD cell_rise and
-rise_transition tables (its cell_fall, 6.8 %, met, left out with
-fall_transition), and no measured entry of the plain class. From `58621c6`
-on, a cell is released only with every pin capacitance the kit gives, and
-both classes' PAD capacitance misses and 20 of the kit's 22 pins are not
-measured, so both released libraries hold no cell. The Verilog models and
-ring SDFs are written from the candidate libraries, under `build/`, marked
-so in their first line (and on the unmet list).
+Each pin's capacitance, rise / fall with the first stage switching (the
+Liberty values), its Miller share (switching - held, over switching) and
+the error of its `capacitance` against the kit's (the datasheet has the
+held values, the Miller parts, the supplies, states and first stages):
+
+| pin | plain rise/fall fF | plain Miller share rise/fall | plain kit error | extracted rise/fall fF | extracted Miller share rise/fall | extracted kit error |
+|---|---|---|---|---|---|---|
+| AMUXBUS_A | 40.91 / 40.73 | 0.0 / 0.0 % | 72.5 % miss | 165.24 / 164.57 | 0.0 / 0.0 % | 11.0 % miss |
+| AMUXBUS_B | 40.91 / 40.73 | 0.0 / 0.0 % | 71.2 % miss | 157.25 / 156.57 | 0.0 / 0.0 % | 10.8 % miss |
+| ANALOG_EN | 5.51 / 4.67 | 19.7 / 9.8 % | 84.5 % miss | 39.74 / 38.14 | 4.7 / 1.1 % | 18.8 % miss |
+| ANALOG_POL | 2.61 / 2.49 | 20.6 / 19.2 % | 85.6 % miss | 23.26 / 23.16 | 2.4 / 2.1 % | 31.3 % miss |
+| ANALOG_SEL | 2.61 / 2.56 | 20.7 / 21.5 % | 84.6 % miss | 26.08 / 25.69 | 2.8 / 1.4 % | 54.5 % miss |
+| DM[0] | 4.00 / 3.39 | 19.9 / 5.6 % | 41.7 % miss | 10.96 / 9.83 | 12.0 / 1.5 % | 64.2 % miss |
+| DM[1] | 4.00 / 3.39 | 20.0 / 5.6 % | 21.0 % | 7.70 / 6.12 | 23.3 / 2.9 % | 47.9 % miss |
+| DM[2] | 4.00 / 3.39 | 20.0 / 5.6 % | 42.6 % miss | 8.25 / 7.10 | 16.2 / 2.1 % | 19.2 % miss |
+| ENABLE_H | 16.30 / 14.81 | 15.1 / 13.3 % | 14.5 % | 21.57 / 19.79 | 9.6 / 6.3 % | 13.7 % miss |
+| ENABLE_INP_H | 8.74 / 8.73 | -8.1 / -3.0 % | 29.0 % miss | 12.36 / 12.33 | -5.8 / -2.6 % | 0.3 % |
+| ENABLE_VDDA_H | 12.70 / 12.60 | 14.6 / 16.8 % | 61.7 % miss | 41.61 / 41.40 | 4.9 / 5.2 % | 25.7 % miss |
+| ENABLE_VDDIO | 8.02 / 7.64 | 1.6 / -1.2 % | 84.9 % miss | 62.94 / 62.68 | 0.1 / -0.2 % | 20.9 % miss |
+| ENABLE_VSWITCH_H | 10.96 / 10.87 | 12.0 / 14.4 % | 61.3 % miss | 35.78 / 35.32 | 10.2 / 9.9 % | 25.9 % miss |
+| HLD_H_N | 5.37 / 5.74 | 14.1 / 25.5 % | 3.8 % | 7.27 / 7.48 | 11.3 / 18.1 % | 37.8 % miss |
+| HLD_OVR | 4.00 / 3.39 | 20.0 / 5.6 % | 46.3 % miss | 8.70 / 7.67 | 13.9 / 1.8 % | 19.0 % miss |
+| IB_MODE_SEL | 4.00 / 3.39 | 20.0 / 5.6 % | 30.8 % miss | 6.21 / 5.52 | 13.2 / 1.6 % | 9.8 % |
+| INP_DIS | 4.00 / 3.39 | 20.0 / 5.6 % | 44.4 % miss | 8.20 / 7.03 | 16.5 / 2.1 % | 14.7 % miss |
+| OE_N | 9.67 / 8.24 | 17.9 / 6.0 % | 64.0 % miss | 29.19 / 26.68 | 9.9 / 1.7 % | 12.2 % miss |
+| SLOW | 4.00 / 3.39 | 20.0 / 5.6 % | 73.8 % miss | 18.44 / 17.41 | 6.5 / 0.8 % | 27.0 % miss |
+| VTRIP_SEL | 4.00 / 3.39 | 20.0 / 5.6 % | 45.1 % miss | 8.59 / 7.44 | 15.6 / 2.0 % | 19.2 % miss |
+| OUT | 12.26 / 10.74 | 18.3 / 9.1 % | 68.7 % miss | 44.96 / 41.79 | 8.7 / 4.5 % | 17.9 % miss |
+| PAD | 591.13 / 588.72 | 8.6 / -1.1 % | 47.2 % miss | 1906.04 / 1912.03 | 2.1 / -0.3 % | 70.9 % miss |
+
+Released: nothing. Against the kit, only DM[1], ENABLE_H and HLD_H_N pass
+on all three entries in the plain class, and only ENABLE_INP_H in the
+extracted one (IB_MODE_SEL's capacitance and fall_capacitance and
+INP_DIS's fall_capacitance pass there too); every other pin misses, so
+the cell is left out whole and both released libraries hold no cell; the Verilog models and ring SDFs are written from the
+candidate libraries, under `build/`, marked so in their first line (and on
+the unmet list).
 
 PAD capacitance against the ramp (mean of rise and fall), the evidence that
 part of it sits behind PAD's series resistors:
 
 | ramp | plain | extracted |
 |---|---|---|
-| 0.01 ns | 0.254 pF | 1.229 pF |
-| 0.1 ns | 0.423 pF | 1.600 pF |
+| 0.01 ns | 0.264 pF | 1.232 pF |
+| 0.1 ns | 0.423 pF | 1.597 pF |
 | 1 ns (written) | 0.590 pF | 1.909 pF |
-| 5 ns | 0.639 pF | 2.003 pF |
+| 5 ns | 0.639 pF | 2.002 pF |
 
-Tools (a-c), both classes, at `58621c6`: OpenSTA reads every written
-library with no error or warning (the released ones hold no cell) and
-reports the pad arc from the candidate's SDF; Yosys maps a design with the
-pad on the candidate library (not run on the empty released library, a
-note in `tools.txt`); Icarus `-gspecify` gives the Liberty delay to the
+Tools (a-c), both classes: OpenSTA reads every written library with no
+error or warning (the released ones hold no cell) and reports the pad arc
+from the candidate's SDF; Yosys maps a design with the pad on the
+candidate library; Icarus `-gspecify` gives the Liberty delay to the
 femtosecond, and the Verilog model agrees with the Liberty functions in all
-132 states checked. Planted faults (f), each on both classes, each caught by the
-independent check on a value: capacitance in fF under a pF unit (999x off),
-cell_rise and cell_fall swapped (36 % and 40 % off), wrong timing sense (11
-of 11 reference waveforms disagree), the first-stage pfet on OUT with its
-length doubled (OUT capacitance 25 % off plain, 6.2 % extracted).
+132 states checked. Planted faults (f), each on both classes, each caught
+by the independent check on a value: capacitance in fF under a pF unit
+(999x off), cell_rise and cell_fall swapped (36 % and 40 % off), wrong
+timing sense (11 of 11 reference waveforms disagree), the first-stage pfet
+on OUT with its length doubled (OUT capacitance 25 % off plain, 6.2 %
+extracted), the Miller term dropped on the pin with the largest Miller
+share (HLD_H_N plain, 20.0 % off; DM[1] extracted, 14.3 % off).
 
 ## Kit findings
 

@@ -1,7 +1,7 @@
 # samples
 
 Written by `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone
-of commit `58621c6` (which runs `make test`: both netlist classes of
+of commit `c10468a` (which runs `make test`: both netlist classes of
 `sky130_fd_io__top_gpiov2` at `tt_tt_025C_1v80_3v30`, afresh, extraction
 included), copied here from that clone's `build/` and `out/`, with the
 clone's path cut from the paths in the reports and `tools.txt` and CI's
@@ -10,14 +10,22 @@ fresh ngspice work folder written as `$NAPIN_WORK`;
 `plain` (the kit's SPICE netlist) or `extracted` (Magic's extraction of the
 kit's layout).
 
-- `*__<class>.candidate.lib`: every measured entry of the class;
+- `*__<class>.candidate.lib`: every measured entry of the class: the
+  capacitance, rise_capacitance and fall_capacitance of all 22 pins the
+  kit's Liberty gives one, and the OUT-to-PAD tables;
   `*__<class>.released.lib`: the released library, which holds a cell only
   if every pin capacitance the kit gives passed both accuracy checks; both
-  are written with no cell (PAD's capacitance misses the kit in both
-  classes, and 20 of the kit's 22 pins with a capacitance are not measured
-  yet; see the reports' left-out lists)
-- `report_<class>.md`: settings as run, kit findings, measured values, the
-  PAD capacitance ramp sweep, verdicts, what was left out
+  are written with no cell (most pins miss the kit in both classes; see
+  the reports' left-out lists)
+- `datasheet_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30.md`: the
+  datasheet, both classes: each pin's related supply, rise and fall
+  capacitance switching and with the first stage held, the Miller part and
+  share, the kit's value and the error against it, the bias state and the
+  first stage
+- `report_<class>.md`: settings as run, kit findings, each pin's
+  first-stage devices and output nets, the capacitances with their
+  references (switching and held), the PAD capacitance ramp sweep,
+  verdicts, what was left out
 - `tools.txt`: checks a-c; `faults.txt`: check f; `unmet.txt`: check g
 - `sky130_fd_io__top_gpiov2__<class>.v`, `napin_ring__<class>.v`,
   `napin_ring__<class>.sdf`: the Verilog model and the pad ring with its
