@@ -15,6 +15,7 @@ pub struct PadConfig {
     #[serde(default)]
     pub termination: BTreeMap<String, Termination>,
     pub capacitance: CapConfig,
+    pub output_voltage: OutputVoltageConfig,
     pub grid: GridConfig,
     pub independent: IndependentConfig,
     pub extracted: ExtractedConfig,
@@ -47,7 +48,10 @@ pub struct Termination {
 #[derive(Debug, Clone, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CapConfig {
-    pub ramp_s: f64,
+    /// 0-100 % ramps at which every pin is also measured, switching and
+    /// held, for the datasheet only (never written to Liberty); the
+    /// Liberty values are measured at [`PadConfig::liberty_cap_transition_s`]
+    pub datasheet_ramps_s: Vec<f64>,
     /// PAD's capacitance is also measured at these ramps, for the report
     pub ramp_sweep_s: Vec<f64>,
     /// how many pins one deck measures, one after another
@@ -80,6 +84,18 @@ pub struct CapPin {
     /// measured in a deck of its own, not after or before other pins
     #[serde(default)]
     pub alone: bool,
+}
+
+/// The DC output levels of the pad's driver (Liberty `output_voltage`):
+/// PAD's voltage with the driver on in the arc's mode, OUT low and high,
+/// with no load current (vomin, vomax) and with `load_current_a` flowing
+/// into PAD while it drives low (vol) and out of it while it drives high
+/// (voh).
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct OutputVoltageConfig {
+    pub load_current_a: f64,
+    pub reason: String,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -141,6 +157,15 @@ pub fn known_pads(dir: &Path) -> Result<Vec<String>> {
 }
 
 impl PadConfig {
+    /// The Liberty transition of the ramp at which the pin capacitances
+    /// written to Liberty are measured: the smallest input transition of
+    /// the slew index (`grid.input_transition_s`), the field's convention
+    /// (a linear edge; the ramp's 0-100 % time follows from the kit
+    /// header's slew thresholds and derate).
+    pub fn liberty_cap_transition_s(&self) -> f64 {
+        self.grid.input_transition_s.iter().copied().fold(f64::INFINITY, f64::min)
+    }
+
     pub fn load(path: &Path) -> Result<PadConfig> {
         let text = crate::error::read_to_string(path)?;
         let mut c: PadConfig = toml::from_str(&text).map_err(|e| Error::Config { path: path.into(), msg: e.to_string() })?;
@@ -187,8 +212,11 @@ impl PadConfig {
             }
         }
         let c = &self.capacitance;
-        if !(c.ramp_s > 0.0) || c.ramp_sweep_s.iter().any(|r| !(*r > 0.0)) {
-            return Err(self.err("capacitance.ramp_s and every capacitance.ramp_sweep_s must be positive"));
+        if c.datasheet_ramps_s.iter().chain(&c.ramp_sweep_s).any(|r| !(*r > 0.0)) {
+            return Err(self.err("every capacitance.datasheet_ramps_s and capacitance.ramp_sweep_s must be positive"));
+        }
+        if !(self.output_voltage.load_current_a > 0.0) || self.output_voltage.reason.trim().is_empty() {
+            return Err(self.err("output_voltage needs a positive load_current_a and a reason"));
         }
         if c.pins_per_deck == 0 {
             return Err(self.err("capacitance.pins_per_deck must be at least 1"));

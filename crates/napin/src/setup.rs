@@ -366,6 +366,20 @@ impl Setup {
         slew_s * self.header.slew_derate_from_library / (hi - lo)
     }
 
+    /// The 0-100 % ramp of the capacitance decks whose values go to
+    /// Liberty: the ramp of the Liberty transition
+    /// [`PadConfig::liberty_cap_transition_s`]. One ramp serves both edges,
+    /// so the header's rise and fall slew thresholds must give the same
+    /// ramp; otherwise this is an error.
+    pub fn liberty_cap_ramp_s(&self) -> Result<f64> {
+        let t = self.cfg.liberty_cap_transition_s();
+        let (r, f) = (self.ramp_of_slew(t, true), self.ramp_of_slew(t, false));
+        if (r - f).abs() > 1e-9 * r {
+            return Err(Error::Check { check: "capacitance".into(), msg: format!("the header's rise and fall slew thresholds give ramps {r:e} and {f:e} s for the transition {t:e} s; one ramp per deck is built") });
+        }
+        Ok(r)
+    }
+
     /// The voltage `pct` % of the way from `lo` to `hi`.
     pub fn level(pct: f64, lo: f64, hi: f64) -> f64 {
         lo + pct / 100.0 * (hi - lo)

@@ -368,7 +368,7 @@ pub fn cases(s: &Setup) -> Result<Vec<CapCase>> {
                 st.reason.trim(),
                 cp.reason.trim()
             ),
-            ramp_s: c.ramp_s,
+            ramp_s: s.liberty_cap_ramp_s()?,
             alone: cp.alone,
         });
     }
