@@ -318,6 +318,12 @@ pub struct ClassSummary {
     pub measured: usize,
     pub released: usize,
     pub cell_released: bool,
+    /// the median of the pins' `capacitance` errors against the kit: a
+    /// figure, not a gate
+    pub cap_median_error: f64,
+    pub pins_measured: usize,
+    /// configured pins a `--pin` run left out: nothing about them is judged
+    pub pins_not_measured: Vec<String>,
 }
 
 /// Run every pad, corner and class; a class that fails does not stop the
@@ -341,17 +347,29 @@ fn run(a: &RunArgs) -> Result<i32> {
             match r {
                 Ok(s) => {
                     eprintln!("napin: {pad} {corner} {class}: done; outputs in {} and {}", outputs.build_dir(pad, corner, class).display(), outputs.released_lib(pad, corner, class).display());
-                    match crate::datasheet::write(&outputs.out, &|c| outputs.build_dir(pad, corner, c), pad, corner, &commit()) {
+                    match crate::datasheet::write(&outputs.out, &|c| outputs.build_dir(pad, corner, c), &|c| outputs.failed_dir(pad, corner, c), pad, corner) {
                         Ok(p) => eprintln!("napin: datasheet {}", p.display()),
                         Err(e) => failed.push(format!("{pad} {corner}: datasheet: {e}")),
                     }
+                    match crate::findings::write(&outputs.out, &|c| outputs.build_dir(pad, corner, c), &|c| outputs.failed_dir(pad, corner, c), pad, corner) {
+                        Ok(p) => eprintln!("napin: kit findings {}", p.display()),
+                        Err(e) => failed.push(format!("{pad} {corner}: kit findings: {e}")),
+                    }
                     summary.push(format!(
-                        "{pad} {corner} {class}: {} entries measured, {} released, {} left out{}",
+                        "{pad} {corner} {class}: {} entries measured, {} released, {} left out{}; median pin-capacitance error against the kit over {} pins: {:.1} % (a figure, not a gate)",
                         s.measured,
                         s.released,
                         s.measured - s.released,
-                        if s.cell_released { String::new() } else { " (the cell is left out of the released library whole; the library is empty)".into() }
+                        if s.cell_released { String::new() } else { " (the cell is left out of the released library whole; the library is empty)".into() },
+                        s.pins_measured,
+                        s.cap_median_error * 100.0
                     ));
+                    if !s.pins_not_measured.is_empty() {
+                        summary.push(format!(
+                            "{pad} {corner} {class}: not measured in this run (--pin), so neither judged nor released: {}",
+                            s.pins_not_measured.join(", ")
+                        ));
+                    }
                 }
                 Err(e) => {
                     let kept = keep_failed(&outputs, pad, corner, class, &stage, &e.to_string());
@@ -466,7 +484,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         );
     }
     let commit = commit();
-    let command = format!("napin run --pad {pad} --corner {corner} --class {class}");
+    let command = format!("napin run --pad {pad} --corner {corner} --class {class}{}", pins.iter().map(|p| format!(" --pin '{p}'")).collect::<String>());
     let lib_out = |name: String, what: &str| LibraryOut {
         name,
         header: s.header.clone(),
@@ -493,6 +511,8 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let runs = runner.run_all(batch)?;
     let mut cap_refs = verify::independent::cap_refs_from_runs(&s, &runs[..n_r1])?;
     let mut ch = flow::caps_from_runs(&s, &runs[n_r1..])?;
+    ch.commit = commit.clone();
+    ch.command = command.clone();
     write_json(&bdir.join("results.json"), &ch)?;
     for line in &ch.first_stage {
         for l in line.lines() {
@@ -565,6 +585,9 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     }
     verdicts.extend(verify::kit::judge(&cand_back, &s.kit_lib, &s.header, ch.pad_cap_f, class.kit_median_limit())?);
     write_json(&bdir.join("verdicts.json"), &verdicts)?;
+    let kit_caps = verify::kit::cap_findings(&cand_back, &s.kit_lib, &s.header)?;
+    write_json(&bdir.join("kit_findings.json"), &kit_caps)?;
+    let cap_median = verify::kit::median_cap_error(&kit_caps)?;
 
     // the released library: only entries that passed both checks, and the
     // cell only if every pin capacitance the kit gives is among them
@@ -585,7 +608,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     // the accuracy gates: a released entry that misses fails the run, and
     // so do kit misses that differ from the committed list
     if let Some(rb) = &rel_back {
-        gate::gate_released(rb, &verdicts, &["independent", "kit"])?;
+        gate::gate_released(rb, &verdicts)?;
     }
     let expected_path = expected_misses_path()?;
     let expected = verify::expected::load(&expected_path)?;
@@ -594,6 +617,9 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         measured: gate::measured_entries(&candidate).len(),
         released: rel_back.as_ref().map(|c| gate::measured_entries(c).len()).unwrap_or(0),
         cell_released: rel_back.is_some(),
+        cap_median_error: cap_median,
+        pins_measured: ch.caps.len(),
+        pins_not_measured: ch.pins_not_measured.clone(),
     })
 }
 

@@ -14,6 +14,16 @@ use std::path::PathBuf;
 #[derive(Debug, Clone, Serialize, Deserialize)]
 pub struct Characterisation {
     pub pad: String,
+    /// the commit and command of the run (the datasheet and the findings
+    /// report name them)
+    #[serde(default)]
+    pub commit: String,
+    #[serde(default)]
+    pub command: String,
+    /// configured pins this run did not measure (`--pin`): nothing about
+    /// them is judged or released
+    #[serde(default)]
+    pub pins_not_measured: Vec<String>,
     pub corner: crate::model::Corner,
     pub class: NetlistClass,
     pub kit_liberty: PathBuf,
@@ -24,7 +34,12 @@ pub struct Characterisation {
     pub ref_netlist: PathBuf,
     /// the `.spiceinit` lines of this class's decks
     pub spiceinit: String,
+    /// every measured pin at the Liberty ramp (the values written to Liberty)
     pub caps: Vec<PinCap>,
+    /// every measured pin at each ramp of `capacitance.datasheet_ramps_s`,
+    /// for the datasheet only
+    #[serde(default)]
+    pub datasheet_caps: Vec<PinCap>,
     /// PAD at the other ramps of `capacitance.ramp_sweep_s`
     pub ramp_sweep: Vec<PinCap>,
     pub points: Vec<timing::ArcPoint>,
@@ -65,10 +80,11 @@ pub fn lef_area(pad: &str) -> Result<f64> {
     Err(Error::Kit(format!("{}: no SIZE for MACRO {pad}", lef.display())))
 }
 
-/// Phase 1a decks: every measured pin's capacitance on the flat netlist,
-/// with the first stages switching, several pins per deck.
+/// Phase 1a decks: every measured pin's capacitance on the flat netlist at
+/// the Liberty ramp and at each datasheet ramp, with the first stages
+/// switching, several pins per deck.
 pub fn cap_jobs(s: &Setup) -> Result<Vec<Job>> {
-    let groups = capacitance::group(s, &capacitance::cases(s)?);
+    let groups = capacitance::group(s, &capacitance::all_cases(s)?);
     groups.iter().map(|g| capacitance::job(s, g, None).map(|(j, _)| j)).collect()
 }
 
@@ -91,7 +107,9 @@ pub fn caps_of_runs(s: &Setup, cases: &[capacitance::CapCase], runs: &[RunResult
 /// arc and the ramp sweep stay empty until [`held_from_runs`],
 /// [`arc_from_runs`] and [`sweep_from_runs`].
 pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation> {
-    let caps = caps_of_runs(s, &capacitance::cases(s)?, runs)?;
+    let all = caps_of_runs(s, &capacitance::all_cases(s)?, runs)?;
+    let liberty_ramp = s.liberty_cap_ramp_s()?;
+    let (caps, datasheet_caps): (Vec<PinCap>, Vec<PinCap>) = all.into_iter().partition(|c| (c.ramp_s - liberty_ramp).abs() <= 1e-9 * liberty_ramp);
     let pad_cap_f = caps
         .iter()
         .find(|c| c.pin == s.cfg.arc.pin)
@@ -112,6 +130,9 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
     }
     Ok(Characterisation {
         pad: s.cfg.pad.clone(),
+        commit: String::new(),
+        command: String::new(),
+        pins_not_measured: s.cfg.capacitance.pins.keys().filter(|p| !s.pin_selected(p)).cloned().collect(),
         corner: s.corner.clone(),
         class: s.class,
         kit_liberty: s.corner.kit_liberty.clone(),
@@ -120,6 +141,7 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
         ref_netlist: s.ref_netlist.clone(),
         spiceinit: s.spiceinit.clone(),
         caps,
+        datasheet_caps,
         ramp_sweep: Vec::new(),
         points: Vec::new(),
         pad_cap_f,
@@ -143,28 +165,38 @@ pub const HELD_LEVEL_TOL_V: f64 = 5e-3;
 /// Phase 1b decks: the decks of [`cap_jobs`] again, with each pin's first
 /// stage held at the levels `ch` measured.
 pub fn held_jobs(s: &Setup, ch: &Characterisation) -> Result<Vec<Job>> {
-    let groups = capacitance::group(s, &capacitance::cases(s)?);
+    let groups = capacitance::group(s, &capacitance::all_cases(s)?);
     let mut jobs = Vec::new();
     for g in &groups {
         let spec = capacitance::spec(s, g, capacitance::PIECES_PER_RAMP)?;
-        let caps = group_caps(g, &ch.caps)?;
+        let caps = group_caps(g, &ch.caps, &ch.datasheet_caps)?;
         let levels = capacitance::levels_for(&spec, &caps)?;
         jobs.push(capacitance::job(s, g, Some(&levels))?.0);
     }
     Ok(jobs)
 }
 
-/// The measured caps of a group's pins, in its order.
-fn group_caps<'a>(g: &[capacitance::CapCase], caps: &'a [PinCap]) -> Result<Vec<&'a PinCap>> {
+/// The measured caps of a group's pins at the group's ramp, in its order.
+fn group_caps<'a>(g: &[capacitance::CapCase], caps: &'a [PinCap], datasheet_caps: &'a [PinCap]) -> Result<Vec<&'a PinCap>> {
     g.iter()
-        .map(|c| caps.iter().find(|p| p.pin == c.pin).ok_or_else(|| Error::Check { check: "held deck".into(), msg: format!("no switching result for {}", c.pin) }))
+        .map(|c| {
+            caps.iter()
+                .chain(datasheet_caps)
+                .find(|p| p.pin == c.pin && same_ramp(p.ramp_s, c.ramp_s))
+                .ok_or_else(|| Error::Check { check: "held deck".into(), msg: format!("no switching result for {} at the {:.1} ps ramp", c.pin, c.ramp_s * 1e12) })
+        })
         .collect()
+}
+
+/// Two ramps (s) are the same ramp.
+pub fn same_ramp(a: f64, b: f64) -> bool {
+    (a - b).abs() <= 1e-9 * b.abs()
 }
 
 /// The held values from the runs of [`held_jobs`]; each held net must sit
 /// at its level within [`HELD_LEVEL_TOL_V`] before each edge.
 pub fn held_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) -> Result<()> {
-    let groups = capacitance::group(s, &capacitance::cases(s)?);
+    let groups = capacitance::group(s, &capacitance::all_cases(s)?);
     if runs.len() != groups.len() {
         return Err(Error::Check { check: "held deck".into(), msg: format!("{} runs for {} decks", runs.len(), groups.len()) });
     }
@@ -172,7 +204,7 @@ pub fn held_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) 
     ch.runs_cached += runs.iter().filter(|r| r.cached).count();
     for (g, r) in groups.iter().zip(runs) {
         let spec = capacitance::spec(s, g, capacitance::PIECES_PER_RAMP)?;
-        let want = capacitance::levels_for(&spec, &group_caps(g, &ch.caps)?)?;
+        let want = capacitance::levels_for(&spec, &group_caps(g, &ch.caps, &ch.datasheet_caps)?)?;
         for (i, c) in g.iter().enumerate() {
             let (rise, fall) = spec.caps_of(i, r)?;
             for (j, (got, w)) in spec.levels_of(i, r)?.iter().zip(&want[i]).enumerate() {
@@ -184,7 +216,12 @@ pub fn held_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) 
                     });
                 }
             }
-            let p = ch.caps.iter_mut().find(|p| p.pin == c.pin).ok_or_else(|| Error::Check { check: "held deck".into(), msg: format!("no result for {}", c.pin) })?;
+            let p = ch
+                .caps
+                .iter_mut()
+                .chain(ch.datasheet_caps.iter_mut())
+                .find(|p| p.pin == c.pin && same_ramp(p.ramp_s, c.ramp_s))
+                .ok_or_else(|| Error::Check { check: "held deck".into(), msg: format!("no result for {}", c.pin) })?;
             p.held_rise_f = Some(rise);
             p.held_fall_f = Some(fall);
         }

@@ -22,6 +22,7 @@ pub mod deck;
 pub mod env;
 pub mod error;
 pub mod extract;
+pub mod findings;
 pub mod flow;
 pub mod liberty;
 pub mod measure;

@@ -130,6 +130,21 @@ impl TimingArc {
     pub fn entry(&self, what: &str) -> String {
         format!("{}<-{}:{what}", self.pin, self.related_pin)
     }
+
+    /// The class of arcs this arc is judged with against the kit: the
+    /// kit gate takes one median per table kind over every arc of a class
+    /// (the specification's "median error ... against the kit's shipped
+    /// timing tables"), e.g. `OUT-to-PAD combinational` over every drive
+    /// mode measured.
+    pub fn arc_class(&self) -> String {
+        format!("{}-to-{} {}", self.related_pin, self.pin, self.timing_type)
+    }
+
+    /// How the kit gate names a table kind of this arc's class:
+    /// `OUT-to-PAD combinational:cell_rise`.
+    pub fn class_entry(&self, table: &str) -> String {
+        format!("{}:{table}", self.arc_class())
+    }
 }
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]

@@ -102,7 +102,13 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
         if released.exists() {
             let m: Option<crate::model::CellModel> = crate::error::read_json(&released)?;
             if m.is_none() {
-                rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b and the ring check are not run on the released library, only on the candidate"));
+                let results = f.with_file_name("results.json");
+                let subset: Vec<String> = if results.exists() { crate::error::read_json::<crate::flow::Characterisation>(&results)?.pins_not_measured } else { Vec::new() };
+                if subset.is_empty() {
+                    rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b and the ring check are not run on the released library, only on the candidate"));
+                } else {
+                    rows.push(format!("{where_}: this run measured a sample of the pins (`--pin`), so its released library holds no cell by the whole-cell rule; not measured here: {}; Yosys check b and the ring check run on the candidate only (the main job, `make library`, measures every pin)", subset.join(", ")));
+                }
             }
             if !m.iter().any(|m| m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some())) {
                 rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only, and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));

@@ -17,11 +17,13 @@
 //! switching deck measured it: the stage cannot switch. Miller part =
 //! switching value - held value.
 //!
-//! Time steps: the ramp is written as [`PIECES_PER_RAMP`] PWL pieces, and
-//! the threshold crossings are PWL points too, so ngspice puts a time point
-//! on each end of the integration window and at every piece; the largest
-//! step is [`TMAX_PER_PIECE`] pieces (at most [`TMAX_LIMIT_S`]). Without
-//! time points at the window's ends, the integral interpolates the
+//! Time steps: the ramp is written as [`PIECES_PER_RAMP`] PWL pieces
+//! (fewer for a ramp shorter than [`PIECES_PER_RAMP`] x [`MIN_PIECE_S`]),
+//! and the threshold crossings are PWL points too. Every PWL point is a
+//! breakpoint of ngspice's transient, so it puts a time point on each end
+//! of the integration window and at every piece whatever the largest step;
+//! the largest step, [`TMAX_LIMIT_S`], bounds the steps between ramps.
+//! Without time points at the window's ends, the integral interpolates the
 //! source's current between points, which a trapezoidal step makes ring:
 //! 1 to 3 % off at a 50 to 200 ps largest step. Measured on the plain
 //! netlist, one pin per deck, 1 ns ramp, against the same deck with a 1 ps
@@ -29,9 +31,16 @@
 //! decks edited by hand; on the unmet list), rise/fall: with 10 pieces
 //! (100 ps) and a 500 ps largest step, SLOW +0.18/-0.01 %, OUT
 //! -0.02/-0.09 %, PAD +0.11/+0.01 %, 170 to 190 time points per pin; with
-//! 20 pieces and 200 ps (the reference decks' setting), SLOW
-//! -0.04/-0.01 %, OUT +0.01/-0.02 %, PAD +0.02/+0.00 %, 260 to 290 points;
-//! against 1020 points with the earlier fixed 10 ps step.
+//! 20 pieces and 200 ps, SLOW -0.04/-0.01 %, OUT +0.01/-0.02 %, PAD
+//! +0.02/+0.00 %, 260 to 290 points; against 1020 points with the earlier
+//! fixed 10 ps step. At the Liberty ramp (16.7 ps, 6 pieces), HLD_H_N and
+//! SLOW in one plain deck against the same deck with a 1 ps largest step
+//! (one-off runs on this issue's work before commit, decks edited by hand;
+//! on the unmet list): switching within 0.007 % and held within 0.006 % on
+//! every edge, in 6.8 s (held 8.2 s) against 4 min 26 s; with the earlier
+//! rule's 11 ps step (4 pieces) the switching deck took 25.8 s for the same
+//! values to 1e-5, and the held deck stopped at 7.02 ns with "timestep too
+//! small" on a pin's source branch.
 use crate::deck::{num, Slots};
 use crate::error::{Error, Result};
 use crate::model::{HeldLevel, PinCap};
@@ -52,8 +61,8 @@ pub const T_HOLD_S: f64 = 5e-9;
 pub const T_TAIL_S: f64 = 1e-9;
 /// PWL pieces per ramp in napin's decks.
 pub const PIECES_PER_RAMP: usize = 10;
-/// Largest time step, in pieces of the ramp, and its ceiling.
-pub const TMAX_PER_PIECE: f64 = 4.0;
+/// Largest time step of every capacitance deck (see the module doc: inside
+/// a ramp every piece is a time point anyway).
 pub const TMAX_LIMIT_S: f64 = 200e-12;
 /// Shortest PWL piece: a shorter ramp is cut into fewer pieces.
 pub const MIN_PIECE_S: f64 = 2.5e-12;
@@ -133,7 +142,7 @@ impl SeqSpec {
     }
     /// Largest time step of the deck.
     pub fn tstep(&self) -> f64 {
-        (TMAX_PER_PIECE * self.piece_s()).min(TMAX_LIMIT_S)
+        TMAX_LIMIT_S
     }
     pub fn times(&self, i: usize) -> SlotTimes {
         let r = self.ramp_s;
@@ -340,10 +349,34 @@ pub fn deck(spec: &SeqSpec, title: &str, models: &str, netlist: &str, temp_c: f6
     Ok((v.fill_template("cap_sequence.sp")?, names))
 }
 
-/// Every configured pin's case, in the configuration's order; `only`, when
-/// not empty, keeps those pins (and always the arc's pins: the arc tables
-/// need PAD's capacitance).
+/// Every configured pin's case at the Liberty ramp (the ramp of the slew
+/// index's smallest input transition, [`Setup::liberty_cap_ramp_s`]), in
+/// the configuration's order; a run given `--pin` keeps those pins (and
+/// always the arc's pins: the arc tables need PAD's capacitance).
 pub fn cases(s: &Setup) -> Result<Vec<CapCase>> {
+    cases_at(s, s.liberty_cap_ramp_s()?)
+}
+
+/// The same pins at each of `capacitance.datasheet_ramps_s` (for the
+/// datasheet only), ramp by ramp.
+pub fn datasheet_cases(s: &Setup) -> Result<Vec<CapCase>> {
+    let mut out = Vec::new();
+    for &r in &s.cfg.capacitance.datasheet_ramps_s {
+        out.extend(cases_at(s, r)?);
+    }
+    Ok(out)
+}
+
+/// Every case napin measures with the first stage switching and held: the
+/// Liberty ramp's, then the datasheet ramps'.
+pub fn all_cases(s: &Setup) -> Result<Vec<CapCase>> {
+    let mut v = cases(s)?;
+    v.extend(datasheet_cases(s)?);
+    Ok(v)
+}
+
+/// Every selected pin's case at the 0-100 % ramp `ramp_s`.
+pub fn cases_at(s: &Setup, ramp_s: f64) -> Result<Vec<CapCase>> {
     let c = &s.cfg.capacitance;
     let mut out = Vec::new();
     for (pin, cp) in &c.pins {
@@ -368,7 +401,7 @@ pub fn cases(s: &Setup) -> Result<Vec<CapCase>> {
                 st.reason.trim(),
                 cp.reason.trim()
             ),
-            ramp_s: s.liberty_cap_ramp_s()?,
+            ramp_s,
             alone: cp.alone,
         });
     }
@@ -378,8 +411,9 @@ pub fn cases(s: &Setup) -> Result<Vec<CapCase>> {
     Ok(out)
 }
 
-/// PAD's case at each ramp of `capacitance.ramp_sweep_s` other than the
-/// main one (the report's evidence that the value depends on the ramp).
+/// PAD's case at each ramp of `capacitance.ramp_sweep_s` that is neither
+/// the Liberty ramp nor a datasheet ramp (those are measured anyway): the
+/// report's evidence that the value depends on the ramp.
 pub fn ramp_sweep_cases(s: &Setup) -> Result<Vec<CapCase>> {
     let all = cases(s)?;
     let main = all
@@ -387,11 +421,12 @@ pub fn ramp_sweep_cases(s: &Setup) -> Result<Vec<CapCase>> {
         .find(|c| c.pin == s.cfg.arc.pin)
         .ok_or_else(|| Error::Config { path: s.cfg.path.clone(), msg: format!("capacitance.pins has no {}", s.cfg.arc.pin) })?
         .clone();
+    let same = |a: f64, b: f64| (a - b).abs() <= 1e-6 * b;
     Ok(s.cfg
         .capacitance
         .ramp_sweep_s
         .iter()
-        .filter(|r| (**r - main.ramp_s).abs() > 1e-6 * main.ramp_s)
+        .filter(|r| !same(**r, main.ramp_s) && !s.cfg.capacitance.datasheet_ramps_s.iter().any(|d| same(**r, *d)))
         .map(|&r| CapCase { ramp_s: r, ..main.clone() })
         .collect())
 }

@@ -148,6 +148,11 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
     let mut arcs = Vec::new();
     for mut a in cell.arcs.drain(..) {
         let id = |n: &str| format!("{}<-{}:{n}", a.pin, a.related_pin);
+        // a table kind that misses the kit median of its class of arcs is
+        // left out of every arc of the class
+        let class = a.arc_class();
+        let class_entry = |n: &str| format!("{class}:{n}");
+        let table_failed = |n: &str| failed(&id(n)) || failed(&class_entry(n));
         if failed(&id("timing_sense")) {
             removed.push(id("timing_sense"));
             continue;
@@ -160,12 +165,12 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
             ("cell_fall", "fall_transition", [&mut a.cell_fall, &mut a.fall_transition]),
         ] {
             let [t1, t2] = pair;
-            let (f1, f2) = (t1.is_some() && failed(&id(n1)), t2.is_some() && failed(&id(n2)));
+            let (f1, f2) = (t1.is_some() && table_failed(n1), t2.is_some() && table_failed(n2));
             if f1 || f2 {
                 for (n, t, f, other) in [(n1, t1, f1, n2), (n2, t2, f2, n1)] {
                     if t.is_some() {
                         *t = None;
-                        removed.push(if f { id(n) } else { format!("{} (passed, left out with {})", id(n), id(other)) });
+                        removed.push(if f { format!("{} ({})", id(n), if failed(&id(n)) { id(n) } else { class_entry(n) }) } else { format!("{} (passed, left out with {})", id(n), id(other)) });
                     }
                 }
             }
@@ -217,18 +222,43 @@ pub fn release_cell(candidate: &CellModel, verdicts: &[Verdict], required: &[Req
     }
 }
 
-/// The accuracy gate on a released cell: every measured entry it holds must
-/// have a passing verdict from each of `checks`. Fails CI otherwise.
-pub fn gate_released(released: &CellModel, verdicts: &[Verdict], checks: &[&str]) -> Result<()> {
-    let mut bad = Vec::new();
-    for e in measured_entries(released) {
-        for c in checks {
-            let vs: Vec<&Verdict> = verdicts.iter().filter(|v| v.entry == e && v.check == *c).collect();
-            if vs.is_empty() {
-                bad.push(format!("{e}: no {c} verdict"));
-            } else if let Some(v) = vs.iter().find(|v| !v.pass) {
-                bad.push(format!("{e}: {c} check failed ({:.4} against {}; {})", v.value, v.limit, v.detail));
+/// The verdicts a released entry needs, as (entry, check) pairs: a pin
+/// capacitance the independent check's; a timing table the independent
+/// check's on the arc's table and the kit gate's on its class of arcs
+/// ([`crate::model::TimingArc::class_entry`]); a timing sense both checks'
+/// on the arc.
+pub fn required_verdicts(released: &CellModel) -> Vec<(String, &'static str)> {
+    let mut v = Vec::new();
+    for p in released.signal_pins() {
+        for (attr, c) in p.caps() {
+            if c.is_some() {
+                v.push((p.entry(attr), "independent"));
             }
+        }
+    }
+    for a in &released.arcs {
+        for (n, t) in a.tables() {
+            if t.is_some() {
+                v.push((a.entry(n), "independent"));
+                v.push((a.class_entry(n), "kit"));
+            }
+        }
+        v.push((a.entry("timing_sense"), "independent"));
+        v.push((a.entry("timing_sense"), "kit"));
+    }
+    v
+}
+
+/// The accuracy gate on a released cell: every verdict of
+/// [`required_verdicts`] must be there and pass. Fails CI otherwise.
+pub fn gate_released(released: &CellModel, verdicts: &[Verdict]) -> Result<()> {
+    let mut bad = Vec::new();
+    for (e, c) in required_verdicts(released) {
+        let vs: Vec<&Verdict> = verdicts.iter().filter(|v| v.entry == e && v.check == c).collect();
+        if vs.is_empty() {
+            bad.push(format!("{e}: no {c} verdict"));
+        } else if let Some(v) = vs.iter().find(|v| !v.pass) {
+            bad.push(format!("{e}: {c} check failed ({:.4} against {}; {})", v.value, v.limit, v.detail));
         }
     }
     if bad.is_empty() {

@@ -361,6 +361,14 @@ pub fn arc_refs_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Vec<RefPoint>
     points.iter().zip(runs).map(|((p, _), r)| ref_point(s, p[0], p[1], r)).collect()
 }
 
+/// The reference's pin capacitances a run wrote to `<dir>/references.json`,
+/// as (pin, ramp, rise, fall).
+pub fn read_ref_caps(dir: &Path) -> Result<Vec<(String, f64, f64, f64)>> {
+    let (caps, _): (Vec<RefCap>, Vec<RefPoint>) = crate::error::read_json(&dir.join("references.json"))?;
+    let ramp = |_c: &RefCap| -> f64 { f64::NAN };
+    Ok(caps.iter().map(|c| (c.pin.clone(), ramp(c), c.rise_f, c.fall_f)).collect())
+}
+
 /// The mark of a point used to choose the grid, in verdict details.
 pub const USED_MARK: &str = " [used to choose the grid]";
 

@@ -1,9 +1,12 @@
-//! Kit comparison (check e): the median relative error of each written
-//! table and capacitance against the kit's entry for the same arc or pin,
-//! at the kit's own index points, interpolating napin's table (the kit's
-//! values are read, never copied). The specification's limit is 25 % for
-//! plain netlists and 10 % for extracted ones
-//! (`NetlistClass::kit_median_limit`).
+//! Kit comparison (check e), the specification's rule: the median relative
+//! error against the kit's shipped timing tables, one median per table kind
+//! per class of arcs, over the kit's own index points, interpolating
+//! napin's table (the kit's values are read, never copied). The limit is
+//! 25 % for plain netlists and 10 % for extracted ones
+//! (`NetlistClass::kit_median_limit`). Pin capacitances are compared with
+//! the kit as findings ([`cap_findings`]), not judged: the specification
+//! defines pin capacitance by its invariant and judges it against the
+//! independent run.
 //!
 //! A table point is compared at the same input transition and the same
 //! external load: the kit indexes its OUT-to-PAD tables by its own PAD
@@ -57,10 +60,28 @@ pub fn verdict(entry: &str, errs: &[f64], limit: f64, detail: String) -> Result<
     })
 }
 
-/// Compare every measured entry of `cell` with the kit library, each
-/// table's median against `limit`. `pad_cap_f` is napin's capacitance of
-/// the arcs' output pin (the table's index_2 minus the external load).
-pub fn judge(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader, pad_cap_f: f64, limit: f64) -> Result<Vec<Verdict>> {
+/// One pin capacitance against the kit's: a finding, never a gate. Pin
+/// capacitance is defined by the specification's invariant and judged
+/// against the independent run; its difference from the kit is reported
+/// (the datasheet and the findings report) with its evidence.
+#[derive(Debug, Clone, PartialEq, serde::Serialize, serde::Deserialize)]
+pub struct CapFinding {
+    /// `PAD:capacitance`, `PAD:rise_capacitance`, ...
+    pub entry: String,
+    pub pin: String,
+    pub attr: String,
+    pub ours_f: f64,
+    pub kit_f: f64,
+    /// (ours - kit) / kit
+    pub signed_error: f64,
+    /// the kit gives no edge value and its `capacitance` stands for the edge
+    pub kit_edge_from_capacitance: bool,
+}
+
+/// Every written pin capacitance of `cell` against the kit's value for the
+/// same pin and attribute (Liberty: without rise_/fall_capacitance,
+/// `capacitance` applies to both edges).
+pub fn cap_findings(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader) -> Result<Vec<CapFinding>> {
     let kcell = liberty::kit::find_cell(kit_lib, &cell.name)?;
     let mut out = Vec::new();
     for p in cell.signal_pins() {
@@ -68,58 +89,94 @@ pub fn judge(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader
             continue;
         }
         let k = liberty::kit::pin_caps(kcell, &p.name, header)?;
-        // Liberty: without rise_/fall_capacitance, `capacitance` applies to both edges
         let kc = k.capacitance_f.ok_or_else(|| Error::Check { check: "kit".into(), msg: format!("kit pin {} has no capacitance", p.name) })?;
-        for (attr, ours, kit) in [
-            ("capacitance", p.capacitance_f, Some(kc)),
-            ("rise_capacitance", p.rise_capacitance_f, k.rise_capacitance_f.or(Some(kc))),
-            ("fall_capacitance", p.fall_capacitance_f, k.fall_capacitance_f.or(Some(kc))),
-        ] {
-            if let (Some(o), Some(kv)) = (ours, kit) {
-                let e = (o - kv).abs() / kv.abs();
-                let src = if attr != "capacitance" && (if attr == "rise_capacitance" { k.rise_capacitance_f } else { k.fall_capacitance_f }).is_none() {
-                    "kit capacitance (the kit gives no edge value)"
-                } else {
-                    "kit"
-                };
-                out.push(verdict(&p.entry(attr), &[e], limit, format!("ours {o:.6e} F, {src} {kv:.6e} F"))?);
+        for (attr, ours, kit_edge) in [("capacitance", p.capacitance_f, Some(kc)), ("rise_capacitance", p.rise_capacitance_f, k.rise_capacitance_f), ("fall_capacitance", p.fall_capacitance_f, k.fall_capacitance_f)] {
+            if let Some(o) = ours {
+                let kv = kit_edge.unwrap_or(kc);
+                out.push(CapFinding {
+                    entry: p.entry(attr),
+                    pin: p.name.clone(),
+                    attr: attr.to_string(),
+                    ours_f: o,
+                    kit_f: kv,
+                    signed_error: (o - kv) / kv,
+                    kit_edge_from_capacitance: kit_edge.is_none(),
+                });
             }
         }
     }
+    Ok(out)
+}
+
+/// The pad's median pin-capacitance error against the kit (the absolute
+/// relative error of each pin's `capacitance`): a figure, not a gate.
+pub fn median_cap_error(findings: &[CapFinding]) -> Result<f64> {
+    let errs: Vec<f64> = findings.iter().filter(|f| f.attr == "capacitance").map(|f| f.signed_error.abs()).collect();
+    median(&errs)
+}
+
+/// Signed relative errors of one of `a`'s tables at every kit index point,
+/// at the kit's external loads (see the module doc).
+pub fn table_errors(a: &crate::model::TimingArc, name: &str, t: &crate::model::Table2, g: &liberty::ast::Group, kit_pin_cap: f64, pad_cap_f: f64, header: &LibHeader) -> Result<Vec<f64>> {
+    let kt = liberty::kit::read_table(g, name, header)?;
+    if kt.index_2.iter().any(|&x2| x2 < kit_pin_cap) {
+        return Err(Error::Check {
+            check: "kit".into(),
+            msg: format!("{}: a kit index_2 value lies below the kit's {} capacitance {kit_pin_cap:e} F", a.entry(name), a.pin),
+        });
+    }
+    let mut signed = Vec::new();
+    for (i, &x1) in kt.index_1.iter().enumerate() {
+        for (j, &x2) in kt.index_2.iter().enumerate() {
+            let x2_ours = snap(x2 - kit_pin_cap + pad_cap_f, &t.index_2, header.cap_unit_f * KIT_ROUNDING);
+            let ours = t.interp(x1, x2_ours).map_err(|e| Error::Check {
+                check: "kit".into(),
+                msg: format!("{}: kit point ({x1:e}, {x2:e}), external load {:e} F, outside napin's grid: {e}", a.entry(name), x2 - kit_pin_cap),
+            })?;
+            signed.push((ours - kt.values[i][j]) / kt.values[i][j]);
+        }
+    }
+    Ok(signed)
+}
+
+/// The kit gate on `cell`'s timing tables, the specification's rule: one
+/// verdict per table kind (cell_rise, cell_fall, rise_transition,
+/// fall_transition) per class of arcs ([`crate::model::TimingArc::arc_class`]),
+/// the median of the relative errors at the kit's index points of every arc
+/// of the class against `limit` (25 % plain, 10 % extracted; no wider bound
+/// is used). Entries are named `<class>:<table>`; each verdict's detail
+/// gives the mean signed error and every arc's own median. Each arc's
+/// timing sense is compared with the kit's on its own
+/// (`<pin><-<related>:timing_sense`). `pad_cap_f` is napin's capacitance of
+/// the arcs' output pin (the table's index_2 minus the external load).
+/// Pin capacitances are not judged here (see [`cap_findings`]).
+pub fn judge(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader, pad_cap_f: f64, limit: f64) -> Result<Vec<Verdict>> {
+    let kcell = liberty::kit::find_cell(kit_lib, &cell.name)?;
+    let mut out = Vec::new();
+    // class -> table -> (signed errors over the class, per-arc medians)
+    let mut classes: Vec<(String, Vec<(&'static str, Vec<f64>, Vec<String>)>)> = Vec::new();
     for a in &cell.arcs {
         let g = liberty::kit::timing_group(kcell, &a.pin, &a.related_pin, &a.when)?;
         let kit_pin_cap = liberty::kit::pin_caps(kcell, &a.pin, header)?
             .capacitance_f
             .ok_or_else(|| Error::Check { check: "kit".into(), msg: format!("kit pin {} has no capacitance, so its tables' external loads are unknown", a.pin) })?;
+        let class = a.arc_class();
+        if !classes.iter().any(|(c, _)| *c == class) {
+            classes.push((class.clone(), Vec::new()));
+        }
+        let tables = &mut classes.iter_mut().find(|(c, _)| *c == class).expect("inserted").1;
         for (name, t) in a.tables() {
             let Some(t) = t else { continue };
-            let kt = liberty::kit::read_table(g, name, header)?;
-            if kt.index_2.iter().any(|&x2| x2 < kit_pin_cap) {
-                return Err(Error::Check {
-                    check: "kit".into(),
-                    msg: format!("{}: a kit index_2 value lies below the kit's {} capacitance {kit_pin_cap:e} F", a.entry(name), a.pin),
-                });
-            }
-            // signed relative error at every kit index point
-            let mut signed = Vec::new();
-            for (i, &x1) in kt.index_1.iter().enumerate() {
-                for (j, &x2) in kt.index_2.iter().enumerate() {
-                    let x2_ours = snap(x2 - kit_pin_cap + pad_cap_f, &t.index_2, header.cap_unit_f * KIT_ROUNDING);
-                    let ours = t.interp(x1, x2_ours).map_err(|e| Error::Check {
-                        check: "kit".into(),
-                        msg: format!("{}: kit point ({x1:e}, {x2:e}), external load {:e} F, outside napin's grid: {e}", a.entry(name), x2 - kit_pin_cap),
-                    })?;
-                    signed.push((ours - kt.values[i][j]) / kt.values[i][j]);
+            let signed = table_errors(a, name, t, g, kit_pin_cap, pad_cap_f, header)?;
+            let arc_median = median(&signed.iter().map(|e| e.abs()).collect::<Vec<_>>())?;
+            let note = format!("{} median {:.1}% over {} points", a.entry(name), arc_median * 100.0, signed.len());
+            match tables.iter_mut().find(|(n, _, _)| *n == name) {
+                Some((_, errs, notes)) => {
+                    errs.extend(signed);
+                    notes.push(note);
                 }
+                None => tables.push((name, signed, vec![note])),
             }
-            let errs: Vec<f64> = signed.iter().map(|e| e.abs()).collect();
-            let mean_signed = signed.iter().sum::<f64>() / signed.len() as f64;
-            out.push(verdict(
-                &a.entry(name),
-                &errs,
-                limit,
-                format!("{} kit points at the kit's external loads; mean signed error {:+.1}%", errs.len(), mean_signed * 100.0),
-            )?);
         }
         let ks = liberty::kit::timing_attr(g, "timing_sense")?;
         out.push(Verdict {
@@ -130,6 +187,18 @@ pub fn judge(cell: &CellModel, kit_lib: &liberty::ast::Group, header: &LibHeader
             pass: ks == a.timing_sense,
             detail: format!("ours {}, kit {ks}", a.timing_sense),
         });
+    }
+    for (class, tables) in classes {
+        for (name, signed, notes) in tables {
+            let errs: Vec<f64> = signed.iter().map(|e| e.abs()).collect();
+            let mean_signed = signed.iter().sum::<f64>() / signed.len() as f64;
+            out.push(verdict(
+                &format!("{class}:{name}"),
+                &errs,
+                limit,
+                format!("{} kit points at the kit's external loads over {} arc(s) of the class; mean signed error {:+.1}%; {}", errs.len(), notes.len(), mean_signed * 100.0, notes.join("; ")),
+            )?);
+        }
     }
     Ok(out)
 }
