@@ -174,12 +174,51 @@ fn release_drops_only_failing_entries_and_the_gate_catches_a_released_miss() {
     // the mean of rise and fall moves with the fall value, so both go
     assert_eq!(removed, vec!["OUT:capacitance".to_string(), "OUT:fall_capacitance".to_string()]);
     assert!(rel.pins[1].fall_capacitance_f.is_none() && rel.pins[1].rise_capacitance_f.is_some());
-    gate::gate_released(&rel, &vs, &["independent"]).unwrap();
+    // the released arc's tables also need the kit gate's verdicts on their
+    // class of arcs, and its timing sense the kit's
+    let mut all = vs.clone();
+    all.extend(kit_passes(&cell()));
+    gate::gate_released(&rel, &all).unwrap();
+    let e = gate::gate_released(&rel, &vs).unwrap_err().to_string();
+    assert!(e.contains("OUT-to-PAD combinational:cell_rise: no kit verdict"), "{e}");
     // the candidate itself, released as it is, must fail the gate
-    let e = gate::gate_released(&cell(), &vs, &["independent"]).unwrap_err().to_string();
+    let e = gate::gate_released(&cell(), &all).unwrap_err().to_string();
     assert!(e.contains("OUT:fall_capacitance"), "{e}");
     // and an entry with no verdict at all fails it too
-    assert!(gate::gate_released(&cell(), &[], &["independent"]).is_err());
+    assert!(gate::gate_released(&cell(), &[]).is_err());
+}
+
+/// A passing kit verdict for every table kind of every arc's class and for
+/// every arc's timing sense.
+fn kit_passes(c: &CellModel) -> Vec<Verdict> {
+    let mut v = Vec::new();
+    for a in &c.arcs {
+        for (n, _) in a.tables() {
+            v.push(Verdict { check: "kit".into(), entry: a.class_entry(n), value: 0.01, limit: "median 25%".into(), pass: true, detail: String::new() });
+        }
+        v.push(Verdict { check: "kit".into(), entry: a.entry("timing_sense"), value: 0.0, limit: String::new(), pass: true, detail: String::new() });
+    }
+    v
+}
+
+#[test]
+fn a_class_miss_leaves_the_table_kind_out_of_every_arc_of_the_class() {
+    let mut c = cell();
+    let mut b = c.arcs[0].clone();
+    b.when = "( !OE_N & SLOW )".into();
+    c.arcs.push(b);
+    let miss = Verdict { check: "kit".into(), entry: "OUT-to-PAD combinational:rise_transition".into(), value: 0.3, limit: "median 25%".into(), pass: false, detail: String::new() };
+    let (rel, removed) = gate::release(&c, &[miss]);
+    for a in &rel.arcs {
+        assert!(a.rise_transition.is_none() && a.cell_rise.is_none(), "the pair leaves with it");
+        assert!(a.cell_fall.is_some() && a.fall_transition.is_some());
+    }
+    assert_eq!(removed.len(), 4, "{removed:?}");
+    assert!(removed.iter().any(|r| r.contains("PAD<-OUT:rise_transition (OUT-to-PAD combinational:rise_transition)")), "{removed:?}");
+    // a miss of another class leaves this one alone
+    let other = Verdict { check: "kit".into(), entry: "PAD-to-IN combinational:rise_transition".into(), value: 0.3, limit: String::new(), pass: false, detail: String::new() };
+    let (rel, removed) = gate::release(&c, &[other]);
+    assert!(removed.is_empty() && rel.arcs.iter().all(|a| a.rise_transition.is_some()));
 }
 
 #[test]

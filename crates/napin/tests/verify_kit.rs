@@ -1,12 +1,13 @@
-//! Kit comparison (check e) on a small made-up library: each entry passes
-//! or fails on its own median; one entry past the limit on either side
-//! fails alone; a missing kit entry is an error, never a pass; table points
-//! are compared at the kit's external load.
+//! Kit comparison (check e) on small made-up libraries: one median per
+//! table kind per class of arcs; one table kind past the limit on either
+//! side fails alone; the median is taken over every arc of the class; a
+//! missing kit entry is an error, never a pass; table points are compared
+//! at the kit's external load. Pin capacitances are findings, not verdicts.
 use napin::liberty::{self, KitLib};
 mod verify_common;
 use verify_common::pin;
 use napin::model::{CellModel, Table2};
-use napin::verify::kit::judge;
+use napin::verify::kit::{cap_findings, judge, median_cap_error};
 
 fn kit() -> KitLib {
     let p = napin::env::project().unwrap().join("tests/cases/verify/kit_small.lib");
@@ -48,7 +49,7 @@ fn equal_models_pass_everything() {
 #[test]
 fn one_table_just_past_25_percent_fails_alone_on_either_side() {
     for s in [1.26, 0.74] {
-        assert_eq!(failing(&cell([1.0, s, 1.0, 1.0], 11e-15)), vec!["PAD<-OUT:cell_fall".to_string()], "scale {s}");
+        assert_eq!(failing(&cell([1.0, s, 1.0, 1.0], 11e-15)), vec!["OUT-to-PAD combinational:cell_fall".to_string()], "scale {s}");
     }
     for s in [1.24, 0.76] {
         assert!(failing(&cell([1.0, s, 1.0, 1.0], 11e-15)).is_empty(), "scale {s}");
@@ -56,25 +57,85 @@ fn one_table_just_past_25_percent_fails_alone_on_either_side() {
 }
 
 #[test]
-fn one_capacitance_just_past_25_percent_fails_alone_on_either_side() {
-    for r in [11e-15 * 1.26, 11e-15 * 0.74] {
-        assert_eq!(failing(&cell([1.0; 4], r)), vec!["OUT:rise_capacitance".to_string()]);
+fn pin_capacitance_is_a_finding_not_a_verdict() {
+    // OUT's rise 60 % above the kit's: no kit verdict fails, and no kit
+    // verdict names a capacitance at all
+    let mut c = cell([1.0; 4], 11e-15 * 1.6);
+    c.pins[0].capacitance_f = Some(13e-15);
+    assert!(failing(&c).is_empty());
+    let k = kit();
+    let vs = judge(&c, &k.root, &k.header, 1e-12, 0.25).unwrap();
+    assert!(vs.iter().all(|v| !v.entry.contains("capacitance")), "{vs:?}");
+    // the finding carries the signed error of each attribute, against the
+    // kit's edge value where it gives one (OUT: 11/9 fF) and its
+    // capacitance where it does not (PAD: 1 pF)
+    let f = cap_findings(&c, &k.root, &k.header).unwrap();
+    let get = |e: &str| f.iter().find(|x| x.entry == e).unwrap_or_else(|| panic!("{e}"));
+    let r = get("OUT:rise_capacitance");
+    assert!((r.signed_error - 0.6).abs() < 1e-9 && !r.kit_edge_from_capacitance, "{r:?}");
+    let fl = get("OUT:fall_capacitance");
+    assert!((fl.kit_f - 9e-15).abs() < 1e-21 && fl.signed_error.abs() < 1e-9, "{fl:?}");
+    let p = get("PAD:rise_capacitance");
+    assert!(p.kit_edge_from_capacitance && (p.kit_f - 1e-12).abs() < 1e-18, "{p:?}");
+    // OUT's capacitance 13 fF against the kit's 10 (+30 %), PAD's exact:
+    // the median of the two pins' capacitance errors is 15 %
+    let m = median_cap_error(&f).unwrap();
+    assert!((m - 0.15).abs() < 1e-9, "{m}");
+    // a finding of a pin the kit does not have is an error
+    let mut x = cell([1.0; 4], 11e-15);
+    x.pins[0].name = "NOPIN".into();
+    assert!(cap_findings(&x, &k.root, &k.header).is_err());
+}
+
+fn two_modes() -> KitLib {
+    let p = napin::env::project().unwrap().join("tests/cases/verify/kit_two_modes.lib");
+    KitLib::open(&p).unwrap()
+}
+
+/// `cell` with a second arc of the same class under `( !OE_N & SLOW )`,
+/// its cell_fall scaled by `second_fall`, the first arc's by `first_fall`.
+fn two_arcs(first_fall: f64, second_fall: f64) -> CellModel {
+    let mut c = cell([1.0, first_fall, 1.0, 1.0], 11e-15);
+    let mut b = c.arcs[0].clone();
+    b.when = "( !OE_N & SLOW )".into();
+    b.cell_fall = Some(ours(1.2, second_fall));
+    c.arcs.push(b);
+    c
+}
+
+#[test]
+fn the_median_is_taken_over_every_arc_of_the_class() {
+    let k = two_modes();
+    let run = |c: &CellModel| judge(c, &k.root, &k.header, 1e-12, 0.25).unwrap();
+    // one arc 40 % off on every point, the other exact: alone the first
+    // would miss; over the class's 18 points the median is about 20 %
+    for c in [two_arcs(1.4, 1.0), two_arcs(1.0, 1.4)] {
+        let vs = run(&c);
+        let v = vs.iter().find(|v| v.entry == "OUT-to-PAD combinational:cell_fall").unwrap();
+        assert!(v.pass && v.value > 0.15 && v.value < 0.25, "{v:?}");
+        assert!(v.detail.contains("over 2 arc(s)") && v.detail.contains("PAD<-OUT:cell_fall median 40.0%"), "{}", v.detail);
+        // one verdict per table kind of the class, and one timing sense per arc
+        assert_eq!(vs.iter().filter(|v| v.entry.starts_with("OUT-to-PAD combinational:")).count(), 4);
+        assert_eq!(vs.iter().filter(|v| v.entry.ends_with(":timing_sense")).count(), 2);
     }
-    for r in [11e-15 * 1.24, 11e-15 * 0.76] {
-        assert!(failing(&cell([1.0; 4], r)).is_empty());
+    // past 25 % on the class: 56 % on one arc and 0 on the other give a
+    // median near 28 %, in either order
+    for c in [two_arcs(1.56, 1.0), two_arcs(1.0, 1.56)] {
+        let v = run(&c).into_iter().find(|v| v.entry == "OUT-to-PAD combinational:cell_fall").unwrap();
+        assert!(!v.pass, "{v:?}");
+    }
+    // below the limit on the other side
+    for c in [two_arcs(0.44, 1.0), two_arcs(1.0, 0.44)] {
+        let v = run(&c).into_iter().find(|v| v.entry == "OUT-to-PAD combinational:cell_fall").unwrap();
+        assert!(!v.pass, "{v:?}");
     }
 }
 
 #[test]
 fn swaps_smaller_than_the_kit_limit_pass_the_kit_check() {
-    let mut c = cell([1.0; 4], 9e-15);
-    c.pins[0].fall_capacitance_f = Some(11e-15);
-    let bad = failing(&c);
-    // 9 against 11 fF is 18 % off: inside 25 %, so the kit check alone does
-    // not catch this swap; the independent check does (verify_gates.rs)
-    assert!(bad.is_empty(), "{bad:?}");
-    // likewise the delay tables of this library differ by 20 % between
-    // rise and fall, so their swap stays inside 25 % here as well
+    // the delay tables of this library differ by 20 % between rise and
+    // fall, so their swap stays inside 25 %: the kit check alone does not
+    // catch it; the independent check does (verify_gates.rs)
     let mut c = cell([1.0; 4], 11e-15);
     let a = &mut c.arcs[0];
     std::mem::swap(&mut a.cell_rise, &mut a.cell_fall);
@@ -88,7 +149,7 @@ fn missing_kit_entries_and_points_outside_our_grid_fail() {
     c.arcs[0].when = "( OE_N )".into();
     assert!(judge(&c, &k.root, &k.header, 1e-12, 0.25).is_err(), "no kit arc with that when");
     let mut c = cell([1.0; 4], 11e-15);
-    c.pins[0].name = "NOPIN".into();
+    c.arcs[0].pin = "NOPIN".into();
     assert!(judge(&c, &k.root, &k.header, 1e-12, 0.25).is_err(), "no kit pin");
     let mut c = cell([1.0; 4], 11e-15);
     let t = c.arcs[0].cell_rise.as_ref().unwrap();
@@ -130,7 +191,7 @@ fn the_extracted_limit_is_ten_percent_on_each_side() {
     let k = kit();
     let fails = |c: &CellModel| -> Vec<String> { judge(c, &k.root, &k.header, 1e-12, 0.10).unwrap().into_iter().filter(|v| !v.pass).map(|v| v.entry).collect() };
     for s in [1.11, 0.89] {
-        assert_eq!(fails(&cell([1.0, 1.0, s, 1.0], 11e-15)), vec!["PAD<-OUT:rise_transition".to_string()], "scale {s}");
+        assert_eq!(fails(&cell([1.0, 1.0, s, 1.0], 11e-15)), vec!["OUT-to-PAD combinational:rise_transition".to_string()], "scale {s}");
     }
     for s in [1.09, 0.91] {
         assert!(fails(&cell([1.0, 1.0, s, 1.0], 11e-15)).is_empty(), "scale {s}");
