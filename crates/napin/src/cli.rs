@@ -471,6 +471,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         name,
         header: s.header.clone(),
         corner: s.corner.clone(),
+        notes: Default::default(),
         comment: format!(
             "napin {what} library for {pad} at {corner}, netlist class `{class}` ({}): values from napin's own ngspice runs (commit {commit}); the kit Liberty's header supplied units, thresholds, derate and supplies.",
             match class {

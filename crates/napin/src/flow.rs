@@ -343,6 +343,8 @@ pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
         pins,
         buses,
         arcs: ch.arc.iter().cloned().collect(),
+        output_voltages: Vec::new(),
+        input_voltages: Vec::new(),
     };
     for cap in &ch.caps {
         let p = model

@@ -25,6 +25,9 @@ pub struct LibHeader {
     pub slew_upper_threshold_pct_rise: f64,
     pub slew_upper_threshold_pct_fall: f64,
     pub slew_derate_from_library: f64,
+    /// `default_max_transition` as seconds: the limit a tool applies to a
+    /// pin that gives no `max_transition` of its own
+    pub default_max_transition_s: f64,
     pub nom_process: f64,
     pub nom_temperature: f64,
     pub nom_voltage: f64,
@@ -156,9 +159,46 @@ pub struct PinDecl {
     pub fall_capacitance_f: Option<f64>,
     /// "analog" for the pad's analog pins, as the kit marks them
     pub signal_voltage_type: Option<String>,
+    /// Liberty `max_capacitance` (F): the largest total load napin's own
+    /// tables of this pin were measured at (see `liberty::limits`)
+    #[serde(default)]
+    pub max_capacitance_f: Option<f64>,
+    /// Liberty `max_transition` (s): the greatest transition napin's own
+    /// tables hold for this pin (see `liberty::limits`)
+    #[serde(default)]
+    pub max_transition_s: Option<f64>,
+    /// Liberty `output_voltage`: the name of a library-level
+    /// `output_voltage` group, one of the cell's `output_voltages`
+    #[serde(default)]
+    pub output_voltage: Option<String>,
+    /// Liberty `input_voltage`: the name of a library-level
+    /// `input_voltage` group, one of the cell's `input_voltages`
+    #[serde(default)]
+    pub input_voltage: Option<String>,
 }
 
 impl PinDecl {
+    /// A pin with only its interface: no value of any kind.
+    pub fn interface(name: &str, direction: &str, related_power_pin: &str, related_ground_pin: &str) -> PinDecl {
+        PinDecl {
+            name: name.into(),
+            direction: direction.into(),
+            related_power_pin: related_power_pin.into(),
+            related_ground_pin: related_ground_pin.into(),
+            is_pad: false,
+            function: None,
+            three_state: None,
+            capacitance_f: None,
+            rise_capacitance_f: None,
+            fall_capacitance_f: None,
+            signal_voltage_type: None,
+            max_capacitance_f: None,
+            max_transition_s: None,
+            output_voltage: None,
+            input_voltage: None,
+        }
+    }
+
     /// The three capacitance entries by their Liberty attribute names.
     pub fn caps(&self) -> [(&'static str, Option<f64>); 3] {
         [
@@ -173,6 +213,37 @@ impl PinDecl {
     pub fn entry(&self, attr: &str) -> String {
         format!("{}:{attr}", self.name)
     }
+}
+
+/// A library-level Liberty `output_voltage (name)` group (volts): the
+/// output levels of a driver, `vol`/`voh` with the stated load current
+/// flowing and `vomin`/`vomax` with none (napin's reading; see
+/// `measure::output_voltage`).
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct OutputVoltage {
+    pub name: String,
+    pub vol_v: f64,
+    pub voh_v: f64,
+    pub vomin_v: f64,
+    pub vomax_v: f64,
+}
+
+/// A library-level Liberty `input_voltage (name)` group (volts). Nothing
+/// fills it yet: it waits for napin's receiver measurement.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct InputVoltage {
+    pub name: String,
+    pub vil_v: f64,
+    pub vih_v: f64,
+    pub vimin_v: f64,
+    pub vimax_v: f64,
+}
+
+/// The name napin gives the library-level voltage group of `pin` of
+/// `cell`: `<cell>__<pin>` (brackets of a bus bit become `_`), unique when
+/// the libraries of several pads are merged.
+pub fn voltage_group_name(cell: &str, pin: &str) -> String {
+    format!("{cell}__{}", pin.replace(['[', ']'], "_"))
 }
 
 /// A bus of pins such as `DM[2:0]`.
@@ -201,6 +272,13 @@ pub struct CellModel {
     pub buses: Vec<BusDecl>,
     /// timing arcs, each attached to `arc.pin`
     pub arcs: Vec<TimingArc>,
+    /// library-level `output_voltage` groups that the cell's pins name
+    #[serde(default)]
+    pub output_voltages: Vec<OutputVoltage>,
+    /// library-level `input_voltage` groups that the cell's pins name
+    /// (nothing fills them yet)
+    #[serde(default)]
+    pub input_voltages: Vec<InputVoltage>,
 }
 
 impl CellModel {
@@ -211,6 +289,24 @@ impl CellModel {
 
     pub fn signal_pins_mut(&mut self) -> impl Iterator<Item = &mut PinDecl> {
         self.pins.iter_mut().chain(self.buses.iter_mut().flat_map(|b| b.pins.iter_mut()))
+    }
+
+    /// Give `pin` the output levels `ov`: the group is added to
+    /// `output_voltages` and the pin names it. An unknown pin, or a group
+    /// of that name already there with other values, is an error.
+    pub fn set_output_voltage(&mut self, pin: &str, ov: OutputVoltage) -> crate::error::Result<()> {
+        let err = |msg: String| crate::error::Error::Check { check: "output_voltage".into(), msg };
+        if !self.signal_pins().any(|p| p.name == pin) {
+            return Err(err(format!("cell {} has no pin {pin}", self.name)));
+        }
+        match self.output_voltages.iter().find(|o| o.name == ov.name) {
+            Some(o) if *o != ov => return Err(err(format!("cell {}: output_voltage `{}` is already {:?}, not {:?}", self.name, ov.name, o, ov))),
+            Some(_) => {}
+            None => self.output_voltages.push(ov.clone()),
+        }
+        let p = self.signal_pins_mut().find(|p| p.name == pin).expect("pin checked above");
+        p.output_voltage = Some(ov.name);
+        Ok(())
     }
 }
 

@@ -23,6 +23,8 @@ fn check_kit_values(h: &LibHeader) {
     assert_eq!(h.slew_upper_threshold_pct_rise, 80.0);
     assert_eq!(h.slew_upper_threshold_pct_fall, 80.0);
     assert_eq!(h.slew_derate_from_library, 1.0);
+    // `default_max_transition : 1.500000;` in the kit's 1ns unit
+    assert!((h.default_max_transition_s - 1.5e-9).abs() < 1e-21, "{}", h.default_max_transition_s);
     assert_eq!(h.nom_process, 1.0);
     assert_eq!(h.nom_temperature, 25.0);
     assert_eq!(h.nom_voltage, 1.8);
@@ -195,6 +197,7 @@ attr_tests!(
     slew_upper_threshold_pct_rise,
     slew_upper_threshold_pct_fall,
     slew_derate_from_library,
+    default_max_transition,
     nom_process,
     nom_temperature,
     nom_voltage,
@@ -207,6 +210,8 @@ fn out_of_range_values_are_errors() {
         ("input_threshold_pct_rise", "\tinput_threshold_pct_rise : 150.0;"),
         ("slew_lower_threshold_pct_rise", "\tslew_lower_threshold_pct_rise : 85.0;"),
         ("slew_derate_from_library", "\tslew_derate_from_library : 0.0;"),
+        ("default_max_transition", "\tdefault_max_transition : 0.0;"),
+        ("default_max_transition", "\tdefault_max_transition : -1.5;"),
         ("nom_voltage", "\tnom_voltage : -1.8;"),
         ("time_unit", "\ttime_unit : \"0ns\";"),
     ];

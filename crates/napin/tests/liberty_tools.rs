@@ -183,3 +183,83 @@ fn kit_sio_macro_library_stops_opensta_and_yosys_at_line_18() {
     let e = yosys_reads(&lib, "", &scratch("yosys_sio_macro")).expect_err("Yosys must stop");
     assert!(e.contains("Syntax error in liberty file on line 18"), "{e}");
 }
+
+/// From OpenSTA's `report_check_types -violators -verbose`: the limit and
+/// the value of `pin` in the section headed `check` (`max capacitance`,
+/// `max slew`), in the library's units.
+fn sta_violation(out: &str, pin: &str, check: &str) -> Option<(f64, f64)> {
+    let lines: Vec<&str> = out.lines().collect();
+    let section = lines.iter().position(|l| l.trim() == check)?;
+    let k = section + lines[section..].iter().position(|l| l.trim_start().starts_with(&format!("Pin {pin} ")))?;
+    let num = |l: &str| l.split_whitespace().last().and_then(|w| w.parse::<f64>().ok());
+    // `max slew 1.56` then `slew 2.00`
+    let limit = lines.get(k + 1).filter(|l| l.trim_start().starts_with(check))?;
+    let value = lines.get(k + 2)?;
+    Some((num(limit)?, num(value)?))
+}
+
+/// OpenSTA and Yosys read a library with every attribute and group napin
+/// adds for a pad (`default_max_transition`, each pin's `max_capacitance`
+/// and `max_transition`, the library-level `output_voltage` and
+/// `input_voltage` groups and the pins naming them, a quoted
+/// `three_state`, notes before entries) with no warning, in the kit's
+/// units and in ps, fF and mV. OpenSTA applies the written limits: past
+/// PAD's `max_capacitance` and OUT's `max_transition` it reports
+/// violations at the written values, within them none.
+#[test]
+fn tools_read_the_limits_voltage_groups_and_notes_and_opensta_applies_the_limits() {
+    use napin::liberty::header::fmt_num;
+    let v = "module top (input out, input oe_n, input slow, input inp_dis, input [2:0] dm, inout pad, output in_c);\n  napin_test_pad u (.OUT(out), .OE_N(oe_n), .SLOW(slow), .INP_DIS(inp_dis), .DM(dm), .PAD(pad), .IN(in_c));\nendmodule\n";
+    for (tag, t_unit, c_unit, v_unit) in [("kit", 1e-9, 1e-12, 1.0), ("small", 1e-12, 1e-15, 1e-3)] {
+        let dir = scratch(&format!("tools_limits_{tag}"));
+        let mut lib = kit_library_out("napin_tools_limits");
+        lib.header.time_unit_s = t_unit;
+        lib.header.cap_unit_f = c_unit;
+        lib.header.voltage_unit_v = v_unit;
+        for (k, n) in [("PAD:capacitance", "a note on a capacitance"), ("PAD:max_capacitance", "a note on a limit"), ("PAD:output_voltage", "a note on a voltage group's name"), ("PAD<-OUT:cell_rise", "a note on a table")] {
+            lib.notes.insert(k.into(), n.into());
+        }
+        let cell = test_cell("napin_test_pad");
+        let text = write_library(&lib, std::slice::from_ref(&cell)).expect("write");
+        let pad = cell.pins.iter().find(|p| p.name == "PAD").unwrap();
+        let out_pin = cell.pins.iter().find(|p| p.name == "OUT").unwrap();
+        let (max_cap, max_tr_out) = (pad.max_capacitance_f.unwrap(), out_pin.max_transition_s.unwrap());
+        for w in [
+            format!("default_max_transition : {} ;", fmt_num(1.5e-9 / t_unit)),
+            format!("max_capacitance : {} ;", fmt_num(max_cap / c_unit)),
+            format!("max_transition : {} ;", fmt_num(max_tr_out / t_unit)),
+            "output_voltage (napin_test_pad__PAD) {".into(),
+            "input_voltage (napin_test_pad__OUT) {".into(),
+            "output_voltage : napin_test_pad__PAD ;".into(),
+            "input_voltage : napin_test_pad__PAD ;".into(),
+            "three_state : \"OE_N\" ;".into(),
+            "/* a note on a table */".into(),
+        ] {
+            assert!(text.contains(&w), "{tag}: missing `{w}` in:\n{text}");
+        }
+        let path = dir.join("lib.lib");
+        std::fs::write(&path, &text).expect("write file");
+        std::fs::write(dir.join("top.v"), v).expect("write verilog");
+        yosys_reads(&path, "read_verilog top.v; hierarchy -check -top top; stat", &dir).unwrap_or_else(|e| panic!("{tag}: {e}"));
+        let pad_cap = pad.rise_capacitance_f.unwrap().max(pad.fall_capacitance_f.unwrap());
+        let check = |load_f: f64, slew_s: f64| -> String {
+            let tcl = format!(
+                "read_verilog top.v\nlink_design top\nset_input_transition {} [get_ports out]\nset_load {} [get_ports pad]\nputs CHECKS_BEGIN\nreport_check_types -max_capacitance -max_slew -violators -verbose\nputs CHECKS_END\n",
+                slew_s / t_unit,
+                load_f / c_unit
+            );
+            let out = sta_reads(&path, &tcl, &dir).unwrap_or_else(|e| panic!("{tag}: {e}"));
+            out.split("CHECKS_BEGIN").nth(1).and_then(|s| s.split("CHECKS_END").next()).expect("markers").to_string()
+        };
+        // past both limits: violations at the written limits
+        let past = check(1.2 * max_cap, 1.2 * max_tr_out);
+        let (lim, val) = sta_violation(&past, "u/PAD", "max capacitance").unwrap_or_else(|| panic!("{tag}: no PAD max capacitance violation in:\n{past}"));
+        assert!((lim - max_cap / c_unit).abs() <= 0.006 * 1e-12 / c_unit, "{tag}: limit {lim}\n{past}");
+        assert!(val > lim, "{tag}: {past}");
+        let (lim, _) = sta_violation(&past, "u/OUT", "max slew").unwrap_or_else(|| panic!("{tag}: no OUT max slew violation in:\n{past}"));
+        assert!((lim - max_tr_out / t_unit).abs() <= 0.006 * 1e-9 / t_unit, "{tag}: limit {lim}\n{past}");
+        // within both (the load less PAD's own capacitance, which OpenSTA adds)
+        let within = check(0.99 * max_cap - pad_cap, 0.99 * max_tr_out);
+        assert!(within.trim().is_empty(), "{tag}: violations within the limits:\n{within}");
+    }
+}

@@ -92,7 +92,8 @@ fn written_header_carries_the_kit_header() {
         "dont_use : true ;",
         "dont_touch : true ;",
         "is_pad : true ;",
-        "three_state : OE_N ;",
+        // quoted, as the kit writes it
+        "three_state : \"OE_N\" ;",
         "signal_voltage_type : analog ;",
         "define (signal_voltage_type, pin, string) ;",
     ] {

@@ -44,6 +44,7 @@ fn written_lib(dir: &std::path::Path) -> PathBuf {
         slew_upper_threshold_pct_rise: 80.0,
         slew_upper_threshold_pct_fall: 80.0,
         slew_derate_from_library: 1.0,
+        default_max_transition_s: 1.5e-9,
         nom_process: 1.0,
         nom_temperature: 25.0,
         nom_voltage: 1.8,
@@ -54,6 +55,7 @@ fn written_lib(dir: &std::path::Path) -> PathBuf {
         header,
         corner: Corner { name: "napin_sample".into(), model_section: "tt".into(), temperature_c: 25.0, supplies, kit_liberty: Default::default() },
         comment: "MADE-UP TEST INPUT: written by napin's Liberty writer from the made-up sample CellModel.".into(),
+        notes: Default::default(),
     };
     let text = write_library(&lib, &[sample_cell()]).unwrap();
     let p = dir.join("written.lib");

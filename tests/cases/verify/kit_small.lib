@@ -14,6 +14,7 @@ library (kit_small) {
   slew_upper_threshold_pct_rise : 80.0;
   slew_upper_threshold_pct_fall : 80.0;
   slew_derate_from_library : 1.0;
+  default_max_transition : 1.5;
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;

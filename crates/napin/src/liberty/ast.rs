@@ -8,8 +8,16 @@
 //! strings), and `/* */` comments. `define (...)` is an ordinary complex
 //! attribute. A file holds exactly one top-level group.
 //!
+//! Comments carry no meaning: the reader skips them. A comment (or run of
+//! comments) that stands right before an attribute or a group is kept on
+//! it (`Attr::comment`, `Group::comment`) and printed again before it by
+//! `to_text`, so that a merged library keeps the notes of its parts; a
+//! comment anywhere else is dropped. A simple attribute written as one
+//! quoted string keeps its quotes when printed (`Attr::quoted`).
+//!
 //! Every parse error names the file, the line and the offending token.
 use crate::error::{Error, Result};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::sync::{Arc, OnceLock};
 
@@ -53,6 +61,12 @@ pub struct Attr {
     /// Source line for a parsed attribute; for a built one, a sequence
     /// number that orders it among its siblings in `Group::to_text`.
     pub line: usize,
+    /// a simple value printed quoted even where `quote` would write it
+    /// bare (`three_state : "OE_N" ;`, as the kit writes it); set by the
+    /// parser for a value written as one quoted string
+    pub quoted: bool,
+    /// a `/* */` comment printed on the line before the attribute
+    pub comment: Option<String>,
 }
 
 /// A Liberty group. `attrs` and `groups` are kept apart; their relative
@@ -71,6 +85,8 @@ pub struct Group {
     pub src: Arc<Source>,
     pub attrs: Vec<Attr>,
     pub groups: Vec<Group>,
+    /// a `/* */` comment printed on the line before the group
+    pub comment: Option<String>,
 }
 
 /// Read and parse a Liberty file.
@@ -82,9 +98,10 @@ pub fn parse_file(path: &Path) -> Result<Group> {
 /// Parse Liberty text; `path` is named in errors and stored in the groups.
 pub fn parse_str(text: &str, path: &Path) -> Result<Group> {
     let src = Source::new(path);
-    let toks = lex(text, path)?;
+    let (toks, comments) = lex(text, path)?;
     let mut p = Parser {
         toks,
+        comments,
         pos: 0,
         src: src.clone(),
     };
@@ -167,9 +184,12 @@ fn is_word_byte(c: u8) -> bool {
     !(c.is_ascii_whitespace() || matches!(c, b'(' | b')' | b'{' | b'}' | b':' | b';' | b',' | b'"'))
 }
 
-fn lex(text: &str, path: &Path) -> Result<Vec<Token>> {
+/// The tokens, and the text of the comments that stand right before a
+/// token, by the token's index.
+fn lex(text: &str, path: &Path) -> Result<(Vec<Token>, BTreeMap<usize, String>)> {
     let b = text.as_bytes();
-    let mut toks = Vec::new();
+    let mut toks: Vec<Token> = Vec::new();
+    let mut comments: BTreeMap<usize, String> = BTreeMap::new();
     let (mut i, mut line, mut lline) = (0usize, 1usize, 1usize);
     let err = |line: usize, msg: String| Error::parse(path, line, msg);
     while i < b.len() {
@@ -205,6 +225,14 @@ fn lex(text: &str, path: &Path) -> Result<Vec<Token>> {
                 }
                 j += 1;
             }
+            // each line trimmed, so that printing it indented and reading
+            // it again gives the same text
+            let body = text[i + 2..j].trim().lines().map(str::trim).collect::<Vec<_>>().join("\n");
+            let e = comments.entry(toks.len()).or_default();
+            if !e.is_empty() {
+                e.push('\n');
+            }
+            e.push_str(&body);
             i = j + 2;
             continue;
         }
@@ -284,13 +312,15 @@ fn lex(text: &str, path: &Path) -> Result<Vec<Token>> {
         line,
         lline: lline + 1,
     });
-    Ok(toks)
+    Ok((toks, comments))
 }
 
 // ---------------------------------------------------------------- parser
 
 struct Parser {
     toks: Vec<Token>,
+    /// comment text before a token, by token index (see `lex`)
+    comments: BTreeMap<usize, String>,
     pos: usize,
     src: Arc<Source>,
 }
@@ -311,16 +341,18 @@ impl Parser {
     }
 
     fn parse_file(&mut self) -> Result<Group> {
+        let at = self.pos;
         let t = self.next();
         let name = match &t.tok {
             Tok::Word(w) => w.clone(),
             _ => return Err(self.err(&t, "expected a top-level group such as `library (name) {`")),
         };
         let item = self.statement(name, t.clone())?;
-        let g = match item {
+        let mut g = match item {
             Item::Group(g) => g,
             Item::Attr(_) => return Err(self.err(&t, "expected a top-level group, found an attribute")),
         };
+        g.comment = self.comments.remove(&at);
         loop {
             let t = self.next();
             match t.tok {
@@ -337,10 +369,13 @@ impl Parser {
         match t.tok {
             Tok::Colon => {
                 let value = self.simple_value(&name, &name_tok)?;
+                let (value, quoted) = value;
                 Ok(Item::Attr(Attr {
                     name,
                     value: AttrValue::Simple(value),
                     line: name_tok.line,
+                    quoted,
+                    comment: None,
                 }))
             }
             Tok::LParen => {
@@ -357,6 +392,7 @@ impl Parser {
                             src: self.src.clone(),
                             attrs: Vec::new(),
                             groups: Vec::new(),
+                            comment: None,
                         };
                         self.body(&mut g)?;
                         Ok(Item::Group(g))
@@ -367,17 +403,23 @@ impl Parser {
                             name,
                             value: AttrValue::Complex(args),
                             line: name_tok.line,
+                            quoted: false,
+                            comment: None,
                         }))
                     }
                     Tok::RBrace | Tok::Eof => Ok(Item::Attr(Attr {
                         name,
                         value: AttrValue::Complex(args),
                         line: name_tok.line,
+                        quoted: false,
+                        comment: None,
                     })),
                     _ if t.lline > close_lline => Ok(Item::Attr(Attr {
                         name,
                         value: AttrValue::Complex(args),
                         line: name_tok.line,
+                        quoted: false,
+                        comment: None,
                     })),
                     _ => Err(self.err(&t, format!("after `{name} (...)` expected `{{` or `;`"))),
                 }
@@ -386,7 +428,8 @@ impl Parser {
         }
     }
 
-    fn simple_value(&mut self, name: &str, name_tok: &Token) -> Result<String> {
+    /// The value of a simple attribute, and whether it was one quoted string.
+    fn simple_value(&mut self, name: &str, name_tok: &Token) -> Result<(String, bool)> {
         let first = self.next();
         let mut parts: Vec<(bool, String)> = Vec::new();
         match &first.tok {
@@ -424,7 +467,8 @@ impl Parser {
                 format!("value of `{name}` mixes a quoted string with other words"),
             ));
         }
-        Ok(parts.into_iter().map(|p| p.1).collect::<Vec<_>>().join(" "))
+        let quoted = parts.len() == 1 && parts[0].0;
+        Ok((parts.into_iter().map(|p| p.1).collect::<Vec<_>>().join(" "), quoted))
     }
 
     /// Arguments after `(` up to and including `)`.
@@ -465,14 +509,24 @@ impl Parser {
     /// Statements up to and including the closing `}`.
     fn body(&mut self, g: &mut Group) -> Result<()> {
         loop {
+            let at = self.pos;
             let t = self.next();
             match &t.tok {
                 Tok::RBrace => return Ok(()),
                 Tok::Semi => continue,
-                Tok::Word(w) => match self.statement(w.clone(), t.clone())? {
-                    Item::Attr(a) => g.attrs.push(a),
-                    Item::Group(c) => g.groups.push(c),
-                },
+                Tok::Word(w) => {
+                    let comment = self.comments.remove(&at);
+                    match self.statement(w.clone(), t.clone())? {
+                        Item::Attr(mut a) => {
+                            a.comment = comment;
+                            g.attrs.push(a)
+                        }
+                        Item::Group(mut c) => {
+                            c.comment = comment;
+                            g.groups.push(c)
+                        }
+                    }
+                }
                 Tok::Eof => {
                     return Err(Error::parse(
                         self.src.path.as_path(),
@@ -524,6 +578,7 @@ impl Group {
             src,
             attrs: Vec::new(),
             groups: Vec::new(),
+            comment: None,
         }
     }
 
@@ -541,6 +596,7 @@ impl Group {
             src: src.clone(),
             attrs: self.attrs.clone(),
             groups: self.groups.iter().map(|g| g.with_source(src)).collect(),
+            comment: self.comment.clone(),
         }
     }
 
@@ -674,7 +730,17 @@ impl Group {
             name: name.to_string(),
             value: AttrValue::Simple(value.into()),
             line,
+            quoted: false,
+            comment: None,
         });
+    }
+
+    /// Add a simple attribute printed quoted (for building output).
+    pub fn push_quoted(&mut self, name: &str, value: impl Into<String>, line: usize) {
+        self.push_simple(name, value, line);
+        if let Some(a) = self.attrs.last_mut() {
+            a.quoted = true;
+        }
     }
 
     /// Add a complex attribute (for building output).
@@ -683,11 +749,13 @@ impl Group {
             name: name.to_string(),
             value: AttrValue::Complex(args),
             line,
+            quoted: false,
+            comment: None,
         });
     }
 
     /// Equal kinds, arguments, attribute names and values and child groups,
-    /// in order; lines and paths are not compared.
+    /// in order; lines, paths, comments and quoting are not compared.
     pub fn content_eq(&self, other: &Group) -> bool {
         self.kind == other.kind
             && self.args == other.args
@@ -706,6 +774,7 @@ impl Group {
 
     fn write_into(&self, out: &mut String, depth: usize) {
         let ind = "  ".repeat(depth);
+        write_comment(out, &ind, self.comment.as_deref());
         let args: Vec<String> = self.args.iter().map(|a| quote(a)).collect();
         out.push_str(&format!("{ind}{} ({}) {{\n", self.kind, args.join(", ")));
         // children in line order, an attribute before a group on a tie
@@ -720,7 +789,9 @@ impl Group {
                 continue;
             }
             let a = &self.attrs[i];
+            write_comment(out, &cind, a.comment.as_deref());
             match &a.value {
+                AttrValue::Simple(v) if a.quoted => out.push_str(&format!("{cind}{} : \"{}\" ;\n", a.name, v.replace('"', "\\\""))),
                 AttrValue::Simple(v) => out.push_str(&format!("{cind}{} : {} ;\n", a.name, quote(v))),
                 AttrValue::Complex(v) => {
                     let q: Vec<String> = v.iter().map(|s| quote(s)).collect();
@@ -735,6 +806,15 @@ impl Group {
         }
         out.push_str(&format!("{ind}}}\n"));
     }
+}
+
+/// `/* text */` on a line of its own at indentation `ind` (a `*/` inside
+/// the text is written `* /`; further lines are indented under the first).
+fn write_comment(out: &mut String, ind: &str, text: Option<&str>) {
+    let Some(t) = text else { return };
+    let t = t.replace("*/", "* /");
+    let body = t.lines().collect::<Vec<_>>().join(&format!("\n{ind}   "));
+    out.push_str(&format!("{ind}/* {body} */\n"));
 }
 
 /// Write a value bare when it is a number or a plain identifier, quoted otherwise.
@@ -834,6 +914,41 @@ mod tests {
         // order preserved: `d` printed after group `op`
         assert!(text.find("op (X)").unwrap() < text.find("d : X").unwrap(), "{text}");
         assert!(text.contains("pin (\"DM[2]\")"), "{text}");
+    }
+
+    /// Comments are skipped by the reader; one standing right before an
+    /// attribute or group is kept on it and printed before it again; a
+    /// quoted simple value stays quoted when printed.
+    #[test]
+    fn comments_are_skipped_kept_on_their_entry_and_printed_back() {
+        let src = "/* head */\nlibrary (L) {\n  /* note a */\n  a : 1 ;\n  /* one */ /* two */\n  g (x) { b : \"OE_N\" ; d : OE_N ; }\n  c : /* mid */ 2 ; /* trailing */\n}\n";
+        let g = p(src).unwrap();
+        assert_eq!(g.comment.as_deref(), Some("head"));
+        assert_eq!(g.attr_f64("a").unwrap(), 1.0);
+        assert_eq!(g.attr_f64("c").unwrap(), 2.0);
+        assert_eq!(g.single_attr("a").unwrap().unwrap().comment.as_deref(), Some("note a"));
+        assert_eq!(g.single_attr("c").unwrap().unwrap().comment, None, "a comment inside a statement belongs to no entry");
+        let sub = g.find_group("g", "x").unwrap();
+        assert_eq!(sub.comment.as_deref(), Some("one\ntwo"));
+        assert!(sub.single_attr("b").unwrap().unwrap().quoted);
+        assert!(!sub.single_attr("d").unwrap().unwrap().quoted);
+        assert_eq!(sub.simple("b").unwrap(), Some("OE_N"));
+        let text = g.to_text();
+        assert!(text.contains("  /* note a */\n  a : 1 ;"), "{text}");
+        assert!(text.contains("  /* one\n     two */\n  g (x) {"), "{text}");
+        assert!(text.contains("b : \"OE_N\" ;") && text.contains("d : OE_N ;"), "{text}");
+        assert!(!text.contains("mid") && !text.contains("trailing"), "{text}");
+        let h = parse_str(&text, Path::new("u.lib")).unwrap();
+        assert!(g.content_eq(&h));
+        assert_eq!(h.single_attr("a").unwrap().unwrap().comment.as_deref(), Some("note a"));
+        assert_eq!(h.to_text(), text);
+        // a `*/` inside a note is broken so that it cannot end the comment
+        let mut k = Group::new("library", vec!["L".into()], 1, Source::new("k.lib"));
+        k.push_quoted("t", "OE_N", 2);
+        k.attrs[0].comment = Some("ends */ early".into());
+        let text = k.to_text();
+        assert!(text.contains("/* ends * / early */\n  t : \"OE_N\" ;"), "{text}");
+        assert_eq!(parse_str(&text, Path::new("k.lib")).unwrap().simple("t").unwrap(), Some("OE_N"));
     }
 
     #[test]

@@ -21,6 +21,7 @@ pub const REQUIRED_HEADER_ATTRS: &[&str] = &[
     "slew_upper_threshold_pct_rise",
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
+    "default_max_transition",
     "nom_process",
     "nom_temperature",
     "nom_voltage",
@@ -125,6 +126,13 @@ pub fn header_from_group(root: &Group) -> Result<LibHeader> {
             ),
         ));
     }
+    let dmt = root.attr_f64("default_max_transition")?;
+    if !(dmt > 0.0) {
+        return Err(root.attr_error(
+            "default_max_transition",
+            format!("line {}: {dmt} is not a positive transition", line_of(root, "default_max_transition")),
+        ));
+    }
     let nom_process = root.attr_f64("nom_process")?;
     let nom_temperature = root.attr_f64("nom_temperature")?;
     if !(-273.15..=1000.0).contains(&nom_temperature) {
@@ -175,6 +183,7 @@ pub fn header_from_group(root: &Group) -> Result<LibHeader> {
         slew_upper_threshold_pct_rise,
         slew_upper_threshold_pct_fall,
         slew_derate_from_library,
+        default_max_transition_s: dmt * time_unit_s,
         nom_process,
         nom_temperature,
         nom_voltage: nom_voltage * voltage_unit_v,

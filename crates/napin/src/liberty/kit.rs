@@ -7,7 +7,7 @@
 use super::ast::{parse_file, parse_number_list, Group};
 use super::header::header_from_group;
 use crate::error::{Error, Result};
-use crate::model::{BusDecl, LibHeader, PgPin, PinDecl, Table2};
+use crate::model::{BusDecl, InputVoltage, LibHeader, OutputVoltage, PgPin, PinDecl, Table2};
 use std::path::Path;
 
 /// A parsed Liberty file and its header.
@@ -84,6 +84,77 @@ pub fn pin_caps(cell: &Group, pin: &str, hdr: &LibHeader) -> Result<KitPinCaps> 
         rise_capacitance_f: f("rise_capacitance")?,
         fall_capacitance_f: f("fall_capacitance")?,
     })
+}
+
+/// A pin's limits and the voltage groups it names, SI units.
+#[derive(Debug, Clone, PartialEq)]
+pub struct KitPinLimits {
+    pub max_capacitance_f: Option<f64>,
+    pub max_transition_s: Option<f64>,
+    pub output_voltage: Option<String>,
+    pub input_voltage: Option<String>,
+}
+
+/// A pin's `max_capacitance` (farads), `max_transition` (seconds),
+/// `output_voltage` and `input_voltage` (group names), as the pin group
+/// gives them (`None` where absent; a bus bit does not inherit them). A
+/// value given twice, in the complex form, or not a number is an error.
+pub fn pin_limits(cell: &Group, pin: &str, hdr: &LibHeader) -> Result<KitPinLimits> {
+    let g = pin_group(cell, pin)?;
+    Ok(KitPinLimits {
+        max_capacitance_f: g.opt_f64("max_capacitance")?.map(|v| v * hdr.cap_unit_f),
+        max_transition_s: g.opt_f64("max_transition")?.map(|v| v * hdr.time_unit_s),
+        output_voltage: g.simple("output_voltage")?.map(String::from),
+        input_voltage: g.simple("input_voltage")?.map(String::from),
+    })
+}
+
+/// The four attributes of one library-level voltage group, in SI units,
+/// read strictly: one name, exactly these attributes once each, numbers,
+/// no child group.
+fn voltage_group(g: &Group, attrs: [&str; 4], hdr: &LibHeader) -> Result<(String, [f64; 4])> {
+    let name = match g.args.as_slice() {
+        [n] if !n.trim().is_empty() => n.clone(),
+        _ => return Err(g.attr_error(&g.kind, "the group needs exactly one name")),
+    };
+    if let Some(a) = g.attrs.iter().find(|a| !attrs.contains(&a.name.as_str())) {
+        return Err(g.attr_error(&a.name, format!("line {}: not one of {}", a.line, attrs.join(", "))));
+    }
+    if let Some(c) = g.groups.first() {
+        return Err(g.attr_error(&c.kind, format!("line {}: a group inside {}", c.line, g.describe_short())));
+    }
+    let mut v = [0.0; 4];
+    for (k, a) in attrs.iter().enumerate() {
+        v[k] = g.attr_f64(a)? * hdr.voltage_unit_v;
+    }
+    Ok((name, v))
+}
+
+/// Every library-level `output_voltage` group (volts), in file order. A
+/// name given twice, or a group that does not read (see above), is an error.
+pub fn output_voltages(lib: &Group, hdr: &LibHeader) -> Result<Vec<OutputVoltage>> {
+    let mut out: Vec<OutputVoltage> = Vec::new();
+    for g in lib.groups_of("output_voltage") {
+        let (name, [vol_v, voh_v, vomin_v, vomax_v]) = voltage_group(g, ["vol", "voh", "vomin", "vomax"], hdr)?;
+        if out.iter().any(|o| o.name == name) {
+            return Err(g.attr_error("output_voltage", format!("`{name}` is given twice")));
+        }
+        out.push(OutputVoltage { name, vol_v, voh_v, vomin_v, vomax_v });
+    }
+    Ok(out)
+}
+
+/// Every library-level `input_voltage` group (volts), as `output_voltages`.
+pub fn input_voltages(lib: &Group, hdr: &LibHeader) -> Result<Vec<InputVoltage>> {
+    let mut out: Vec<InputVoltage> = Vec::new();
+    for g in lib.groups_of("input_voltage") {
+        let (name, [vil_v, vih_v, vimin_v, vimax_v]) = voltage_group(g, ["vil", "vih", "vimin", "vimax"], hdr)?;
+        if out.iter().any(|o| o.name == name) {
+            return Err(g.attr_error("input_voltage", format!("`{name}` is given twice")));
+        }
+        out.push(InputVoltage { name, vil_v, vih_v, vimin_v, vimax_v });
+    }
+    Ok(out)
 }
 
 /// A `when` or function string with runs of whitespace collapsed, and
@@ -353,12 +424,17 @@ fn decl_from(name: &str, pin: &Group, bus: Option<&Group>) -> Result<PinDecl> {
         rise_capacitance_f: None,
         fall_capacitance_f: None,
         signal_voltage_type: opt("signal_voltage_type")?,
+        max_capacitance_f: None,
+        max_transition_s: None,
+        output_voltage: None,
+        input_voltage: None,
     })
 }
 
 /// A pin's interface declaration (direction, related power and ground pins,
 /// is_pad, function, three_state, signal_voltage_type; a bus bit inherits
-/// what its bus gives). Capacitances are left `None`.
+/// what its bus gives). Capacitances, limits and voltage group names are
+/// left `None` (values, read by `pin_caps` and `pin_limits`).
 pub fn pin_decl(cell: &Group, pin: &str) -> Result<PinDecl> {
     let (g, bus) = pin_and_bus(cell, pin)?;
     decl_from(pin, g, bus)

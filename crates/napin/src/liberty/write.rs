@@ -1,10 +1,17 @@
 //! Write napin's cells as a Liberty library. The header's units, thresholds
 //! and derate come from the kit header (`LibHeader`); every value is
 //! scaled from SI by those units here and nowhere else.
+//!
+//! Besides the header and the cells, the writer hoists each cell's
+//! `output_voltage` and `input_voltage` groups to library level in the
+//! kit's form (`output_voltage (NAME) { vol : ..; voh : ..; vomin : ..;
+//! vomax : ..; }`), each name once, and prints each note of
+//! [`LibraryOut::notes`] as a `/* */` comment on the line before the entry
+//! it names.
 use super::ast::{Group, Source};
 use super::header::{cap_unit_args, fmt_num, time_unit_text, voltage_unit_text};
 use crate::error::{Error, Result};
-use crate::model::{BusDecl, CellModel, Corner, LibHeader, PinDecl, Table2, TimingArc};
+use crate::model::{BusDecl, CellModel, Corner, InputVoltage, LibHeader, OutputVoltage, PinDecl, Table2, TimingArc};
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::PathBuf;
 use std::sync::Arc;
@@ -21,6 +28,16 @@ pub struct LibraryOut {
     pub corner: Corner,
     /// printed as a `/* */` block above the library
     pub comment: String,
+    /// notes on entries, keyed by the verdict entry id: `PIN:attribute`
+    /// for an attribute of a pin group (`PAD:capacitance`,
+    /// `PAD:max_capacitance`, `DM[2]:rise_capacitance`; see
+    /// [`PinDecl::entry`]) and `PIN<-RELATED:table` for a table group of a
+    /// timing group (`PAD<-OUT:cell_rise`; see [`TimingArc::entry`]; a key
+    /// that several arcs share, such as two modes of one arc, notes the
+    /// table of each). Each is printed as a `/* */` comment on the line
+    /// before that attribute or group; a key that names no written entry
+    /// is an error.
+    pub notes: BTreeMap<String, String>,
 }
 
 /// Liberty `pg_type` values the writer accepts.
@@ -53,6 +70,9 @@ pub fn template_name(n1: usize, n2: usize) -> String {
 struct Builder {
     seq: usize,
     src: Arc<Source>,
+    notes: BTreeMap<String, String>,
+    /// the keys of `notes` attached so far
+    used: BTreeSet<String>,
 }
 
 impl Builder {
@@ -74,6 +94,16 @@ impl Builder {
     fn complex(&mut self, g: &mut Group, name: &str, args: Vec<String>) {
         let line = self.next();
         g.push_complex(name, args, line);
+    }
+    fn quoted(&mut self, g: &mut Group, name: &str, value: impl Into<String>) {
+        let line = self.next();
+        g.push_quoted(name, value, line);
+    }
+    /// The note keyed `key`, if any, marked as used.
+    fn note(&mut self, key: &str) -> Option<String> {
+        let n = self.notes.get(key).cloned()?;
+        self.used.insert(key.to_string());
+        Some(n)
     }
 }
 
@@ -130,9 +160,13 @@ pub fn write_library(lib: &LibraryOut, cells: &[CellModel]) -> Result<String> {
         }
     }
 
+    let (ovs, ivs) = voltage_groups(cells, &err)?;
+
     let mut b = Builder {
         seq: 0,
         src: Source::new(label.clone()),
+        notes: lib.notes.clone(),
+        used: BTreeSet::new(),
     };
     let mut root = b.group("library", &[&lib.name]);
     b.set(&mut root, "delay_model", "table_lookup");
@@ -153,6 +187,10 @@ pub fn write_library(lib: &LibraryOut, cells: &[CellModel]) -> Result<String> {
     b.num(&mut root, "slew_upper_threshold_pct_rise", h.slew_upper_threshold_pct_rise);
     b.num(&mut root, "slew_upper_threshold_pct_fall", h.slew_upper_threshold_pct_fall);
     b.num(&mut root, "slew_derate_from_library", h.slew_derate_from_library);
+    if !(h.default_max_transition_s.is_finite() && h.default_max_transition_s > 0.0) {
+        return Err(err("default_max_transition", format!("{:e} s is not a positive transition", h.default_max_transition_s)));
+    }
+    b.num(&mut root, "default_max_transition", h.default_max_transition_s / h.time_unit_s);
     b.num(&mut root, "nom_process", h.nom_process);
     b.num(&mut root, "nom_temperature", h.nom_temperature);
     b.num(&mut root, "nom_voltage", h.nom_voltage / h.voltage_unit_v);
@@ -163,6 +201,24 @@ pub fn write_library(lib: &LibraryOut, cells: &[CellModel]) -> Result<String> {
     // declared whether or not a cell uses it, so that the headers of all
     // libraries napin writes are identical and merge
     b.complex(&mut root, "define", vec!["signal_voltage_type".into(), "pin".into(), "string".into()]);
+    for o in &ovs {
+        let mut g = b.group("output_voltage", &[&o.name]);
+        let v = h.voltage_unit_v;
+        b.num(&mut g, "vol", o.vol_v / v);
+        b.num(&mut g, "voh", o.voh_v / v);
+        b.num(&mut g, "vomin", o.vomin_v / v);
+        b.num(&mut g, "vomax", o.vomax_v / v);
+        root.groups.push(g);
+    }
+    for i in &ivs {
+        let mut g = b.group("input_voltage", &[&i.name]);
+        let v = h.voltage_unit_v;
+        b.num(&mut g, "vil", i.vil_v / v);
+        b.num(&mut g, "vih", i.vih_v / v);
+        b.num(&mut g, "vimin", i.vimin_v / v);
+        b.num(&mut g, "vimax", i.vimax_v / v);
+        root.groups.push(g);
+    }
 
     check_text(&lib.corner.name, "operating_conditions", &err)?;
     let mut oc = b.group("operating_conditions", &[&lib.corner.name]);
@@ -195,6 +251,17 @@ pub fn write_library(lib: &LibraryOut, cells: &[CellModel]) -> Result<String> {
     for c in cells {
         let g = cell_group(&mut b, c, h)?;
         root.groups.push(g);
+    }
+
+    let unused: Vec<&String> = b.notes.keys().filter(|k| !b.used.contains(*k)).collect();
+    if !unused.is_empty() {
+        return Err(err(
+            "notes",
+            format!(
+                "note on {} names no entry written in the library (a pin attribute `PIN:attribute` or a table `PIN<-RELATED:table`)",
+                unused.iter().map(|k| format!("`{k}`")).collect::<Vec<_>>().join(", ")
+            ),
+        ));
     }
 
     let mut out = String::new();
@@ -329,6 +396,23 @@ fn check_cell(c: &CellModel, h: &LibHeader, err: &dyn Fn(&str, String) -> Error)
         check_cap(p.capacitance_f, "capacitance", &p.name, &c.name, err)?;
         check_cap(p.rise_capacitance_f, "rise_capacitance", &p.name, &c.name, err)?;
         check_cap(p.fall_capacitance_f, "fall_capacitance", &p.name, &c.name, err)?;
+        for (what, v, unit) in [("max_capacitance", p.max_capacitance_f, "F"), ("max_transition", p.max_transition_s, "s")] {
+            if let Some(x) = v {
+                if !(x.is_finite() && x > 0.0) {
+                    return Err(err(what, format!("pin `{}` of `{}`: {x:e} {unit} is not a positive limit", p.name, c.name)));
+                }
+            }
+        }
+        if let Some(n) = &p.output_voltage {
+            if !c.output_voltages.iter().any(|o| &o.name == n) {
+                return Err(err("output_voltage", format!("pin `{}` of `{}` names `{n}`, which is not one of the cell's output_voltages", p.name, c.name)));
+            }
+        }
+        if let Some(n) = &p.input_voltage {
+            if !c.input_voltages.iter().any(|i| &i.name == n) {
+                return Err(err("input_voltage", format!("pin `{}` of `{}` names `{n}`, which is not one of the cell's input_voltages", p.name, c.name)));
+            }
+        }
         Ok(())
     };
     for p in &c.pins {
@@ -383,6 +467,90 @@ fn check_cell(c: &CellModel, h: &LibHeader, err: &dyn Fn(&str, String) -> Error)
         }
     }
     Ok(())
+}
+
+/// A Liberty identifier: a letter or `_`, then letters, digits and `_`.
+fn is_ident(s: &str) -> bool {
+    s.chars().next().is_some_and(|c| c.is_ascii_alphabetic() || c == '_') && s.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+/// One library-level voltage group as the writer checks it: its kind
+/// (`output_voltage`), name, four values with their attribute names, in
+/// the order `low, high, min, max`.
+struct VGroup<'a> {
+    kind: &'static str,
+    name: &'a str,
+    vals: [(&'static str, f64); 4],
+}
+
+impl VGroup<'_> {
+    /// Finite values with `min <= low < high <= max`.
+    fn check(&self, cell: &str, err: &dyn Fn(&str, String) -> Error) -> Result<()> {
+        let [lo, hi, mn, mx] = self.vals;
+        let what = format!("{} `{}` of `{cell}`", self.kind, self.name);
+        if !is_ident(self.name) {
+            return Err(err(self.kind, format!("{what}: the name is not a Liberty identifier")));
+        }
+        if let Some((n, v)) = self.vals.iter().find(|(_, v)| !v.is_finite()) {
+            return Err(err(self.kind, format!("{what}: {n} {v} is not a voltage")));
+        }
+        for (a, b, strict) in [(mn, lo, false), (lo, hi, true), (hi, mx, false)] {
+            let ok = if strict { a.1 < b.1 } else { a.1 <= b.1 };
+            if !ok {
+                return Err(err(
+                    self.kind,
+                    format!("{what}: {} {} V is not {} {} {} V", a.0, a.1, if strict { "below" } else { "at most" }, b.0, b.1),
+                ));
+            }
+        }
+        Ok(())
+    }
+}
+
+/// Every cell's output_voltage and input_voltage groups, each name once,
+/// in the order first given. A group's values must be finite and ordered
+/// (`vomin <= vol < voh <= vomax`, likewise for inputs), and its name a
+/// Liberty identifier; the same name with other values (in one cell or
+/// two) is an error naming both cells; a group that no pin of its cell
+/// names is an error.
+fn voltage_groups(cells: &[CellModel], err: &dyn Fn(&str, String) -> Error) -> Result<(Vec<OutputVoltage>, Vec<InputVoltage>)> {
+    let mut ovs: Vec<(OutputVoltage, &str)> = Vec::new();
+    let mut ivs: Vec<(InputVoltage, &str)> = Vec::new();
+    for c in cells {
+        for o in &c.output_voltages {
+            VGroup { kind: "output_voltage", name: &o.name, vals: [("vol", o.vol_v), ("voh", o.voh_v), ("vomin", o.vomin_v), ("vomax", o.vomax_v)] }.check(&c.name, err)?;
+            if !c.signal_pins().any(|p| p.output_voltage.as_deref() == Some(o.name.as_str())) {
+                return Err(err("output_voltage", format!("output_voltage `{}` of `{}` is named by no pin of the cell", o.name, c.name)));
+            }
+            match ovs.iter().find(|(x, _)| x.name == o.name) {
+                Some((x, _)) if x == o => {}
+                Some((x, other)) => {
+                    return Err(err(
+                        "output_voltage",
+                        format!("output_voltage `{}` is {x:?} in cell `{other}` but {o:?} in cell `{}`", o.name, c.name),
+                    ))
+                }
+                None => ovs.push((o.clone(), &c.name)),
+            }
+        }
+        for i in &c.input_voltages {
+            VGroup { kind: "input_voltage", name: &i.name, vals: [("vil", i.vil_v), ("vih", i.vih_v), ("vimin", i.vimin_v), ("vimax", i.vimax_v)] }.check(&c.name, err)?;
+            if !c.signal_pins().any(|p| p.input_voltage.as_deref() == Some(i.name.as_str())) {
+                return Err(err("input_voltage", format!("input_voltage `{}` of `{}` is named by no pin of the cell", i.name, c.name)));
+            }
+            match ivs.iter().find(|(x, _)| x.name == i.name) {
+                Some((x, _)) if x == i => {}
+                Some((x, other)) => {
+                    return Err(err(
+                        "input_voltage",
+                        format!("input_voltage `{}` is {x:?} in cell `{other}` but {i:?} in cell `{}`", i.name, c.name),
+                    ))
+                }
+                None => ivs.push((i.clone(), &c.name)),
+            }
+        }
+    }
+    Ok((ovs.into_iter().map(|x| x.0).collect(), ivs.into_iter().map(|x| x.0).collect()))
 }
 
 fn check_bus(bus: &BusDecl, cell: &str, err: &dyn Fn(&str, String) -> Error) -> Result<()> {
@@ -461,19 +629,34 @@ fn pin_group(b: &mut Builder, p: &PinDecl, c: &CellModel, h: &LibHeader) -> Resu
         b.set(&mut g, "function", f.clone());
     }
     if let Some(t) = &p.three_state {
-        b.set(&mut g, "three_state", t.clone());
+        // quoted, as the kit writes it (a Liberty string attribute)
+        b.quoted(&mut g, "three_state", t.clone());
     }
     if let Some(s) = &p.signal_voltage_type {
         b.set(&mut g, "signal_voltage_type", s.clone());
+    }
+    if let Some(n) = &p.output_voltage {
+        b.set(&mut g, "output_voltage", n.clone());
+    }
+    if let Some(n) = &p.input_voltage {
+        b.set(&mut g, "input_voltage", n.clone());
     }
     for (name, v) in [
         ("capacitance", p.capacitance_f),
         ("rise_capacitance", p.rise_capacitance_f),
         ("fall_capacitance", p.fall_capacitance_f),
+        ("max_capacitance", p.max_capacitance_f),
     ] {
         if let Some(v) = v {
             b.num(&mut g, name, v / h.cap_unit_f);
         }
+    }
+    if let Some(v) = p.max_transition_s {
+        b.num(&mut g, "max_transition", v / h.time_unit_s);
+    }
+    for k in 0..g.attrs.len() {
+        let key = p.entry(&g.attrs[k].name);
+        g.attrs[k].comment = b.note(&key);
     }
     for a in c.arcs.iter().filter(|a| a.pin == p.name) {
         let mut t = b.group("timing", &[]);
@@ -494,6 +677,7 @@ fn pin_group(b: &mut Builder, p: &PinDecl, c: &CellModel, h: &LibHeader) -> Resu
             if let Some(tab) = tab {
                 let tmpl = template_name(tab.index_1.len(), tab.index_2.len());
                 let mut tg = b.group(name, &[&tmpl]);
+                tg.comment = b.note(&a.entry(name));
                 let list = |v: &[f64], s: f64| v.iter().map(|x| fmt_num(x / s)).collect::<Vec<_>>().join(", ");
                 b.complex(&mut tg, "index_1", vec![list(&tab.index_1, h.time_unit_s)]);
                 b.complex(&mut tg, "index_2", vec![list(&tab.index_2, h.cap_unit_f)]);

@@ -77,6 +77,10 @@ fn pin(name: &str, dir: &str, pwr: &str, gnd: &str, caps: Option<(f64, f64)>) ->
         rise_capacitance_f: caps.map(|c| c.0),
         fall_capacitance_f: caps.map(|c| c.1),
         signal_voltage_type: None,
+        max_capacitance_f: None,
+        max_transition_s: None,
+        output_voltage: None,
+        input_voltage: None,
     }
 }
 
@@ -85,8 +89,32 @@ pub const WHEN_OUT_PAD: &str = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
 /// A gpiov2-like pad cell: pg pins, PAD (inout, is_pad, function, three_state),
 /// core inputs, a DM[2:0] bus, an analog pin, an OUT->PAD arc (7x7, all four
 /// tables, `when` with bus bits), an OE_N->PAD three-state enable arc with
-/// its rise tables only, and a PAD->IN arc (3x4).
+/// its rise tables only, and a PAD->IN arc (3x4); every pin an arc touches
+/// with its limits (`liberty::limits`), PAD naming an output_voltage and an
+/// input_voltage group (made-up volts) and OUT an input_voltage group.
 pub fn test_cell(name: &str) -> CellModel {
+    let mut c = test_cell_bare(name);
+    napin::liberty::apply_limits(&mut c);
+    c.set_output_voltage("PAD", test_output_voltage(name)).expect("PAD");
+    c.input_voltages = vec![
+        InputVoltage { name: voltage_group_name(name, "PAD"), vil_v: 0.8251, vih_v: 2.4749, vimin_v: -0.1651, vimax_v: 3.4649 },
+        InputVoltage { name: voltage_group_name(name, "OUT"), vil_v: 0.5401, vih_v: 1.2599, vimin_v: -0.0901, vimax_v: 1.8899 },
+    ];
+    for p in c.pins.iter_mut() {
+        if p.name == "PAD" || p.name == "OUT" {
+            p.input_voltage = Some(voltage_group_name(name, &p.name));
+        }
+    }
+    c
+}
+
+/// The made-up output levels of `test_cell(name)`'s PAD.
+pub fn test_output_voltage(name: &str) -> OutputVoltage {
+    OutputVoltage { name: voltage_group_name(name, "PAD"), vol_v: 0.041722, voh_v: 3.162572, vomin_v: 2.8e-9, vomax_v: 3.299957 }
+}
+
+/// `test_cell` without limits and voltage groups.
+pub fn test_cell_bare(name: &str) -> CellModel {
     let pg = |n: &str, t: &str| PgPin {
         name: n.into(),
         voltage_name: n.into(),
@@ -168,6 +196,8 @@ pub fn test_cell(name: &str) -> CellModel {
             pins: vec![dm(2, 6.624e-15, 6.255e-15), dm(1, 6.7e-15, 6.3e-15), dm(0, 6.8e-15, 6.1e-15)],
         }],
         arcs: vec![out_pad, oe_pad, pad_in],
+        output_voltages: vec![],
+        input_voltages: vec![],
     }
 }
 
@@ -186,6 +216,7 @@ pub fn kit_library_out(name: &str) -> LibraryOut {
         header,
         corner,
         comment: "Test library written by the liberty_* tests.".into(),
+        notes: Default::default(),
     }
 }
 
@@ -218,11 +249,17 @@ fn cmp_table(what: &str, want: &Option<Table2>, got: Option<Table2>) -> Result<(
     }
 }
 
+/// The pin's interface: no capacitance, limit or voltage group name (what
+/// `kit::all_pins` reads).
 fn strip_caps(p: &PinDecl) -> PinDecl {
     PinDecl {
         capacitance_f: None,
         rise_capacitance_f: None,
         fall_capacitance_f: None,
+        max_capacitance_f: None,
+        max_transition_s: None,
+        output_voltage: None,
+        input_voltage: None,
         ..p.clone()
     }
 }
@@ -231,13 +268,51 @@ fn strip_caps(p: &PinDecl) -> PinDecl {
 /// pin declaration and capacitance, every arc's attributes and tables.
 pub fn compare_written(root: &Group, lib: &LibraryOut, cells: &[CellModel]) -> Result<(), String> {
     let h = header_from_group(root).map_err(|e| e.to_string())?;
+    if !close(h.default_max_transition_s, lib.header.default_max_transition_s) {
+        return Err(format!("default_max_transition: {:e} s vs {:e} s", h.default_max_transition_s, lib.header.default_max_transition_s));
+    }
+    // values scaled by a unit other than the kit's come back to ten digits
+    if !close(h.nom_voltage, lib.header.nom_voltage)
+        || h.voltage_map.len() != lib.header.voltage_map.len()
+        || h.voltage_map.iter().zip(&lib.header.voltage_map).any(|((a, x), (b, y))| a != b || !close(*x, *y))
+    {
+        return Err(format!("voltages: {} {:?} vs {} {:?}", h.nom_voltage, h.voltage_map, lib.header.nom_voltage, lib.header.voltage_map));
+    }
     let want = LibHeader {
         path: h.path.clone(),
         library: lib.name.clone(),
+        default_max_transition_s: h.default_max_transition_s,
+        nom_voltage: h.nom_voltage,
+        voltage_map: h.voltage_map.clone(),
         ..lib.header.clone()
     };
     if h != want {
         return Err(format!("header: {h:?}\nvs\n{want:?}"));
+    }
+    // every cell's voltage groups, each once, and no other
+    let mut want_ov: Vec<OutputVoltage> = Vec::new();
+    let mut want_iv: Vec<InputVoltage> = Vec::new();
+    for c in cells {
+        for o in &c.output_voltages {
+            if !want_ov.contains(o) {
+                want_ov.push(o.clone());
+            }
+        }
+        for i in &c.input_voltages {
+            if !want_iv.contains(i) {
+                want_iv.push(i.clone());
+            }
+        }
+    }
+    let ov = kit::output_voltages(root, &h).map_err(|e| e.to_string())?;
+    let iv = kit::input_voltages(root, &h).map_err(|e| e.to_string())?;
+    let v4 = |o: &OutputVoltage| [o.vol_v, o.voh_v, o.vomin_v, o.vomax_v];
+    let i4 = |i: &InputVoltage| [i.vil_v, i.vih_v, i.vimin_v, i.vimax_v];
+    if ov.len() != want_ov.len() || ov.iter().zip(&want_ov).any(|(a, b)| a.name != b.name || v4(a).iter().zip(v4(b)).any(|(x, y)| !close(*x, y))) {
+        return Err(format!("output_voltage groups:\n{ov:?}\nvs\n{want_ov:?}"));
+    }
+    if iv.len() != want_iv.len() || iv.iter().zip(&want_iv).any(|(a, b)| a.name != b.name || i4(a).iter().zip(i4(b)).any(|(x, y)| !close(*x, y))) {
+        return Err(format!("input_voltage groups:\n{iv:?}\nvs\n{want_iv:?}"));
     }
     for c in cells {
         let cg = kit::find_cell(root, &c.name).map_err(|e| e.to_string())?;
@@ -285,6 +360,20 @@ pub fn compare_written(root: &Group, lib: &LibraryOut, cells: &[CellModel]) -> R
                 if !ok {
                     return Err(format!("pin {} {n}: model {a:?}, written {b:?}", p.name));
                 }
+            }
+            let l = kit::pin_limits(cg, &p.name, &h).map_err(|e| e.to_string())?;
+            for (n, a, b) in [("max_capacitance", p.max_capacitance_f, l.max_capacitance_f), ("max_transition", p.max_transition_s, l.max_transition_s)] {
+                let ok = match (a, b) {
+                    (None, None) => true,
+                    (Some(x), Some(y)) => close(x, y),
+                    _ => false,
+                };
+                if !ok {
+                    return Err(format!("pin {} {n}: model {a:?}, written {b:?}", p.name));
+                }
+            }
+            if l.output_voltage != p.output_voltage || l.input_voltage != p.input_voltage {
+                return Err(format!("pin {} voltage groups: model {:?}/{:?}, written {:?}/{:?}", p.name, p.output_voltage, p.input_voltage, l.output_voltage, l.input_voltage));
             }
         }
         for a in &c.arcs {

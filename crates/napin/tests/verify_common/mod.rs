@@ -16,6 +16,10 @@ pub fn pin(name: &str, c: Option<f64>, r: f64, fl: f64) -> PinDecl {
         rise_capacitance_f: Some(r),
         fall_capacitance_f: Some(fl),
         signal_voltage_type: None,
+        max_capacitance_f: None,
+        max_transition_s: None,
+        output_voltage: None,
+        input_voltage: None,
     }
 }
 
@@ -44,6 +48,8 @@ pub fn cell(pins: Vec<PinDecl>, when: &str, tables: [Table2; 4]) -> CellModel {
             rise_transition: Some(rt),
             fall_transition: Some(ft),
         }],
+        output_voltages: vec![],
+        input_voltages: vec![],
     }
 }
 
@@ -59,7 +65,7 @@ pub fn kit_small_lib_out(name: &str, comment: &str) -> LibraryOut {
         supplies: header.voltage_map.clone(),
         kit_liberty: Default::default(),
     };
-    LibraryOut { name: name.into(), header, corner, comment: comment.into() }
+    LibraryOut { name: name.into(), header, corner, comment: comment.into(), notes: Default::default() }
 }
 
 /// A 3x3 table scaled by `k`, every value different.
