@@ -22,6 +22,7 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("check", "Icarus check c annotates the model's own specify delays, not the ring's SDF: Icarus 13's SDF reader rejects the COND napin writes (\"Invalid/malformed COND\" on bus bits and multi-term conditions); the SDF is read by OpenSTA only (check a)"),
     ("output", "Verilog model: changes of PAD caused by OE_N, DM or SLOW take no delay (no arc from those pins is measured or written)"),
     ("output", "datasheet: receiver VIL and VIH at dVout/dVin = -1: not built"),
+    ("entry", "Liberty `input_voltage` groups (vil, vih, vimin, vimax) and the pins' `input_voltage`: not measured; the writer, the read-back and the merge handle them (`model::InputVoltage`), and nothing fills them until napin's receiver measurement is built"),
     ("output", "datasheet: delay and capacitance spread against supply and process, SVG plots and error histograms: not built"),
     ("proof", "sensitivity method: partial derivatives of each delay and pin capacitance with respect to supply, threshold, length and width by finite differences, combined in quadrature, every term reported across a falling VCCD sweep with the subthreshold onset marked: not built"),
     ("proof", "ngspice Monte Carlo, 200 samples, fixed seed, one deck per sample, 25 % agreement per arc class with the quadrature sigma: not built"),

@@ -235,7 +235,12 @@ fn write_err(lib: &LibraryOut, cells: &[CellModel]) -> String {
 fn the_writer_refuses_limits_and_groups_it_cannot_write() {
     let lib = kit_library_out("napin_bad");
     let good = cell_rb("napin_pad_a");
-    for v in [0.0, -1e-12, f64::NAN, f64::INFINITY] {
+    // just inside: the smallest positive limit is written
+    let mut c = good.clone();
+    c.pins[0].max_capacitance_f = Some(1e-30);
+    c.pins[0].max_transition_s = Some(1e-30);
+    write_library(&lib, &[c]).expect("a tiny positive limit");
+    for v in [0.0, -1e-30, -1e-12, f64::NAN, f64::INFINITY] {
         let mut c = good.clone();
         c.pins[0].max_capacitance_f = Some(v);
         assert!(write_err(&lib, &[c]).contains("max_capacitance"));

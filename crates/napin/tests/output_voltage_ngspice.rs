@@ -29,7 +29,7 @@ fn run(class: NetlistClass) -> output_voltage::OutputLevels {
     let runs = runner.run_all(output_voltage::jobs(&s).unwrap()).unwrap();
     let l = output_voltage::from_runs(&s, &runs).unwrap_or_else(|e| panic!("{e}"));
     eprintln!(
-        "output_voltage {class}: vol {:.6} V voh {:.6} V vomin {:.6} V vomax {:.6} V at {} A ({:.0} s for {} decks, cached {})",
+        "output_voltage {class}: vol {:.6} V voh {:.6} V vomin {:.3e} V vomax {:.6} V at {} A ({:.0} s for {} decks, cached {})",
         l.vol_v,
         l.voh_v,
         l.vomin_v,

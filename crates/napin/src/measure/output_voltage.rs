@@ -172,29 +172,36 @@ pub fn settled(what: &str, (a, b): (f64, f64)) -> std::result::Result<f64, Strin
     Ok(b)
 }
 
+/// Which deck a failed check is about: 0 the low deck, 1 the high deck.
+pub type Failed = (usize, String);
+
 /// The levels from the low and the high deck's readings, with every check
 /// of the module comment. `v_in` are the related pin's (low, high) source
-/// levels; `mid` the middle of PAD's swing.
-pub fn levels(low: &Readings, high: &Readings, v_in: (f64, f64), mid: f64, load_current_a: f64) -> std::result::Result<OutputLevels, String> {
-    for (r, want, which) in [(low, v_in.0, "low"), (high, v_in.1, "high")] {
+/// levels; `mid` the middle of PAD's swing. An error names the deck (0
+/// low, 1 high) it is about.
+pub fn levels(low: &Readings, high: &Readings, v_in: (f64, f64), mid: f64, load_current_a: f64) -> std::result::Result<OutputLevels, Failed> {
+    for (k, (r, want, which)) in [(low, v_in.0, "low"), (high, v_in.1, "high")].into_iter().enumerate() {
         if !((r.v_in - want).abs() <= INPUT_TOL_V) {
-            return Err(format!("the related pin reads {} V in the {which} deck, its source {want} V", r.v_in));
+            return Err((k, format!("the related pin reads {} V in the {which} deck, its source {want} V", r.v_in)));
         }
     }
-    let vomin_v = settled("vomin (OUT low, no load)", low.idle)?;
-    let vol_v = settled("vol (OUT low, loaded)", low.loaded)?;
-    let vomax_v = settled("vomax (OUT high, no load)", high.idle)?;
-    let voh_v = settled("voh (OUT high, loaded)", high.loaded)?;
-    for (n, v, below) in [("vomin", vomin_v, true), ("vol", vol_v, true), ("voh", voh_v, false), ("vomax", vomax_v, false)] {
+    let vomin_v = settled("vomin (OUT low, no load)", low.idle).map_err(|m| (0, m))?;
+    let vol_v = settled("vol (OUT low, loaded)", low.loaded).map_err(|m| (0, m))?;
+    let vomax_v = settled("vomax (OUT high, no load)", high.idle).map_err(|m| (1, m))?;
+    let voh_v = settled("voh (OUT high, loaded)", high.loaded).map_err(|m| (1, m))?;
+    for (k, n, v, below) in [(0, "vomin", vomin_v, true), (0, "vol", vol_v, true), (1, "voh", voh_v, false), (1, "vomax", vomax_v, false)] {
         if below != (v < mid) {
-            return Err(format!("{n} = {v:.6} V is not {} the middle of the swing ({mid} V): the driver does not drive that level", if below { "below" } else { "above" }));
+            return Err((
+                k,
+                format!("{n} = {v:.6} V is not {} the middle of the swing ({mid} V): the driver does not drive that level", if below { "below" } else { "above" }),
+            ));
         }
     }
     if !(vol_v > vomin_v) {
-        return Err(format!("vol {vol_v:.6} V is not above vomin {vomin_v:.6} V: the load current does not flow into PAD"));
+        return Err((0, format!("vol {vol_v:.6} V is not above vomin {vomin_v:.6} V: the load current does not flow into PAD")));
     }
     if !(voh_v < vomax_v) {
-        return Err(format!("voh {voh_v:.6} V is not below vomax {vomax_v:.6} V: the load current does not flow out of PAD"));
+        return Err((1, format!("voh {voh_v:.6} V is not below vomax {vomax_v:.6} V: the load current does not flow out of PAD")));
     }
     Ok(OutputLevels { vol_v, voh_v, vomin_v, vomax_v, load_current_a })
 }
@@ -203,7 +210,15 @@ pub fn levels(low: &Readings, high: &Readings, v_in: (f64, f64), mid: f64, load_
 /// deck, a missing measurement, an unsettled level or a failed check is an
 /// error naming the deck and its log.
 pub fn from_runs(s: &Setup, runs: &[RunResult]) -> Result<OutputLevels> {
-    let names = job_names(s);
+    let inp = s.pin(&s.cfg.arc.related_pin)?;
+    let out = s.pin(&s.cfg.arc.pin)?;
+    levels_of_runs(&job_names(s), runs, (inp.v_low, inp.v_high), 0.5 * (out.v_low + out.v_high), s.cfg.output_voltage.load_current_a)
+}
+
+/// [`from_runs`] with the deck names and levels given: `names` the low and
+/// the high deck's, `v_in` the related pin's (low, high) levels, `mid` the
+/// middle of PAD's swing.
+pub fn levels_of_runs(names: &[String; 2], runs: &[RunResult], v_in: (f64, f64), mid: f64, load_current_a: f64) -> Result<OutputLevels> {
     if runs.len() != 2 || runs[0].name != names[0] || runs[1].name != names[1] {
         return Err(Error::Check {
             check: "output_voltage".into(),
@@ -211,13 +226,7 @@ pub fn from_runs(s: &Setup, runs: &[RunResult]) -> Result<OutputLevels> {
         });
     }
     let (low, high) = (readings(&runs[0])?, readings(&runs[1])?);
-    let inp = s.pin(&s.cfg.arc.related_pin)?;
-    let out = s.pin(&s.cfg.arc.pin)?;
-    levels(&low, &high, (inp.v_low, inp.v_high), 0.5 * (out.v_low + out.v_high), s.cfg.output_voltage.load_current_a).map_err(|msg| {
-        // name the deck the message is about (the low deck for vol/vomin)
-        let r = if msg.contains("vomax") || msg.contains("voh") || msg.contains("high deck") { &runs[1] } else { &runs[0] };
-        Error::Run { deck: r.name.clone(), log: r.log.clone(), msg }
-    })
+    levels(&low, &high, v_in, mid, load_current_a).map_err(|(k, msg)| Error::Run { deck: runs[k].name.clone(), log: runs[k].log.clone(), msg })
 }
 
 #[cfg(test)]
@@ -265,7 +274,7 @@ mod tests {
                 _ => bump(&mut hi.loaded),
             }
             let e = levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err();
-            assert!(e.contains("not settled"), "{k}: {e}");
+            assert!(e.1.contains("not settled") && e.0 == k / 2, "{k}: {e:?}");
         }
     }
 
@@ -275,10 +284,11 @@ mod tests {
     fn a_current_of_the_wrong_sign_or_swapped_decks_fail() {
         let (mut lo, hi) = good();
         lo.loaded = (-0.05, -0.05);
-        assert!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err().contains("into PAD"));
+        assert_eq!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err().0, 0);
+        assert!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err().1.contains("into PAD"));
         let (lo, mut hi) = good();
         hi.loaded = (3.40, 3.40);
-        assert!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err().contains("out of PAD"));
+        assert_eq!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err(), (1, format!("voh 3.400000 V is not below vomax 3.299000 V: the load current does not flow out of PAD")));
         let (lo, hi) = good();
         assert!(levels(&hi, &lo, (1.8, 0.0), MID, 4e-3).is_err());
         // equal loaded and idle levels: the current did not act
@@ -298,7 +308,7 @@ mod tests {
                 hi.loaded = (v, v);
             }
             let e = levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err();
-            assert!(e.contains("middle of the swing"), "{e}");
+            assert!(e.1.contains("middle of the swing") && e.0 == k, "{e:?}");
         }
         // just inside the middle on each side passes
         let (mut lo, mut hi) = good();
@@ -309,12 +319,49 @@ mod tests {
 
     #[test]
     fn the_related_pin_must_read_its_level() {
-        let (mut lo, hi) = good();
-        lo.v_in = 2.0 * INPUT_TOL_V;
-        assert!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err().contains("related pin"));
-        let (mut lo, hi) = good();
-        lo.v_in = 0.5 * INPUT_TOL_V;
-        levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap();
+        for sign in [1.0, -1.0] {
+            let (mut lo, mut hi) = good();
+            lo.v_in = sign * 2.0 * INPUT_TOL_V;
+            assert_eq!(levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err().0, 0);
+            lo.v_in = sign * 0.5 * INPUT_TOL_V;
+            levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap();
+            hi.v_in = 1.8 + sign * 2.0 * INPUT_TOL_V;
+            let e = levels(&lo, &hi, (0.0, 1.8), MID, 4e-3).unwrap_err();
+            assert!(e.0 == 1 && e.1.contains("related pin"), "{e:?}");
+        }
+    }
+
+    fn run(name: &str, r: &Readings) -> RunResult {
+        let meas = [("v_idle_a", r.idle.0), ("v_idle_b", r.idle.1), ("v_load_a", r.loaded.0), ("v_load_b", r.loaded.1), ("v_in", r.v_in)]
+            .iter()
+            .map(|(k, v)| (k.to_string(), *v))
+            .collect();
+        RunResult { name: name.into(), hash: String::new(), meas, log: format!("{name}.log").into(), cached: false, rejected: None }
+    }
+
+    /// The runs must be the two decks in order, each with every
+    /// measurement; an error names the deck it is about.
+    #[test]
+    fn runs_out_of_order_or_missing_a_measurement_fail_naming_the_deck() {
+        let names = ["p_dc_output_low".to_string(), "p_dc_output_high".to_string()];
+        let (lo, hi) = good();
+        let runs = vec![run(&names[0], &lo), run(&names[1], &hi)];
+        let l = levels_of_runs(&names, &runs, (0.0, 1.8), MID, 4e-3).unwrap();
+        assert_eq!((l.vol_v, l.voh_v), (0.120, 3.150));
+        let swapped = vec![runs[1].clone(), runs[0].clone()];
+        assert!(levels_of_runs(&names, &swapped, (0.0, 1.8), MID, 4e-3).unwrap_err().to_string().contains("expected the runs"));
+        assert!(levels_of_runs(&names, &runs[..1], (0.0, 1.8), MID, 4e-3).is_err());
+        for k in 0..2 {
+            let mut cut = runs.clone();
+            cut[k].meas.remove("v_load_b");
+            let e = levels_of_runs(&names, &cut, (0.0, 1.8), MID, 4e-3).unwrap_err().to_string();
+            assert!(e.contains(&names[k]) && e.contains("v_load_b"), "{e}");
+        }
+        // a failed check names its deck and log
+        let mut bad = runs.clone();
+        bad[1].meas.insert("v_load_a".into(), 3.0);
+        let e = levels_of_runs(&names, &bad, (0.0, 1.8), MID, 4e-3).unwrap_err().to_string();
+        assert!(e.contains("p_dc_output_high") && e.contains("p_dc_output_high.log") && e.contains("not settled"), "{e}");
     }
 
     #[test]
