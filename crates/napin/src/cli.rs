@@ -485,17 +485,29 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     }
     let commit = commit();
     let command = format!("napin run --pad {pad} --corner {corner} --class {class}{}", pins.iter().map(|p| format!(" --pin '{p}'")).collect::<String>());
+    let liberty_ramp = s.liberty_cap_ramp_s()?;
+    let conventions = format!(
+        "Pin capacitance: the charge a linear edge on the pin delivers between the header's slew thresholds ({}-{} %), divided by the swing between them (the specification's invariant), rise and fall; `capacitance` is their mean. The edge is the one whose Liberty transition is the slew index's smallest input transition, {} ns ({:.2} ps 0-100 % with the header's thresholds and derate): the field's convention, as Synopsys Liberty NCX's public input-capacitance decks (the library's smallest slew index) and CharLib's charge integration (the fastest data slew) measure it. The value depends on the edge (part of PAD's capacitance sits behind its series resistors); the datasheet gives every pin at a {} ns ramp too. Timing tables: index_2 is napin's own {} capacitance plus the external load. max_capacitance and max_transition: the range of the measured tables; pins no table touches are covered by default_max_transition. output_voltage: DC levels of the driver at {} mA load and at none.",
+        s.header.slew_lower_threshold_pct_rise,
+        s.header.slew_upper_threshold_pct_rise,
+        s.cfg.liberty_cap_transition_s() * 1e9,
+        liberty_ramp * 1e12,
+        s.cfg.capacitance.datasheet_ramps_s.iter().map(|r| format!("{}", r * 1e9)).collect::<Vec<_>>().join(" and "),
+        s.cfg.arc.pin,
+        s.cfg.output_voltage.load_current_a * 1e3
+    );
     let lib_out = |name: String, what: &str| LibraryOut {
         name,
         header: s.header.clone(),
         corner: s.corner.clone(),
         notes: Default::default(),
         comment: format!(
-            "napin {what} library for {pad} at {corner}, netlist class `{class}` ({}): values from napin's own ngspice runs (commit {commit}); the kit Liberty's header supplied units, thresholds, derate and supplies.",
+            "napin {what} library for {pad} at {corner}, netlist class `{class}` ({}): values from napin's own ngspice runs (`{command}`, commit {commit}); the kit Liberty's header supplied units, thresholds, derate, default_max_transition and supplies.\n{}",
             match class {
                 NetlistClass::Plain => "the kit's plain SPICE netlist",
                 NetlistClass::Extracted => "a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance",
-            }
+            },
+            conventions
         ),
     };
 
@@ -548,7 +560,8 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let held_jobs = flow::held_jobs(&s, &ch)?;
     let sweep_jobs = flow::sweep_jobs(&s)?;
     let arc_jobs = flow::arc_jobs(&s, ch.pad_cap_f)?;
-    let (n_m, n_r, n_h, n_s, n_g) = (miller_jobs.len(), refs_jobs.len(), held_jobs.len(), sweep_jobs.len(), arc_jobs.len());
+    let dc_jobs = crate::measure::output_voltage::jobs(&s)?;
+    let (n_m, n_r, n_h, n_s, n_g, n_dc) = (miller_jobs.len(), refs_jobs.len(), held_jobs.len(), sweep_jobs.len(), arc_jobs.len(), dc_jobs.len());
     eprintln!(
         "napin: {pad} {class}: phase 2, {n_m} reference Miller decks, {n_r} arc reference runs, {n_h} held decks, {n_s} runs of the PAD capacitance ramp sweep, {n_g} arc runs ({} input transitions x {} loads)",
         s.cfg.grid.input_transition_s.len(),
@@ -559,6 +572,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     batch.extend(held_jobs);
     batch.extend(sweep_jobs);
     batch.extend(arc_jobs);
+    batch.extend(dc_jobs);
     let runs = runner.run_all(batch)?;
     let mut k = 0;
     let mut next = |n: usize| {
@@ -571,6 +585,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     flow::held_from_runs(&s, &mut ch, next(n_h))?;
     flow::sweep_from_runs(&s, &mut ch, next(n_s))?;
     flow::arc_from_runs(&s, &mut ch, next(n_g))?;
+    ch.output_levels = Some(crate::measure::output_voltage::from_runs(&s, next(n_dc))?);
     write_json(&bdir.join("results.json"), &ch)?;
     print_miller(&ch);
     let candidate = flow::cell_model(&s, &ch)?;
@@ -595,7 +610,21 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let required = flow::required_caps(&s)?;
     let (released, removed) = gate::release_cell(&candidate, &verdicts, &required);
     let rel_cells: Vec<crate::model::CellModel> = released.iter().cloned().collect();
-    crate::error::write(&rel_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}"), "released"), &rel_cells)?)?;
+    let whole_reason = removed.last().filter(|_| released.is_none()).cloned().unwrap_or_default();
+    let mut rel_out = lib_out(format!("napin_{pad}__{corner}__{class}"), "released");
+    if released.is_none() {
+        rel_out.comment.push_str(&format!(
+            "\nThis library holds no cell: {whole_reason}. A cell is released only with every pin capacitance the kit's Liberty gives, so that no tool reads a missing one as zero.{}",
+            if ch.pins_not_measured.is_empty() { String::new() } else { format!(" This run measured a sample of the pins (`--pin`); not measured: {}.", ch.pins_not_measured.join(", ")) }
+        ));
+    }
+    crate::error::write(&rel_path, &liberty::write_library(&rel_out, &rel_cells)?)?;
+    // the candidate again, each entry the release left out marked with the
+    // verdict that left it out; read back once more
+    let mut cand_out = lib_out(format!("napin_{pad}__{corner}__{class}_candidate"), "candidate");
+    cand_out.notes = gate::left_out_notes(&candidate, released.as_ref(), &verdicts, &whole_reason);
+    crate::error::write(&cand_path, &liberty::write_library(&cand_out, std::slice::from_ref(&candidate))?)?;
+    verify::readback::read_back(&cand_path, &candidate)?;
     let rel_back = verify::readback::read_back_opt(&rel_path, released.as_ref(), &pad)?;
     write_json(&bdir.join("released_model.json"), &released)?;
     write_json(&bdir.join("candidate_model.json"), &candidate)?;

@@ -45,6 +45,10 @@ pub struct Characterisation {
     pub points: Vec<timing::ArcPoint>,
     /// our PAD capacitance added to each external load for index_2
     pub pad_cap_f: f64,
+    /// the driver's DC output levels on the arc's pin (`None` until their
+    /// decks have run)
+    #[serde(default)]
+    pub output_levels: Option<crate::measure::output_voltage::OutputLevels>,
     pub arc: Option<TimingArc>,
     pub substitutions: Vec<String>,
     pub first_stage: Vec<String>,
@@ -145,6 +149,7 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
         ramp_sweep: Vec::new(),
         points: Vec::new(),
         pad_cap_f,
+        output_levels: None,
         arc: None,
         substitutions,
         first_stage,
@@ -391,6 +396,12 @@ pub fn cell_model(s: &Setup, ch: &Characterisation) -> Result<CellModel> {
         p.capacitance_f = Some(cap.capacitance_f());
         p.rise_capacitance_f = Some(cap.rise_f);
         p.fall_capacitance_f = Some(cap.fall_f);
+    }
+    // the limits from the measured tables' ranges, and the driver's levels
+    liberty::apply_limits(&mut model);
+    if let Some(ov) = &ch.output_levels {
+        let pin = &s.cfg.arc.pin;
+        model.set_output_voltage(pin, ov.output_voltage(&crate::model::voltage_group_name(&s.cfg.pad, pin)))?;
     }
     Ok(model)
 }

@@ -118,6 +118,8 @@ pub fn measured_entries(cell: &CellModel) -> Vec<String> {
     let mut v = Vec::new();
     for p in cell.signal_pins() {
         v.extend(p.caps().iter().filter(|(_, c)| c.is_some()).map(|(attr, _)| p.entry(attr)));
+        v.extend(limit_entries(p));
+        v.extend(output_voltage_entries(p));
     }
     for a in &cell.arcs {
         v.extend(a.tables().iter().filter(|(_, t)| t.is_some()).map(|(n, _)| a.entry(n)));
@@ -126,8 +128,33 @@ pub fn measured_entries(cell: &CellModel) -> Vec<String> {
     v
 }
 
+/// The entries of a pin's Liberty limits that are written:
+/// `PAD:max_capacitance`, `PAD:max_transition`.
+pub fn limit_entries(p: &crate::model::PinDecl) -> Vec<String> {
+    let mut v = Vec::new();
+    if p.max_capacitance_f.is_some() {
+        v.push(p.entry("max_capacitance"));
+    }
+    if p.max_transition_s.is_some() {
+        v.push(p.entry("max_transition"));
+    }
+    v
+}
+
+/// The levels of the `output_voltage` group a pin names, one entry each:
+/// `PAD:output_voltage:vol`, `:voh`, `:vomin`, `:vomax`.
+pub const OUTPUT_LEVELS: [&str; 4] = ["vol", "voh", "vomin", "vomax"];
+pub fn output_voltage_entries(p: &crate::model::PinDecl) -> Vec<String> {
+    if p.output_voltage.is_none() {
+        return Vec::new();
+    }
+    OUTPUT_LEVELS.iter().map(|l| p.entry(&format!("output_voltage:{l}"))).collect()
+}
+
 /// The released cell: the candidate less every entry with a failing
 /// verdict. An arc whose sense fails, or that keeps no table, is dropped.
+/// A pin's limit goes with its own verdict; a pin's `output_voltage` goes
+/// when any of its levels fails (and the group with the last pin naming it).
 pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<String>) {
     let failed = |e: &str| verdicts.iter().any(|v| v.entry == e && !v.pass);
     let mut cell = candidate.clone();
@@ -144,7 +171,23 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
                 removed.push(e);
             }
         }
+        for (attr, slot) in [("max_capacitance", &mut p.max_capacitance_f), ("max_transition", &mut p.max_transition_s)] {
+            let e = format!("{}:{attr}", p.name);
+            if slot.is_some() && failed(&e) {
+                *slot = None;
+                removed.push(e);
+            }
+        }
+        if p.output_voltage.is_some() {
+            let bad: Vec<String> = OUTPUT_LEVELS.iter().map(|l| format!("{}:output_voltage:{l}", p.name)).filter(|e| failed(e)).collect();
+            if !bad.is_empty() {
+                p.output_voltage = None;
+                removed.push(format!("{}:output_voltage ({})", p.name, bad.join(", ")));
+            }
+        }
     }
+    let named: Vec<String> = cell.signal_pins().filter_map(|p| p.output_voltage.clone()).collect();
+    cell.output_voltages.retain(|o| named.contains(&o.name));
     let mut arcs = Vec::new();
     for mut a in cell.arcs.drain(..) {
         let id = |n: &str| format!("{}<-{}:{n}", a.pin, a.related_pin);
@@ -185,6 +228,70 @@ pub fn release(candidate: &CellModel, verdicts: &[Verdict]) -> (CellModel, Vec<S
     (cell, removed)
 }
 
+/// Notes for the candidate library: each measured entry the released
+/// library does not hold, keyed as the Liberty writer's notes are
+/// (`PIN:attribute`, `PIN<-RELATED:table`), with the verdict that left it
+/// out (or why it went with another entry). `released` is `None` when the
+/// cell was left out whole, for `whole_reason`.
+pub fn left_out_notes(candidate: &CellModel, released: Option<&CellModel>, verdicts: &[Verdict], whole_reason: &str) -> std::collections::BTreeMap<String, String> {
+    let kept: Vec<String> = released.map(measured_entries).unwrap_or_default();
+    let failing = |e: &str| -> Vec<String> {
+        verdicts
+            .iter()
+            .filter(|v| v.entry == e && !v.pass)
+            .map(|v| format!("{} check {} {:.2}% against {}", v.check, v.entry, v.value * 100.0, v.limit))
+            .collect()
+    };
+    let mut notes = std::collections::BTreeMap::new();
+    let mut note = |key: String, why: String| {
+        notes.entry(key).and_modify(|n: &mut String| {
+            if !n.contains(&why) {
+                n.push_str("; ");
+                n.push_str(&why);
+            }
+        }).or_insert(why);
+    };
+    let reason = |e: &str, class_entry: Option<String>| -> String {
+        let mut v = failing(e);
+        if let Some(c) = class_entry {
+            v.extend(failing(&c));
+        }
+        if released.is_none() && v.is_empty() {
+            format!("left out of the released library with the whole cell: {whole_reason}")
+        } else if v.is_empty() {
+            "left out of the released library with the entry it pairs with (a delay table goes with its transition table, an arc with its timing sense)".to_string()
+        } else {
+            format!("left out of the released library: {}", v.join("; "))
+        }
+    };
+    for p in candidate.signal_pins() {
+        for e in p.caps().iter().filter(|(_, c)| c.is_some()).map(|(a, _)| p.entry(a)).chain(limit_entries(p)) {
+            if !kept.contains(&e) {
+                note(e.clone(), reason(&e, None));
+            }
+        }
+        for e in output_voltage_entries(p) {
+            if !kept.contains(&e) {
+                note(p.entry("output_voltage"), reason(&e, None));
+            }
+        }
+    }
+    for a in &candidate.arcs {
+        for (n, t) in a.tables() {
+            let e = a.entry(n);
+            if t.is_some() && !kept.contains(&e) {
+                let mut why = reason(&e, Some(a.class_entry(n)));
+                let sense = failing(&a.entry("timing_sense"));
+                if !sense.is_empty() {
+                    why = format!("left out of the released library with its arc: {}", sense.join("; "));
+                }
+                note(e, why);
+            }
+        }
+    }
+    notes
+}
+
 /// A pin capacitance a cell must carry to be released: the pin and which
 /// of `capacitance`, `rise_capacitance`, `fall_capacitance` the reference
 /// (the kit's Liberty) gives on it.
@@ -223,7 +330,8 @@ pub fn release_cell(candidate: &CellModel, verdicts: &[Verdict], required: &[Req
 }
 
 /// The verdicts a released entry needs, as (entry, check) pairs: a pin
-/// capacitance the independent check's; a timing table the independent
+/// capacitance, a pin's limit and each level of its `output_voltage` the
+/// independent check's; a timing table the independent
 /// check's on the arc's table and the kit gate's on its class of arcs
 /// ([`crate::model::TimingArc::class_entry`]); a timing sense both checks'
 /// on the arc.
@@ -234,6 +342,9 @@ pub fn required_verdicts(released: &CellModel) -> Vec<(String, &'static str)> {
             if c.is_some() {
                 v.push((p.entry(attr), "independent"));
             }
+        }
+        for e in limit_entries(p).into_iter().chain(output_voltage_entries(p)) {
+            v.push((e, "independent"));
         }
     }
     for a in &released.arcs {
