@@ -7,10 +7,66 @@
 # (build/ of this tree). A crash, a simulator error or a missing verdict is
 # not a catch: the fault test fails. The copies share this tree's ngspice
 # work folder, so decks the patch does not change are reused.
+#
+# The list is read and checked whole before anything is built or run: a
+# missing or unreadable list, a list with no row, a malformed row (other
+# than 4 or 5 `|`-separated fields, an empty field, a class other than
+# plain or extracted, a patch name that is not a `.patch` file beside the
+# list), a patch file that does not exist, one whose first lines do not
+# say it is a deliberate test bug, and one that does not apply to this
+# tree are each an error, and the script exits 1 without running a fault.
+# FAULT_LIST names another list (default tests/faults/LIST); its patches
+# are read from the list's own folder.
 set -uo pipefail
 ROOT=$(cd "$(dirname "$0")/../.." && pwd)
 PAD=${PAD:-sky130_fd_io__top_gpiov2}
 CORNER=${CORNER:-tt_tt_025C_1v80_3v30}
+LIST=${FAULT_LIST:-$ROOT/tests/faults/LIST}
+trim() { local s=$1; s=${s#"${s%%[![:space:]]*}"}; s=${s%"${s##*[![:space:]]}"}; printf '%s' "$s"; }
+
+# --- the list, checked whole before any fault is run
+if [ ! -f "$LIST" ] || [ ! -r "$LIST" ]; then
+  echo "faults: list $LIST is missing or unreadable: no fault can be run"; echo "faults: 0 passed, 1 failed"; exit 1
+fi
+PATCH_DIR=$(cd "$(dirname "$LIST")" && pwd)
+bad=0; rows=0; n=0
+while IFS= read -r -u 3 line || [ -n "$line" ]; do
+  n=$((n+1))
+  t=$(trim "$line")
+  case "$t" in ''|\#*) continue;; esac
+  rows=$((rows+1))
+  bars=${t//[^|]/}
+  if [ "${#bars}" -lt 3 ] || [ "${#bars}" -gt 4 ]; then
+    echo "faults: $LIST line $n: $((${#bars}+1)) fields, a row has 4 or 5 (patch | class | check | entry [| pins]): $t"; bad=$((bad+1)); continue
+  fi
+  IFS='|' read -r patch class check entry pins <<< "$t"
+  patch=$(trim "$patch"); class=$(trim "$class"); check=$(trim "$check"); entry=$(trim "$entry"); pins=$(trim "${pins:-}")
+  if [ -z "$patch" ] || [ -z "$class" ] || [ -z "$check" ] || [ -z "$entry" ] || { [ "${#bars}" = 4 ] && [ -z "$pins" ]; }; then
+    echo "faults: $LIST line $n: an empty field: $t"; bad=$((bad+1)); continue
+  fi
+  case "$patch" in */*|*[[:space:]]*|.*) echo "faults: $LIST line $n: patch \`$patch\` is not a file name beside the list"; bad=$((bad+1)); continue;; *.patch) ;; *)
+    echo "faults: $LIST line $n: patch \`$patch\` is not a .patch file"; bad=$((bad+1)); continue;; esac
+  case "$class" in plain|extracted) ;; *) echo "faults: $LIST line $n: class \`$class\` is not plain or extracted"; bad=$((bad+1)); continue;; esac
+  case "$check$entry" in *[[:space:]]*) echo "faults: $LIST line $n: a check or entry with a space: $t"; bad=$((bad+1)); continue;; esac
+  case "$pins" in *[[:space:]]*) echo "faults: $LIST line $n: pins \`$pins\` with a space (comma-separated, no spaces)"; bad=$((bad+1)); continue;; esac
+  pf="$PATCH_DIR/$patch"
+  if [ ! -f "$pf" ]; then
+    echo "faults: $LIST line $n: patch file $pf does not exist"; bad=$((bad+1)); continue
+  fi
+  if ! head -3 "$pf" | grep -qi 'deliberate test bug'; then
+    echo "faults: $LIST line $n: $pf does not say in its first lines that it is a deliberate test bug"; bad=$((bad+1)); continue
+  fi
+  if ! err=$(cd "$ROOT" && git apply --check --whitespace=nowarn "$pf" 2>&1); then
+    echo "faults: $LIST line $n: $pf does not apply to $ROOT: $(echo "$err" | head -3 | tr '\n' ' ')"; bad=$((bad+1)); continue
+  fi
+done 3< "$LIST"
+if [ "$rows" = 0 ]; then
+  echo "faults: list $LIST holds no row: no fault can be run"; bad=$((bad+1))
+fi
+if [ "$bad" != 0 ]; then
+  echo "faults: 0 passed, $bad failed (the list is checked whole before any fault runs; none was run)"; exit 1
+fi
+
 FAULT_ROOT=${FAULT_ROOT:-$(mktemp -d /tmp/napin-faults.XXXXXX)}
 export NAPIN_WORK=${NAPIN_WORK:-$ROOT/build/work}
 pass=0; fail=0
@@ -24,13 +80,12 @@ v=m[0]
 print("pass" if v["pass"] else "fail", v["value"], v["limit"], "|", v["detail"])
 PY
 }
-while IFS='|' read -r patch class check entry pins; do
-  case "$patch" in ''|\#*) continue;; esac
-  patch=$(echo "$patch" | xargs); class=$(echo "$class" | xargs); check=$(echo "$check" | xargs); entry=$(echo "$entry" | xargs)
+while IFS='|' read -r -u 3 patch class check entry pins || [ -n "$patch" ]; do
+  case "$(trim "$patch")" in ''|\#*) continue;; esac
+  patch=$(trim "$patch"); class=$(trim "$class"); check=$(trim "$check"); entry=$(trim "$entry")
   # the optional fifth column: the only pins whose capacitance the faulty
   # run measures (`napin run --pin`), for a patch that changes every deck
-  pin_args=(); for p in $(echo "${pins:-}" | tr ',' ' '); do pin_args+=(--pin "$p"); done
-  case "$patch" in ''|\#*) continue;; esac
+  pin_args=(); for p in $(trim "${pins:-}" | tr ',' ' '); do pin_args+=(--pin "$p"); done
   name=${patch%.patch}
   copy="$FAULT_ROOT/$name"
   export CARGO_TARGET_DIR=${FAULT_TARGET:-$FAULT_ROOT/target}
@@ -41,10 +96,7 @@ while IFS='|' read -r patch class check entry pins; do
   if [ ! -f "$copy/.napin-fault-built" ]; then
     rm -rf "$copy"; mkdir -p "$copy"
     (cd "$ROOT" && git ls-files -z --cached --others --exclude-standard | xargs -0 -I{} cp --parents {} "$copy/")
-    if ! head -3 "$ROOT/tests/faults/$patch" | grep -qi 'deliberate test bug'; then
-      echo "faults: $patch does not say in its first lines that it is a deliberate test bug"; fail=$((fail+1)); continue
-    fi
-    if ! (cd "$copy" && git apply --whitespace=nowarn "$ROOT/tests/faults/$patch"); then
+    if ! (cd "$copy" && git apply --whitespace=nowarn "$PATCH_DIR/$patch"); then
       echo "faults: $patch does not apply"; fail=$((fail+1)); continue
     fi
     # a debug build: the copies' Rust runs for seconds, their ngspice runs
@@ -72,6 +124,6 @@ while IFS='|' read -r patch class check entry pins; do
     fail*) echo "faults: $patch ($class) caught by check '$check' on $entry: $faulty (clean: $clean)"; pass=$((pass+1));;
     *) echo "faults: $patch ($class) NOT CAUGHT: $check on $entry still passes ($faulty)"; fail=$((fail+1));;
   esac
-done < "$ROOT/tests/faults/LIST"
+done 3< "$LIST"
 echo "faults: $pass passed, $fail failed"
 [ "$fail" = 0 ]
