@@ -140,6 +140,13 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
 /// stage's drive current.
 pub const HELD_LEVEL_TOL_V: f64 = 5e-3;
 
+/// Whether a held net sits at the levels it is held at, before the rising
+/// and the falling edge (`got` and `held_at`, volts, in that order), each
+/// within [`HELD_LEVEL_TOL_V`]; a level that is not a number is not.
+pub fn held_level_ok(got: (f64, f64), held_at: (f64, f64)) -> bool {
+    (got.0 - held_at.0).abs() <= HELD_LEVEL_TOL_V && (got.1 - held_at.1).abs() <= HELD_LEVEL_TOL_V
+}
+
 /// Phase 1b decks: the decks of [`cap_jobs`] again, with each pin's first
 /// stage held at the levels `ch` measured.
 pub fn held_jobs(s: &Setup, ch: &Characterisation) -> Result<Vec<Job>> {
@@ -176,7 +183,7 @@ pub fn held_from_runs(s: &Setup, ch: &mut Characterisation, runs: &[RunResult]) 
         for (i, c) in g.iter().enumerate() {
             let (rise, fall) = spec.caps_of(i, r)?;
             for (j, (got, w)) in spec.levels_of(i, r)?.iter().zip(&want[i]).enumerate() {
-                if (got.0 - w.0).abs() > HELD_LEVEL_TOL_V || (got.1 - w.1).abs() > HELD_LEVEL_TOL_V {
+                if !held_level_ok(*got, *w) {
                     return Err(Error::Run {
                         deck: r.name.clone(),
                         log: r.log.clone(),

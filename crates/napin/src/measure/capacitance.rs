@@ -288,7 +288,7 @@ impl SeqSpec {
         let want_r = (self.rise_fracs.1 - self.rise_fracs.0) * swing;
         let want_f = -(self.fall_fracs.1 - self.fall_fracs.0) * swing;
         for (dv, want, edge) in [(dv_r, want_r, "rise"), (dv_f, want_f, "fall")] {
-            if (dv - want).abs() > 1e-3 * swing.abs() {
+            if !swing_ok(dv, want, swing) {
                 return Err(run_err(format!("{} {edge}: swing {dv} V, expected {want} V", sl.pin)));
             }
         }
@@ -306,6 +306,17 @@ impl SeqSpec {
     pub fn levels_of(&self, i: usize, r: &RunResult) -> Result<Vec<(f64, f64)>> {
         (0..self.slots[i].held.len()).map(|j| Ok((r.get(&format!("l{i}_{j}_a"))?, r.get(&format!("l{i}_{j}_b"))?))).collect()
     }
+}
+
+/// Largest difference between a measured threshold-to-threshold swing and
+/// the one an ideal source makes, as a share of the pin's full swing.
+pub const SWING_TOL: f64 = 1e-3;
+
+/// Whether a measured swing `dv` over an integration window equals the
+/// wanted `want` (both signed, volts) within [`SWING_TOL`] of the pin's full
+/// `swing`; a swing that is not a number does not.
+pub fn swing_ok(dv: f64, want: f64, swing: f64) -> bool {
+    (dv - want).abs() <= SWING_TOL * swing.abs()
 }
 
 /// The deck node of a flat net inside the pad instance `X_PAD` (ngspice

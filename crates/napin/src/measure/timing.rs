@@ -116,11 +116,18 @@ pub fn job(s: &Setup, netlist: &Path, slew_s: f64, load_f: f64, pad_cap_f: f64, 
     Ok(Job { name: format!("{}_{name}", s.class), deck, meas: MEAS.iter().map(|m| m.to_string()).collect(), init: s.spiceinit.clone() })
 }
 
+/// Whether an output that moved `moved_v` (either sign) in a window has
+/// moved at least [`SETTLED_SHARE`] of its `swing_v`; a move that is not a
+/// number has not.
+pub fn settled(moved_v: f64, swing_v: f64) -> bool {
+    moved_v.abs() >= SETTLED_SHARE * swing_v
+}
+
 /// Direction of the output in a window: `true` for rising. The output must
-/// have moved at least SETTLED_SHARE of its swing.
-fn direction(r: &RunResult, from: f64, to: f64, swing: f64, window: &str) -> Result<bool> {
+/// have moved at least SETTLED_SHARE of its swing ([`settled`]).
+pub fn direction(r: &RunResult, from: f64, to: f64, swing: f64, window: &str) -> Result<bool> {
     let d = to - from;
-    if d.abs() < SETTLED_SHARE * swing {
+    if !settled(d, swing) {
         return Err(Error::Run {
             deck: r.name.clone(),
             log: r.log.clone(),
