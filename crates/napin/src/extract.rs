@@ -12,9 +12,11 @@
 //! Results are cached in `<work>/extract/<key>/`, the key a SHA-256 over
 //! the inputs listed at [`cache_key`] (not covered: the device-generator
 //! script `<kit>.tcl` the magicrc sources, and Magic's own startup files). The summary `extraction.json` is written
-//! last, atomically; a later call with the same key reuses the folder only
-//! if the summary parses and the netlist beside it is there and not empty,
-//! and reruns both phases otherwise.
+//! last, atomically, with the SHA-256 of the netlist as written; a later
+//! call with the same key reuses the folder only if the summary parses, is
+//! for this key and cell, and the netlist beside it is there and hashes to
+//! the recorded value. Otherwise it prints why the folder was rejected and
+//! reruns both phases (a missing summary is a plain miss, printed as none).
 //!
 //! Every failure is an error naming the cell and the file it is about: the
 //! cell's `.mag` missing, Magic failing to start or exiting non-zero, a log
@@ -106,6 +108,11 @@ pub struct Extraction {
     pub cell: String,
     pub flat_cell: String,
     pub netlist: PathBuf,
+    /// SHA-256 (hex) of the netlist file as phase 2 wrote it; checked
+    /// whenever the cached folder is reused (a summary written before this
+    /// field existed has none, and is rerun)
+    #[serde(default)]
+    pub netlist_sha256: String,
     pub ext: PathBuf,
     pub key: String,
     /// the extraction style Magic reported (`extract list style`)
@@ -184,10 +191,14 @@ pub fn extract(req: &ExtractRequest, work: &Path) -> Result<Extraction> {
     let key = cache_key(req, &version)?;
     let work = absolute(work)?;
     let dir = work.join("extract").join(&key);
-    if let Some(mut e) = reusable(&dir, req, &key) {
-        eprintln!("napin: extraction of {cell} reused from {}", dir.display());
-        e.cached = true;
-        return Ok(e);
+    match cached_extraction(&dir, req, &key) {
+        Reuse::Hit(mut e) => {
+            eprintln!("napin: extraction of {cell} reused from {}", dir.display());
+            e.cached = true;
+            return Ok(e);
+        }
+        Reuse::Rejected(why) => eprintln!("napin: cached extraction {} rejected: {why}; extracting {cell} again", dir.display()),
+        Reuse::Miss => {}
     }
     eprintln!("napin: extracting {cell} with Magic ...");
     if dir.exists() {
@@ -272,10 +283,12 @@ pub fn extract(req: &ExtractRequest, work: &Path) -> Result<Extraction> {
         log_lines.extend(warning_lines(text));
     }
     warnings.extend(group(log_lines.iter().map(|m| ("log", m.as_str()))));
+    let netlist_sha256 = file_sha256(&netlist)?;
     let e = Extraction {
         cell: cell.to_string(),
         flat_cell: flat.clone(),
         netlist,
+        netlist_sha256,
         ext,
         key: key.clone(),
         style,
@@ -341,13 +354,41 @@ fn ext2spice_run(req: &ExtractRequest, ext_dir: &Path, flat_cell: &str, out: &Pa
     Ok((out, net, log))
 }
 
-/// A cached extraction in `dir`, if its summary parses, is for this key and
-/// cell, and its netlist is there and not empty.
-fn reusable(dir: &Path, req: &ExtractRequest, key: &str) -> Option<Extraction> {
-    let text = std::fs::read_to_string(dir.join(SUMMARY_FILE)).ok()?;
-    let mut e: Extraction = serde_json::from_str(&text).ok()?;
+/// What a cached extraction folder holds for a request.
+#[derive(Debug)]
+pub enum Reuse {
+    /// the summary is for this key and cell, and the netlist hashes to the
+    /// recorded value
+    Hit(Extraction),
+    /// no summary: never extracted here, or stopped before its end
+    Miss,
+    /// a summary that cannot be used, with the reason
+    Rejected(String),
+}
+
+/// The cached extraction in `dir` for `req` under `key`: reused only if its
+/// summary parses, names this key, cell and flat cell, records a netlist
+/// hash, and the netlist beside it is there and has that SHA-256.
+pub fn cached_extraction(dir: &Path, req: &ExtractRequest, key: &str) -> Reuse {
+    let summary = dir.join(SUMMARY_FILE);
+    let text = match std::fs::read_to_string(&summary) {
+        Ok(t) => t,
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => return Reuse::Miss,
+        Err(e) => return Reuse::Rejected(format!("{} cannot be read: {e}", summary.display())),
+    };
+    let mut e: Extraction = match serde_json::from_str(&text) {
+        Ok(e) => e,
+        Err(err) => return Reuse::Rejected(format!("{} does not parse: {err}", summary.display())),
+    };
     if e.key != key || e.cell != req.cell || e.flat_cell != req.flat_cell() {
-        return None;
+        return Reuse::Rejected(format!(
+            "{} is for key {}, cell `{}` (`{}`), not key {key}, cell `{}`",
+            summary.display(),
+            e.key,
+            e.cell,
+            e.flat_cell,
+            req.cell
+        ));
     }
     let flat = req.flat_cell();
     // paths are those of this work folder, wherever the summary was written
@@ -355,8 +396,24 @@ fn reusable(dir: &Path, req: &ExtractRequest, key: &str) -> Option<Extraction> {
     e.ext = dir.join(format!("{flat}.ext"));
     e.feedback = dir.join(format!("{flat}.feedback.txt"));
     e.logs = vec![dir.join(format!("{flat}.extract.log")), dir.join(format!("{flat}.ext2spice.log"))];
-    let size = std::fs::metadata(&e.netlist).ok()?.len();
-    (size > 0).then_some(e)
+    if e.netlist_sha256.is_empty() {
+        return Reuse::Rejected(format!("{} records no SHA-256 of the netlist", summary.display()));
+    }
+    match file_sha256(&e.netlist) {
+        Err(err) => Reuse::Rejected(format!("netlist unreadable: {err}")),
+        Ok(h) if h != e.netlist_sha256 => Reuse::Rejected(format!(
+            "netlist {} has SHA-256 {h}, the extraction recorded {}: the file changed after it was written",
+            e.netlist.display(),
+            e.netlist_sha256
+        )),
+        Ok(_) => Reuse::Hit(e),
+    }
+}
+
+/// SHA-256 (hex) of a file's bytes.
+pub fn file_sha256(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).map_err(|e| Error::io(path, e))?;
+    Ok(crate::cache::sha256_hex(&bytes))
 }
 
 // ---------------------------------------------------------------------------

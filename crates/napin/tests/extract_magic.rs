@@ -155,6 +155,42 @@ fn extracts_a_small_kit_cell_and_reuses_it() {
     assert!(again.cached);
     assert_eq!((again.key.as_str(), again.netlist.as_path()), (e.key.as_str(), e.netlist.as_path()));
 
+    assert_eq!(e.netlist_sha256, file_sha256(&e.netlist).unwrap(), "the summary records the netlist's hash");
+    let dir = work.path().join("extract").join(&e.key);
+    assert!(matches!(cached_extraction(&dir, &small_request(mag.path(), None), &e.key), Reuse::Hit(_)));
+
+    // a netlist garbled with its size kept is not reused: the reason names
+    // the hash, and the extraction is rerun
+    let good = std::fs::read(&e.netlist).unwrap();
+    let mut bad = good.clone();
+    let k = bad.iter().position(|&b| b == b'X').expect("a device line");
+    bad[k] = b'*';
+    assert_eq!(bad.len(), good.len());
+    std::fs::write(&e.netlist, &bad).unwrap();
+    match cached_extraction(&dir, &small_request(mag.path(), None), &e.key) {
+        Reuse::Rejected(why) => assert!(why.contains("SHA-256") && why.contains(&e.netlist_sha256) && why.contains(&e.netlist.display().to_string()), "{why}"),
+        other => panic!("a garbled netlist of the same size was not rejected: {other:?}"),
+    }
+    let rerun = extract(&small_request(mag.path(), None), work.path()).expect("rerun after a garbled netlist");
+    assert!(!rerun.cached);
+    // written again (Magic 8.3.629 may order the capacitor lines otherwise
+    // from one run to the next, so the bytes need not equal the first run's)
+    let again = std::fs::read(&rerun.netlist).unwrap();
+    assert_ne!(again, bad);
+    assert_eq!(again.len(), good.len());
+    assert_eq!(rerun.netlist_sha256, file_sha256(&rerun.netlist).unwrap());
+
+    // a summary with no recorded hash (written before it was recorded) is rerun
+    let summary_path = dir.join(SUMMARY_FILE);
+    let mut v: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&summary_path).unwrap()).unwrap();
+    v.as_object_mut().unwrap().remove("netlist_sha256");
+    std::fs::write(&summary_path, v.to_string()).unwrap();
+    match cached_extraction(&dir, &small_request(mag.path(), None), &e.key) {
+        Reuse::Rejected(why) => assert!(why.contains("records no SHA-256"), "{why}"),
+        other => panic!("a summary without a hash was not rejected: {other:?}"),
+    }
+    assert!(matches!(cached_extraction(&work.path().join("extract/nokit"), &small_request(mag.path(), None), &e.key), Reuse::Miss));
+
     // a broken cache is rerun, never reused: an empty netlist, then a summary that does not parse
     std::fs::write(&e.netlist, "").unwrap();
     let rerun = extract(&small_request(mag.path(), None), work.path()).expect("rerun after an empty netlist");
