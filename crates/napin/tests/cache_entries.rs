@@ -115,7 +115,9 @@ fn in_process_write_without_rename_is_not_read() {
     let (first, path, mut e) = run_and_read(&c, "rc.sp");
     std::fs::remove_file(&path).unwrap();
     e.body.meas.insert("tdr".into(), 1.0);
-    e.body.log = "tdr = 1.0\n".into();
+    // the runner's end measurement (the run's last time point) kept
+    let end = e.body.meas[napin::runner::END_MEAS];
+    e.body.log = format!("tdr = 1.0\n{} = {end:e}\n", napin::runner::END_MEAS);
     e.seal();
     let pending = cache::write_entry_parts(&c.cache(), &e).unwrap();
     assert!(pending.tmp_path().is_file());
