@@ -563,36 +563,11 @@ pub fn largest_miller_share(shares: &[(String, f64)]) -> Result<(String, f64)> {
     largest(shares, "Miller share")
 }
 
-/// The worst-corner (largest) capacitance over several corners' values.
-pub fn worst_corner_capacitance(values: &[(String, f64)]) -> Result<(String, f64)> {
-    largest(values, "worst-corner capacitance")
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     fn v(x: &[(&str, f64)]) -> Vec<(String, f64)> {
         x.iter().map(|(a, b)| (a.to_string(), *b)).collect()
-    }
-    #[test]
-    fn worst_corner_is_the_maximum_in_either_order() {
-        let a = v(&[("ss_n40C", 1.2e-12), ("ff_100C", 1.5e-12)]);
-        let b = v(&[("ff_100C", 1.5e-12), ("ss_n40C", 1.2e-12)]);
-        assert_eq!(worst_corner_capacitance(&a).unwrap(), ("ff_100C".to_string(), 1.5e-12));
-        assert_eq!(worst_corner_capacitance(&b).unwrap(), ("ff_100C".to_string(), 1.5e-12));
-    }
-    #[test]
-    fn worst_corner_of_three_unequal_values() {
-        let a = v(&[("tt", 1.3e-12), ("ss", 1.1e-12), ("ff", 1.7e-12)]);
-        assert_eq!(worst_corner_capacitance(&a).unwrap().1, 1.7e-12);
-        let mut r = a.clone();
-        r.reverse();
-        assert_eq!(worst_corner_capacitance(&r).unwrap().1, 1.7e-12);
-    }
-    #[test]
-    fn worst_corner_of_nothing_fails() {
-        assert!(worst_corner_capacitance(&[]).is_err());
-        assert!(worst_corner_capacitance(&v(&[("tt", f64::NAN)])).is_err());
     }
     #[test]
     fn largest_miller_share_in_either_order() {
