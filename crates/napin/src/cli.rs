@@ -143,7 +143,7 @@ impl Outputs {
     pub fn new(out: Option<&Path>) -> Result<Outputs> {
         match out {
             Some(d) => {
-                std::fs::create_dir_all(d).map_err(|e| Error::io(d, e))?;
+                ensure_folder(d, "--out")?;
                 let d = std::fs::canonicalize(d).map_err(|e| Error::io(d, e))?;
                 Ok(Outputs { build: d.join("build"), out: d })
             }
@@ -188,6 +188,9 @@ pub fn main() -> i32 {
 }
 
 fn dispatch(cli: Cli) -> Result<i32> {
+    // every command stops on a kit that is not there (PDK=nokit), listing
+    // the kits found, before it reads or writes anything
+    crate::env::kit()?;
     match cli.command {
         Command::Run(a) => run(&a),
         Command::CheckTools(sel) => {
@@ -276,13 +279,36 @@ fn dedup(v: &[String]) -> Vec<String> {
 /// includes by this path, so two spellings of one folder would not share
 /// the cache).
 pub fn work_dir(arg: Option<&Path>) -> Result<PathBuf> {
-    let w = match (arg, std::env::var_os("NAPIN_WORK").filter(|v| !v.is_empty())) {
-        (Some(a), _) => a.to_path_buf(),
-        (None, Some(v)) => PathBuf::from(v),
-        (None, None) => crate::env::project()?.join("build/work"),
+    let (w, what) = match (arg, std::env::var_os("NAPIN_WORK").filter(|v| !v.is_empty())) {
+        (Some(a), _) => (a.to_path_buf(), "--work"),
+        (None, Some(v)) => (PathBuf::from(v), "NAPIN_WORK"),
+        (None, None) => (crate::env::project()?.join("build/work"), "the work folder"),
     };
-    std::fs::create_dir_all(&w).map_err(|e| Error::io(&w, e))?;
+    ensure_folder(&w, what)?;
     std::fs::canonicalize(&w).map_err(|e| Error::io(&w, e))
+}
+
+/// Make the folder `d` (and its parents) if missing. A file in its place,
+/// or in place of one of its parents, is an error saying that `what` needs
+/// a folder.
+pub fn ensure_folder(d: &Path, what: &str) -> Result<()> {
+    for a in d.ancestors() {
+        if a.as_os_str().is_empty() {
+            break;
+        }
+        if let Ok(m) = std::fs::metadata(a) {
+            if !m.is_dir() {
+                let msg = if a == d {
+                    format!("{what} {}: is a file; a folder is needed (it is made if missing)", d.display())
+                } else {
+                    format!("{what} {}: {} is a file; a folder is needed (it is made if missing)", d.display(), a.display())
+                };
+                return Err(Error::Tool { tool: "napin".into(), msg });
+            }
+            break;
+        }
+    }
+    std::fs::create_dir_all(d).map_err(|e| Error::io(d, e))
 }
 
 /// The commit of the project folder, with `-dirty` when it has uncommitted
@@ -324,6 +350,11 @@ pub struct ClassSummary {
 /// next one, and the command fails if any did.
 fn run(a: &RunArgs) -> Result<i32> {
     let plan = Plan::resolve(&a.sel)?;
+    // an unknown --pin stops the run with the other names, before any
+    // folder is made, any extraction or any deck
+    for (cfg, _) in &plan.targets {
+        cfg.check_pins(&a.pins)?;
+    }
     let outputs = Outputs::new(a.sel.out.out.as_deref())?;
     let work = work_dir(a.work.as_deref())?;
     let runner = Runner::new(&work)?;

@@ -189,6 +189,19 @@ impl PadConfig {
         Error::Config { path: self.path.clone(), msg: msg.into() }
     }
 
+    /// Every pin named by `--pin` must be one of `capacitance.pins`; the
+    /// error names the first that is not and lists the configured ones.
+    pub fn check_pins(&self, pins: &[String]) -> Result<()> {
+        match pins.iter().find(|p| !self.capacitance.pins.contains_key(*p)) {
+            None => Ok(()),
+            Some(p) => Err(self.err(format!(
+                "--pin {p}: not one of capacitance.pins of {} ({})",
+                self.pad,
+                self.capacitance.pins.keys().cloned().collect::<Vec<_>>().join(", ")
+            ))),
+        }
+    }
+
     fn validate(&self) -> Result<()> {
         for (p, s) in &self.static_pins {
             if s.value > 1 {

@@ -242,14 +242,7 @@ impl Setup {
     /// Measure only these pins' capacitance (and the arc's pins); each must
     /// be one of `capacitance.pins`.
     pub fn select_pins(&mut self, pins: &[String]) -> Result<()> {
-        for p in pins {
-            if !self.cfg.capacitance.pins.contains_key(p) {
-                return Err(Error::Config {
-                    path: self.cfg.path.clone(),
-                    msg: format!("--pin {p}: not one of capacitance.pins ({})", self.cfg.capacitance.pins.keys().cloned().collect::<Vec<_>>().join(", ")),
-                });
-            }
-        }
+        self.cfg.check_pins(pins)?;
         self.only_pins = pins.to_vec();
         Ok(())
     }

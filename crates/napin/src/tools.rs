@@ -3,7 +3,9 @@
 //! the pad delay from the SDF), b (Yosys maps a design instantiating the
 //! pad) and c (Icarus with -gspecify reproduces the Liberty delay within
 //! 1 ps), on what `napin run` wrote. Any failure, missing file or missing
-//! tool makes the command exit non-zero.
+//! tool makes the command exit non-zero; so does a released library with
+//! no cell, or no OUT-to-PAD arc with both delay tables, on which the ring
+//! check cannot time the pad's arc ([`released_ring_cell`]).
 use crate::checks::{self, Kit, Tools};
 use crate::cli::Outputs;
 use crate::config::PadConfig;
@@ -106,18 +108,21 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
         Outcome { name: format!("{class} a: ring through the pad, {label}"), result: r }
     };
     out.push(ring_for("candidate library", &candidate, &cand_lib, "ring_candidate"));
-    let released_arc_cell = released.as_ref().filter(|c| c.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()));
-    let released_has_arc = released_arc_cell.is_some();
+    let released_arc_cell = released_ring_cell(released.as_ref(), &rel_lib);
+    let released_has_arc = released_arc_cell.is_ok();
     // Verilog and SDF are written from the released library; while it
     // holds no arc, from the candidate, under build/, marked as such
     let (model_cell, ring_dir, model_path, ring_out, header) = match released_arc_cell {
-        Some(rc) => {
+        Ok(rc) => {
             out.push(ring_for("released library", rc, &rel_lib, "ring_released"));
             (rc, "ring_released", o.out.join("verilog").join(format!("{pad}__{corner}__{class}.v")), o.out.join("ring"), None)
         }
-        None => {
-            let why = if released.is_none() { "the released library holds no cell (the cell was left out whole)" } else { "the released library holds no OUT-to-PAD arc with both delay tables" };
-            notes.push(format!("{class} a: ring on the released library not run, and the Verilog model and ring SDF are written from the candidate library under {}: {why} (see the unmet list)", bdir.display()));
+        Err(e) => {
+            // the ring on the released library must time the pad's arc: a
+            // library without one would have OpenSTA black-box the pad
+            // ("No paths found"), which is a failure, never a pass
+            out.push(Outcome { name: format!("{class} a: ring through the pad, released library"), result: Err(e) });
+            notes.push(format!("{class} a: the Verilog model and ring SDF are written from the candidate library under {} (see the unmet list)", bdir.display()));
             (&candidate, "ring_candidate", bdir.join("verilog").join(format!("{pad}.v")), bdir.join("ring"), Some(FROM_CANDIDATE))
         }
     };
@@ -181,6 +186,22 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
     })();
     out.push(Outcome { name: format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps, and the model follows the Liberty functions in every state of OE_N, DM, SLOW, OUT, INP_DIS and PAD ({} library)", if released_has_arc { "released" } else { "candidate" }), result: icarus });
     Ok(())
+}
+
+/// The released library's cell for the ring check: it must hold a cell
+/// with an arc that has both delay tables. Otherwise the error names the
+/// library and why the ring through the pad cannot be timed on it (OpenSTA
+/// would read the pad as a black box and find no path through it).
+pub fn released_ring_cell<'a>(released: Option<&'a CellModel>, lib: &Path) -> Result<&'a CellModel> {
+    let why = match released {
+        None => "holds no cell (the cell was left out whole)",
+        Some(c) if c.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()) => return Ok(c),
+        Some(_) => "holds no OUT-to-PAD arc with both delay tables",
+    };
+    Err(Error::Check {
+        check: "ring".into(),
+        msg: format!("the released library {} {why}: OpenSTA would read the pad as a black box and time no path through it, so the ring check on the released library cannot time the pad's arc", lib.display()),
+    })
 }
 
 fn finish(pad: &str, corner: &str, classes: &[NetlistClass], o: &Outputs, out: Vec<Outcome>, notes: Vec<String>) -> Result<i32> {

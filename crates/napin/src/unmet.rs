@@ -103,10 +103,10 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
         if released.exists() {
             let m: Option<crate::model::CellModel> = crate::error::read_json(&released)?;
             if m.is_none() {
-                rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b and the ring check are not run on the released library, only on the candidate"));
+                rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b is not run on the released library, only on the candidate, and the ring check on it fails"));
             }
             if !m.iter().any(|m| m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some())) {
-                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only, and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
+                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) on the released library fails (`napin check-tools` exits 1), and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
             }
         } else {
             rows.push(format!("{where_}: released_model.json missing: the run did not finish"));

@@ -72,13 +72,98 @@ fn every_subcommand_has_help_and_version() {
 #[test]
 fn nokit_fails_before_any_run_in_every_subcommand() {
     let out = scratch("nokit");
-    for sub in ["run", "check-tools"] {
-        let o = napin().args([sub, "--out", out.to_str().unwrap()]).env("PDK", "nokit").output().unwrap();
+    let work = out.join("work");
+    let merged = out.join("merged.lib");
+    let sample = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/ring/pad_sample.lib");
+    let (o_, w_, m_, s_) = (out.to_str().unwrap(), work.to_str().unwrap(), merged.to_str().unwrap(), sample.to_str().unwrap());
+    for args in [
+        vec!["run", "--out", o_],
+        vec!["check-tools", "--out", o_],
+        vec!["unmet", "--out", o_],
+        vec!["cache", "verify", "--work", w_],
+        vec!["cache", "clear", "--work", w_],
+        vec!["merge", "--name", "napin_nokit", "--out", m_, s_],
+    ] {
+        let o = napin().args(&args).env("PDK", "nokit").output().unwrap();
         let t = text(&o);
-        assert_eq!(o.status.code(), Some(1), "{sub}: {t}");
-        assert!(t.contains("nokit") && t.contains("does not exist") && t.contains("sky130A"), "{sub}: {t}");
+        assert_eq!(o.status.code(), Some(1), "{args:?}: {t}");
+        assert!(t.contains("nokit") && t.contains("does not exist") && t.contains("sky130A"), "{args:?}: {t}");
     }
     nothing_ran(&out);
+    assert!(!work.exists(), "a work folder was made");
+    assert!(!merged.exists(), "a merged library was written");
+}
+
+#[test]
+fn an_unknown_pin_lists_the_configured_ones_before_anything_runs() {
+    let out = scratch("pin");
+    let work = out.join("work");
+    for class in ["plain", "extracted"] {
+        let o = napin()
+            .args(["run", "--out", out.to_str().unwrap(), "--work", work.to_str().unwrap(), "--class", class, "--pin", "PAD", "--pin", "NOKIT_PIN"])
+            .output()
+            .unwrap();
+        let t = text(&o);
+        assert_eq!(o.status.code(), Some(1), "{class}: {t}");
+        assert!(t.contains("--pin NOKIT_PIN") && t.contains("capacitance.pins") && t.contains("SLOW") && t.contains("OUT"), "{class}: {t}");
+        // before any extraction or deck: no progress line of a run
+        assert!(!t.contains("extract") && !t.contains("phase 1") && !t.contains("workers"), "{class}: {t}");
+    }
+    nothing_ran(&out);
+    assert!(!out.exists() || std::fs::read_dir(&out).unwrap().next().is_none(), "something was written under {}", out.display());
+}
+
+#[test]
+fn out_or_work_naming_a_file_asks_for_a_folder() {
+    let dir = scratch("file");
+    let file = dir.join("a_file");
+    std::fs::write(&file, "not a folder\n").unwrap();
+    let (f, d) = (file.to_str().unwrap(), dir.to_str().unwrap());
+    let under = file.join("below");
+    for (args, what) in [
+        (vec!["run", "--out", f], "--out"),
+        (vec!["unmet", "--out", f], "--out"),
+        (vec!["check-tools", "--out", f], "--out"),
+        (vec!["run", "--out", d, "--work", f], "--work"),
+        (vec!["cache", "verify", "--work", f], "--work"),
+        (vec!["cache", "clear", "--work", f], "--work"),
+        (vec!["run", "--out", under.to_str().unwrap()], "--out"),
+    ] {
+        let o = napin().args(&args).output().unwrap();
+        let t = text(&o);
+        assert_eq!(o.status.code(), Some(1), "{args:?}: {t}");
+        assert!(t.contains(what) && t.contains(f) && t.contains("is a file; a folder is needed"), "{args:?}: {t}");
+        assert!(!t.contains("os error"), "{args:?}: {t}");
+    }
+    // NAPIN_WORK naming a file is named as such
+    let o = napin().args(["cache", "verify"]).env("NAPIN_WORK", &file).output().unwrap();
+    let t = text(&o);
+    assert_eq!(o.status.code(), Some(1), "{t}");
+    assert!(t.contains("NAPIN_WORK") && t.contains("a folder is needed"), "{t}");
+    assert_eq!(std::fs::read_to_string(&file).unwrap(), "not a folder\n");
+    nothing_ran(&dir);
+}
+
+#[test]
+fn merge_refuses_two_netlist_classes_naming_both() {
+    let dir = scratch("merge");
+    let sample = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/ring/pad_sample.lib")).unwrap();
+    let lib = |class: &str| {
+        let p = dir.join(format!("{class}.lib"));
+        let t = sample.replacen("library (\"napin_sample_pad\")", &format!("library (\"napin_sample_pad__tt_tt_025C_1v80_3v30__{class}\")"), 1);
+        assert_ne!(t, sample);
+        std::fs::write(&p, t).unwrap();
+        p
+    };
+    let (a, b) = (lib("plain"), lib("extracted"));
+    let merged = dir.join("merged.lib");
+    let o = napin().args(["merge", "--name", "napin_both", "--out", merged.to_str().unwrap(), a.to_str().unwrap(), b.to_str().unwrap()]).output().unwrap();
+    let t = text(&o);
+    assert_eq!(o.status.code(), Some(1), "{t}");
+    for s in [a.to_str().unwrap(), b.to_str().unwrap(), "`plain`", "`extracted`", "netlist class"] {
+        assert!(t.contains(s), "`{s}` missing: {t}");
+    }
+    assert!(!merged.exists());
 }
 
 #[test]

@@ -107,3 +107,65 @@ fn nothing_or_a_missing_file_fails() {
     let e = merge_libraries(&[a, missing.clone()], "napin_ring").expect_err("missing").to_string();
     assert!(e.contains(&missing.display().to_string()), "{e}");
 }
+
+/// A library named and commented as `napin run` names it, for `pad` at
+/// `corner` of netlist class `class`.
+fn napin_lib(dir: &Path, file: &str, pad: &str, corner: &str, class: &str, named: bool) -> PathBuf {
+    let mut lib = kit_library_out(&if named { format!("napin_{pad}__{corner}__{class}") } else { "napin_part".to_string() });
+    lib.comment = format!("napin released library for {pad} at {corner}, netlist class `{class}` (a test library): values from nowhere.");
+    write(dir, file, &lib, &[test_cell(pad)])
+}
+
+#[test]
+fn the_corner_and_class_are_read_from_the_name_or_the_comment() {
+    use napin::liberty::merge::corner_and_class;
+    let tt = "tt_tt_025C_1v80_3v30";
+    for (name, class) in [("napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__plain", "plain"), ("napin_sky130_fd_io__tt_tt_025C_1v80_3v30__extracted_candidate", "extracted"), ("napin_x__tt_tt_025C_1v80_3v30__plain_caps", "plain")] {
+        assert_eq!(corner_and_class(name, ""), (Some(tt.to_string()), Some(class.to_string())), "{name}");
+    }
+    let comment = format!("/*\n * napin released library for pad at {tt}, netlist class `extracted` (x): y.\n */\nlibrary (napin_part) {{\n}}\n");
+    assert_eq!(corner_and_class("napin_part", &comment), (Some(tt.to_string()), Some("extracted".to_string())));
+    assert_eq!(corner_and_class("napin_part", "library (napin_part) {\n}\n"), (None, None));
+    assert_eq!(corner_and_class("napin_x__tt__nokit", ""), (None, None), "not a class");
+}
+
+#[test]
+fn different_netlist_classes_are_refused_naming_both() {
+    let dir = scratch("merge_classes");
+    let tt = "tt_tt_025C_1v80_3v30";
+    for named in [true, false] {
+        let a = napin_lib(&dir, "a.lib", "napin_pad_a", tt, "plain", named);
+        let b = napin_lib(&dir, "b.lib", "napin_pad_b", tt, "extracted", named);
+        let e = merge_libraries(&[a.clone(), b.clone()], "napin_ring").expect_err("classes differ").to_string();
+        for s in [a.display().to_string(), b.display().to_string(), "`plain`".into(), "`extracted`".into(), "netlist class".into()] {
+            assert!(e.contains(&s), "named {named}: `{s}` missing from: {e}");
+        }
+    }
+}
+
+#[test]
+fn different_corners_are_refused_naming_both() {
+    let dir = scratch("merge_corners");
+    let a = napin_lib(&dir, "a.lib", "napin_pad_a", "tt_tt_025C_1v80_3v30", "plain", true);
+    let b = napin_lib(&dir, "b.lib", "napin_pad_b", "ff_ff_n40C_1v95_5v50", "plain", true);
+    let e = merge_libraries(&[a.clone(), b.clone()], "napin_ring").expect_err("corners differ").to_string();
+    for s in [a.display().to_string(), b.display().to_string(), "`tt_tt_025C_1v80_3v30`".into(), "`ff_ff_n40C_1v95_5v50`".into(), "corner".into()] {
+        assert!(e.contains(&s), "`{s}` missing from: {e}");
+    }
+}
+
+#[test]
+fn one_class_merges_and_the_merged_library_names_it() {
+    let dir = scratch("merge_one_class");
+    let tt = "tt_tt_025C_1v80_3v30";
+    let a = napin_lib(&dir, "a.lib", "napin_pad_a", tt, "plain", true);
+    let b = napin_lib(&dir, "b.lib", "napin_pad_b", tt, "plain", false);
+    let text = merge_libraries(&[a, b], "napin_ring").expect("one class");
+    assert!(text.contains(&format!("at {tt}, netlist class `plain`")), "{text}");
+    // the merged library keeps its class: merging it with another class fails
+    let m = dir.join("merged.lib");
+    std::fs::write(&m, &text).unwrap();
+    let c = napin_lib(&dir, "c.lib", "napin_pad_c", tt, "extracted", true);
+    let e = merge_libraries(&[m.clone(), c.clone()], "napin_ring2").expect_err("merged plain with extracted").to_string();
+    assert!(e.contains(&m.display().to_string()) && e.contains(&c.display().to_string()) && e.contains("`plain`") && e.contains("`extracted`"), "{e}");
+}

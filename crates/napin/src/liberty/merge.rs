@@ -41,6 +41,59 @@ fn file_name(p: &Path) -> String {
         .unwrap_or_else(|| p.display().to_string())
 }
 
+/// The corner and netlist class a library written by napin names, each
+/// `None` where it names none: from its library name
+/// `..._<corner>__<class>` (the class `plain` or `extracted`, optionally
+/// followed by `_candidate` or `_caps`), else from its header comment's
+/// "at <corner>, netlist class `<class>`".
+pub fn corner_and_class(library: &str, text: &str) -> (Option<String>, Option<String>) {
+    let parts: Vec<&str> = library.split("__").collect();
+    if parts.len() >= 3 {
+        let last = parts[parts.len() - 1];
+        let class = last.strip_suffix("_candidate").or_else(|| last.strip_suffix("_caps")).unwrap_or(last);
+        if class == "plain" || class == "extracted" {
+            return (Some(parts[parts.len() - 2].to_string()), Some(class.to_string()));
+        }
+    }
+    // the header comment, a `/* ... */` block before the library group
+    let t = text.trim_start();
+    let head = match t.strip_prefix("/*") {
+        Some(rest) => &rest[..rest.find("*/").unwrap_or(0)],
+        None => "",
+    };
+    let Some(k) = head.find("netlist class `") else { return (None, None) };
+    let rest = &head[k + "netlist class `".len()..];
+    let class = rest.split('`').next().filter(|c| *c == "plain" || *c == "extracted").map(str::to_string);
+    let corner = head[..k].trim_end().strip_suffix(',').and_then(|b| b.rsplit(" at ").next()).map(|c| c.trim().to_string()).filter(|c| !c.is_empty() && !c.contains(char::is_whitespace));
+    (corner, class)
+}
+
+/// Libraries of different netlist classes or corners are not merged: the
+/// first pair that differs is an error naming both files and both values.
+fn check_same_class_and_corner(paths: &[PathBuf], libs: &[Group]) -> Result<Vec<(Option<String>, Option<String>)>> {
+    let mut seen: Vec<(Option<String>, Option<String>)> = Vec::new();
+    for (l, p) in libs.iter().zip(paths) {
+        let text = std::fs::read_to_string(p).map_err(|e| Error::io(p, e))?;
+        seen.push(corner_and_class(l.name().unwrap_or(""), &text));
+    }
+    for (what, plural, get) in [("netlist class", "netlist classes", 1usize), ("corner", "corners", 0usize)] {
+        let val = |i: usize| if get == 1 { seen[i].1.clone() } else { seen[i].0.clone() };
+        for i in 0..seen.len() {
+            for j in i + 1..seen.len() {
+                if let (Some(a), Some(b)) = (val(i), val(j)) {
+                    if a != b {
+                        return Err(Error::Check {
+                            check: "liberty merge".into(),
+                            msg: format!("{} is of {what} `{a}` but {} is of {what} `{b}`: libraries of different {plural} are not merged", paths[i].display(), paths[j].display()),
+                        });
+                    }
+                }
+            }
+        }
+    }
+    Ok(seen)
+}
+
 /// Parse each library, require identical library-level attributes (the
 /// first difference is an error naming the attribute and both files),
 /// require identical library-level groups (templates, types, operating
@@ -68,6 +121,9 @@ pub fn merge_libraries(paths: &[PathBuf], name: &str) -> Result<String> {
         // a library with no cell is valid (a released library whose every
         // cell was left out whole) and adds nothing
     }
+    let named = check_same_class_and_corner(paths, &libs)?;
+    let corner = named.iter().find_map(|n| n.0.clone());
+    let class = named.iter().find_map(|n| n.1.clone());
     let first = &libs[0];
     for (l, p) in libs.iter().zip(paths).skip(1) {
         if let Some((attr, va, vb)) = first_header_difference(first, l) {
@@ -165,7 +221,14 @@ pub fn merge_libraries(paths: &[PathBuf], name: &str) -> Result<String> {
         }
     }
     let sources: Vec<String> = paths.iter().map(|p| file_name(p)).collect();
-    let mut text = format!("/*\n * Merged by napin from: {}\n */\n", sources.join(", ").replace("*/", "* /"));
+    let mut text = format!("/*\n * Merged by napin from: {}\n", sources.join(", ").replace("*/", "* /"));
+    // the parts' corner and class, as a library written by napin states them
+    match (&corner, &class) {
+        (Some(c), Some(k)) => text.push_str(&format!(" * the parts' corner and class: at {c}, netlist class `{k}`\n")),
+        (None, Some(k)) => text.push_str(&format!(" * the parts' class: netlist class `{k}`\n")),
+        _ => {}
+    }
+    text.push_str(" */\n");
     text.push_str(&out.to_text());
     Ok(text)
 }
