@@ -54,9 +54,16 @@ napin cache clear [--work DIR]
 Defaults: `--pad sky130_fd_io__top_gpiov2`, `--corner tt_tt_025C_1v80_3v30`,
 both classes, every pin of the pad configuration's `[capacitance.pins]`
 (`--pin` measures only the pins named, and always the arc's PAD and OUT; a
-run that leaves out a pin the kit gives a capacitance releases no cell). Every pad, corner and class named is checked before the first
-deck runs; an unknown one is an error listing the known ones (pads: the
-files of `config/pads/`; corners: `config/corners.toml`). napin works in
+run that leaves out a pin the kit gives a capacitance releases no cell). Every pad, corner, class and pin named is checked before any
+folder is made, any extraction or the first deck; an unknown one is an
+error listing the known ones (pads: the files of `config/pads/`; corners:
+`config/corners.toml`; pins: the pad configuration's
+`capacitance.pins`). `--out`, `--work` or `NAPIN_WORK` naming a file (or
+a path under one) is an error saying that a folder is needed. `napin
+merge` refuses libraries of different netlist classes or corners (read
+from the library name `..._<corner>__<class>` or the header comment),
+naming both files and both values; the merged library's header comment
+names its corner and class. napin works in
 the project folder: the nearest folder at or above the current one that
 holds `config/pads/` (an error outside one; never the folder it was
 compiled in). It writes under that folder's `out/` and `build/`, or under
@@ -128,7 +135,15 @@ combined library sets the core and I/O devices to different corners.
     stated input (`[extracted] style` in the pad's configuration; empty
     keeps the kit magicrc's default, `ngspice()`). Results are cached under
     the work folder, keyed by a hash of the whole mag folder, the
-    templates, the style, the magicrc, the tech file and Magic's version.
+    templates, the style, the magicrc, the tech file and Magic's version;
+    the summary records the SHA-256 of the netlist as written, and a
+    cached folder is reused only when the netlist hashes to it (a mismatch
+    is printed, `napin: cached extraction <dir> rejected: <reason>`, and
+    the extraction run again; `cargo test --release --test extract_magic`
+    garbles a cached netlist at its size). Magic 8.3.629 does not write
+    the same bytes on every run (the capacitor lines of one small cell came
+    out in another order on a second extraction), so the hash is of the
+    netlist each extraction wrote, not of a fixed text.
     Magic's feedback and log warnings are parsed, counted and printed as
     kit findings; a crash, a non-zero exit, an error line, "Cannot read
     extract file", a cell read from outside the copy, an unknown `.ext`
@@ -173,7 +188,11 @@ For each class `<class>` (`plain`, `extracted`):
   released library to `out/verilog/` and `out/ring/` when it holds an
   OUT-to-PAD arc with both delay tables; until then from the candidate
   library, under `build/<pad>/<corner>/<class>/verilog/` and `ring/`, with
-  a first line saying so, and a row on the unmet list
+  a first line saying so, and a row on the unmet list; `napin
+  check-tools` then fails the ring check on the released library, naming
+  the reason (a released library with no cell, or no arc with both delay
+  tables, would have OpenSTA read the pad as a black box and time no path
+  through it)
 - `out/datasheet/<pad>__<corner>.md`: the datasheet, a section per class
   run: each pin's related supply, rise and fall capacitance with the first
   stage switching (the Liberty values) and held, the Miller part and share,
@@ -216,6 +235,25 @@ disagrees, inputs that changed, a log that gives other values, or a
 truncated file make napin print `napin: cache entry <file> rejected:
 <reason>; rerunning <deck>` and run the deck again; it is never used.
 `napin cache verify` checks every entry, `napin cache clear` removes them.
+
+A run is judged by its last time point as well as its exit code, its log
+and its measurements: ngspice can stop a transient early ("timestep too
+small") and still exit 0. To every deck with a `.tran` line the runner
+(`src/runner.rs`) adds, before `.end`, a source whose voltage is the time
+(`V_NAPIN_TIME napin_time 0 PWL(0 0 T T)`, T the `.tran` stop time) and
+`.meas tran napin_t_end MAX v(napin_time)`, the last time point reached.
+A log without that measurement, or with a value short of the stop time by
+more than 1e-6 of it, fails the run with a message naming the deck, its
+log, the time reached (or the last `time = ` the log prints) and the stop
+time; a cached result is checked the same way. The added lines are part
+of the deck as run and of its cache key (the copy kept beside each log
+holds them). A deck with no `.tran` line (an operating-point or DC deck;
+napin writes none yet) has no time axis and is judged by its exit code,
+its log's lines and its measurements alone; a deck with two `.tran` lines,
+a stop time that is not a number, or a `.control` block (which could start
+a transient the runner does not see) is refused before ngspice runs
+(`cargo test --release --test run_end_time`: stand-ins for ngspice whose
+logs stop early and exit 0, and a short RC deck that reaches its end).
 
 ## Gates
 
@@ -465,7 +503,12 @@ expected-miss list, read-back, the released library; `checks/` and
 ngspice results. Per-pad settings, each
 static pin with its reason, in `config/pads/<pad>.toml`. Planted faults are
 patches in `tests/faults/`, applied to a copy of the source by
-`tests/faults/run.sh`, each on both classes.
+`tests/faults/run.sh`, each on both classes. The script checks its list
+(`tests/faults/LIST`, or the file `FAULT_LIST` names, with its patches
+beside it) whole before it builds or runs anything: a missing or empty
+list, a malformed row, a patch file that does not exist, does not say it
+is a deliberate test bug, or does not apply to the tree makes it exit 1
+(`cargo test --release --test faults_list`).
 
 Crates used: serde, serde_json, toml, thiserror, sha2, clap. nalgebra and rayon,
 which the specification names for napin's own transient solver, are not
