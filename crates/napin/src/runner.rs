@@ -16,7 +16,9 @@
 //! reached. A run whose log lacks it, or gives less than the stop time (to
 //! [`END_TOL`] of it), is an error naming the deck, its log, the time
 //! reached (or the last `time = ` the log prints, when it has no end
-//! measurement) and the stop time ([`check_end`]). The added lines are
+//! measurement), the stop time and ngspice's exit status ([`check_end`]).
+//! A log line saying why the run failed ([`FATAL`]) is reported before the
+//! end time, and the end time before the measurements. The added lines are
 //! part of the deck as run, so of its cache key, and a cached result is
 //! checked the same way. A deck with no `.tran` line (an operating point
 //! or DC deck) has no time axis: it is judged by its exit code, its log's
@@ -253,8 +255,13 @@ impl Runner {
         // keep the deck beside its log, for rerunning by hand
         cache::write_atomic(&cdir.join(format!("{hash}.sp")), job.deck.as_bytes())?;
         cache::write_atomic(&cdir.join(format!("{hash}.spiceinit")), init.as_bytes())?;
+        // a line that says why the run failed comes first; then the last
+        // time point, then the measurements and the exit status
+        if let Some(l) = fatal_line(&text) {
+            return Err(Error::Run { deck: job.name.clone(), log: cache_log, msg: format!("ngspice: {l} (ngspice exited with {})", out.status) });
+        }
         if let Some(t) = tstop {
-            check_end(&text, t).map_err(|msg| Error::Run { deck: job.name.clone(), log: cache_log.clone(), msg })?;
+            check_end(&text, t).map_err(|msg| Error::Run { deck: job.name.clone(), log: cache_log.clone(), msg: format!("{msg}; ngspice exited with {}", out.status) })?;
         }
         let meas = parse_log(&text, &job.meas).map_err(|msg| Error::Run { deck: job.name.clone(), log: cache_log.clone(), msg })?;
         if !out.status.success() {
@@ -414,14 +421,19 @@ const FATAL: &[&str] = &[
     "failed",
 ];
 
+/// The first line of an ngspice log holding one of [`FATAL`], trimmed.
+pub fn fatal_line(text: &str) -> Option<String> {
+    text.lines().find(|l| {
+        let low = l.to_ascii_lowercase();
+        FATAL.iter().any(|f| low.contains(f))
+    }).map(|l| l.trim().to_string())
+}
+
 /// Pull the requested `.meas` values out of an ngspice log. Any fatal line,
 /// a missing or non-numeric value is an error (the message names it).
 pub fn parse_log(text: &str, wanted: &[String]) -> std::result::Result<BTreeMap<String, f64>, String> {
-    for line in text.lines() {
-        let low = line.to_ascii_lowercase();
-        if FATAL.iter().any(|f| low.contains(f)) {
-            return Err(format!("ngspice: {}", line.trim()));
-        }
+    if let Some(l) = fatal_line(text) {
+        return Err(format!("ngspice: {l}"));
     }
     let mut found = BTreeMap::new();
     for line in text.lines() {

@@ -87,6 +87,7 @@ fn runs_that_stop_early_and_exit_0_fail() {
         let e = runner.run_all(vec![rc_job()]).unwrap_err().to_string();
         assert!(e.contains("deck rc_end:"), "{script}: the deck is not named: {e}");
         assert!(e.contains(&w.join("cache").display().to_string()) && e.contains(".log"), "{script}: the log is not named: {e}");
+        assert!(e.contains("exit status: 0"), "{script}: the exit status is not named: {e}");
         for s in want {
             assert!(e.contains(s), "{script}: `{s}` missing from: {e}");
         }
