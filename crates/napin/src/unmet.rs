@@ -31,6 +31,7 @@ pub const NOT_BUILT: &[(&str, &str)] = &[
     ("proof", "solver against ngspice on the same subcircuits at points the tables never held (5 % or 2 ps on delay, 5 % or 0.2 fF on capacitance): not built"),
     ("proof", "timed paths: whole pad-ring paths against direct transistor-level runs within 10 %: not built"),
     ("check", "SDC against the specification's values: the specification states none; the ring's constraints (virtual clock 100 ns, zero input and output delay, 0.1 ns transition on core_in, 5 pF on pad) are stated inputs and are compared with nothing"),
+    ("corner", "the worst-corner pin capacitance (the largest value over the corners run, with a test on unequal values in both orders): not built while one corner is run"),
     ("corner", "the RC term of a corner pair: the plain class carries no RC; the extracted class is run with the kit magicrc's default extraction style only (the tech file's minimum- and maximum-capacitance styles are not paired with process corners), so no RC corner is run or compared"),
     ("netlist class", "extracted class: wire resistance is not extracted (this Magic build, 8.3.629, crashes on `extresist` and on `extract do resistance`): the class is devices, junction areas, wiring capacitance and the drawn resistors only"),
     ("check", "the ngspice result cache's key covers the ngspice version word and every file a deck reads through `.include`, `.inc` and `.lib` lines, not ngspice's own start-up files (spinit) or code models; `napin cache verify` checks each entry's checksum and recorded files, not its ngspice version (a lookup during a run does)"),
@@ -106,13 +107,13 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
                 let results = f.with_file_name("results.json");
                 let subset: Vec<String> = if results.exists() { crate::error::read_json::<crate::flow::Characterisation>(&results)?.pins_not_measured } else { Vec::new() };
                 if subset.is_empty() {
-                    rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b and the ring check are not run on the released library, only on the candidate"));
+                    rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b is not run on the released library, only on the candidate, and the ring check on it fails"));
                 } else {
-                    rows.push(format!("{where_}: this run measured a sample of the pins (`--pin`), so its released library holds no cell by the whole-cell rule; not measured here: {}; Yosys check b and the ring check run on the candidate only (the main job, `make library`, measures every pin)", subset.join(", ")));
+                    rows.push(format!("{where_}: this run measured a sample of the pins (`--pin`), so its released library holds no cell by the whole-cell rule; not measured here: {}; Yosys check b and the ring check run on the candidate only, and the ring check on the released library is not run (the main job, `make library`, measures every pin)", subset.join(", ")));
                 }
             }
             if !m.iter().any(|m| m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some())) {
-                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) runs on the candidate library only, and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
+                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) on the released library fails (`napin check-tools` exits 1), and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
             }
         } else {
             rows.push(format!("{where_}: released_model.json missing: the run did not finish"));

@@ -297,7 +297,7 @@ impl SeqSpec {
         let want_r = (self.rise_fracs.1 - self.rise_fracs.0) * swing;
         let want_f = -(self.fall_fracs.1 - self.fall_fracs.0) * swing;
         for (dv, want, edge) in [(dv_r, want_r, "rise"), (dv_f, want_f, "fall")] {
-            if (dv - want).abs() > 1e-3 * swing.abs() {
+            if !swing_ok(dv, want, swing) {
                 return Err(run_err(format!("{} {edge}: swing {dv} V, expected {want} V", sl.pin)));
             }
         }
@@ -315,6 +315,17 @@ impl SeqSpec {
     pub fn levels_of(&self, i: usize, r: &RunResult) -> Result<Vec<(f64, f64)>> {
         (0..self.slots[i].held.len()).map(|j| Ok((r.get(&format!("l{i}_{j}_a"))?, r.get(&format!("l{i}_{j}_b"))?))).collect()
     }
+}
+
+/// Largest difference between a measured threshold-to-threshold swing and
+/// the one an ideal source makes, as a share of the pin's full swing.
+pub const SWING_TOL: f64 = 1e-3;
+
+/// Whether a measured swing `dv` over an integration window equals the
+/// wanted `want` (both signed, volts) within [`SWING_TOL`] of the pin's full
+/// `swing`; a swing that is not a number does not.
+pub fn swing_ok(dv: f64, want: f64, swing: f64) -> bool {
+    (dv - want).abs() <= SWING_TOL * swing.abs()
 }
 
 /// The deck node of a flat net inside the pad instance `X_PAD` (ngspice
@@ -587,36 +598,11 @@ pub fn largest_miller_share(shares: &[(String, f64)]) -> Result<(String, f64)> {
     largest(shares, "Miller share")
 }
 
-/// The worst-corner (largest) capacitance over several corners' values.
-pub fn worst_corner_capacitance(values: &[(String, f64)]) -> Result<(String, f64)> {
-    largest(values, "worst-corner capacitance")
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     fn v(x: &[(&str, f64)]) -> Vec<(String, f64)> {
         x.iter().map(|(a, b)| (a.to_string(), *b)).collect()
-    }
-    #[test]
-    fn worst_corner_is_the_maximum_in_either_order() {
-        let a = v(&[("ss_n40C", 1.2e-12), ("ff_100C", 1.5e-12)]);
-        let b = v(&[("ff_100C", 1.5e-12), ("ss_n40C", 1.2e-12)]);
-        assert_eq!(worst_corner_capacitance(&a).unwrap(), ("ff_100C".to_string(), 1.5e-12));
-        assert_eq!(worst_corner_capacitance(&b).unwrap(), ("ff_100C".to_string(), 1.5e-12));
-    }
-    #[test]
-    fn worst_corner_of_three_unequal_values() {
-        let a = v(&[("tt", 1.3e-12), ("ss", 1.1e-12), ("ff", 1.7e-12)]);
-        assert_eq!(worst_corner_capacitance(&a).unwrap().1, 1.7e-12);
-        let mut r = a.clone();
-        r.reverse();
-        assert_eq!(worst_corner_capacitance(&r).unwrap().1, 1.7e-12);
-    }
-    #[test]
-    fn worst_corner_of_nothing_fails() {
-        assert!(worst_corner_capacitance(&[]).is_err());
-        assert!(worst_corner_capacitance(&v(&[("tt", f64::NAN)])).is_err());
     }
     #[test]
     fn largest_miller_share_in_either_order() {
