@@ -2,16 +2,28 @@
 //! merged libraries with no error or warning; through the pad ring it gives
 //! the pad delay from the SDF), b (Yosys maps a design instantiating the
 //! pad) and c (Icarus with -gspecify reproduces the Liberty delay within
-//! 1 ps), on what `napin run` wrote. Any failure, missing file or missing
-//! tool makes the command exit non-zero; so does a released library with
-//! no cell, or no OUT-to-PAD arc with both delay tables, on which the ring
-//! check cannot time the pad's arc ([`released_ring_cell`]).
+//! 1 ps), on what `napin run` wrote.
+//!
+//! Each check ends in one of three outcomes: PASS, FAIL, or NOT RUN with its
+//! reason. A check is NOT RUN only where the run's own records say there is
+//! nothing for it to work on (the ring check on a released library whose
+//! every table the kit gate left out, or with no cell because the run
+//! measured a sample of the pins; Yosys on a released library with no
+//! cell); it never counts as a pass, it does not make the command exit 1,
+//! and each one stands on the unmet list in the same words
+//! ([`released_ring`], [`YOSYS_RELEASED_NOT_RUN`]). Any failure, missing
+//! file or missing tool makes the command exit 1; so does a released
+//! library with no cell in a run that measured every pin, on which the
+//! ring check cannot time the pad's arc.
 use crate::checks::{self, Kit, Tools};
 use crate::cli::Outputs;
 use crate::config::PadConfig;
 use crate::corner::CornerRecord;
 use crate::error::{read_json, Error, Result};
-use crate::model::{CellModel, NetlistClass};
+use crate::model::{CellModel, Edge, NetlistClass, TimingArc};
+use crate::sdf::names;
+use crate::verify::gate::Verdict;
+use crate::verilog::{arc_edges, edge_name, edge_tables};
 use std::path::Path;
 
 /// Where the ring is exercised: the input slew on `core_in` and the
@@ -24,13 +36,197 @@ pub const ICARUS_LOAD_F: f64 = 5e-12;
 /// OpenSTA's Liberty lookup against napin's own interpolation.
 pub const STA_LIB_TOL_S: f64 = 1e-15 * 5.0;
 
-struct Outcome {
-    name: String,
-    result: Result<String>,
+/// How one check ended.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Status {
+    Pass(String),
+    Fail(String),
+    /// nothing to check, with the reason: never a pass
+    NotRun(String),
 }
 
-/// A header line for a model or SDF written from the candidate library.
-pub const FROM_CANDIDATE: &str = "written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables (or no cell at all; see the unmet list)";
+/// One check of check-tools and how it ended.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Outcome {
+    pub name: String,
+    pub status: Status,
+}
+
+impl Outcome {
+    fn of(name: String, r: Result<String>) -> Outcome {
+        Outcome { name, status: match r {
+            Ok(m) => Status::Pass(m),
+            Err(e) => Status::Fail(e.to_string()),
+        } }
+    }
+}
+
+/// Why Yosys check b is not run on a released library with no cell.
+pub const YOSYS_RELEASED_NOT_RUN: &str = "the released library holds no cell (the cell was left out whole), so Yosys has no pad cell to map with it; check b runs on the candidate library";
+
+/// The first line of a Verilog model or ring SDF written from the
+/// candidate library while the released library holds no arc with both
+/// edges: `why` is [`ReleasedRing::reason`], which names what the released
+/// library lacks.
+pub fn from_candidate_header(why: &str) -> String {
+    format!("written from napin's CANDIDATE library (entries not yet released), as the released library of this class holds no OUT-to-PAD arc with both delay tables: {why} (see the unmet list)")
+}
+
+/// What the ring check on the released library does, decided from the
+/// run's records (the released and candidate cells, the verdicts and the
+/// pins the run did not measure) before any tool runs.
+#[derive(Debug, Clone, PartialEq)]
+pub enum ReleasedRing<'a> {
+    /// time arc `arc` of `cell` on `edges` (the edges it holds both tables
+    /// of); `reason` names the edge not timed and why, empty when both are
+    Time { cell: &'a CellModel, arc: usize, edges: Vec<Edge>, reason: String },
+    /// nothing to time, with the reason
+    NotRun(String),
+    /// the ring check fails without running, with the reason
+    Fail(String),
+}
+
+impl ReleasedRing<'_> {
+    /// Why the released library's arc is not timed on both edges; `None`
+    /// when it is.
+    pub fn reason(&self) -> Option<&str> {
+        match self {
+            ReleasedRing::Time { reason, .. } if reason.is_empty() => None,
+            ReleasedRing::Time { reason, .. } | ReleasedRing::NotRun(reason) | ReleasedRing::Fail(reason) => Some(reason),
+        }
+    }
+
+    /// The unmet list's row (without its place) for this decision, in the
+    /// words check-tools prints; `None` when both edges are timed.
+    pub fn unmet_row(&self) -> Option<String> {
+        let tail = "; this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line";
+        Some(match self {
+            ReleasedRing::Time { reason, .. } if reason.is_empty() => return None,
+            ReleasedRing::Time { edges, reason, .. } => {
+                format!("the OpenSTA ring check (a) on the released library times the {} edge only: {reason}{tail}", names(edges))
+            }
+            ReleasedRing::NotRun(r) => format!("the OpenSTA ring check (a) on the released library is not run (`napin check-tools` prints it as NOT RUN, never a pass): {r}{tail}"),
+            ReleasedRing::Fail(r) => format!("the OpenSTA ring check (a) on the released library fails (`napin check-tools` exits 1): {r}{tail}"),
+        })
+    }
+}
+
+/// The arc as reports name it: `OUT-to-PAD`.
+fn arc_name(a: &TimingArc) -> String {
+    format!("{}-to-{}", a.related_pin, a.pin)
+}
+
+fn same_arc(a: &TimingArc, b: &TimingArc) -> bool {
+    a.pin == b.pin && a.related_pin == b.related_pin && a.when.trim() == b.when.trim()
+}
+
+/// Why the tables of `edge` of the candidate's arc `arc` are not released:
+/// the failing verdicts on either table (on the arc's own entry or on its
+/// class of arcs, where the kit gate judges), or on the arc's timing sense.
+/// `None` when no failing verdict explains it.
+fn left_out_why(arc: &TimingArc, edge: Edge, verdicts: &[Verdict]) -> Option<String> {
+    let (d, t) = edge_tables(edge);
+    let failing = |entries: &[String]| -> Vec<&Verdict> { verdicts.iter().filter(|v| !v.pass && entries.contains(&v.entry)).collect() };
+    let text = |vs: &[&Verdict]| vs.iter().map(|v| format!("{} check on {}: {:.1} % against {}", v.check, v.entry, v.value * 100.0, v.limit)).collect::<Vec<_>>().join("; ");
+    let sense = failing(&[arc.entry("timing_sense")]);
+    if !sense.is_empty() {
+        return Some(format!("the {} arc was left out with its timing sense ({})", arc_name(arc), text(&sense)));
+    }
+    let vs = failing(&[arc.entry(d), arc.class_entry(d), arc.entry(t), arc.class_entry(t)]);
+    if vs.is_empty() {
+        return None;
+    }
+    let by = if vs.iter().all(|v| v.check == "kit") { "the kit gate".to_string() } else { "a failed check".to_string() };
+    Some(format!("{d} and {t} were left out by {by} ({})", text(&vs)))
+}
+
+/// Decide the ring check on the released library ([`ReleasedRing`]):
+/// - no cell, in a run that measured a sample of the pins
+///   (`pins_not_measured` not empty): not run;
+/// - no cell in a run that measured every pin: fails (OpenSTA would read
+///   the pad as a black box and time no path through it);
+/// - an arc holding a delay table without its transition table: fails,
+///   before OpenSTA runs;
+/// - the cell with no arc, every table of the candidate's arcs left out by
+///   a failing verdict: not run; left out with no failing verdict: fails;
+/// - otherwise the first arc with both edges (or else the first arc) is
+///   timed on the edges it holds; an edge it lacks must have been left out
+///   by a failing verdict, which the reason names (or the check fails).
+pub fn released_ring<'a>(released: Option<&'a CellModel>, candidate: &CellModel, verdicts: &[Verdict], pins_not_measured: &[String]) -> ReleasedRing<'a> {
+    let Some(cell) = released else {
+        if !pins_not_measured.is_empty() {
+            return ReleasedRing::NotRun(format!(
+                "the released library holds no cell: this run measured a sample of the pins (`napin run --pin`), so the cell is left out whole; not measured: {}",
+                pins_not_measured.join(", ")
+            ));
+        }
+        return ReleasedRing::Fail("the released library holds no cell (the cell was left out whole) in a run that measured every pin: OpenSTA would read the pad as a black box and time no path through it, so the ring check on the released library cannot time the pad's arc".into());
+    };
+    for a in &cell.arcs {
+        if let Err(e) = arc_edges(cell, a) {
+            let msg = match e {
+                Error::Check { msg, .. } => msg,
+                other => other.to_string(),
+            };
+            return ReleasedRing::Fail(format!("the released library's {msg}: refused before OpenSTA runs"));
+        }
+    }
+    if cell.arcs.is_empty() {
+        if candidate.arcs.is_empty() {
+            return ReleasedRing::Fail("the released library holds the cell but no arc, and the candidate library holds none either: no arc was measured".into());
+        }
+        let mut why = Vec::new();
+        let mut unexplained = Vec::new();
+        for a in &candidate.arcs {
+            for e in [Edge::Rise, Edge::Fall] {
+                let (d, t) = edge_tables(e);
+                let holds = a.tables().iter().any(|(n, v)| (*n == d || *n == t) && v.is_some());
+                if !holds {
+                    unexplained.push(format!("the candidate's {} arc holds neither {d} nor {t}", arc_name(a)));
+                    continue;
+                }
+                match left_out_why(a, e, verdicts) {
+                    Some(w) if !why.contains(&w) => why.push(w),
+                    Some(_) => {}
+                    None => unexplained.push(format!("{} {d} and {t} (no failing verdict on them)", arc_name(a))),
+                }
+            }
+        }
+        if !unexplained.is_empty() {
+            return ReleasedRing::Fail(format!("the released library holds the cell but no arc, and not every table was left out by a failing verdict: {}", unexplained.join("; ")));
+        }
+        return ReleasedRing::NotRun(format!("the released library holds the cell but no arc, so there is no path to time: {}", why.join("; ")));
+    }
+    let both = cell.arcs.iter().position(|a| arc_edges(cell, a).map(|e| e.len() == 2).unwrap_or(false));
+    let idx = both.unwrap_or(0);
+    let arc = &cell.arcs[idx];
+    let edges = match arc_edges(cell, arc) {
+        Ok(e) => e,
+        Err(e) => return ReleasedRing::Fail(e.to_string()),
+    };
+    let mut untimed = Vec::new();
+    for e in [Edge::Rise, Edge::Fall] {
+        if edges.contains(&e) {
+            continue;
+        }
+        let (d, t) = edge_tables(e);
+        match candidate.arcs.iter().find(|c| same_arc(c, arc)).and_then(|c| left_out_why(c, e, verdicts)) {
+            Some(w) => untimed.push(format!("the {} edge is not timed: {w}", edge_name(e))),
+            None => {
+                return ReleasedRing::Fail(format!(
+                    "the released library's {} arc lacks {d} and {t}, and no failing verdict left them out",
+                    arc_name(arc)
+                ))
+            }
+        }
+    }
+    let reason = if untimed.is_empty() {
+        String::new()
+    } else {
+        format!("the released library's {} arc holds the {} edge only: {}", arc_name(arc), names(&edges), untimed.join("; "))
+    };
+    ReleasedRing::Time { cell, arc: idx, edges, reason }
+}
 
 pub fn check_tools(pad: &str, rec: &CornerRecord, classes: &[NetlistClass], o: &Outputs) -> Result<i32> {
     let mut out: Vec<Outcome> = Vec::new();
@@ -38,7 +234,7 @@ pub fn check_tools(pad: &str, rec: &CornerRecord, classes: &[NetlistClass], o: &
     for &class in classes {
         let r = check_class(pad, rec, class, o, &mut out, &mut notes);
         if let Err(e) = r {
-            out.push(Outcome { name: format!("{class}: inputs of check-tools"), result: Err(e) });
+            out.push(Outcome::of(format!("{class}: inputs of check-tools"), Err(e)));
         }
     }
     finish(pad, &rec.corner.name, classes, o, out, notes)
@@ -58,6 +254,7 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
     let required: Vec<crate::verify::gate::RequiredCap> = read_json(&bdir.join("required_caps.json"))?;
     let required_pins: Vec<(String, String)> = required.iter().map(|r| (pad.to_string(), r.pin.clone())).collect();
     let results: crate::flow::Characterisation = read_json(&bdir.join("results.json"))?;
+    let verdicts: Vec<Verdict> = read_json(&bdir.join("verdicts.json"))?;
     let tdir = bdir.join("tools");
     let tools = Tools::default();
     let kit = Kit::from_env()?;
@@ -67,17 +264,17 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
     // each in its own OpenSTA session: two libraries holding the same cell
     // in one session make OpenSTA compare them (Warning 1111)
     for (label, lib, dir) in [("candidate", &cand_lib, "sta_read_candidate"), ("merged candidate", &merged_cand, "sta_read_merged_candidate")] {
-        out.push(Outcome {
-            name: format!("{class} a: OpenSTA reads the {label} library with no error or warning"),
-            result: checks::sta::sta_read(&[lib.clone()], &tdir.join(dir)).map(|r| format!("{} cells, log {}", r.libs.iter().map(|l| l.cells).sum::<usize>(), r.log_path.display())),
-        });
+        out.push(Outcome::of(
+            format!("{class} a: OpenSTA reads the {label} library with no error or warning"),
+            checks::sta::sta_read(&[lib.clone()], &tdir.join(dir)).map(|r| format!("{} cells, log {}", r.libs.iter().map(|l| l.cells).sum::<usize>(), r.log_path.display())),
+        ));
     }
     // a released library may hold no cell (each left out whole), never a
     // released pin without capacitance
     for (label, lib, dir) in [("released", &rel_lib, "sta_read_released"), ("merged released", &merged, "sta_read_merged")] {
-        out.push(Outcome {
-            name: format!("{class} a: OpenSTA reads the {label} library with no error or warning, and every pin the kit gives a capacitance has one"),
-            result: checks::sta::sta_read_released(&tools, lib, &required_pins, &tdir.join(dir)).map(|r| {
+        out.push(Outcome::of(
+            format!("{class} a: OpenSTA reads the {label} library with no error or warning, and every pin the kit gives a capacitance has one"),
+            checks::sta::sta_read_released(&tools, lib, &required_pins, &tdir.join(dir)).map(|r| {
                 let cells = r.libs.iter().map(|l| l.cells).sum::<usize>();
                 if cells == 0 {
                     format!("0 cells (every cell left out whole), log {}", r.log_path.display())
@@ -85,45 +282,64 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
                     format!("{cells} cells, {} pins with capacitance checked, log {}", required_pins.len(), r.log_path.display())
                 }
             }),
-        });
+        ));
     }
-    // a: the ring through the pad, SDF delay reported
-    let ring_for = |label: &str, cell: &CellModel, lib: &Path, dir: &str| -> Outcome {
-        let r = (|| -> Result<String> {
-            let arc = cell.arcs.iter().position(|a| a.cell_rise.is_some() && a.cell_fall.is_some()).ok_or_else(|| Error::Check {
-                check: "ring".into(),
-                msg: format!("{label}: no arc with both cell_rise and cell_fall"),
-            })?;
-            let rc = checks::sta::ring_check(&tools, &kit, cell, arc, lib, &ties, RING_IN_SLEW_S, RING_LOAD_F, STA_LIB_TOL_S, &tdir.join(dir))?;
-            rc.liberty_verdict.require()?;
-            rc.sdf_verdict.require()?;
-            Ok(format!(
-                "OpenSTA reported the pad arc at {:.6} ns rise, {:.6} ns fall from the SDF ({:.6} / {:.6} ns written)",
-                rc.sdf_report.pad_rise_s * 1e9,
-                rc.sdf_report.pad_fall_s * 1e9,
-                rc.delays.rise_s * 1e9,
-                rc.delays.fall_s * 1e9
-            ))
-        })();
-        Outcome { name: format!("{class} a: ring through the pad, {label}"), result: r }
+    // a: the ring through the pad, SDF delay reported for each edge timed
+    let ring_for = |cell: &CellModel, arc: usize, lib: &Path, dir: &str| -> Result<String> {
+        let rc = checks::sta::ring_check(&tools, &kit, cell, arc, lib, &ties, RING_IN_SLEW_S, RING_LOAD_F, STA_LIB_TOL_S, &tdir.join(dir))?;
+        rc.liberty_verdict.require()?;
+        rc.sdf_verdict.require()?;
+        let timed: Vec<String> = rc
+            .delays
+            .edges
+            .iter()
+            .map(|(e, d)| {
+                format!(
+                    "{:.6} ns {} ({:.6} ns written)",
+                    rc.sdf_report.pad_delay_s(*e).unwrap_or(f64::NAN) * 1e9,
+                    edge_name(*e),
+                    d.delay_s * 1e9
+                )
+            })
+            .collect();
+        Ok(format!("OpenSTA reported the pad arc from the SDF at {}", timed.join(", ")))
     };
-    out.push(ring_for("candidate library", &candidate, &cand_lib, "ring_candidate"));
-    let released_arc_cell = released_ring_cell(released.as_ref(), &rel_lib);
-    let released_has_arc = released_arc_cell.is_ok();
-    // Verilog and SDF are written from the released library; while it
-    // holds no arc, from the candidate, under build/, marked as such
-    let (model_cell, ring_dir, model_path, ring_out, header) = match released_arc_cell {
-        Ok(rc) => {
-            out.push(ring_for("released library", rc, &rel_lib, "ring_released"));
-            (rc, "ring_released", o.out.join("verilog").join(format!("{pad}__{corner}__{class}.v")), o.out.join("ring"), None)
-        }
-        Err(e) => {
-            // the ring on the released library must time the pad's arc: a
-            // library without one would have OpenSTA black-box the pad
-            // ("No paths found"), which is a failure, never a pass
-            out.push(Outcome { name: format!("{class} a: ring through the pad, released library"), result: Err(e) });
+    let cand_arc = candidate.arcs.iter().position(|a| a.cell_rise.is_some() && a.cell_fall.is_some());
+    out.push(Outcome::of(
+        format!("{class} a: ring through the pad, candidate library"),
+        cand_arc
+            .ok_or_else(|| Error::Check { check: "ring".into(), msg: "candidate library: no arc with both cell_rise and cell_fall".into() })
+            .and_then(|a| ring_for(&candidate, a, &cand_lib, "ring_candidate")),
+    ));
+    // the ring on the released library must time the pad's arc on the
+    // edges the library holds, or fail; it has nothing to time (not run)
+    // only where the kit gate left out every table or the run measured a
+    // sample of the pins
+    let decision = released_ring(released.as_ref(), &candidate, &verdicts, &results.pins_not_measured);
+    let rel_name = format!("{class} a: ring through the pad, released library");
+    let lib_text = format!("library {}", rel_lib.display());
+    out.push(match &decision {
+        ReleasedRing::Time { cell, arc, reason, .. } => Outcome {
+            name: rel_name,
+            status: match ring_for(cell, *arc, &rel_lib, "ring_released") {
+                Ok(m) if reason.is_empty() => Status::Pass(m),
+                Ok(m) => Status::Pass(format!("{m}; {reason}")),
+                Err(e) if reason.is_empty() => Status::Fail(format!("{e} ({lib_text})")),
+                Err(e) => Status::Fail(format!("{e} ({lib_text}); {reason}")),
+            },
+        },
+        ReleasedRing::NotRun(r) => Outcome { name: rel_name, status: Status::NotRun(format!("{r} ({lib_text})")) },
+        ReleasedRing::Fail(r) => Outcome { name: rel_name, status: Status::Fail(format!("ring: {r} ({lib_text})")) },
+    });
+    // Verilog and SDF are written from the released library while it
+    // holds an arc with both edges; otherwise from the candidate, under
+    // build/, with a first line naming what the released library lacks
+    let header = decision.reason().map(from_candidate_header);
+    let (model_cell, model_arc, ring_dir, model_path, ring_out) = match (&decision, &header) {
+        (ReleasedRing::Time { cell, arc, .. }, None) => (*cell, *arc, "ring_released", o.out.join("verilog").join(format!("{pad}__{corner}__{class}.v")), o.out.join("ring")),
+        _ => {
             notes.push(format!("{class} a: the Verilog model and ring SDF are written from the candidate library under {} (see the unmet list)", bdir.display()));
-            (&candidate, "ring_candidate", bdir.join("verilog").join(format!("{pad}.v")), bdir.join("ring"), Some(FROM_CANDIDATE))
+            (&candidate, cand_arc.unwrap_or(0), "ring_candidate", bdir.join("verilog").join(format!("{pad}.v")), bdir.join("ring"))
         }
     };
     // nothing of an earlier run stays in out/ to be mistaken for this one's
@@ -136,7 +352,7 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
         let src = tdir.join(ring_dir).join(f);
         if src.exists() {
             let text = crate::error::read_to_string(&src)?;
-            let text = match header {
+            let text = match &header {
                 Some(h) => format!("{comment} {h}\n{text}"),
                 None => text,
             };
@@ -147,26 +363,28 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
 
     // b: Yosys maps a design instantiating the pad, with each library that
     // holds it
-    if released.is_none() {
-        notes.push(format!("{class} b: Yosys not run on the released library: it holds no cell (the cell was left out whole)"));
-    }
     let mut yosys_libs = vec![("candidate", &cand_lib, "yosys_candidate")];
     if released.is_some() {
         yosys_libs.push(("released", &rel_lib, "yosys_released"));
+    } else {
+        out.push(Outcome {
+            name: format!("{class} b: Yosys synthesis with the released library"),
+            status: Status::NotRun(format!("{YOSYS_RELEASED_NOT_RUN} ({lib_text})")),
+        });
     }
     for (label, lib, dir) in yosys_libs {
-        out.push(Outcome {
-            name: format!("{class} b: Yosys synthesis with the {label} library"),
-            result: checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
-        });
+        out.push(Outcome::of(
+            format!("{class} b: Yosys synthesis with the {label} library"),
+            checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
+        ));
     }
 
     // c: Icarus -gspecify against the Liberty at one load
     let icarus = (|| -> Result<String> {
         let total = ICARUS_LOAD_F + results.pad_cap_f;
-        let d = crate::verilog::SpecifyDelays::from_tables(model_cell, 0, ICARUS_SLEW_S, ICARUS_SLEW_S, total, total)?;
+        let d = crate::verilog::SpecifyDelays::from_tables(model_cell, model_arc, ICARUS_SLEW_S, ICARUS_SLEW_S, total, total)?;
         let model = crate::verilog::write_pad_model(model_cell, &d)?;
-        let model = match header {
+        let model = match &header {
             Some(h) => format!("// {h}\n{model}"),
             None => model,
         };
@@ -184,47 +402,46 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
             d.fall_s * 1e9
         ))
     })();
-    out.push(Outcome { name: format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps, and the model follows the Liberty functions in every state of OE_N, DM, SLOW, OUT, INP_DIS and PAD ({} library)", if released_has_arc { "released" } else { "candidate" }), result: icarus });
+    out.push(Outcome::of(format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay within 1 ps, and the model follows the Liberty functions in every state of OE_N, DM, SLOW, OUT, INP_DIS and PAD ({} library)", if header.is_none() { "released" } else { "candidate" }), icarus));
     Ok(())
 }
 
-/// The released library's cell for the ring check: it must hold a cell
-/// with an arc that has both delay tables. Otherwise the error names the
-/// library and why the ring through the pad cannot be timed on it (OpenSTA
-/// would read the pad as a black box and find no path through it).
-pub fn released_ring_cell<'a>(released: Option<&'a CellModel>, lib: &Path) -> Result<&'a CellModel> {
-    let why = match released {
-        None => "holds no cell (the cell was left out whole)",
-        Some(c) if c.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some()) => return Ok(c),
-        Some(_) => "holds no OUT-to-PAD arc with both delay tables",
-    };
-    Err(Error::Check {
-        check: "ring".into(),
-        msg: format!("the released library {} {why}: OpenSTA would read the pad as a black box and time no path through it, so the ring check on the released library cannot time the pad's arc", lib.display()),
-    })
-}
-
-fn finish(pad: &str, corner: &str, classes: &[NetlistClass], o: &Outputs, out: Vec<Outcome>, notes: Vec<String>) -> Result<i32> {
-    let mut failed = 0;
+/// The lines check-tools prints for `out` and `notes`, its closing count
+/// and its exit code: 1 when any check failed; a check not run is counted
+/// apart, never as a pass, and does not change the exit code.
+pub fn report_lines(out: &[Outcome], notes: &[String]) -> (Vec<String>, String, i32) {
+    let (mut passed, mut failed, mut not_run) = (0, 0, 0);
     let mut lines = Vec::new();
-    for o in &out {
-        match &o.result {
-            Ok(m) => lines.push(format!("PASS {}: {m}", o.name)),
-            Err(e) => {
+    for o in out {
+        match &o.status {
+            Status::Pass(m) => {
+                passed += 1;
+                lines.push(format!("PASS {}: {m}", o.name));
+            }
+            Status::Fail(e) => {
                 failed += 1;
                 lines.push(format!("FAIL {}: {e}", o.name));
+            }
+            Status::NotRun(r) => {
+                not_run += 1;
+                lines.push(format!("NOT RUN {}: {r}", o.name));
             }
         }
     }
     for n in notes {
         lines.push(format!("NOTE {n}"));
     }
+    let count = format!("{passed} passed, {failed} failed, {not_run} not run (each on the unmet list)");
+    (lines, count, if failed == 0 { 0 } else { 1 })
+}
+
+fn finish(pad: &str, corner: &str, classes: &[NetlistClass], o: &Outputs, out: Vec<Outcome>, notes: Vec<String>) -> Result<i32> {
+    let (lines, count, code) = report_lines(&out, &notes);
     for l in &lines {
         println!("check-tools: {l}");
     }
+    println!("check-tools: {count}");
     let names: Vec<&str> = classes.iter().map(|c| c.name()).collect();
-    crate::error::write(&o.build.join(pad).join(corner).join(format!("tools_{}.txt", names.join("_"))), &(lines.join("\n") + "\n"))?;
-    println!("check-tools: {} passed, {} failed", out.len() - failed, failed);
-    Ok(if failed == 0 { 0 } else { 1 })
+    crate::error::write(&o.build.join(pad).join(corner).join(format!("tools_{}.txt", names.join("_"))), &(lines.join("\n") + "\n" + &count + "\n"))?;
+    Ok(code)
 }
-

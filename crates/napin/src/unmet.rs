@@ -103,17 +103,26 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
         let released = f.with_file_name("released_model.json");
         if released.exists() {
             let m: Option<crate::model::CellModel> = crate::error::read_json(&released)?;
+            let results = f.with_file_name("results.json");
+            let subset: Vec<String> = if results.exists() { crate::error::read_json::<PinsNotMeasured>(&results)?.pins_not_measured } else { Vec::new() };
             if m.is_none() {
-                let results = f.with_file_name("results.json");
-                let subset: Vec<String> = if results.exists() { crate::error::read_json::<crate::flow::Characterisation>(&results)?.pins_not_measured } else { Vec::new() };
                 if subset.is_empty() {
-                    rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b is not run on the released library, only on the candidate, and the ring check on it fails"));
+                    rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b on the released library is not run: {}", crate::tools::YOSYS_RELEASED_NOT_RUN));
                 } else {
-                    rows.push(format!("{where_}: this run measured a sample of the pins (`--pin`), so its released library holds no cell by the whole-cell rule; not measured here: {}; Yosys check b and the ring check run on the candidate only, and the ring check on the released library is not run (the main job, `make library`, measures every pin)", subset.join(", ")));
+                    rows.push(format!("{where_}: this run measured a sample of the pins (`--pin`), so its released library holds no cell by the whole-cell rule; not measured here: {} (the main job, `make library`, measures every pin); Yosys check b on the released library is not run: {}", subset.join(", "), crate::tools::YOSYS_RELEASED_NOT_RUN));
                 }
             }
-            if !m.iter().any(|m| m.arcs.iter().any(|a| a.cell_rise.is_some() && a.cell_fall.is_some())) {
-                rows.push(format!("{where_}: the released library holds no arc with both delay tables, so the OpenSTA ring check (a) on the released library fails (`napin check-tools` exits 1), and this class's Verilog model and ring SDF are written from the candidate library under build/, marked so in their first line"));
+            // the ring check on the released library, in the words
+            // `napin check-tools` prints (the same decision, from the same
+            // records)
+            let cand = f.with_file_name("candidate_model.json");
+            if cand.exists() {
+                let candidate: crate::model::CellModel = crate::error::read_json(&cand)?;
+                if let Some(r) = crate::tools::released_ring(m.as_ref(), &candidate, &vs, &subset).unmet_row() {
+                    rows.push(format!("{where_}: {r}"));
+                }
+            } else {
+                rows.push(format!("{where_}: candidate_model.json missing: the run did not finish, and the ring check on the released library cannot be decided"));
             }
         } else {
             rows.push(format!("{where_}: released_model.json missing: the run did not finish"));
@@ -124,6 +133,14 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
         }
     }
     Ok(rows)
+}
+
+/// The one field of a run's results.json the unmet list reads: the
+/// configured pins a `--pin` run did not measure.
+#[derive(serde::Deserialize)]
+struct PinsNotMeasured {
+    #[serde(default)]
+    pins_not_measured: Vec<String>,
 }
 
 /// Files named `name` anywhere under `dir`.

@@ -10,7 +10,7 @@
 //! state with its driver enabled. A cell that lacks a function the model
 //! needs is an error, never a silent default.
 use crate::error::{Error, Result};
-use crate::model::{CellModel, TimingArc};
+use crate::model::{CellModel, Edge, TimingArc};
 use std::collections::BTreeMap;
 use std::fmt::Write as _;
 
@@ -129,6 +129,53 @@ fn liberty_delays(cell: &CellModel, arc: &TimingArc, tr_rise: f64, tr_fall: f64,
     Ok((rise, fall))
 }
 
+
+/// The edges of an arc an STA tool can time: the output edge whose delay
+/// table and transition table the arc both holds (`cell_rise` with
+/// `rise_transition`, `cell_fall` with `fall_transition`), rise first. An
+/// arc holding a delay table without its transition table (or the other
+/// way round) is refused: napin's release leaves a delay table out with its
+/// transition table and never writes one alone, and OpenSTA reads a delay
+/// table alone with a warning (`Warning 1210: ... missing fall_transition`)
+/// and a zero slew. An arc holding no table is refused too.
+pub fn arc_edges(cell: &CellModel, arc: &TimingArc) -> Result<Vec<Edge>> {
+    let bad = |msg: String| Error::Check {
+        check: "arc".into(),
+        msg: format!("cell {} arc {} -> {} when \"{}\": {msg}", cell.name, arc.related_pin, arc.pin, arc.when.trim()),
+    };
+    let mut edges = Vec::new();
+    for (edge, (dn, d), (tn, t)) in [
+        (Edge::Rise, ("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition)),
+        (Edge::Fall, ("cell_fall", &arc.cell_fall), ("fall_transition", &arc.fall_transition)),
+    ] {
+        match (d.is_some(), t.is_some()) {
+            (true, true) => edges.push(edge),
+            (false, false) => {}
+            (true, false) => return Err(bad(format!("holds {dn} without {tn}: a delay table goes with its transition table (napin's release never writes one alone)"))),
+            (false, true) => return Err(bad(format!("holds {tn} without {dn}: a transition table goes with its delay table (napin's release never writes one alone)"))),
+        }
+    }
+    if edges.is_empty() {
+        return Err(bad("holds no delay table".into()));
+    }
+    Ok(edges)
+}
+
+/// The Liberty tables of one output edge: (delay, transition).
+pub fn edge_tables(edge: Edge) -> (&'static str, &'static str) {
+    match edge {
+        Edge::Rise => ("cell_rise", "rise_transition"),
+        Edge::Fall => ("cell_fall", "fall_transition"),
+    }
+}
+
+/// An edge as the text of reports: `rise`, `fall`.
+pub fn edge_name(edge: Edge) -> &'static str {
+    match edge {
+        Edge::Rise => "rise",
+        Edge::Fall => "fall",
+    }
+}
 
 /// The pin literals of an arc's condition. Its `when` and its `sdf_cond`
 /// must name the same pins at the same values (in any order).
@@ -863,6 +910,9 @@ pub struct RingPlan {
     pub data_pin: String,
     pub pad_pin: String,
     pub receiver_pin: String,
+    /// the output edges the arc holds both tables of ([`arc_edges`]): the
+    /// edges the ring is timed on
+    pub edges: Vec<Edge>,
     /// scalar pins: name -> value; buses: every bit of the bus
     pub ties: Vec<Literal>,
     /// buses as (name, from, to), to write their ties as one constant
@@ -881,10 +931,12 @@ impl RingPlan {
     /// The ring for arc `arc_index` of `cell`: its condition's literals tied
     /// as stated, plus `static_ties` (pins the condition does not name). A
     /// static tie that contradicts the condition, names no input, or ties
-    /// only part of a bus is an error.
+    /// only part of a bus is an error, and so is an arc with a delay table
+    /// without its transition table ([`arc_edges`]).
     pub fn for_arc(cell: &CellModel, arc_index: usize, static_ties: &[Literal]) -> Result<RingPlan> {
         let bad = |msg: String| Error::Check { check: "ring".into(), msg: format!("cell {}: {msg}", cell.name) };
         let arc = cell.arcs.get(arc_index).ok_or_else(|| bad(format!("no arc #{arc_index}")))?;
+        let edges = arc_edges(cell, arc)?;
         let ports = Ports::of(cell)?;
         let mut ties = arc_literals(arc)?;
         for s in static_ties {
@@ -927,6 +979,7 @@ impl RingPlan {
             data_pin: arc.related_pin.clone(),
             pad_pin: arc.pin.clone(),
             receiver_pin: receiver.to_string(),
+            edges,
             ties,
             buses,
         })

@@ -5,7 +5,8 @@ use napin::checks::sta::{liberty_verdict, ring_delays, sdf_verdict, sta_read, st
 use napin::checks::Tools;
 use napin::model::Edge;
 use napin::sdf::{read_iopaths, write_ring_sdf, SDF_DECIMALS};
-use napin::verilog::{write_ring, Literal, RingPlan, SpecifyDelays};
+use napin::sdf::RingDelays;
+use napin::verilog::{write_ring, Literal, RingPlan};
 use std::path::{Path, PathBuf};
 use tools_common::*;
 
@@ -27,7 +28,7 @@ fn ring(dir: &Path, ties: &[Literal]) -> (PathBuf, RingSetup) {
 
 /// The ring timed from the Liberty alone, then the SDF napin computes from
 /// that report, written to `dir/ring.sdf`.
-fn sdf_for_ring(dir: &Path, setup: &RingSetup, ring_v: &Path) -> (SpecifyDelays, PathBuf) {
+fn sdf_for_ring(dir: &Path, setup: &RingSetup, ring_v: &Path) -> (RingDelays, PathBuf) {
     let cell = sample_cell();
     let lib_report = sta_ring(setup, &sample_lib(), ring_v, None, dir).unwrap();
     let d = ring_delays(&cell, 0, &lib_report).unwrap();
@@ -114,8 +115,8 @@ fn ring_with_napin_sdf_reports_the_sdf_delay_on_both_edges() {
     let text = std::fs::read_to_string(&sdf).unwrap();
     let io = read_iopaths(&sdf, &text).unwrap();
     assert_eq!(io.len(), 1);
-    assert!((report.pad_rise_s - io[0].rise_s[1]).abs() < 1.5e-15);
-    assert!((report.pad_fall_s - io[0].fall_s[1]).abs() < 1.5e-15);
+    assert!((report.pad_delay_s(Edge::Rise).unwrap() - io[0].rise_s.unwrap()[1]).abs() < 1.5e-15);
+    assert!((report.pad_delay_s(Edge::Fall).unwrap() - io[0].fall_s.unwrap()[1]).abs() < 1.5e-15);
     // OpenSTA marked the pad arc annotated, on both edges
     let ann = report.annotated.as_ref().unwrap();
     assert!(ann.values().all(|e| e.annotated_s.is_some()) && ann.len() == 2);
@@ -123,8 +124,9 @@ fn ring_with_napin_sdf_reports_the_sdf_delay_on_both_edges() {
     // so it agrees with OpenSTA's Liberty-only delay (to 1 fs each side of
     // rounding); an_sdf_value_other_than_the_expected_one_fails_on_that_edge
     // shows that OpenSTA takes the SDF's value
-    assert!((report.pad_rise_s - lib_report.pad_rise_s).abs() < 2e-15);
-    assert!((report.pad_fall_s - lib_report.pad_fall_s).abs() < 2e-15);
+    for e in [Edge::Rise, Edge::Fall] {
+        assert!((report.pad_delay_s(e).unwrap() - lib_report.pad_delay_s(e).unwrap()).abs() < 2e-15);
+    }
     assert!(dir.join("sta_ring_sdf.stdout").is_file() && dir.join("sta_ring_lib.stdout").is_file());
 }
 
@@ -144,10 +146,7 @@ fn an_sdf_value_other_than_the_expected_one_fails_on_that_edge() {
     {
         let dir = run_dir(&format!("sta_ring_differs_{k}"));
         let mut wrong = d.clone();
-        match edge {
-            Edge::Rise => wrong.rise_s += off,
-            Edge::Fall => wrong.fall_s += off,
-        }
+        wrong.edges.get_mut(&edge).unwrap().delay_s += off;
         let sdf = dir.join("ring.sdf");
         std::fs::write(&sdf, write_ring_sdf(&cell, &setup.pad_inst, &wrong, "napin_ring").unwrap()).unwrap();
         let report = sta_ring(&setup, &sample_lib(), &ring_v, Some(&sdf), &dir).unwrap();

@@ -1,7 +1,7 @@
 //! The Verilog and SDF writers on the made-up sample pad: what they write,
 //! and the inputs they refuse.
 mod tools_common;
-use napin::sdf::{read_iopaths, write_ring_sdf, SDF_DECIMALS};
+use napin::sdf::{read_iopaths, write_ring_sdf, RingDelays, SDF_DECIMALS};
 use napin::verilog::{write_pad_model, write_ring, Literal, RingPlan, SpecifyDelays};
 use std::path::Path;
 use tools_common::*;
@@ -102,7 +102,7 @@ fn the_specify_condition_and_pins_come_from_the_cell_model() {
     let d = SpecifyDelays::from_tables(&cell, 0, 0.05e-9, 0.07e-9, 12e-12, 12e-12).unwrap();
     let v = write_pad_model(&cell, &d).unwrap();
     assert!(v.contains("(SLOW == 1'b0) && (VTRIP_SEL == 1'b1)) (OUT => PAD)"), "{v}");
-    let sdf = write_ring_sdf(&cell, "u_pad", &d, "napin_ring").unwrap();
+    let sdf = write_ring_sdf(&cell, "u_pad", &RingDelays::from(&d), "napin_ring").unwrap();
     assert!(sdf.contains("SLOW==1'b0 & VTRIP_SEL==1'b1 (IOPATH OUT PAD"), "{sdf}");
 }
 
@@ -113,18 +113,18 @@ fn the_model_writer_refuses_what_it_cannot_write_truly() {
     let mut cell = sample_cell();
     cell.arcs[0].sdf_cond = cell.arcs[0].sdf_cond.replace("SLOW==1'b0", "SLOW==1'b1");
     assert!(write_pad_model(&cell, &d).is_err());
-    assert!(write_ring_sdf(&cell, "u_pad", &d, "napin_ring").is_err());
+    assert!(write_ring_sdf(&cell, "u_pad", &RingDelays::from(&d), "napin_ring").is_err());
     // an arc the cell does not have
     let mut other = d.clone();
     other.when = "!OE_N".into();
     assert!(write_pad_model(&sample_cell(), &other).is_err());
-    assert!(write_ring_sdf(&sample_cell(), "u_pad", &other, "napin_ring").is_err());
+    assert!(write_ring_sdf(&sample_cell(), "u_pad", &RingDelays::from(&other), "napin_ring").is_err());
     // a delay that is not a number, or negative
     for bad in [f64::NAN, -1e-12, f64::INFINITY] {
         let mut x = d.clone();
         x.fall_s = bad;
         assert!(write_pad_model(&sample_cell(), &x).is_err(), "{bad}");
-        assert!(write_ring_sdf(&sample_cell(), "u_pad", &x, "napin_ring").is_err(), "{bad}");
+        assert!(write_ring_sdf(&sample_cell(), "u_pad", &RingDelays::from(&x), "napin_ring").is_err(), "{bad}");
     }
     // an arc whose condition does not hold PAD's three_state (OE_N) at 0:
     // the Liberty functions would have PAD released in part of it
@@ -177,7 +177,7 @@ fn delays_outside_the_tables_are_an_error() {
 fn the_sdf_reads_back_as_written() {
     let cell = sample_cell();
     let d = sample_delays();
-    let text = write_ring_sdf(&cell, "u_pad", &d, "napin_ring").unwrap();
+    let text = write_ring_sdf(&cell, "u_pad", &RingDelays::from(&d), "napin_ring").unwrap();
     assert!(text.contains("(TIMESCALE 1ns)") && text.contains("(SDFVERSION \"3.0\")"));
     let io = read_iopaths(Path::new("ring.sdf"), &text).unwrap();
     assert_eq!(io.len(), 1);
@@ -186,15 +186,15 @@ fn the_sdf_reads_back_as_written() {
     assert_eq!(p.cond, cell.arcs[0].sdf_cond);
     assert_eq!(p.decimals, SDF_DECIMALS);
     for k in 0..3 {
-        assert!((p.rise_s[k] - d.rise_s).abs() <= 0.5e-15 + 1e-21);
-        assert!((p.fall_s[k] - d.fall_s).abs() <= 0.5e-15 + 1e-21);
+        assert!((p.rise_s.unwrap()[k] - d.rise_s).abs() <= 0.5e-15 + 1e-21);
+        assert!((p.fall_s.unwrap()[k] - d.fall_s).abs() <= 0.5e-15 + 1e-21);
     }
-    assert!(write_ring_sdf(&cell, "u pad", &d, "napin_ring").is_err());
+    assert!(write_ring_sdf(&cell, "u pad", &RingDelays::from(&d), "napin_ring").is_err());
 }
 
 #[test]
 fn a_garbled_sdf_does_not_read_back() {
-    let text = write_ring_sdf(&sample_cell(), "u_pad", &sample_delays(), "napin_ring").unwrap();
+    let text = write_ring_sdf(&sample_cell(), "u_pad", &RingDelays::from(&sample_delays()), "napin_ring").unwrap();
     let f = Path::new("ring.sdf");
     let io_line = text.lines().find(|l| l.contains("(IOPATH")).unwrap().to_string();
     for (what, bad) in [

@@ -77,7 +77,7 @@ fn opensta_yosys_and_the_ring_accept_napins_written_liberty() {
     let y = yosys_synth_with(&Tools::default(), &hd, &lib, &design, CORE_TOP, CORE_TOP_PAD_CELL, &dir).unwrap();
     assert_eq!(y.cells.get(CORE_TOP_PAD_CELL), Some(&1));
     // the ring's own operating point, simulated in Icarus
-    let d: SpecifyDelays = c.delays.clone();
+    let d: SpecifyDelays = c.delays.both().unwrap();
     let ic = icarus_specify(&sample_cell(), &d, &run_dir("written_lib_icarus")).unwrap();
     icarus_verdict(&ic, &sample_cell(), &d).unwrap().require().unwrap();
 }

@@ -10,7 +10,8 @@
 use super::{path_str, problem_lines, require_file, Kit, ToolRun, Tools};
 use crate::error::{Error, Result};
 use crate::model::{CellModel, Edge};
-use crate::verilog::{RingPlan, SpecifyDelays};
+use crate::sdf::{names, RingDelays};
+use crate::verilog::{edge_name, RingPlan};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -173,28 +174,34 @@ fn sta_read_inner(tools: &Tools, libs: &[PathBuf], run_dir: &Path, allow_empty: 
 }
 
 /// What `sta_ring` needs besides the files: the core library, the pad
-/// instance and its arc pins, the transition on `core_in`, the load on
-/// `pad` and the digits of every reported value.
+/// instance and its arc pins, the output edges the pad's arc holds (the
+/// edges to time), the transition on `core_in`, the load on `pad` and the
+/// digits of every reported value.
 #[derive(Debug, Clone)]
 pub struct RingSetup {
     pub core_lib: PathBuf,
     pub pad_inst: String,
     pub from_pin: String,
     pub to_pin: String,
+    /// the output edges the pad's Liberty arc holds both tables of: OpenSTA
+    /// must time each of them and find no path for the other
+    pub edges: Vec<Edge>,
     pub in_slew_s: f64,
     pub load_f: f64,
     pub digits: usize,
 }
 
 impl RingSetup {
-    /// For a ring written from `plan`, with the kit's sky130_fd_sc_hd tt
-    /// Liberty as the core library, reporting 6 digits (1 fs in ns).
+    /// For a ring written from `plan` (timed on its arc's edges), with the
+    /// kit's sky130_fd_sc_hd tt Liberty as the core library, reporting 6
+    /// digits (1 fs in ns).
     pub fn for_plan(plan: &RingPlan, kit: &Kit, in_slew_s: f64, load_f: f64) -> Result<RingSetup> {
         Ok(RingSetup {
             core_lib: kit.hd_tt_liberty()?,
             pad_inst: plan.pad_inst.clone(),
             from_pin: plan.data_pin.clone(),
             to_pin: plan.pad_pin.clone(),
+            edges: plan.edges.clone(),
             in_slew_s,
             load_f,
             digits: 6,
@@ -233,20 +240,29 @@ pub struct PathRow {
 
 #[derive(Debug, Clone)]
 pub struct RingReport {
-    /// the pad arc's delay in the path reports, by the edge at the pad
-    /// pin (the SDF value when an SDF was read)
-    pub pad_rise_s: f64,
-    pub pad_fall_s: f64,
+    /// the edges timed: the setup's, each with a path and a report_dcalc
+    /// block; OpenSTA found no path for the others
+    pub edges: Vec<Edge>,
     /// `report_dcalc` before any SDF, by the edge at the pad pin
     pub liberty: BTreeMap<Edge, DcalcEdge>,
     /// `report_dcalc` after the SDF, when one was read
     pub annotated: Option<BTreeMap<Edge, DcalcEdge>>,
-    /// rows of the two path reports: (arc input pin row, arc output pin row)
+    /// rows of the path report of each edge timed: (arc input pin row, arc
+    /// output pin row)
     pub paths: BTreeMap<Edge, (PathRow, PathRow)>,
     pub sdf_read: bool,
     pub digits: usize,
     pub raw_log: String,
     pub log_path: PathBuf,
+}
+
+impl RingReport {
+    /// The pad arc's delay in the path report of `edge` (the edge at the
+    /// pad pin; the SDF value when an SDF was read), when that edge was
+    /// timed.
+    pub fn pad_delay_s(&self, edge: Edge) -> Option<f64> {
+        self.paths.get(&edge).map(|(_, row)| row.delay_s)
+    }
 }
 
 /// Run `tcl/sta_ring.tcl` on the ring: read the core and pad Liberty, the
@@ -269,6 +285,9 @@ pub fn sta_ring_with(
     require_file("sta", "ring netlist", ring_v)?;
     if let Some(s) = sdf {
         require_file("sta", "SDF", s)?;
+    }
+    if setup.edges.is_empty() {
+        return Err(err("ring setup: no edge to time"));
     }
     let slew_ok = setup.in_slew_s.is_finite() && setup.in_slew_s > 0.0;
     let load_ok = setup.load_f.is_finite() && setup.load_f >= 0.0;
@@ -392,8 +411,8 @@ fn check_units(lines: &[(usize, &str)], log: &Path) -> Result<()> {
 }
 
 /// Blocks of `report_dcalc` for the arc `from -> to`, keyed by the edge at
-/// `to`. Both edges must be there.
-fn parse_dcalc(lines: &[(usize, &str)], from: &str, to: &str, log: &Path) -> Result<BTreeMap<Edge, DcalcEdge>> {
+/// `to`. Exactly the blocks of `edges` must be there.
+fn parse_dcalc(lines: &[(usize, &str)], from: &str, to: &str, edges: &[Edge], log: &Path) -> Result<BTreeMap<Edge, DcalcEdge>> {
     let mut out = BTreeMap::new();
     let mut cur: Option<(usize, Edge, Edge)> = None;
     let mut tr = None;
@@ -472,10 +491,17 @@ fn parse_dcalc(lines: &[(usize, &str)], from: &str, to: &str, log: &Path) -> Res
     if let Some((n0, _, _)) = cur {
         return Err(Error::parse(log, n0, "dcalc block not closed".to_string()));
     }
-    for e in [Edge::Rise, Edge::Fall] {
-        if !out.contains_key(&e) {
-            return Err(err(format!("report_dcalc gave no {e:?} block for {from} -> {to} (log {})", log.display())));
+    for e in edges {
+        if !out.contains_key(e) {
+            return Err(err(format!("report_dcalc gave no {} block for {from} -> {to}, an edge the pad's library holds (log {})", edge_name(*e), log.display())));
         }
+    }
+    if let Some(e) = out.keys().find(|e| !edges.contains(e)) {
+        return Err(err(format!(
+            "report_dcalc gave a {} block for {from} -> {to}, an edge the pad's library does not hold (log {})",
+            edge_name(*e),
+            log.display()
+        )));
     }
     Ok(out)
 }
@@ -554,8 +580,10 @@ fn parse_path(lines: &[(usize, &str)], from: &str, to: &str, log: &Path) -> Resu
 
 /// Parse the output of `tcl/sta_ring.tcl` (`log` names it in errors). Every
 /// section the run must print (with `sdf`: also `annotated` and
-/// `dcalc-sdf`) must be there and parse; the path report's pad delay must
-/// agree with report_dcalc's.
+/// `dcalc-sdf`) must be there and parse; each edge of `setup.edges` must
+/// have its report_dcalc block and its path, and the path report's pad
+/// delay must agree with report_dcalc's; an edge the pad's arc does not
+/// hold must have neither (OpenSTA has no arc for it: "No paths found.").
 pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> Result<RingReport> {
     let from = format!("{}/{}", setup.pad_inst, setup.from_pin);
     let to = format!("{}/{}", setup.pad_inst, setup.to_pin);
@@ -570,7 +598,7 @@ pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> R
         }
     }
     check_units(section(&secs, "units", log)?, log)?;
-    let liberty = parse_dcalc(section(&secs, "dcalc-liberty", log)?, &setup.from_pin, &setup.to_pin, log)?;
+    let liberty = parse_dcalc(section(&secs, "dcalc-liberty", log)?, &setup.from_pin, &setup.to_pin, &setup.edges, log)?;
     if liberty.values().any(|e| e.annotated_s.is_some()) {
         return Err(err("an annotated value before any SDF was read"));
     }
@@ -583,7 +611,7 @@ pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> R
         if !hit {
             return Err(err(format!("the SDF annotated no delay on {from} -> {to} (log {})", log.display())));
         }
-        let a = parse_dcalc(section(&secs, "dcalc-sdf", log)?, &setup.from_pin, &setup.to_pin, log)?;
+        let a = parse_dcalc(section(&secs, "dcalc-sdf", log)?, &setup.from_pin, &setup.to_pin, &setup.edges, log)?;
         if a.values().any(|e| e.annotated_s.is_none()) {
             return Err(err(format!("report_dcalc after the SDF shows an edge of {from} -> {to} without an annotated value")));
         }
@@ -593,9 +621,37 @@ pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> R
     };
     let mut paths = BTreeMap::new();
     for name in ["path-rise", "path-fall"] {
-        let (a, b) = parse_path(section(&secs, name, log)?, &from, &to, log)?;
+        let lines = section(&secs, name, log)?;
+        if lines.iter().any(|(_, l)| l.trim() == "No paths found.") {
+            // no path for this input edge: right only for an edge the pad's
+            // arc does not hold, checked below
+            if let Some((n, l)) = lines.iter().find(|(_, l)| !l.trim().is_empty() && l.trim() != "No paths found.") {
+                return Err(Error::parse(log, *n, format!("{name}: `{}` beside \"No paths found.\"", l.trim())));
+            }
+            continue;
+        }
+        let (a, b) = parse_path(lines, &from, &to, log)?;
         if paths.insert(b.edge, (a, b)).is_some() {
             return Err(err(format!("both path reports end with the same edge at {to}")));
+        }
+    }
+    for e in [Edge::Rise, Edge::Fall] {
+        match (setup.edges.contains(&e), paths.contains_key(&e)) {
+            (true, false) => {
+                return Err(err(format!(
+                    "report_checks found no path from core_in to pad for the {} edge at {to}, which the pad's library holds (log {})",
+                    edge_name(e),
+                    log.display()
+                )))
+            }
+            (false, true) => {
+                return Err(err(format!(
+                    "report_checks found a path from core_in to pad for the {} edge at {to}, which the pad's library does not hold (log {})",
+                    edge_name(e),
+                    log.display()
+                )))
+            }
+            _ => {}
         }
     }
     // The path's pad delay must be the arc's delay as report_dcalc gave it.
@@ -615,8 +671,7 @@ pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> R
         }
     }
     Ok(RingReport {
-        pad_rise_s: paths[&Edge::Rise].1.delay_s,
-        pad_fall_s: paths[&Edge::Fall].1.delay_s,
+        edges: setup.edges.clone(),
         liberty,
         annotated,
         paths,
@@ -629,13 +684,12 @@ pub fn parse_ring_log(setup: &RingSetup, sdf: bool, text: &str, log: &Path) -> R
 
 /// The delays napin writes into the ring's SDF: the arc's tables read at
 /// the transition and total capacitance OpenSTA computed in the ring
-/// (`report` from a run without SDF), for each edge.
-pub fn ring_delays(cell: &CellModel, arc_index: usize, report: &RingReport) -> Result<SpecifyDelays> {
-    let r = &report.liberty[&Edge::Rise];
-    let f = &report.liberty[&Edge::Fall];
+/// (`report` from a run without SDF), for each edge timed.
+pub fn ring_delays(cell: &CellModel, arc_index: usize, report: &RingReport) -> Result<RingDelays> {
     // each edge at its own load: OpenSTA adds the pad pin's own
     // rise_capacitance or fall_capacitance to the external load
-    SpecifyDelays::from_tables(cell, arc_index, r.input_transition_s, f.input_transition_s, r.total_cap_f, f.total_cap_f)
+    let points: BTreeMap<Edge, (f64, f64)> = report.liberty.iter().map(|(e, d)| (*e, (d.input_transition_s, d.total_cap_f))).collect();
+    RingDelays::from_tables(cell, arc_index, &points)
 }
 
 /// One edge of a verdict.
@@ -678,38 +732,51 @@ fn edge_verdict(edge: Edge, got: f64, want: f64, tol: f64) -> EdgeVerdict {
     EdgeVerdict { edge, got_s: got, want_s: want, tol_s: tol, pass: got.is_finite() && (got - want).abs() <= tol }
 }
 
+/// The edges of a report and of the delays expected must be the same.
+fn same_edges(report: &RingReport, expected: &RingDelays) -> Result<()> {
+    let want: Vec<Edge> = expected.edges.keys().copied().collect();
+    if report.edges != want {
+        return Err(err(format!(
+            "the ring report timed the {} edge(s), the delays expected are for the {} edge(s)",
+            names(&report.edges),
+            names(&want)
+        )));
+    }
+    Ok(())
+}
+
 /// The SDF verdict: the pad delay OpenSTA reports in the ring after reading
 /// the SDF equals `expected` (what napin wrote into the SDF) to the SDF's
-/// printed precision, for rise and for fall separately. The tolerance is
+/// printed precision, for each edge timed separately. The tolerance is
 /// half a unit of the SDF's last decimal, plus half a unit of the report's
 /// last digit, plus OpenSTA's single-precision storage of the value.
-pub fn sdf_verdict(report: &RingReport, expected: &SpecifyDelays, sdf_decimals: usize) -> Result<Verdict> {
+pub fn sdf_verdict(report: &RingReport, expected: &RingDelays, sdf_decimals: usize) -> Result<Verdict> {
     if !report.sdf_read {
         return Err(err("the ring report was made without an SDF"));
     }
+    same_edges(report, expected)?;
     let tol = |v: f64| {
         0.5 * 10f64.powi(-(sdf_decimals as i32)) * 1e-9 + 0.5 * 10f64.powi(-(report.digits as i32)) * 1e-9 + v.abs() * f32::EPSILON as f64
     };
     Ok(Verdict {
         what: "sta-sdf".into(),
-        edges: vec![
-            edge_verdict(Edge::Rise, report.pad_rise_s, expected.rise_s, tol(expected.rise_s)),
-            edge_verdict(Edge::Fall, report.pad_fall_s, expected.fall_s, tol(expected.fall_s)),
-        ],
+        edges: expected
+            .edges
+            .iter()
+            .map(|(e, d)| edge_verdict(*e, report.pad_delay_s(*e).unwrap_or(f64::NAN), d.delay_s, tol(d.delay_s)))
+            .collect(),
     })
 }
 
 /// The Liberty verdict: OpenSTA's table value for the pad arc (before any
 /// SDF) equals `cell`'s own table interpolated at the transition and load
-/// OpenSTA reports, within `tol_s`, for rise and for fall.
+/// OpenSTA reports, within `tol_s`, for each edge timed.
 pub fn liberty_verdict(report: &RingReport, cell: &CellModel, arc_index: usize, tol_s: f64) -> Result<Verdict> {
     let d = ring_delays(cell, arc_index, report)?;
+    same_edges(report, &d)?;
     Ok(Verdict {
         what: "sta-liberty".into(),
-        edges: vec![
-            edge_verdict(Edge::Rise, report.liberty[&Edge::Rise].liberty_delay_s, d.rise_s, tol_s),
-            edge_verdict(Edge::Fall, report.liberty[&Edge::Fall].liberty_delay_s, d.fall_s, tol_s),
-        ],
+        edges: d.edges.iter().map(|(e, want)| edge_verdict(*e, report.liberty[e].liberty_delay_s, want.delay_s, tol_s)).collect(),
     })
 }
 
@@ -718,8 +785,8 @@ pub fn liberty_verdict(report: &RingReport, cell: &CellModel, arc_index: usize, 
 pub struct RingCheck {
     pub ring_v: PathBuf,
     pub sdf: PathBuf,
-    /// the delays written into the SDF
-    pub delays: SpecifyDelays,
+    /// the delays written into the SDF, one per edge the arc holds
+    pub delays: RingDelays,
     /// OpenSTA on the ring from the Liberty alone, then with the SDF
     pub liberty_report: RingReport,
     pub sdf_report: RingReport,
@@ -740,7 +807,11 @@ impl RingCheck {
 /// time it from the Liberty alone, read the arc's tables at the transition
 /// and load OpenSTA computed, write `ring.sdf` with those delays, time the
 /// ring again with it, and judge both runs (`liberty_verdict` within
-/// `lib_tol_s`, `sdf_verdict` to the SDF's precision).
+/// `lib_tol_s`, `sdf_verdict` to the SDF's precision). Only the edges the
+/// arc holds both tables of are timed (an arc left with one edge's pair by
+/// the release); OpenSTA must find no path for the other. An arc with a
+/// delay table without its transition table is refused before OpenSTA
+/// runs ([`crate::verilog::arc_edges`]).
 #[allow(clippy::too_many_arguments)]
 pub fn ring_check(
     tools: &Tools,
