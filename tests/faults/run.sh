@@ -3,10 +3,23 @@
 # apply the patch to the copy (never to the product), rebuild (once per
 # patch), run the main job on the row's netlist class, and require that the
 # named check fails on the named entry with a value outside its tolerance
-# -- in the faulty run -- while the same verdict passes in the clean run
-# (build/ of this tree). A crash, a simulator error or a missing verdict is
-# not a catch: the fault test fails. The copies share this tree's ngspice
-# work folder, so decks the patch does not change are reused.
+# -- in the faulty run -- while the same verdict passes in the clean run.
+# The clean run is read from `$CLEAN_OUT/build/<pad>/<corner>/<class>/`
+# when CLEAN_OUT is set (the Makefile passes CI's sample, build/ci), from
+# this tree's own build/ otherwise. A crash, a simulator error or a missing
+# verdict is not a catch: the fault test fails. The copies share this
+# tree's ngspice work folder, so decks the patch does not change are
+# reused.
+#
+# The optional fifth column gives the pins the faulty run measures
+# (`napin run --pin`): a comma-separated list, or `sample`, the pins the
+# clean run measured (its results.json; no --pin when it measured every
+# pin). When the clean run measured a sample of the pins (CI's extracted
+# class), the faulty run must measure no pin outside it: a row with no
+# fifth column, or naming a pin the clean run did not measure, fails
+# without being run. FAULT_DRY_RUN=1 resolves every row (clean verdicts,
+# pins) and prints the faulty run's command without building or running
+# anything; it always exits 1 (nothing was run, so nothing passed).
 #
 # The list is read and checked whole before anything is built or run: a
 # missing or unreadable list, a list with no row, a malformed row (other
@@ -48,7 +61,9 @@ while IFS= read -r -u 3 line || [ -n "$line" ]; do
     echo "faults: $LIST line $n: patch \`$patch\` is not a .patch file"; bad=$((bad+1)); continue;; esac
   case "$class" in plain|extracted) ;; *) echo "faults: $LIST line $n: class \`$class\` is not plain or extracted"; bad=$((bad+1)); continue;; esac
   case "$check$entry" in *[[:space:]]*) echo "faults: $LIST line $n: a check or entry with a space: $t"; bad=$((bad+1)); continue;; esac
-  case "$pins" in *[[:space:]]*) echo "faults: $LIST line $n: pins \`$pins\` with a space (comma-separated, no spaces)"; bad=$((bad+1)); continue;; esac
+  case "$pins" in *[[:space:]]*) echo "faults: $LIST line $n: pins \`$pins\` with a space (comma-separated, no spaces, or \`sample\`)"; bad=$((bad+1)); continue;; esac
+  case ",$pins," in *,,*) if [ -n "$pins" ]; then echo "faults: $LIST line $n: pins \`$pins\` with an empty name"; bad=$((bad+1)); continue; fi;; esac
+  case ",$pins," in *,sample,*) if [ "$pins" != sample ]; then echo "faults: $LIST line $n: \`sample\` stands alone in the pins column: $pins"; bad=$((bad+1)); continue; fi;; esac
   pf="$PATCH_DIR/$patch"
   if [ ! -f "$pf" ]; then
     echo "faults: $LIST line $n: patch file $pf does not exist"; bad=$((bad+1)); continue
@@ -67,7 +82,19 @@ if [ "$bad" != 0 ]; then
   echo "faults: 0 passed, $bad failed (the list is checked whole before any fault runs; none was run)"; exit 1
 fi
 
-FAULT_ROOT=${FAULT_ROOT:-$(mktemp -d /tmp/napin-faults.XXXXXX)}
+# the clean run's build folder: CLEAN_OUT's (a path relative to the folder
+# the script is started in), or this tree's
+if [ -n "${CLEAN_OUT:-}" ]; then
+  CLEAN_BUILD="$(realpath -m -- "$CLEAN_OUT")/build"
+else
+  CLEAN_BUILD="$ROOT/build"
+fi
+DRY=${FAULT_DRY_RUN:-}
+if [ -n "$DRY" ]; then
+  FAULT_ROOT=${FAULT_ROOT:-/nonexistent-napin-fault-dry-run}
+else
+  FAULT_ROOT=${FAULT_ROOT:-$(mktemp -d /tmp/napin-faults.XXXXXX)}
+fi
 export NAPIN_WORK=${NAPIN_WORK:-$ROOT/build/work}
 pass=0; fail=0
 verdict() { # file check entry -> prints "pass value" or nothing
@@ -80,18 +107,60 @@ v=m[0]
 print("pass" if v["pass"] else "fail", v["value"], v["limit"], "|", v["detail"])
 PY
 }
+clean_pins() { # results.json -> "whole", or "sample" then each pin it measured, one a line
+  python3 - "$1" <<'PY'
+import json,sys
+r=json.load(open(sys.argv[1]))
+if not r.get("pins_not_measured"):
+    print("whole"); sys.exit(0)
+pins=[c["pin"] for c in r["caps"]]
+if not pins: sys.exit(3)
+print("sample")
+for p in pins: print(p)
+PY
+}
+resolved=0
 while IFS='|' read -r -u 3 patch class check entry pins || [ -n "$patch" ]; do
   case "$(trim "$patch")" in ''|\#*) continue;; esac
   patch=$(trim "$patch"); class=$(trim "$class"); check=$(trim "$check"); entry=$(trim "$entry")
-  # the optional fifth column: the only pins whose capacitance the faulty
-  # run measures (`napin run --pin`), for a patch that changes every deck
-  pin_args=(); for p in $(trim "${pins:-}" | tr ',' ' '); do pin_args+=(--pin "$p"); done
+  pins=$(trim "${pins:-}")
   name=${patch%.patch}
   copy="$FAULT_ROOT/$name"
   export CARGO_TARGET_DIR=${FAULT_TARGET:-$FAULT_ROOT/target}
-  CLEAN="$ROOT/build/$PAD/$CORNER/$class/verdicts.json"
+  CLEAN_DIR="$CLEAN_BUILD/$PAD/$CORNER/$class"
+  CLEAN="$CLEAN_DIR/verdicts.json"
   if [ ! -f "$CLEAN" ]; then
-    echo "faults: $patch ($class): clean run's verdicts missing ($CLEAN): run 'make run' first"; fail=$((fail+1)); continue
+    echo "faults: $patch ($class): clean run's verdicts missing ($CLEAN): run 'make run' (or, with CLEAN_OUT, 'make ci-sample') first"; fail=$((fail+1)); continue
+  fi
+  # the pins the clean run measured: the faulty run measures no other
+  if ! mapfile -t measured < <(clean_pins "$CLEAN_DIR/results.json" 2>/dev/null) || [ "${#measured[@]}" = 0 ]; then
+    echo "faults: $patch ($class): the clean run's results ($CLEAN_DIR/results.json) are missing or unreadable: which pins it measured is not known"; fail=$((fail+1)); continue
+  fi
+  # the optional fifth column: the only pins whose capacitance the faulty
+  # run measures (`napin run --pin`): a list, or `sample` (the clean run's)
+  pin_list=()
+  if [ "$pins" = sample ]; then
+    [ "${measured[0]}" = sample ] && pin_list=("${measured[@]:1}")
+  elif [ -n "$pins" ]; then
+    IFS=',' read -r -a pin_list <<< "$pins"
+  fi
+  if [ "${measured[0]}" = sample ]; then
+    if [ "${#pin_list[@]}" = 0 ]; then
+      echo "faults: $patch ($class): the clean run measured a sample of the pins (${measured[*]:1}) and this row names none: the faulty run would measure pins the clean run did not; give \`sample\` or some of those pins"; fail=$((fail+1)); continue
+    fi
+    outside=()
+    for p in "${pin_list[@]}"; do
+      found=""; for m in "${measured[@]:1}"; do [ "$m" = "$p" ] && found=1; done
+      [ -z "$found" ] && outside+=("$p")
+    done
+    if [ "${#outside[@]}" != 0 ]; then
+      echo "faults: $patch ($class): pins ${outside[*]} are not in the clean run's sample (${measured[*]:1})"; fail=$((fail+1)); continue
+    fi
+  fi
+  pin_args=(); for p in "${pin_list[@]}"; do pin_args+=(--pin "$p"); done
+  if [ -n "$DRY" ]; then
+    echo "faults: $patch ($class): clean verdicts $CLEAN; would run: napin-fault run --pad $PAD --corner $CORNER --class $class${pin_args[*]:+ ${pin_args[*]}}"
+    resolved=$((resolved+1)); continue
   fi
   if [ ! -f "$copy/.napin-fault-built" ]; then
     rm -rf "$copy"; mkdir -p "$copy"
@@ -125,5 +194,8 @@ while IFS='|' read -r -u 3 patch class check entry pins || [ -n "$patch" ]; do
     *) echo "faults: $patch ($class) NOT CAUGHT: $check on $entry still passes ($faulty)"; fail=$((fail+1));;
   esac
 done 3< "$LIST"
+if [ -n "$DRY" ]; then
+  echo "faults: FAULT_DRY_RUN is set: $resolved rows resolved, $fail refused, none built or run; 0 passed"; exit 1
+fi
 echo "faults: $pass passed, $fail failed"
 [ "$fail" = 0 ]
