@@ -303,7 +303,8 @@ fn a_path_for_an_edge_the_library_does_not_hold_fails() {
     }
     let mut none = setup.clone();
     none.edges.clear();
-    assert!(sta_ring(&none, &sample_lib(), &ring_v, None, &dir).is_err());
+    let e = sta_ring(&none, &sample_lib(), &ring_v, None, &dir).unwrap_err().to_string();
+    assert!(e.contains("no edge to time"), "{e}");
 }
 
 /// A delay table without its transition table (or the other way round),
@@ -354,7 +355,9 @@ fn a_delay_table_without_its_transition_table_is_refused_before_opensta_runs() {
     let plan = RingPlan::for_arc(&sample_cell(), 0, &static_ties()).unwrap();
     let mut setup = RingSetup::for_plan(&plan, &kit(), IN_SLEW_S, LOAD_F).unwrap();
     setup.edges.clear();
-    assert!(sta_ring_with(&no_sta, &setup, &sample_lib(), &dir.join("ring.v"), None, &dir).is_err());
+    std::fs::write(dir.join("ring.v"), write_ring(&plan)).unwrap();
+    let e = sta_ring_with(&no_sta, &setup, &sample_lib(), &dir.join("ring.v"), None, &dir).unwrap_err().to_string();
+    assert!(e.contains("no edge to time"), "{e}");
 }
 
 /// The SDF writer gives exactly the edges the arc holds: a value for an

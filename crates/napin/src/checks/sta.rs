@@ -280,14 +280,14 @@ pub fn sta_ring_with(
     sdf: Option<&Path>,
     run_dir: &Path,
 ) -> Result<RingReport> {
+    if setup.edges.is_empty() {
+        return Err(err("ring setup: no edge to time"));
+    }
     require_file("sta", "core Liberty", &setup.core_lib)?;
     require_file("sta", "pad Liberty", lib)?;
     require_file("sta", "ring netlist", ring_v)?;
     if let Some(s) = sdf {
         require_file("sta", "SDF", s)?;
-    }
-    if setup.edges.is_empty() {
-        return Err(err("ring setup: no edge to time"));
     }
     let slew_ok = setup.in_slew_s.is_finite() && setup.in_slew_s > 0.0;
     let load_ok = setup.load_f.is_finite() && setup.load_f >= 0.0;

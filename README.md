@@ -188,11 +188,9 @@ For each class `<class>` (`plain`, `extracted`):
   released library to `out/verilog/` and `out/ring/` when it holds an
   OUT-to-PAD arc with both delay tables; until then from the candidate
   library, under `build/<pad>/<corner>/<class>/verilog/` and `ring/`, with
-  a first line saying so, and a row on the unmet list; `napin
-  check-tools` then fails the ring check on the released library, naming
-  the reason (a released library with no cell, or no arc with both delay
-  tables, would have OpenSTA read the pad as a black box and time no path
-  through it)
+  a first line saying so and naming what the released library lacks (the
+  edge left out and the kit verdict behind it, or no arc, or no cell), and
+  a row on the unmet list
 - `out/datasheet/<pad>__<corner>.md`: the datasheet, a section per class
   run: each pin's related supply, rise and fall capacitance with the first
   stage switching (the Liberty values) and held, the Miller part and share,
@@ -508,7 +506,36 @@ patches in `tests/faults/`, applied to a copy of the source by
 beside it) whole before it builds or runs anything: a missing or empty
 list, a malformed row, a patch file that does not exist, does not say it
 is a deliberate test bug, or does not apply to the tree makes it exit 1
-(`cargo test --release --test faults_list`).
+(`cargo test --release --test faults_list`). The clean run each fault is
+judged against is read from `$CLEAN_OUT/build/` when `CLEAN_OUT` is set
+(`make faults` passes CI's sample, `build/ci`), from the tree's own
+`build/` otherwise. A row's optional fifth column names the pins the
+faulty run measures, or says `sample`: the pins the clean run measured
+(its `results.json`), so that a faulty run of the extracted class
+measures CI's sample and nothing else; against a clean run of a sample, a
+row naming no pins or a pin outside it is refused. `FAULT_DRY_RUN=1`
+prints each row's resolved command and runs nothing (exit 1).
+
+`napin check-tools` ends each check in PASS, FAIL or NOT RUN (with its
+reason) and prints the count of each; a check not run never counts as a
+pass and does not make it exit 1, and each one stands on the unmet list in
+the same words. The ring check on the released library times the edges
+its OUT-to-PAD arc holds both tables of: an arc left with one edge's pair
+by the kit gate (cell_rise with rise_transition, or cell_fall with
+fall_transition) is timed on that edge through OpenSTA as the candidate's
+is (OpenSTA's pad delay against napin's own interpolation, the SDF delay
+against the one written; the SDF gives `()` for the other edge, which
+OpenSTA 3.1 reads without a message), OpenSTA must find no path for the
+other, and the outcome line names the edge not timed and the verdict that
+left it out. An arc holding a delay table without its transition table
+(which the release never writes) is refused before OpenSTA runs. The
+check is NOT RUN when the released library holds the cell but no arc
+(every table left out by a failing kit verdict) or no cell because the
+run measured a sample of the pins (`napin run --pin`); a released
+library with no cell in a run that measured every pin fails it (OpenSTA
+would read the pad as a black box and time no path through it), as does
+an edge or arc left out with no failing verdict behind it. Yosys check b
+is NOT RUN on a released library with no cell.
 
 Crates used: serde, serde_json, toml, thiserror, sha2, clap. nalgebra and rayon,
 which the specification names for napin's own transient solver, are not
