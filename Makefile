@@ -26,6 +26,11 @@ NAPIN   := target/release/napin
 # part on both edges). The extracted class's released library in this
 # sample holds no cell (not every pin the kit gives a capacitance is
 # measured), and the unmet list says so; `make library` measures them all.
+# check-tools reports the ring check on that released library as NOT RUN
+# (with its reason, on the unmet list; never a pass, not a failure). The
+# planted faults (`faults`) are judged against this clean run
+# (CLEAN_OUT=build/ci); a LIST row of the extracted class says `sample` to
+# measure the same pins.
 CI_OUT  := build/ci
 CI_EXTRACTED_PINS := PAD OUT DM[1] HLD_H_N ENABLE_INP_H
 
