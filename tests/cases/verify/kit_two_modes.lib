@@ -19,6 +19,7 @@ library (kit_two_modes) {
   nom_process : 1.0;
   nom_temperature : 25.0;
   nom_voltage : 1.8;
+  default_max_transition : 1.5;
   voltage_map("VCCD", 1.8);
   voltage_map("VSSD", 0.0);
   lu_table_template ("t3x3") {
