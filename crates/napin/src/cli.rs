@@ -484,14 +484,16 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     // switching, the reference decks (the longer runs) first in the queue,
     // napin's and the reference's in one batch so that no core waits for
     // another phase; checked before any arc is run
-    let ref_jobs = verify::independent::cap_ref_jobs(&s)?;
+    let rin = crate::reference::RefInputs::from_setup(&s)?;
+    let lib_ramp = rin.liberty_ramp_s()?;
+    let ref_jobs = crate::reference::cap_jobs(&rin)?;
     let n_r1 = ref_jobs.len();
     let mut batch = ref_jobs;
     batch.extend(flow::cap_jobs(&s)?);
     let n_pins = crate::measure::capacitance::cases(&s)?.len();
     eprintln!("napin: {pad} {class}: phase 1, {n_pins} pins' capacitance in {} decks and {n_r1} reference decks", batch.len() - n_r1);
     let runs = runner.run_all(batch)?;
-    let mut cap_refs = verify::independent::cap_refs_from_runs(&s, &runs[..n_r1])?;
+    let mut cap_refs = crate::reference::caps_from_runs(&rin, &runs[..n_r1])?;
     let mut ch = flow::caps_from_runs(&s, &runs[n_r1..])?;
     write_json(&bdir.join("results.json"), &ch)?;
     for line in &ch.first_stage {
@@ -503,7 +505,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let caps_path = bdir.join("candidate_caps.lib");
     crate::error::write(&caps_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_caps"), "capacitance-only candidate"), std::slice::from_ref(&caps_cell))?)?;
     let caps_back = verify::readback::read_back(&caps_path, &caps_cell)?;
-    let cap_verdicts = verify::independent::judge(&caps_back, ch.pad_cap_f, &cap_refs, &[], &[])?;
+    let cap_verdicts = verify::independent::judge(&caps_back, ch.pad_cap_f, &cap_refs, lib_ramp, &[], &[])?;
     let fail_early = |verdicts: &[gate::Verdict], ch: &flow::Characterisation, refs: &(Vec<verify::independent::RefCap>, Vec<verify::independent::RefPoint>)| -> Result<()> {
         write_json(&bdir.join("verdicts.json"), &verdicts)?;
         let report = crate::report::render(ch, refs, &s.cfg.independent.used_for_grid, verdicts, &[], &commit, &command);
@@ -522,8 +524,11 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     // reference's at the levels its own measured), the ramp sweep and the
     // arc grid in one batch, then both checks on the whole written
     // candidate
-    let miller_jobs = verify::independent::miller_ref_jobs(&s, &cap_refs)?;
-    let refs_jobs = verify::independent::arc_ref_jobs(&s, ch.pad_cap_f)?;
+    let miller_jobs = crate::reference::miller_jobs(&rin, &cap_refs)?;
+    // the reference's windows are sized by its own PAD capacitance
+    let refs_jobs = crate::reference::arc_jobs(&rin, crate::reference::pad_cap_f(&rin, &cap_refs)?)?;
+    let dc_jobs = crate::reference::dc_jobs(&rin)?;
+    let n_d = dc_jobs.len();
     let held_jobs = flow::held_jobs(&s, &ch)?;
     let sweep_jobs = flow::sweep_jobs(&s)?;
     let arc_jobs = flow::arc_jobs(&s, ch.pad_cap_f)?;
@@ -535,6 +540,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     );
     let mut batch = miller_jobs;
     batch.extend(refs_jobs);
+    batch.extend(dc_jobs);
     batch.extend(held_jobs);
     batch.extend(sweep_jobs);
     batch.extend(arc_jobs);
@@ -545,8 +551,15 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         k += n;
         r
     };
-    verify::independent::miller_refs_from_runs(&s, &mut cap_refs, next(n_m))?;
-    let arc_refs = verify::independent::arc_refs_from_runs(&s, next(n_r))?;
+    crate::reference::miller_from_runs(&rin, &mut cap_refs, next(n_m))?;
+    let arc_runs = next(n_r);
+    let arc_refs = crate::reference::arcs_from_runs(&rin, arc_runs)?;
+    let limit_refs = crate::reference::limits_from_runs(&rin, &cap_refs, arc_runs)?;
+    let voltage_refs = crate::reference::dc_from_runs(&rin, next(n_d))?;
+    eprintln!(
+        "napin: {pad} {class}: reference output levels of {} ({:e} A): vol {:.4} V, voh {:.4} V, vomin {:.4} V, vomax {:.4} V (no napin value to judge yet)",
+        voltage_refs.pin, voltage_refs.load_current_a, voltage_refs.vol_v, voltage_refs.voh_v, voltage_refs.vomin_v, voltage_refs.vomax_v
+    );
     flow::held_from_runs(&s, &mut ch, next(n_h))?;
     flow::sweep_from_runs(&s, &mut ch, next(n_s))?;
     flow::arc_from_runs(&s, &mut ch, next(n_g))?;
@@ -557,9 +570,23 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     crate::error::write(&cand_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_candidate"), "candidate"), std::slice::from_ref(&candidate))?)?;
     let cand_back = verify::readback::read_back(&cand_path, &candidate)?;
     let refs = (cap_refs, arc_refs);
-    write_json(&bdir.join("references.json"), &refs)?;
-    let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, &refs.1, &s.cfg.independent.used_for_grid)?;
-    verdicts.extend(verify::independent::judge_miller(&ch.caps, &refs.0)?);
+    write_json(&bdir.join("references.json"), &(&refs.0, &refs.1, &limit_refs, &voltage_refs))?;
+    let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, lib_ramp, &refs.1, &s.cfg.independent.used_for_grid)?;
+    // the Miller part at the ramps napin measured (the reference's other
+    // ramps wait for napin's datasheet-ramp decks)
+    let miller_refs: Vec<verify::independent::RefCap> = refs.0.iter().filter(|r| ch.caps.iter().any(|c| c.pin == r.pin && crate::reference::same_ramp(c.ramp_s, r.ramp_s))).cloned().collect();
+    verdicts.extend(verify::independent::judge_miller(&ch.caps, &miller_refs)?);
+    // the pad's limits as the candidate's tables give them (until the
+    // Liberty writer carries them): the largest total load and
+    // transition of the arc, the input's largest transition
+    if let Some(arc) = candidate.arcs.iter().find(|a| a.pin == s.cfg.arc.pin && a.related_pin == s.cfg.arc.related_pin) {
+        let greatest = |v: &mut dyn Iterator<Item = f64>| v.fold(f64::NAN, f64::max);
+        let tabs: Vec<&crate::model::Table2> = [&arc.rise_transition, &arc.fall_transition].iter().filter_map(|t| t.as_ref()).collect();
+        let max_cap = greatest(&mut tabs.iter().flat_map(|t| t.index_2.iter().copied()));
+        let max_tr = greatest(&mut tabs.iter().flat_map(|t| t.values.iter().flatten().copied()));
+        let in_tr = greatest(&mut tabs.iter().flat_map(|t| t.index_1.iter().copied()));
+        verdicts.extend(verify::independent::judge_limits(max_cap, max_tr, &[(arc.related_pin.clone(), in_tr)], &limit_refs)?);
+    }
     if verdicts.iter().any(|v| !v.pass) {
         fail_early(&verdicts, &ch, &refs)?;
     }

@@ -103,7 +103,7 @@ mod tests {
     }
     #[test]
     fn shipped_templates_have_no_stray_braces() {
-        for name in ["cap_sequence.sp", "arc_delay.sp", "independent_cap.sp"] {
+        for name in ["cap_sequence.sp", "arc_delay.sp", "reference/cap.sp", "reference/arc.sp", "reference/dc.sp"] {
             let (_, text) = load(name).unwrap();
             assert!(!text.contains("{{}}"), "{name}");
         }

@@ -5,8 +5,9 @@
 //! flatten the kit's netlist or the extraction, the extraction's fix-ups,
 //! first-stage devices) -> `deck`, `models` and `runner` (ngspice) ->
 //! `measure` (capacitance, delay, transition) -> `liberty`, `verilog`,
-//! `sdf`, `datasheet` (writers) -> `verify` (independent ngspice runs, kit comparison,
-//! the released library) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
+//! `sdf`, `datasheet` (writers) -> `verify` (the judging of the independent reference's runs, kit
+//! comparison, the released library) with `reference` (the independent
+//! reference's own decks) and `checks` (OpenSTA, Yosys, Icarus) -> `unmet`
 //! (what is not yet built or met). Around them: `env` (the kit and the
 //! project folder, read once), `corner` (corners as checked records),
 //! `cache` (the ngspice result cache, each entry checked on reading) and
@@ -28,6 +29,7 @@ pub mod measure;
 pub mod model;
 pub mod models;
 pub mod netlist;
+pub mod reference;
 pub mod report;
 pub mod runner;
 pub mod sdf;

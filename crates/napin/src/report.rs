@@ -89,12 +89,12 @@ pub fn render(ch: &Characterisation, refs: &(Vec<RefCap>, Vec<RefPoint>), used_f
         s.push_str(x);
     }
     s.push_str(&format!(
-        "\n## Pin capacitance (napin, {} netlist) and reference ({} netlist as written)\n\nSwitching: the Liberty values. Held: every output net of the pin's first stage held at its level before the edge (napin: an ideal source through a 1 ohm switch; reference: a 100 pF capacitor whose far plate a source moves between the levels). Miller = switching - held.\n\n| pin | state | rise | fall | reference rise | reference fall | held rise | held fall | reference held rise | reference held fall | Miller share rise | Miller share fall |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+        "\n## Pin capacitance (napin, {} netlist) and reference ({} netlist as written)\n\nSwitching: the Liberty values. Held: every output net of the pin's first stage held at its level before the edge (napin: an ideal source through a 1 ohm switch; reference: a 100 pF capacitor whose far plate a source moves between the levels). Miller = switching - held. The reference (its own decks, `templates/reference/`) holds the pad 1 ms in its state before every edge; its values at the ramps napin did not run are in references.json.\n\n| pin | state | rise | fall | reference rise | reference fall | held rise | held fall | reference held rise | reference held fall | Miller share rise | Miller share fall |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n",
         ch.class, ch.class
     ));
     let opt = |v: Option<f64>| v.map(ff).unwrap_or("-".into());
     for c in &ch.caps {
-        let r = refs.0.iter().find(|r| r.pin == c.pin);
+        let r = refs.0.iter().find(|r| r.pin == c.pin && r.at_ramp(c.ramp_s));
         let (shr, shf) = c.miller_share().map(|(a, b)| (format!("{:.1} %", a * 100.0), format!("{:.1} %", b * 100.0))).unwrap_or(("-".into(), "-".into()));
         s.push_str(&format!(
             "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} |\n",

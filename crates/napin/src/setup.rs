@@ -385,3 +385,39 @@ impl Setup {
         lo + pct / 100.0 * (hi - lo)
     }
 }
+
+impl crate::reference::RefInputs {
+    /// The reference's inputs for this run: Setup's plain data (no method
+    /// of Setup is called and its pins are not read), and for each measured
+    /// pin the first-stage nodes to hold, from napin's netlist reader on the
+    /// flat netlist (`netlist::stage`), as deck node names `X_PAD.<net>`.
+    pub fn from_setup(s: &Setup) -> Result<crate::reference::RefInputs> {
+        let cap_pins = &s.cfg.capacitance.pins;
+        let pins: Vec<String> = cap_pins
+            .keys()
+            .filter(|p| s.only_pins.is_empty() || s.only_pins.contains(p) || **p == s.cfg.arc.pin || **p == s.cfg.arc.related_pin)
+            .cloned()
+            .collect();
+        let mut held = BTreeMap::new();
+        for p in &pins {
+            let fs = netlist::stage::first_stage(&s.flat, p)?;
+            let nets = netlist::stage::held_nets(&s.flat, &fs);
+            held.insert(p.clone(), nets.iter().map(|n| format!("X_PAD.{n}")).collect());
+        }
+        Ok(crate::reference::RefInputs {
+            cfg: s.cfg.clone(),
+            kit_lib: s.kit_lib.clone(),
+            header: s.header.clone(),
+            temperature_c: s.corner.temperature_c,
+            models: s.models.clone(),
+            netlist: s.ref_netlist.clone(),
+            top: s.ref_top.clone(),
+            substitutions_file: s.substitutions_file.clone(),
+            spiceinit: s.spiceinit.clone(),
+            work: s.work.clone(),
+            class: s.class,
+            held,
+            pins,
+        })
+    }
+}

@@ -111,7 +111,7 @@ fn flat_netlist_matches_ngspice_expansion_of_the_kit() {
     let root = run_root();
     let s = Setup::new(PadConfig::for_pad(TOP).expect("config"), &napin::corner::resolve(TOP, napin::corner::DEFAULT_CORNER).expect("corner"), napin::model::NetlistClass::Plain, &root).expect("setup");
     let (flat, kit, models, flat_file) = (&s.flat, s.kit_netlist.clone(), s.models.clone(), s.flat_netlist.clone());
-    let over = napin::verify::independent::overrides(&kit, &s.substitutions_file, &root.join("overrides.spice")).expect("overrides");
+    let over = napin::reference::overrides(&kit, &s.substitutions_file, &root.join("overrides.spice")).expect("overrides");
 
     // The kit as shipped: ngspice stops on the ESD nfet outside its model's bins.
     let raw = ngspice(

@@ -7,6 +7,8 @@ use napin::verify::gate::{self, Verdict};
 use napin::verify::independent::{judge, RefCap, RefPoint};
 
 const PAD_CAP: f64 = 0.6e-12;
+/// the Liberty ramp the references are taken at
+const RAMP: f64 = 16.6667e-12;
 
 fn f(x: f64, y: f64, k: f64) -> f64 {
     // delay-like surface, all corners different: seconds from (s, F)
@@ -34,8 +36,8 @@ fn cell() -> CellModel {
 
 fn refs() -> (Vec<RefCap>, Vec<RefPoint>) {
     let caps = vec![
-        RefCap::new("PAD", 0.60e-12, 0.58e-12),
-        RefCap::new("OUT", 1.0e-15, 1.2e-15),
+        RefCap::new("PAD", RAMP, 0.60e-12, 0.58e-12),
+        RefCap::new("OUT", RAMP, 1.0e-15, 1.2e-15),
     ];
     let pts = [(0.25e-9, 1e-12), (1.0e-9, 50e-12)]
         .iter()
@@ -64,7 +66,7 @@ fn everything_agrees_so_everything_passes() {
     let (c, p) = refs();
     // the surface is not bilinear, so the reference points differ a little
     // from the interpolated tables; far inside 5 %
-    let vs = judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap();
+    let vs = judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap();
     assert!(failing(&vs).is_empty(), "{:?}", failing(&vs));
     assert_eq!(vs.len(), 2 * 3 + 4 + 1);
 }
@@ -75,14 +77,14 @@ fn one_capacitance_past_the_relative_limit_fails_alone_either_side() {
     for factor in [1.0 / 1.051, 1.0 / 0.949] {
         let (mut c, p) = refs();
         c[0].rise_f *= factor;
-        let vs = judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap();
+        let vs = judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap();
         // PAD rise is 5.1 % off; the mean moves by about 2.5 % and stays in
         assert_eq!(failing(&vs), vec!["PAD:rise_capacitance".to_string()], "factor {factor}");
     }
     for factor in [1.0 / 1.049, 1.0 / 0.951] {
         let (mut c, p) = refs();
         c[0].rise_f *= factor;
-        assert!(failing(&judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap()).is_empty());
+        assert!(failing(&judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap()).is_empty());
     }
 }
 
@@ -92,14 +94,14 @@ fn one_small_capacitance_past_the_absolute_limit_fails_alone_either_side() {
     for d in [0.21e-15, -0.21e-15] {
         let (mut c, p) = refs();
         c[1].fall_f += d;
-        let vs = judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap();
+        let vs = judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap();
         let bad = failing(&vs);
         assert!(bad.contains(&"OUT:fall_capacitance".to_string()) && !bad.iter().any(|e| e.starts_with("PAD")), "{bad:?}");
     }
     for d in [0.19e-15, -0.19e-15] {
         let (mut c, p) = refs();
         c[1].fall_f += d;
-        let bad = failing(&judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap());
+        let bad = failing(&judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap());
         assert!(!bad.contains(&"OUT:fall_capacitance".to_string()), "{bad:?}");
     }
 }
@@ -109,7 +111,7 @@ fn one_table_at_one_point_past_the_limit_fails_alone_either_side() {
     for factor in [1.06, 0.94] {
         let (c, mut p) = refs();
         p[1].fall_transition_s /= factor;
-        let vs = judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap();
+        let vs = judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap();
         assert_eq!(failing(&vs), vec!["PAD<-OUT:fall_transition".to_string()]);
     }
 }
@@ -127,7 +129,7 @@ fn absolute_term_of_the_delay_limit() {
         for q in p.iter_mut() {
             q.cell_rise_s = 20e-12 + d;
         }
-        let vs = judge(&c, PAD_CAP, &caps, &p, &[]).unwrap();
+        let vs = judge(&c, PAD_CAP, &caps, RAMP, &p, &[]).unwrap();
         let v = vs.iter().find(|v| v.entry == "PAD<-OUT:cell_rise").unwrap();
         assert_eq!(v.pass, pass, "{d}");
     }
@@ -137,7 +139,7 @@ fn absolute_term_of_the_delay_limit() {
 fn a_wrong_sense_at_one_point_fails_the_sense_alone() {
     let (c, mut p) = refs();
     p[0].sense = "negative_unate".into();
-    assert_eq!(failing(&judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap()), vec!["PAD<-OUT:timing_sense".to_string()]);
+    assert_eq!(failing(&judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap()), vec!["PAD<-OUT:timing_sense".to_string()]);
 }
 
 #[test]
@@ -146,30 +148,30 @@ fn swapped_rise_and_fall_tables_fail() {
     let mut x = cell();
     let a = &mut x.arcs[0];
     std::mem::swap(&mut a.cell_rise, &mut a.cell_fall);
-    let bad = failing(&judge(&x, PAD_CAP, &c, &p, &[]).unwrap());
+    let bad = failing(&judge(&x, PAD_CAP, &c, RAMP, &p, &[]).unwrap());
     assert!(bad.contains(&"PAD<-OUT:cell_rise".to_string()) && bad.contains(&"PAD<-OUT:cell_fall".to_string()));
 }
 
 #[test]
 fn removed_inputs_fail() {
     let (c, p) = refs();
-    assert!(judge(&cell(), PAD_CAP, &c, &[], &[]).is_err(), "no reference point");
+    assert!(judge(&cell(), PAD_CAP, &c, RAMP, &[], &[]).is_err(), "no reference point");
     let mut x = cell();
     x.arcs[0].cell_fall = None;
-    assert!(judge(&x, PAD_CAP, &c, &p, &[]).is_err(), "a table not written");
+    assert!(judge(&x, PAD_CAP, &c, RAMP, &p, &[]).is_err(), "a table not written");
     let mut x = cell();
     x.pins[1].rise_capacitance_f = None;
-    assert!(judge(&x, PAD_CAP, &c, &p, &[]).is_err(), "a capacitance not written");
+    assert!(judge(&x, PAD_CAP, &c, RAMP, &p, &[]).is_err(), "a capacitance not written");
     let mut far = p.clone();
     far[0].load_f = 1e-9;
-    assert!(judge(&cell(), PAD_CAP, &c, &far, &[]).is_err(), "a point outside the grid");
+    assert!(judge(&cell(), PAD_CAP, &c, RAMP, &far, &[]).is_err(), "a point outside the grid");
 }
 
 #[test]
 fn release_drops_only_failing_entries_and_the_gate_catches_a_released_miss() {
     let (mut c, p) = refs();
     c[1].fall_f *= 2.0;
-    let vs = judge(&cell(), PAD_CAP, &c, &p, &[]).unwrap();
+    let vs = judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap();
     let (rel, removed) = gate::release(&cell(), &vs);
     // the mean of rise and fall moves with the fall value, so both go
     assert_eq!(removed, vec!["OUT:capacitance".to_string(), "OUT:fall_capacitance".to_string()]);
@@ -191,4 +193,20 @@ fn a_delay_table_leaves_with_its_transition_table() {
     assert!(a.cell_rise.is_some() && a.rise_transition.is_some());
     assert_eq!(removed.len(), 2);
     assert!(removed[1].contains("fall_transition (passed, left out with PAD<-OUT:cell_fall)"), "{removed:?}");
+}
+
+#[test]
+fn capacitances_are_judged_at_the_liberty_ramp_only() {
+    let (mut c, p) = refs();
+    // a reference of PAD at a slow ramp, 60 % above: not the Liberty values
+    c.push(RefCap::new("PAD", 1e-9, 0.96e-12, 0.93e-12));
+    let vs = judge(&cell(), PAD_CAP, &c, RAMP, &p, &[]).unwrap();
+    assert!(failing(&vs).is_empty(), "{:?}", failing(&vs));
+    assert_eq!(vs.len(), 2 * 3 + 4 + 1);
+    // judged at the slow ramp instead, PAD fails on all three entries
+    let slow: Vec<RefCap> = c.iter().filter(|r| r.pin == "PAD").cloned().collect();
+    let bad = failing(&judge(&cell(), PAD_CAP, &slow, 1e-9, &p, &[]).unwrap());
+    assert_eq!(bad.iter().filter(|e| e.starts_with("PAD:")).count(), 3, "{bad:?}");
+    // no reference at the ramp asked for is an error, never a pass
+    assert!(judge(&cell(), PAD_CAP, &c, 0.1e-9, &p, &[]).is_err());
 }

@@ -23,7 +23,7 @@ fn cap(pin: &str, sw: (f64, f64), held: (f64, f64)) -> PinCap {
 }
 
 fn rref(pin: &str, sw: (f64, f64), held: (f64, f64)) -> RefCap {
-    RefCap { pin: pin.into(), rise_f: sw.0, fall_f: sw.1, held_rise_f: Some(held.0), held_fall_f: Some(held.1), levels: vec![(1.8, 0.0)] }
+    RefCap { pin: pin.into(), ramp_s: 1e-9, rise_f: sw.0, fall_f: sw.1, held_rise_f: Some(held.0), held_fall_f: Some(held.1), levels: vec![(1.8, 0.0)] }
 }
 
 /// Three pins: BIG has a Miller part of 10 fF on each edge (its 5 % is
