@@ -181,18 +181,19 @@ fn plain_decks_carry_their_stimulus_and_measurements() {
     let inp = plain_inputs();
     let caps = reference::cap_jobs(&inp).unwrap();
     // 22 pins in the reverse order: PAD (driver_off), OUT alone, two
-    // decks of the drive state
+    // decks of the drive state, at each of the two ramps
     let names: Vec<&str> = caps.iter().map(|j| j.name.as_str()).collect();
-    assert_eq!(names.len(), 4, "{names:?}");
+    assert_eq!(names.len(), 8, "{names:?}");
+    assert!(names[0].contains("_17ps_") && names[7].contains("_1000ps_"), "{names:?}");
     for j in &caps {
         assert!(j.deck.contains("kit_") || j.deck.contains("sky130_fd_io.spice"), "{}: the kit netlist as written", j.name);
         assert!(!j.deck.contains(".flat.spice"), "{}: never napin's flat copy", j.name);
         assert!(j.deck.contains("INTEG i(V_P0)") && j.deck.contains("PARAM='-qr0/"), "{}", j.name);
         assert!(j.deck.contains(".tran "));
-        // every pin at both ramps: 2 turns a pin
+        // one turn a pin, at the deck's ramp
         let turns = j.deck.matches("* turn ").count();
         let pins_in = j.deck.lines().filter(|l| l.starts_with("V_P")).count();
-        assert_eq!(turns, 2 * pins_in, "{}", j.name);
+        assert_eq!(turns, pins_in, "{}", j.name);
     }
     let pad_deck = caps.iter().find(|j| j.name.contains("PAD")).unwrap();
     assert!(pad_deck.deck.contains("VB_OE_N OE_N 0 1.800000000e0"), "driver off: OE_N high");

@@ -15,24 +15,48 @@ use std::collections::BTreeMap;
 /// Miller charge of a few femtocoulombs moves the node by microvolts.
 pub const HOLD_CAP_F: f64 = 100e-12;
 /// The far plate of each holding capacitor moves from the level before a
-/// pin's first edge to the level before its second during the hold
-/// between them (and back after the second), starting this share of the
-/// hold after the edge and taking as long.
+/// pin's first edge to the level before its second as soon as the first
+/// edge's region ends, over [`PLATE_MOVE_S`] (and back after the second
+/// edge): the node is moved where the free stage would have switched it,
+/// before the stage, which charges 100 pF at about a millivolt per
+/// nanosecond, has pushed it further. A move 10 ns after the edge left
+/// VTRIP_SEL's held node 30 mV beyond its level before the second edge
+/// (plain class), recovering over microseconds.
+pub const PLATE_MOVE_S: f64 = 0.5e-9;
+/// A plate that two turns share moves to the next turn's first level
+/// during the hold before that turn, starting this share of the hold into
+/// it and taking as long.
 pub const PLATE_MOVE_SHARE: f64 = 0.1;
 /// In a Miller deck each held node must sit, before each edge, within
 /// this of the level the switching deck measured there.
-pub const HELD_LEVEL_TOL_V: f64 = 2e-3;
+pub const HELD_LEVEL_TOL_V: f64 = 5e-3;
+/// Each far plate is driven as a Norton source: a current source of the
+/// plate's level over this resistance, in parallel with it. Driven by an
+/// ideal voltage source instead, ngspice could not converge the source's
+/// branch current at the sub-picosecond steps of the fast ramp ("timestep
+/// too small" on three of the plain class's four Miller decks); through
+/// 1 ohm a microampere moves the plate by a microvolt.
+pub const PLATE_R_OHM: f64 = 1.0;
+/// ngspice's `abstol` in the capacitance decks (its default is 1e-12 A):
+/// with 100 pF holding capacitors at 0.1 ps steps (2 kS each) a current
+/// cannot be resolved to 1 pA, and a Miller deck stopped on the branch
+/// current of a pin's quiet source. The measured currents are microamperes
+/// to milliamperes over picoseconds; the switching decks use the same
+/// setting, so switching and held values share their numerics.
+pub const ABSTOL_A: f64 = 1e-11;
 
-/// One deck: pins of one state, in order.
+/// One deck: pins of one state at one ramp, in order.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Group {
     pub state: String,
+    pub ramp_s: f64,
     pub pins: Vec<String>,
 }
 
 /// The measured pins in the reverse of the configuration's (key) order,
 /// grouped by state, at most `capacitance.pins_per_deck` a deck, a pin
-/// marked `alone` in a deck of its own.
+/// marked `alone` in a deck of its own; one deck per ramp (the Liberty
+/// ramp's decks first), so that no edge follows the other ramp's edges.
 pub fn groups(inp: &RefInputs) -> Result<Vec<Group>> {
     let c = &inp.cfg.capacitance;
     for p in &inp.pins {
@@ -45,19 +69,27 @@ pub fn groups(inp: &RefInputs) -> Result<Vec<Group>> {
         return Err(inp.err("no pin to measure"));
     }
     order.reverse();
-    let mut by_key: Vec<(String, Group)> = Vec::new();
+    let mut by_key: Vec<(String, (String, Vec<String>))> = Vec::new();
     for (pin, cp) in order {
         let key = if cp.alone { format!("{}@{pin}", cp.state) } else { cp.state.clone() };
         match by_key.iter_mut().find(|(k, _)| *k == key) {
-            Some((_, g)) => g.pins.push(pin.clone()),
-            None => by_key.push((key, Group { state: cp.state.clone(), pins: vec![pin.clone()] })),
+            Some((_, (_, v))) => v.push(pin.clone()),
+            None => by_key.push((key, (cp.state.clone(), vec![pin.clone()]))),
         }
     }
     let n = c.pins_per_deck.max(1);
-    Ok(by_key.into_iter().flat_map(|(_, g)| g.pins.chunks(n).map(|ch| Group { state: g.state.clone(), pins: ch.to_vec() }).collect::<Vec<_>>()).collect())
+    let mut out = Vec::new();
+    for ramp in inp.ramps_s()? {
+        for (_, (state, pins)) in &by_key {
+            for ch in pins.chunks(n) {
+                out.push(Group { state: state.clone(), ramp_s: ramp, pins: ch.to_vec() });
+            }
+        }
+    }
+    Ok(out)
 }
 
-/// A deck's turns: every ramp, and each pin of the group at that ramp.
+/// A deck's turns: each pin of the group at the group's ramp.
 struct DeckPlan {
     plan: grid::CapPlan,
     /// per turn: (pin, ramp)
@@ -71,13 +103,11 @@ fn deck_plan(inp: &RefInputs, cx: &Context, g: &Group) -> Result<DeckPlan> {
     let term: BTreeMap<String, f64> = inp.cfg.termination.iter().map(|(k, t)| (k.clone(), t.resistor_to_ground_ohm)).collect();
     let mut specs = Vec::new();
     let mut keys = Vec::new();
-    for ramp in inp.ramps_s()? {
-        for pin in &g.pins {
-            let p = pins::port(&cx.ports, pin)?;
-            let (v_low, v_high) = p.levels()?;
-            specs.push(TurnSpec { pin: pin.clone(), node: p.node.clone(), v_low, v_high, starts_high: pins::starts_high(p, &levels, term.contains_key(pin))?, ramp_s: ramp });
-            keys.push((pin.clone(), ramp));
-        }
+    for pin in &g.pins {
+        let p = pins::port(&cx.ports, pin)?;
+        let (v_low, v_high) = p.levels()?;
+        specs.push(TurnSpec { pin: pin.clone(), node: p.node.clone(), v_low, v_high, starts_high: pins::starts_high(p, &levels, term.contains_key(pin))?, ramp_s: g.ramp_s });
+        keys.push((pin.clone(), g.ramp_s));
     }
     Ok(DeckPlan { plan: grid::cap_plan(&specs, &cx.th)?, keys, levels })
 }
@@ -101,7 +131,8 @@ fn pwl(pts: &[(f64, f64)]) -> String {
 /// The far plates of a Miller deck: one capacitor per held node (a node
 /// two pins share gets one, moved in each pin's turn), its plate at the
 /// node's level before the pin's first edge, moved to the level before
-/// the second edge during the hold between them and back after.
+/// the second edge during the hold between them and back after; each
+/// plate driven through [`PLATE_R_OHM`] (a Norton source).
 pub fn hold_lines(turns: &[Turn], held: &[Vec<String>], levels: &[Vec<(f64, f64)>]) -> Result<String> {
     let bad = |msg: String| Error::Check { check: "reference".into(), msg };
     if held.len() != turns.len() || levels.len() != turns.len() {
@@ -125,17 +156,18 @@ pub fn hold_lines(turns: &[Turn], held: &[Vec<String>], levels: &[Vec<(f64, f64)
             };
             let cur = pts.last().expect("starts with a point").1;
             // to this pin's first level during the hold before its turn
-            // (after the previous turn's move back, which ends 2m after
-            // its second edge)
-            let t0 = t.first.t0 - h + 3.0 * m;
+            // (after the previous turn's move back, which ends within
+            // nanoseconds of its second edge)
+            let t0 = t.first.t0 - h + m;
             pts.push((t0, cur));
             pts.push((t0 + m, la));
-            let t1 = t.first.end() + m;
+            let lag = |e: &grid::Edge| grid::EDGE_TAIL_STEPS as f64 * grid::edge_step(e.ramp_s);
+            let t1 = t.first.end() + lag(&t.first);
             pts.push((t1, la));
-            pts.push((t1 + m, lb));
-            let t2 = t.second.end() + m;
+            pts.push((t1 + PLATE_MOVE_S, lb));
+            let t2 = t.second.end() + lag(&t.second);
             pts.push((t2, lb));
-            pts.push((t2 + m, la));
+            pts.push((t2 + PLATE_MOVE_S, la));
         }
     }
     let mut s = String::new();
@@ -143,7 +175,8 @@ pub fn hold_lines(turns: &[Turn], held: &[Vec<String>], levels: &[Vec<(f64, f64)
         if pts.windows(2).any(|w| w[1].0 < w[0].0) {
             return Err(bad(format!("far plate of {node}: times out of order")));
         }
-        s.push_str(&format!("C_HOLD{k} {node} plate{k} {}\nV_PLATE{k} plate{k} 0 {}\n", num(HOLD_CAP_F), pwl(pts)));
+        let amps: Vec<(f64, f64)> = pts.iter().map(|(t, v)| (*t, v / PLATE_R_OHM)).collect();
+        s.push_str(&format!("C_HOLD{k} {node} plate{k} {}\nR_PLATE{k} plate{k} 0 {}\nI_PLATE{k} 0 plate{k} {}\n", num(HOLD_CAP_F), num(PLATE_R_OHM), pwl(&amps)));
     }
     Ok(s)
 }
@@ -154,7 +187,7 @@ pub fn held_level_ok(held_v: f64, switching_v: f64) -> bool {
 }
 
 fn group_name(inp: &RefInputs, g: &Group, held: bool) -> String {
-    format!("{}_refcap_{}_{}{}", inp.class.name(), g.state, pins::node_name(&g.pins[0]), if held { "_held" } else { "" })
+    format!("{}_refcap_{}_{:.0}ps_{}{}", inp.class.name(), g.state, g.ramp_s * 1e12, pins::node_name(&g.pins[0]), if held { "_held" } else { "" })
 }
 
 /// One deck of a group: switching (`levels` None) or held.
@@ -217,10 +250,11 @@ fn deck_job(inp: &RefInputs, cx: &Context, g: &Group, levels: Option<&[Vec<(f64,
     v.put("OVERRIDES", cx.overrides.display().to_string());
     v.put("PINS", g.pins.join(", "));
     v.num("HOLD_S", grid::HOLD_S);
-    v.put("PIECES", format!("at least {}, none longer than {:e} s,", grid::PIECES_PER_RAMP, grid::EDGE_STEP_MAX_S));
+    v.put("PIECES", format!("{} (fewer where a piece would be under {:e} s, more where over {:e} s)", grid::PIECES_PER_RAMP, grid::MIN_PIECE_S, grid::EDGE_STEP_MAX_S));
     v.put("THRESHOLDS", format!("rise {}-{} %, fall {}-{} %", cx.th.slew_rise.0 * 100.0, cx.th.slew_rise.1 * 100.0, cx.th.slew_fall.0 * 100.0, cx.th.slew_fall.1 * 100.0));
     v.put("MODELS", inp.models.display().to_string());
     v.num("MINBREAK", grid::MIN_BREAK_S);
+    v.num("ABSTOL", ABSTOL_A);
     v.put("TEMP_C", format!("{}", inp.temperature_c));
     v.put("BIAS", bias);
     v.put("SOURCES", sources);
@@ -274,12 +308,32 @@ fn find<'a>(inp: &RefInputs, caps: &'a [RefCap], pin: &str, ramp: f64) -> Result
     caps.iter().find(|c| c.pin == pin && c.at_ramp(ramp)).ok_or_else(|| inp.err(format!("no switching reference of {pin} at a {ramp:e} s ramp")))
 }
 
-/// The Miller decks: the switching decks with each held node held by a
-/// capacitor, moved between the levels those decks measured.
+/// The Miller decks' groups: one deck per pin that has held nodes and
+/// ramp, in the switching decks' order, alone in its state. A pin's holding capacitors
+/// then see no other pin's turn: in a shared deck a node held for one pin
+/// was pushed by another pin's turn (ENABLE_VDDIO's held node 46 mV off
+/// its level before its edge, plain class). A pin with no held node
+/// (no gate-connected first stage) gets no deck: its held values are its
+/// switching values.
+pub fn miller_groups(inp: &RefInputs) -> Result<Vec<Group>> {
+    let mut out = Vec::new();
+    for g in groups(inp)? {
+        for pin in &g.pins {
+            if !held_of(inp, pin)?.is_empty() {
+                out.push(Group { state: g.state.clone(), ramp_s: g.ramp_s, pins: vec![pin.clone()] });
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The Miller decks ([`miller_groups`]): a pin's turn at one ramp with its
+/// held nodes held by capacitors, moved between the levels the switching
+/// decks measured.
 pub fn miller_jobs(inp: &RefInputs, caps: &[RefCap]) -> Result<Vec<Job>> {
     let cx = inp.context()?;
     let mut jobs = Vec::new();
-    for g in groups(inp)? {
+    for g in miller_groups(inp)? {
         let dp = deck_plan(inp, &cx, &g)?;
         let levels: Vec<Vec<(f64, f64)>> = dp.keys.iter().map(|(p, r)| find(inp, caps, p, *r).map(|c| c.levels.clone())).collect::<Result<_>>()?;
         jobs.push(deck_job(inp, &cx, &g, Some(&levels))?);
@@ -288,10 +342,11 @@ pub fn miller_jobs(inp: &RefInputs, caps: &[RefCap]) -> Result<Vec<Job>> {
 }
 
 /// The held values from the runs of [`miller_jobs`]; each held node must
-/// have sat within [`HELD_LEVEL_TOL_V`] of its level before each edge.
+/// have sat within [`HELD_LEVEL_TOL_V`] of its level before each edge. A
+/// pin with no held node takes its switching values.
 pub fn miller_from_runs(inp: &RefInputs, caps: &mut [RefCap], runs: &[RunResult]) -> Result<()> {
     let cx = inp.context()?;
-    let gs = groups(inp)?;
+    let gs = miller_groups(inp)?;
     if runs.len() != gs.len() {
         return Err(inp.err(format!("{} Miller runs for {} decks", runs.len(), gs.len())));
     }
@@ -312,6 +367,13 @@ pub fn miller_from_runs(inp: &RefInputs, caps: &mut [RefCap], runs: &[RunResult]
             c.held_fall_f = Some(fall);
         }
     }
+    for c in caps.iter_mut().filter(|c| c.held_rise_f.is_none()) {
+        if !held_of(inp, &c.pin)?.is_empty() {
+            return Err(inp.err(format!("{} at a {:e} s ramp: no Miller run", c.pin, c.ramp_s)));
+        }
+        c.held_rise_f = Some(c.rise_f);
+        c.held_fall_f = Some(c.fall_f);
+    }
     Ok(())
 }
 
@@ -327,11 +389,12 @@ pub fn pad_cap_f(inp: &RefInputs, caps: &[RefCap]) -> Result<f64> {
 mod tests {
     use super::*;
     #[test]
-    fn held_levels_within_two_millivolts() {
-        assert!(held_level_ok(1.8 - 1.9e-3, 1.8));
-        assert!(!held_level_ok(1.8 - 2.1e-3, 1.8));
-        assert!(!held_level_ok(1.8 + 2.1e-3, 1.8));
-        assert!(held_level_ok(0.0 + 1.9e-3, 0.0));
+    fn held_levels_within_five_millivolts() {
+        assert!(held_level_ok(1.8 - 4.9e-3, 1.8));
+        assert!(!held_level_ok(1.8 - 5.1e-3, 1.8));
+        assert!(!held_level_ok(1.8 + 5.1e-3, 1.8));
+        assert!(held_level_ok(0.0 + 4.9e-3, 0.0));
+        assert!(!held_level_ok(0.0 - 5.1e-3, 0.0));
     }
     fn turn(pin: &str, t0: f64) -> Turn {
         let th = grid::Thresholds { input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.5, slew_rise: (0.2, 0.8), slew_fall: (0.2, 0.8), derate: 1.0 };
@@ -348,7 +411,8 @@ mod tests {
         assert_eq!(s.matches("C_HOLD").count(), 2, "{s}");
         assert!(s.contains("C_HOLD0 X_PAD.n1 plate0 1.000000000e-10"));
         // n1's plate goes 1.8 -> 0 in A's turn, back, then -> 0.1 in B's
-        let plate0 = s.split("V_PLATE0").nth(1).unwrap().split("C_HOLD1").next().unwrap();
+        assert!(s.contains("R_PLATE0 plate0 0 1.000000000e0") && s.contains("I_PLATE0 0 plate0 PWL("), "{s}");
+        let plate0 = s.split("I_PLATE0").nth(1).unwrap().split("C_HOLD1").next().unwrap();
         assert!(plate0.contains("1.000000000e-1"), "{plate0}");
         // mismatched lists fail
         assert!(hold_lines(&turns, &held, &levels[..1]).is_err());

@@ -5,10 +5,13 @@
 use crate::error::{Error, Result};
 use crate::model::LibHeader;
 
-/// PWL pieces per ramp of the reference capacitance decks. Every piece end
-/// is a PWL point, so ngspice puts a time point there: inside a ramp the
-/// reference's largest step is the ramp over this count.
+/// PWL pieces per ramp of the reference capacitance decks: 20 (napin's
+/// decks cut a 1 ns ramp into 10 and the 16.67 ps Liberty ramp into 6),
+/// fewer where a piece would be shorter than [`MIN_PIECE_S`], more where
+/// one would be longer than [`EDGE_STEP_MAX_S`]. Every piece end is a PWL
+/// point, so ngspice puts a time point there.
 pub const PIECES_PER_RAMP: usize = 20;
+pub const MIN_PIECE_S: f64 = 0.5e-12;
 /// Around each edge (from [`EDGE_LEAD_STEPS`] steps before the ramp to
 /// [`EDGE_TAIL_STEPS`] steps after it) the source carries a PWL point at
 /// least every `min(EDGE_STEP_PIECES pieces, EDGE_STEP_MAX_S)`.
@@ -18,19 +21,19 @@ pub const EDGE_LEAD_STEPS: usize = 2;
 pub const EDGE_TAIL_STEPS: usize = 4;
 /// The pad sits this long in its state before the first edge of a deck,
 /// between a pin's two edges, and after a pin's second edge before the
-/// next pin's first, so that each edge starts from a settled pad; between
-/// the edge regions ngspice's truncation-error control sets the step, up
-/// to [`HOLD_S`] times [`HOLD_TMAX_SHARE`]. One-off runs of hand-edited
-/// reference decks on the plain netlist (README "Gates"): ENABLE_VDDIO's
-/// rise after its fall, 8.140 fF at the 1 ns ramp when it starts from the
-/// DC operating point, is 8.022 after a 5 ns hold, 8.107 after 1 us, 8.126
-/// after 10 us, 8.138 after 100 us; at the Liberty ramp (16.67 ps) 7.568
-/// settled, 7.550 after 5 ns, 7.569 after 1 us. Longer holds need a
-/// larger largest step to stay affordable, and with a largest step of 200
-/// ns or more (10 us holds) ngspice stopped at fast edges ("timestep too
-/// small") on two of the plain class's decks; 1 us with a 20 ns largest
-/// step ran them all. The 1 us hold cost a 10-pin deck 57 s against 49 s
-/// with 5 ns holds.
+/// next pin's first, so that each edge starts from a pad as settled as the
+/// cost allows; between the edge regions ngspice's truncation-error
+/// control sets the step, up to [`HOLD_S`] times [`HOLD_TMAX_SHARE`]
+/// (20 ns). One-off runs on the plain netlist (decks written by hand, and
+/// this module's decks with the hold edited): ENABLE_VDDIO's 1 ns rise
+/// after its fall is 8.140 fF from the DC operating point, 8.022 after a
+/// 5 ns hold (napin's), 8.081 after 100 ns, 8.107 after 1 us, 8.126 after
+/// 10 us, 8.138 after 100 us; at the 16.67 ps ramp 7.568 settled, 7.550
+/// after 5 ns, 7.569 after 1 us. PAD's falling value with its first stage
+/// held (1 ns ramp) is 595.10 fF after napin's 5 ns, 594.34 after 100 ns,
+/// 593.99 after 1 us. Holds of 10 us need a largest step of 200 ns to stay
+/// affordable, and ngspice then stopped at fast edges ("timestep too
+/// small") on two of the plain class's decks.
 pub const HOLD_S: f64 = 1e-6;
 pub const HOLD_TMAX_SHARE: f64 = 0.02;
 /// ngspice merges breakpoints closer than this (set in every deck, so
@@ -210,10 +213,12 @@ impl Turn {
     }
 }
 
-/// The PWL pieces of a ramp of `ramp_s`: [`PIECES_PER_RAMP`], or more so
-/// that no piece is longer than [`EDGE_STEP_MAX_S`].
+/// The PWL pieces of a ramp of `ramp_s`: [`PIECES_PER_RAMP`], fewer when
+/// a piece would be shorter than [`MIN_PIECE_S`] (at least one), more when
+/// one would be longer than [`EDGE_STEP_MAX_S`].
 pub fn pieces_of(ramp_s: f64) -> usize {
-    PIECES_PER_RAMP.max((ramp_s / EDGE_STEP_MAX_S * (1.0 - 1e-9)).ceil() as usize)
+    let fit = ((ramp_s / MIN_PIECE_S) * (1.0 + 1e-9)).floor().max(1.0) as usize;
+    PIECES_PER_RAMP.min(fit).max((ramp_s / EDGE_STEP_MAX_S * (1.0 - 1e-9)).ceil() as usize)
 }
 
 /// The step inside the edge region of a ramp of `ramp_s`.
@@ -482,6 +487,8 @@ mod tests {
         assert_eq!(pieces_of(1e-9), 20);
         assert_eq!(pieces_of(5e-9), 50);
         assert_eq!(pieces_of(16.67e-12), 20);
+        assert_eq!(pieces_of(5e-12), 10);
+        assert_eq!(pieces_of(0.2e-12), 1);
     }
     #[test]
     fn the_output_must_reach_a_rail_in_both_windows() {

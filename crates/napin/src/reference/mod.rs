@@ -28,10 +28,10 @@
 //! names in [`RefInputs::held`].
 //!
 //! Time grid: inside every ramp of a capacitance deck a PWL point at
-//! least every ramp/[`grid::PIECES_PER_RAMP`] (20; napin's decks use at most 10)
-//! and in a region around each edge every [`grid::edge_step`] (half of
-//! napin's largest step or less: a test compares them with napin's
-//! constants). Between the edge regions the pad holds [`grid::HOLD_S`]
+//! least every ramp/[`grid::pieces_of`] (20 pieces in the 1 ns and in the
+//! 16.67 ps Liberty ramp; napin's decks use 10 and 6) and in a region
+//! around each edge every [`grid::edge_step`] (half of napin's largest
+//! step or less: a test compares both with napin's constants). Between the edge regions the pad holds [`grid::HOLD_S`]
 //! before each edge, a settled start, and ngspice's truncation-error
 //! control chooses the step there. Arc decks: the window over
 //! [`grid::ARC_STEPS_PER_WINDOW`] (250), within 5 and 250 ps.

@@ -219,29 +219,88 @@ truncated file make napin print `napin: cache entry <file> rejected:
 
 ## Gates
 
-- Independent check (d): napin's written tables and capacitances against
-  direct ngspice `.meas` runs on the same class's netlist as written (the
-  kit's netlist, or Magic's output with the substitution applied by a text
-  scan; never napin's flattened or merged copy), at points the tables never
-  held. Limits: 5 % or 2 ps (delay, transition), 5 % or 0.2 fF
-  (capacitance), the specification's. Any miss, of either class, fails the
-  run: this check measures napin's own machinery. The capacitances are
-  checked before the arc grid is run, so a run that misses there stops
-  early.
-- The Miller part (switching minus held, each pin and edge) against the
-  reference's, within 5 % or 0.2 fF: napin holds each output net of a
-  pin's first stage (the drain and source nets of the MOSFETs whose gate is
-  on the pin's nets, other than the pad's pins) at its level before the
-  edge, measured by napin's switching deck, with an ideal source through a
-  1 ohm switch closed around the pin's two edges; the reference deck, on
-  the class's netlist as written, holds the same nodes by 100 pF
-  capacitors whose far plates a source moves between the levels the
-  reference's own switching deck measured. A factor of 2, a sign flip or a
-  held value in the switching value's place break the limit once the part
-  is above 0.2 fF (`cargo test --release --test verify_miller`). A pin
-  whose first stage has no gate-connected device (AMUXBUS_A/B, which reach
-  only the analog switches' channels) holds nothing: its part is the
-  difference of two runs of the same circuit.
+- Independent check (d): napin's written tables, capacitances, Miller
+  parts and the pad's limits against an independent reference
+  (`src/reference/`, its own deck templates under `templates/reference/`,
+  each runnable by hand in ngspice), at points the tables never held.
+  Limits: 5 % or 2 ps (delay, transition), 5 % or 0.2 fF (capacitance),
+  the specification's; 5 % or 1 mV on output voltages (1 mV, the last
+  digit a Liberty voltage is written with, for levels at a rail). Any
+  miss, of either class, fails the run: this check measures napin's own
+  machinery. The capacitances are checked before the arc grid is run, so a
+  run that misses there stops early.
+  - What the reference shares with napin: the parsed pad configuration,
+    napin's parser of the kit Liberty (cells, pins, pg_pins, header), the
+    `when` parser, the one-section model copy, the runner and its result
+    cache, the `{{SLOT}}` filling of templates, and the names of the
+    first-stage nets its Miller decks hold (napin's netlist reader,
+    `netlist::stage`, handed over as deck node names). What it does not
+    share: nothing of napin's measurement code (`measure`, `flow`,
+    `setup`; `cargo test --release --test reference_independence` reads
+    the module's files and fails if one names them). It runs the class's
+    netlist as written (the kit's netlist, or Magic's output; never
+    napin's flattened or merged copy), with the declared substitutions
+    applied by its own text scan; it reads each pin's levels from the kit
+    cell's `related_power_pin`/`related_ground_pin`, their pg_pins'
+    `voltage_name` and the header's `voltage_map`; the other pins' levels
+    from a capacitance state, else the arc's `when`, else `[static]`; the
+    instance line from its own text scan of the subckt's ports; the
+    thresholds and ramps from the header (the 0-100 % time of a Liberty
+    transition t is t x slew_derate / (upper - lower slew threshold):
+    0.01 ns is 16.67 ps on the kit's tt header).
+  - Capacitance: every measured pin at the Liberty ramp (the slew index's
+    smallest transition) and at each `capacitance.datasheet_ramps_s`
+    (1 ns), rise and fall, charge by `.meas INTEG` divided by `.meas
+    PARAM`; pins grouped by state in the reverse of napin's order, one deck
+    per ramp. The pad holds 1 us in its state before every edge (napin
+    5 ns; `src/reference/grid.rs` gives what the hold changes). Time grid: 20 PWL pieces per ramp with the slew thresholds as
+    points (napin: 10 for 1 ns, 6 for 16.67 ps), a point at least every
+    4 pieces (at most 100 ps) from 2 steps before to 4 after each ramp
+    (napin's largest step: 4 pieces, at most 200 ps), so twice as fine or
+    finer around every edge (`reference_independence` compares the
+    reference's gaps with napin's constants); between edges ngspice's
+    truncation-error control sets the step, up to 20 ns.
+  - The Miller part (switching minus held, each pin and edge, at each
+    ramp napin ran) against the reference's, within 5 % or 0.2 fF: napin
+    holds each output net of a pin's first stage (the drain and source
+    nets of the MOSFETs whose gate is on the pin's nets, other than the
+    pad's pins) at its level before the edge, measured by napin's
+    switching deck, with an ideal source through a 1 ohm switch closed
+    around the pin's two edges; the reference runs one deck per pin and
+    ramp in which the same nodes are held by 100 pF capacitors whose far
+    plates (driven through 1 ohm by a current source) move to the level
+    the reference's own switching deck measured before each edge, right
+    after the first edge; each held node must sit within 5 mV of that
+    level before each edge. A factor of 2, a sign flip or a held value in
+    the switching value's place break the limit once the part is above
+    0.2 fF (`cargo test --release --test verify_miller`). A pin whose
+    first stage has no gate-connected device (AMUXBUS_A/B, which reach
+    only the analog switches' channels) holds nothing: napin's part is the
+    difference of two runs of the same circuit, the reference's is zero.
+  - Arcs: at every configured point (`[independent]`, unseen points
+    first) and at the grid's corner (largest input transition, largest
+    load): OUT ramps up and down with the other pins in the arc's `when`,
+    cell_rise/fall by `.meas TRIG/TARG` from the input threshold to the
+    output threshold, transitions between the slew thresholds over the
+    derate, the timing sense from the output's levels at the window ends
+    (within 2 % of a rail, the other rail in each window). Windows of
+    10 ns plus 0.3 ns per pF of the reference's own PAD capacitance plus
+    the load (napin: 8 ns plus 0.25 ns/pF of its own), largest step the
+    window over 250 within 5 and 250 ps (napin: over 100 within 10 and
+    500 ps).
+  - The pad's limits: `PAD:max_capacitance` against the reference's PAD
+    capacitance at the Liberty ramp plus the grid's largest load,
+    `PAD:max_transition` against the larger of its rise and fall
+    transition at the corner, `OUT:max_transition` against OUT's own
+    transition measured there (`cargo test --release --test
+    verify_limits`).
+  - Output voltages: a quasi-static transient of the driver in the arc's
+    mode (four 200 ns phases: OUT low, low with `output_voltage`'s
+    4 mA into PAD, high, high with 4 mA out of PAD), each level read at its
+    phase's end and required to have moved less than 0.1 mV over the
+    phase's last 40 ns: `PAD:output_voltage:vol`, `voh`, `vomin`, `vomax`
+    (judged once napin writes them; the reference's values are printed and
+    kept in `references.json`).
 - Kit comparison (e): the median relative error of each entry against the
   kit's table, at the kit's 49 index points, at the same input transition
   and the same external load (the kit indexes its tables by its own PAD
@@ -274,8 +333,9 @@ repository reproduces them and CI does not check them (a row on the unmet
 list says so).
 
 Each deck simulates the whole pad (no cut at a net: not built). napin's
-arc decks take a largest step of the window over 100, the reference decks
-over 200 (twice as fine). On the plain netlist at (1.5 ns, 0.01 pF),
+arc decks take a largest step of the window over 100; the reference's
+own decks (Gates) over 250 of their longer window, at least twice as
+fine. On the plain netlist at (1.5 ns, 0.01 pF),
 against the window over 1000, the step of 100 gives +0.92 % on cell_rise,
 -0.88 % on rise_transition, +0.78 % on cell_fall and +0.21 % on
 fall_transition, that of 200 +0.32 %, -0.27 %, +0.25 %, +0.10 %; a deck
@@ -290,8 +350,8 @@ in the reverse order, so a pin that left the pad changed would show
 there. On the extracted netlist OUT's falling value with a 5 ns hold is
 0.26 % below that with the spine's 20 ns hold (0.02 % with 10 ns), PAD's
 the same to 0.001 % (commit 298aea2). Each ramp is 10 PWL pieces with the
-threshold crossings as extra points (the reference decks use the same
-grid, so the independent check does not bound this step's error), so
+threshold crossings as extra points (the reference's decks use 20, and a
+point at least every 4 pieces around each edge), so
 ngspice puts a time point on both ends of each integration window; the
 largest step is 4 pieces, at most 200 ps. Without those points the
 integral interpolates a current that the trapezoidal step makes ring: 1
