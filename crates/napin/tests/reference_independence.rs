@@ -137,11 +137,18 @@ fn work() -> PathBuf {
     }
 }
 
+/// The plain class's reference inputs, made once (the tests run in
+/// parallel and Setup writes its files into one work folder).
 fn plain_inputs() -> RefInputs {
-    let cfg = PadConfig::for_pad(PAD).unwrap();
-    let rec = napin::corner::resolve(PAD, napin::corner::DEFAULT_CORNER).unwrap();
-    let s = Setup::new(cfg, &rec, NetlistClass::Plain, &work()).unwrap();
-    RefInputs::from_setup(&s).unwrap()
+    static INPUTS: std::sync::OnceLock<RefInputs> = std::sync::OnceLock::new();
+    INPUTS
+        .get_or_init(|| {
+            let cfg = PadConfig::for_pad(PAD).unwrap();
+            let rec = napin::corner::resolve(PAD, napin::corner::DEFAULT_CORNER).unwrap();
+            let s = Setup::new(cfg, &rec, NetlistClass::Plain, &work()).unwrap();
+            RefInputs::from_setup(&s).unwrap()
+        })
+        .clone()
 }
 
 #[test]
@@ -228,4 +235,134 @@ fn plain_decks_carry_their_stimulus_and_measurements() {
     let mut bad = inp.clone();
     bad.held.remove("OUT");
     assert!(reference::cap_jobs(&bad).is_err());
+}
+
+/// A run of `job` with every measurement set by `f` (name -> value).
+fn fake_run(job: &napin::runner::Job, f: &dyn Fn(&str) -> f64) -> napin::runner::RunResult {
+    napin::runner::RunResult {
+        name: job.name.clone(),
+        hash: String::new(),
+        meas: job.meas.iter().map(|m| (m.clone(), f(m))).collect(),
+        log: PathBuf::from("fake.log"),
+        cached: false,
+        rejected: None,
+    }
+}
+
+#[test]
+fn capacitance_and_miller_runs_are_read_strictly() {
+    let inp = plain_inputs();
+    let jobs = reference::cap_jobs(&inp).unwrap();
+    let good = |m: &str| if m.starts_with('c') { 3e-15 } else { 0.9 };
+    let runs: Vec<_> = jobs.iter().map(|j| fake_run(j, &good)).collect();
+    let caps = reference::caps_from_runs(&inp, &runs).unwrap();
+    // 22 pins at two ramps
+    assert_eq!(caps.len(), 44);
+    assert!(caps.iter().all(|c| c.rise_f == 3e-15 && c.held_rise_f.is_none()));
+    // a capacitance that is not positive, a missing measurement, a run too few: errors
+    let mut bad = runs.clone();
+    bad[0].meas.insert("cf0".into(), -1e-16);
+    assert!(reference::caps_from_runs(&inp, &bad).unwrap_err().to_string().contains("not positive"));
+    let mut bad = runs.clone();
+    bad[1].meas.remove("cr0");
+    assert!(reference::caps_from_runs(&inp, &bad).is_err());
+    assert!(reference::caps_from_runs(&inp, &runs[1..]).is_err());
+    // Miller decks: one per pin with held nodes and ramp (AMUXBUS_A/B hold nothing)
+    let mj = reference::miller_jobs(&inp, &caps).unwrap();
+    assert_eq!(mj.len(), 2 * 20, "{:?}", mj.iter().map(|j| &j.name).collect::<Vec<_>>());
+    assert!(mj.iter().all(|j| j.deck.contains("C_HOLD0") && j.deck.contains("I_PLATE0 0 plate0")));
+    for (off, ok) in [(4.9e-3, true), (-4.9e-3, true), (5.1e-3, false), (-5.1e-3, false)] {
+        let held = |m: &str| if m.starts_with('c') { 2.5e-15 } else if m.ends_with('b') { 0.9 + off } else { 0.9 };
+        let runs: Vec<_> = mj.iter().map(|j| fake_run(j, &held)).collect();
+        let mut c = caps.clone();
+        let r = reference::miller_from_runs(&inp, &mut c, &runs);
+        assert_eq!(r.is_ok(), ok, "held level {off} V off: {r:?}");
+        if ok {
+            assert!(c.iter().all(|x| x.held_rise_f.is_some()));
+            let amux = c.iter().find(|x| x.pin == "AMUXBUS_A").unwrap();
+            assert_eq!(amux.held_rise_f, Some(amux.rise_f), "nothing held: held is switching");
+            assert!(c.iter().filter(|x| x.pin == "SLOW").all(|x| x.held_rise_f == Some(2.5e-15)));
+        }
+    }
+    let held = |m: &str| if m.starts_with('c') { 2.5e-15 } else { 0.9 };
+    let runs: Vec<_> = mj.iter().map(|j| fake_run(j, &held)).collect();
+    assert!(reference::miller_from_runs(&inp, &mut caps.clone(), &runs[..runs.len() - 1]).is_err());
+    assert!((reference::pad_cap_f(&inp, &caps).unwrap() - 3e-15).abs() < 1e-30);
+}
+
+#[test]
+fn arc_and_limit_runs_are_read_strictly() {
+    let inp = plain_inputs();
+    let jobs = reference::arc_jobs(&inp, 0.3e-12).unwrap();
+    // output rises in window 1 (positive unate); every edge distinct
+    let base = |m: &str| match m {
+        "v_start" | "v_end" => 0.001,
+        "v_mid" => 3.299,
+        "d1r" => 2.0e-9,
+        "d2f" => 2.2e-9,
+        "s1r" => 0.6e-9,
+        "s2f" => 0.5e-9,
+        "in_r" => 1.5e-9,
+        "in_f" => 1.4e-9,
+        _ => -1.0,
+    };
+    let runs: Vec<_> = jobs.iter().map(|j| fake_run(j, &base)).collect();
+    let pts = reference::arcs_from_runs(&inp, &runs).unwrap();
+    assert_eq!(pts.len(), inp.cfg.independent.all_points().len());
+    let p = &pts[0];
+    assert_eq!((p.cell_rise_s, p.cell_fall_s, p.rise_transition_s, p.fall_transition_s), (2.0e-9, 2.2e-9, 0.6e-9, 0.5e-9));
+    assert_eq!(p.sense, "positive_unate");
+    // the output falling in window 1: negative unate, the other measurements
+    let neg = |m: &str| match m {
+        "v_start" | "v_end" => 3.3,
+        "v_mid" => 0.0,
+        "d1f" => 1.9e-9,
+        "d2r" => 2.1e-9,
+        "s1f" => 0.45e-9,
+        "s2r" => 0.55e-9,
+        "in_r" | "in_f" => 1.5e-9,
+        _ => -1.0,
+    };
+    let runs_n: Vec<_> = jobs.iter().map(|j| fake_run(j, &neg)).collect();
+    let q = &reference::arcs_from_runs(&inp, &runs_n).unwrap()[0];
+    assert_eq!((q.cell_rise_s, q.cell_fall_s, q.rise_transition_s, q.fall_transition_s, q.sense.as_str()), (2.1e-9, 1.9e-9, 0.55e-9, 0.45e-9, "negative_unate"));
+    // not switched fully: an error naming the deck
+    let half = |m: &str| if m == "v_mid" { 3.2 } else { base(m) };
+    let runs_h: Vec<_> = jobs.iter().map(|j| fake_run(j, &half)).collect();
+    assert!(reference::arcs_from_runs(&inp, &runs_h).unwrap_err().to_string().contains("not switched fully"));
+    // the corner: the input's larger transition, in either order
+    let caps: Vec<_> = ["PAD"].iter().flat_map(|p| inp.ramps_s().unwrap().into_iter().map(move |r| reference::RefCap::new(p, r, 0.29e-12, 0.30e-12))).collect();
+    for (a, b) in [(1.5e-9, 1.4e-9), (1.4e-9, 1.5e-9)] {
+        let f = |m: &str| match m {
+            "in_r" => a,
+            "in_f" => b,
+            _ => base(m),
+        };
+        let runs: Vec<_> = jobs.iter().map(|j| fake_run(j, &f)).collect();
+        let l = reference::limits_from_runs(&inp, &caps, &runs).unwrap();
+        assert_eq!(l.input_transition_s, 1.5e-9, "in_r {a:e}, in_f {b:e}");
+        assert_eq!((l.max_load_f, l.corner.slew_s), (560e-12, 1.5e-9));
+        assert!((l.pad_cap_f - 0.295e-12).abs() < 1e-27);
+    }
+    assert!(reference::limits_from_runs(&inp, &caps, &runs[..runs.len() - 1]).is_err());
+}
+
+#[test]
+fn output_voltage_runs_must_have_settled() {
+    let inp = plain_inputs();
+    let jobs = reference::dc_jobs(&inp).unwrap();
+    let level = |m: &str| match m.trim_end_matches("_before") {
+        "vomin" => 0.0,
+        "vol" => 0.042,
+        "vomax" => 3.3,
+        "voh" => 3.16,
+        _ => f64::NAN,
+    };
+    let r = reference::dc_from_runs(&inp, &[fake_run(&jobs[0], &level)]).unwrap();
+    assert_eq!((r.vol_v, r.voh_v, r.vomin_v, r.vomax_v, r.load_current_a), (0.042, 3.16, 0.0, 3.3, 4e-3));
+    for (d, ok) in [(0.99e-4, true), (1.01e-4, false), (-1.01e-4, false)] {
+        let moving = |m: &str| if m == "vol_before" { 0.042 + d } else { level(m) };
+        assert_eq!(reference::dc_from_runs(&inp, &[fake_run(&jobs[0], &moving)]).is_ok(), ok, "moved {d} V");
+    }
+    assert!(reference::dc_from_runs(&inp, &[]).is_err());
 }

@@ -25,15 +25,22 @@ pub fn points(inp: &RefInputs) -> Result<Vec<[f64; 2]>> {
     Ok(v)
 }
 
+/// The greatest of `v`; `None` for an empty list or a value that is not
+/// finite.
+pub fn greatest(v: &[f64]) -> Option<f64> {
+    if v.is_empty() || v.iter().any(|x| !x.is_finite()) {
+        return None;
+    }
+    Some(v.iter().copied().fold(f64::NEG_INFINITY, f64::max))
+}
+
 /// The grid's corner: its largest input transition and largest load.
 pub fn corner(inp: &RefInputs) -> Result<[f64; 2]> {
     let g = &inp.cfg.grid;
-    let s = g.input_transition_s.iter().copied().fold(f64::NAN, f64::max);
-    let l = g.load_f.iter().copied().fold(f64::NAN, f64::max);
-    if !s.is_finite() || !l.is_finite() {
-        return Err(inp.err("the grid has no input transition or no load"));
+    match (greatest(&g.input_transition_s), greatest(&g.load_f)) {
+        (Some(s), Some(l)) => Ok([s, l]),
+        _ => Err(inp.err("the grid has no input transition or no load")),
     }
-    Ok([s, l])
 }
 
 fn job(inp: &RefInputs, cx: &Context, slew_s: f64, load_f: f64, pad_cap_f: f64, name: &str, is_corner: bool) -> Result<Job> {
@@ -168,12 +175,27 @@ pub fn limits_from_runs(inp: &RefInputs, caps: &[RefCap], runs: &[RunResult]) ->
     if !(a > 0.0 && b > 0.0) {
         return Err(Error::Run { deck: r.name.clone(), log: r.log.clone(), msg: format!("input transition {a:e}/{b:e} s is not positive") });
     }
+    let input_transition_s = th.transition_of(greatest(&[a, b]).expect("finite"));
     Ok(RefLimits {
         pin: inp.cfg.arc.pin.clone(),
         related_pin: inp.cfg.arc.related_pin.clone(),
         corner,
-        input_transition_s: th.transition_of(a.max(b)),
+        input_transition_s,
         pad_cap_f: super::cap::pad_cap_f(inp, caps)?,
         max_load_f: l,
     })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn the_greatest_value_in_either_order() {
+        assert_eq!(greatest(&[0.01e-9, 1.5e-9, 0.5e-9]), Some(1.5e-9));
+        assert_eq!(greatest(&[1.5e-9, 0.5e-9, 0.01e-9]), Some(1.5e-9));
+        // the least would be 0.01 ns: min in max's place fails this
+        assert_ne!(greatest(&[0.5e-9, 0.01e-9, 1.5e-9]), Some(0.01e-9));
+        assert_eq!(greatest(&[]), None);
+        assert_eq!(greatest(&[1.0, f64::NAN]), None);
+    }
 }
