@@ -202,7 +202,7 @@ fn deck_job(inp: &RefInputs, cx: &Context, g: &Group, levels: Option<&[Vec<(f64,
     for (k, (pin, f)) in st.loads_f.iter().enumerate() {
         loads.push_str(&format!("C_LOAD{k} {} 0 {}\n", pins::port(&cx.ports, pin)?.node, num(*f)));
     }
-    // one source per pin: its turns at every ramp in one PWL
+    // one source per pin, its turn at the deck's ramp
     let mut sources = String::new();
     for (pi, pin) in g.pins.iter().enumerate() {
         let mut pts: Vec<(f64, f64)> = Vec::new();
