@@ -61,10 +61,13 @@ pub const RAIL_SHARE: f64 = 0.02;
 /// the load current into PAD; OUT high; OUT high with the current out of
 /// PAD); each level is read at its phase's end and must have moved less
 /// than [`DC_SETTLE_TOL_V`] over the phase's last [`DC_SETTLE_SHARE`].
-/// The largest step is the phase times [`DC_TMAX_SHARE`] (1 ns): a run of
-/// 2 us phases with a 40 ns largest step stopped on the plain netlist
-/// ("timestep too small") half a microsecond after OUT rose.
-pub const DC_PHASE_S: f64 = 200e-9;
+/// The largest step is the phase times [`DC_TMAX_SHARE`] (0.5 ns): a run
+/// of 2 us phases with a 40 ns largest step stopped on the plain netlist
+/// ("timestep too small") half a microsecond after OUT rose. On the
+/// extracted netlist ngspice needs about 18 Newton iterations a time point
+/// here (200 ns phases: 2279 time points, 42219 iterations, 475 s), so the
+/// phases are kept short.
+pub const DC_PHASE_S: f64 = 100e-9;
 pub const DC_MOVE_SHARE: f64 = 0.1;
 pub const DC_SETTLE_SHARE: f64 = 0.2;
 pub const DC_SETTLE_TOL_V: f64 = 1e-4;

@@ -295,10 +295,10 @@ truncated file make napin print `napin: cache entry <file> rejected:
     transition measured there (`cargo test --release --test
     verify_limits`).
   - Output voltages: a quasi-static transient of the driver in the arc's
-    mode (four 200 ns phases: OUT low, low with `output_voltage`'s
+    mode (four 100 ns phases: OUT low, low with `output_voltage`'s
     4 mA into PAD, high, high with 4 mA out of PAD), each level read at its
     phase's end and required to have moved less than 0.1 mV over the
-    phase's last 40 ns: `PAD:output_voltage:vol`, `voh`, `vomin`, `vomax`
+    phase's last 20 ns: `PAD:output_voltage:vol`, `voh`, `vomin`, `vomax`
     (judged once napin writes them; the reference's values are printed and
     kept in `references.json`).
 - Kit comparison (e): the median relative error of each entry against the
