@@ -569,7 +569,8 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let caps_path = bdir.join("candidate_caps.lib");
     crate::error::write(&caps_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_caps"), "capacitance-only candidate"), std::slice::from_ref(&caps_cell))?)?;
     let caps_back = verify::readback::read_back(&caps_path, &caps_cell)?;
-    let cap_verdicts = verify::independent::judge(&caps_back, ch.pad_cap_f, &cap_refs, lib_ramp, &[], &[])?;
+    let mut cap_verdicts = verify::independent::judge(&caps_back, ch.pad_cap_f, &cap_refs, lib_ramp, &[], &[])?;
+    cap_verdicts.extend(verify::independent::judge_datasheet(&ch.datasheet_caps, &cap_refs)?);
     let fail_early = |verdicts: &[gate::Verdict], ch: &flow::Characterisation, refs: &(Vec<verify::independent::RefCap>, Vec<verify::independent::RefPoint>)| -> Result<()> {
         write_json(&bdir.join("verdicts.json"), &verdicts)?;
         let report = crate::report::render(ch, refs, &s.cfg.independent.used_for_grid, verdicts, &[], &commit, &command);
@@ -591,8 +592,8 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let miller_jobs = crate::reference::miller_jobs(&rin, &cap_refs)?;
     // the reference's windows are sized by its own PAD capacitance
     let refs_jobs = crate::reference::arc_jobs(&rin, crate::reference::pad_cap_f(&rin, &cap_refs)?)?;
-    let dc_jobs = crate::reference::dc_jobs(&rin)?;
-    let n_d = dc_jobs.len();
+    let ref_dc_jobs = crate::reference::dc_jobs(&rin)?;
+    let n_d = ref_dc_jobs.len();
     let held_jobs = flow::held_jobs(&s, &ch)?;
     let sweep_jobs = flow::sweep_jobs(&s)?;
     let arc_jobs = flow::arc_jobs(&s, ch.pad_cap_f)?;
@@ -605,7 +606,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     );
     let mut batch = miller_jobs;
     batch.extend(refs_jobs);
-    batch.extend(dc_jobs);
+    batch.extend(ref_dc_jobs);
     batch.extend(held_jobs);
     batch.extend(sweep_jobs);
     batch.extend(arc_jobs);
@@ -622,10 +623,6 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let arc_refs = crate::reference::arcs_from_runs(&rin, arc_runs)?;
     let limit_refs = crate::reference::limits_from_runs(&rin, &cap_refs, arc_runs)?;
     let voltage_refs = crate::reference::dc_from_runs(&rin, next(n_d))?;
-    eprintln!(
-        "napin: {pad} {class}: reference output levels of {} ({:e} A): vol {:.4} V, voh {:.4} V, vomin {:.4} V, vomax {:.4} V (no napin value to judge yet)",
-        voltage_refs.pin, voltage_refs.load_current_a, voltage_refs.vol_v, voltage_refs.voh_v, voltage_refs.vomin_v, voltage_refs.vomax_v
-    );
     flow::held_from_runs(&s, &mut ch, next(n_h))?;
     flow::sweep_from_runs(&s, &mut ch, next(n_s))?;
     flow::arc_from_runs(&s, &mut ch, next(n_g))?;
@@ -637,23 +634,33 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     crate::error::write(&cand_path, &liberty::write_library(&lib_out(format!("napin_{pad}__{corner}__{class}_candidate"), "candidate"), std::slice::from_ref(&candidate))?)?;
     let cand_back = verify::readback::read_back(&cand_path, &candidate)?;
     let refs = (cap_refs, arc_refs);
-    write_json(&bdir.join("references.json"), &(&refs.0, &refs.1, &limit_refs, &voltage_refs))?;
+    write_json(
+        &bdir.join("references.json"),
+        &verify::independent::References { caps: refs.0.clone(), points: refs.1.clone(), limits: Some(limit_refs.clone()), output_voltage: Some(voltage_refs.clone()) },
+    )?;
     let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, lib_ramp, &refs.1, &s.cfg.independent.used_for_grid)?;
-    // the Miller part at the ramps napin measured (the reference's other
-    // ramps wait for napin's datasheet-ramp decks)
-    let miller_refs: Vec<verify::independent::RefCap> = refs.0.iter().filter(|r| ch.caps.iter().any(|c| c.pin == r.pin && crate::reference::same_ramp(c.ramp_s, r.ramp_s))).cloned().collect();
-    verdicts.extend(verify::independent::judge_miller(&ch.caps, &miller_refs)?);
-    // the pad's limits as the candidate's tables give them (until the
-    // Liberty writer carries them): the largest total load and
-    // transition of the arc, the input's largest transition
-    if let Some(arc) = candidate.arcs.iter().find(|a| a.pin == s.cfg.arc.pin && a.related_pin == s.cfg.arc.related_pin) {
-        let greatest = |v: &mut dyn Iterator<Item = f64>| v.fold(f64::NAN, f64::max);
-        let tabs: Vec<&crate::model::Table2> = [&arc.rise_transition, &arc.fall_transition].iter().filter_map(|t| t.as_ref()).collect();
-        let max_cap = greatest(&mut tabs.iter().flat_map(|t| t.index_2.iter().copied()));
-        let max_tr = greatest(&mut tabs.iter().flat_map(|t| t.values.iter().flatten().copied()));
-        let in_tr = greatest(&mut tabs.iter().flat_map(|t| t.index_1.iter().copied()));
-        verdicts.extend(verify::independent::judge_limits(max_cap, max_tr, &[(arc.related_pin.clone(), in_tr)], &limit_refs)?);
+    // the datasheet ramps' switching values, and the Miller part at every
+    // ramp napin measured
+    verdicts.extend(verify::independent::judge_datasheet(&ch.datasheet_caps, &refs.0)?);
+    let all_caps: Vec<crate::model::PinCap> = ch.caps.iter().chain(ch.datasheet_caps.iter()).cloned().collect();
+    let miller_refs: Vec<verify::independent::RefCap> = refs.0.iter().filter(|r| all_caps.iter().any(|c| c.pin == r.pin && crate::reference::same_ramp(c.ramp_s, r.ramp_s))).cloned().collect();
+    if miller_refs.len() != all_caps.len() {
+        return Err(Error::Check { check: "independent".into(), msg: format!("{} reference capacitances for {} of napin's (pin, ramp)", miller_refs.len(), all_caps.len()) });
     }
+    verdicts.extend(verify::independent::judge_miller(&all_caps, &miller_refs)?);
+    // the pad's limits and output levels as written (read back)
+    let pin_of = |name: &str| cand_back.signal_pins().find(|p| p.name == name).cloned().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no pin {name} in the candidate") });
+    let (out_pin, in_pin) = (pin_of(&limit_refs.pin)?, pin_of(&limit_refs.related_pin)?);
+    let need = |v: Option<f64>, what: &str| v.ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{what} is not written") });
+    verdicts.extend(verify::independent::judge_limits(
+        need(out_pin.max_capacitance_f, &out_pin.entry("max_capacitance"))?,
+        need(out_pin.max_transition_s, &out_pin.entry("max_transition"))?,
+        &[(in_pin.name.clone(), need(in_pin.max_transition_s, &in_pin.entry("max_transition"))?)],
+        &limit_refs,
+    )?);
+    let ov_name = out_pin.output_voltage.clone().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{} names no output_voltage", out_pin.name) })?;
+    let ov = cand_back.output_voltages.iter().find(|o| o.name == ov_name).ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no output_voltage group {ov_name}") })?;
+    verdicts.extend(verify::independent::judge_output_voltage(ov.vol_v, ov.voh_v, ov.vomin_v, ov.vomax_v, &voltage_refs)?);
     if verdicts.iter().any(|v| !v.pass) {
         fail_early(&verdicts, &ch, &refs)?;
     }

@@ -149,6 +149,7 @@ pub fn render(pad: &str, corner: &str, runs: &[ClassRun]) -> Result<String> {
             Err(e) => return Err(Error::Check { check: "findings".into(), msg: format!("the kit's PAD index: {e}") }),
         }
     }
+    s.push_str("- The kit on this machine has no Liberty for `sky130_fd_io__top_gpio_ovtv2`, and three of its `sky130_fd_io` Liberty files (`top_pwrdetv2` tt, `top_sio_macro` tt 025C and 100C) do not parse: stray ` *` lines after the licence comment (`cargo test --release --test liberty_kit`; OpenSTA and Yosys stop at line 18 of the `top_sio_macro` tt 025C file too, `cargo test --release --test liberty_tools`).\n");
     s.push_str("- The Miller part at the Liberty ramp is negative on most pins and positive at the slow ramp (the tables above): at a fast edge the first stage's free output is pushed along with the input through its gate-drain capacitance, so holding it adds charge.\n");
     s.push_str("- Pins measured one after another in one deck: each pin's second edge follows its first by the hold of napin's decks; the independent check's decks hold longer and run the pins in the reverse order, so a value still moving after napin's hold shows there as a difference (within the check's 5 % or 0.2 fF on every pin, or the run fails; each class's report gives both values).\n\n");
     Ok(s)

@@ -40,7 +40,13 @@
 //! every edge, in 6.8 s (held 8.2 s) against 4 min 26 s; with the earlier
 //! rule's 11 ps step (4 pieces) the switching deck took 25.8 s for the same
 //! values to 1e-5, and the held deck stopped at 7.02 ns with "timestep too
-//! small" on a pin's source branch.
+//! small" on a pin's source branch. With the 500 ns hold the largest step
+//! went from 200 ps to 10 ns: on the plain netlist, a deck of ENABLE_VDDA_H,
+//! ENABLE_VDDIO, HLD_H_N and SLOW at the Liberty ramp, switching and held,
+//! gave every edge's charge within 0.013 % (switching) and 0.001 % (held)
+//! of the same decks at 200 ps, in 12.8 s and 18.3 s against 4 min 15 s and
+//! 3 min 25 s (one-off runs of this issue's decks with the `.tran` line
+//! edited by hand, before commit; on the unmet list).
 use crate::deck::{num, Slots};
 use crate::error::{Error, Result};
 use crate::model::{HeldLevel, PinCap};
@@ -51,19 +57,22 @@ use std::collections::BTreeMap;
 /// Settling time before the first pin's first ramp.
 pub const T_SETTLE_S: f64 = 2e-9;
 /// The hold between a pin's two ramps, and the settling time after its
-/// second ramp before the next pin. Measured on the extracted netlist's
-/// OUT (1 ns ramp, 1 pF on PAD) by one-off ngspice runs with the hold
-/// edited by hand, at commit 298aea2 (on the unmet list): the falling value
-/// with a 5 ns hold is 0.26 % below that with 20 ns, with 10 ns 0.02 %
-/// below; PAD's is the same to 0.001 % with 5 and 10 ns.
-pub const T_HOLD_S: f64 = 5e-9;
+/// second ramp before the next pin: every edge starts from the pad settled
+/// this long. 5 ns until this issue; the independent reference, which
+/// holds 1 us before every edge, found values still moving after 5 ns
+/// (the plain netlist's PAD with its first stage held, falling edge at the
+/// 1 ns ramp: 595.10 fF after 5 ns, 594.34 after 100 ns, 593.99 after
+/// 1 us, one-off runs of the reference's deck with its hold edited), which
+/// took the Miller part 20 % off.
+pub const T_HOLD_S: f64 = 500e-9;
 /// The run goes on this long after the last pin's second ramp.
 pub const T_TAIL_S: f64 = 1e-9;
 /// PWL pieces per ramp in napin's decks.
 pub const PIECES_PER_RAMP: usize = 10;
 /// Largest time step of every capacitance deck (see the module doc: inside
-/// a ramp every piece is a time point anyway).
-pub const TMAX_LIMIT_S: f64 = 200e-12;
+/// a ramp every piece is a time point anyway); between the ramps
+/// ngspice's own step control sets the step up to this.
+pub const TMAX_LIMIT_S: f64 = 10e-9;
 /// Shortest PWL piece: a shorter ramp is cut into fewer pieces.
 pub const MIN_PIECE_S: f64 = 2.5e-12;
 /// The held deck's switch: on and off resistance (ohm). At 1 ohm the

@@ -8,7 +8,8 @@
 //! timing sense read from the waveforms must equal the written
 //! `timing_sense`. This module only judges; it makes no deck.
 use crate::error::{Error, Result};
-use crate::model::{CellModel, TimingArc};
+use crate::model::{CellModel, PinCap, TimingArc};
+use std::path::Path;
 use crate::verify::gate::{Limit, Verdict};
 
 pub use crate::reference::{RefCap, RefLimits, RefOutputVoltage, RefPoint};
@@ -33,9 +34,41 @@ fn check_err(msg: impl Into<String>) -> Error {
 /// The reference's pin capacitances a run wrote to `<dir>/references.json`,
 /// as (pin, ramp, rise, fall).
 pub fn read_ref_caps(dir: &Path) -> Result<Vec<(String, f64, f64, f64)>> {
-    let (caps, _): (Vec<RefCap>, Vec<RefPoint>) = crate::error::read_json(&dir.join("references.json"))?;
-    let ramp = |_c: &RefCap| -> f64 { f64::NAN };
-    Ok(caps.iter().map(|c| (c.pin.clone(), ramp(c), c.rise_f, c.fall_f)).collect())
+    let r: References = crate::error::read_json(&dir.join("references.json"))?;
+    Ok(r.caps.iter().map(|c| (c.pin.clone(), c.ramp_s, c.rise_f, c.fall_f)).collect())
+}
+
+/// Everything the reference measured in one class's run, as written to
+/// `<build>/<pad>/<corner>/<class>/references.json`.
+#[derive(Debug, Clone, serde::Serialize, serde::Deserialize)]
+pub struct References {
+    pub caps: Vec<RefCap>,
+    pub points: Vec<RefPoint>,
+    pub limits: Option<RefLimits>,
+    pub output_voltage: Option<RefOutputVoltage>,
+}
+
+/// napin's values at the datasheet ramps (switching, rise, fall and their
+/// mean) against the reference's at the same ramp, with the capacitance
+/// limit; entries `PIN:rise_capacitance@1000ps`. Every napin value must
+/// have its reference.
+pub fn judge_datasheet(caps: &[PinCap], refs: &[RefCap]) -> Result<Vec<Verdict>> {
+    let mut out = Vec::new();
+    for c in caps {
+        let rc = refs
+            .iter()
+            .find(|r| r.pin == c.pin && crate::reference::same_ramp(r.ramp_s, c.ramp_s))
+            .ok_or_else(|| check_err(format!("no reference for {} at the {:e} s ramp", c.pin, c.ramp_s)))?;
+        let tag = format!("@{}ps", ramp_ps(c.ramp_s));
+        for (attr, ours, reference) in [
+            ("capacitance", c.capacitance_f(), 0.5 * (rc.rise_f + rc.fall_f)),
+            ("rise_capacitance", c.rise_f, rc.rise_f),
+            ("fall_capacitance", c.fall_f, rc.fall_f),
+        ] {
+            out.push(Verdict::single("independent", &format!("{}:{attr}{tag}", c.pin), ours, reference, CAP_LIMIT, "F"));
+        }
+    }
+    Ok(out)
 }
 
 /// The mark of a point used to choose the grid, in verdict details.
