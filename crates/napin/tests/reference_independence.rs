@@ -97,13 +97,15 @@ fn the_scan_finds_each_form_of_a_forbidden_path() {
 
 #[test]
 fn capacitance_grid_is_twice_as_fine_as_napins_at_both_ramps() {
-    use napin::measure::capacitance::{MIN_PIECE_S, PIECES_PER_RAMP, TMAX_LIMIT_S, TMAX_PER_PIECE};
+    use napin::measure::capacitance::{MIN_PIECE_S, PIECES_PER_RAMP, TMAX_LIMIT_S};
     let th = grid::Thresholds { input_rise: 0.5, input_fall: 0.5, output_rise: 0.5, output_fall: 0.5, slew_rise: (0.2, 0.8), slew_fall: (0.2, 0.8), derate: 1.0 };
     for ramp in [0.01e-9 / 0.6, 0.1e-9, 1e-9, 5e-9] {
         // napin's rule (measure::capacitance::SeqSpec::piece_s and tstep)
         let n_napin = (ramp / MIN_PIECE_S).floor().max(1.0).min(PIECES_PER_RAMP as f64);
         let piece_napin = ramp / n_napin;
-        let tstep_napin = (TMAX_PER_PIECE * piece_napin).min(TMAX_LIMIT_S);
+        // napin's largest step (between ramps; inside a ramp every piece is
+        // a time point)
+        let tstep_napin = TMAX_LIMIT_S;
         assert!(grid::pieces_of(ramp) as f64 >= 2.0 * n_napin, "{ramp:e}: {} pieces against napin's {n_napin}", grid::pieces_of(ramp));
         for rising in [true, false] {
             let e = grid::Edge { t0: 1e-3, ramp_s: ramp, rising, window: grid::window_of(1e-3, ramp, rising, &th) };
