@@ -81,17 +81,17 @@ pub const PIECES_PER_RAMP: usize = 10;
 pub const TMAX_LIMIT_S: f64 = 10e-9;
 /// Shortest PWL piece: a shorter ramp is cut into fewer pieces.
 pub const MIN_PIECE_S: f64 = 2.5e-12;
-/// The held deck's switch: its on resistance (ohm). At 1 ohm the Miller
-/// current of a first stage (microamperes) moves a held net by microvolts.
-/// The switch is a conductance that a control source takes from 0 to
-/// 1/HOLD_RON_OHM over [`HOLD_SWITCH_S`] (a `B` source of the net's difference
-/// from its source), not ngspice's abrupt `sw` model: with the
-/// 500 ns hold and a 10 ns largest step, a held deck of ten pins on the
-/// plain netlist stopped with "timestep too small" at the instant an `sw`
-/// switch closed, and ran with this smooth one (a one-off run of that deck
-/// edited by hand, before commit).
+/// The held deck's switch: on and off resistance (ohm). At 1 ohm the
+/// Miller current of a first stage (microamperes) moves a held net by
+/// microvolts. ngspice's `sw` model closes abruptly: with the first edge
+/// 2 ns into the run (the switch closing at 1 ns) and a 10 ns largest
+/// step, a held deck of ten pins on the plain netlist stopped there with
+/// "timestep too small"; with the first edge after the 500 ns settling it
+/// ran, and gave the same charges to 1e-5 as a smooth conductance (a `B`
+/// source), which took over 15 minutes on an extracted deck that the
+/// switch runs in one (one-off runs of this decks, before commit).
 pub const HOLD_RON_OHM: f64 = 1.0;
-pub const HOLD_SWITCH_S: f64 = 100e-12;
+pub const HOLD_ROFF_OHM: f64 = 1e12;
 /// The held deck's switch closes this long before a pin's first ramp, its
 /// sources move from the first edge's level to the second's starting this
 /// long after the first ramp ends (and over this long), and it opens this
@@ -261,7 +261,7 @@ impl SeqSpec {
         if levels.len() != self.slots.len() {
             return Err(Error::Check { check: "held deck".into(), msg: format!("{} level lists for {} pins", levels.len(), self.slots.len()) });
         }
-        let mut s = String::new();
+        let mut s = format!(".model napin_hold sw vt=0.5 vh=0.1 ron={} roff={}\n", num(HOLD_RON_OHM), num(HOLD_ROFF_OHM));
         for (i, sl) in self.slots.iter().enumerate() {
             if levels[i].len() != sl.held.len() {
                 return Err(Error::Check { check: "held deck".into(), msg: format!("{}: {} levels for {} held nets", sl.pin, levels[i].len(), sl.held.len()) });
@@ -277,12 +277,10 @@ impl SeqSpec {
                 return Err(Error::Check { check: "held deck".into(), msg: "the hold does not fit between the ramps".into() });
             }
             s.push_str(&format!("* {}: {} first-stage nets held\n", sl.pin, sl.held.len()));
-            s.push_str(&format!("V_HC{i} hc{i} 0 PWL(0 0 {} 0 {} 1 {} 1 {} 0)\n", num(on), num(on + HOLD_SWITCH_S), num(off), num(off + HOLD_SWITCH_S)));
+            s.push_str(&format!("V_HC{i} hc{i} 0 PWL(0 0 {} 0 {} 1 {} 1 {} 0)\n", num(on), num(on + 1e-12), num(off), num(off + 1e-12)));
             for (j, node) in sl.held.iter().enumerate() {
                 let (la, lb) = levels[i][j];
-                // the switch: a conductance v(hc) / HOLD_RON_OHM between the
-                // net and its source
-                s.push_str(&format!("B_H{i}_{j} {node} h{i}_{j} I=v(hc{i})*(v({node})-v(h{i}_{j}))/{}\n", num(HOLD_RON_OHM)));
+                s.push_str(&format!("S_H{i}_{j} {node} h{i}_{j} hc{i} 0 napin_hold\n"));
                 s.push_str(&format!("V_H{i}_{j} h{i}_{j} 0 PWL(0 {} {} {} {} {})\n", num(la), num(m0), num(la), num(m1), num(lb)));
             }
         }
@@ -687,6 +685,6 @@ mod tests {
         assert!(s.holds(&[vec![(1.8, 0.0)]]).is_err());
         assert!(s.holds(&[vec![(1.8, 0.0)], vec![]]).is_err());
         let h = s.holds(&[vec![(1.8, 0.0)], vec![(0.0, 1.8)]]).unwrap();
-        assert!(h.contains("B_H0_0 X_PAD.A_n h0_0 I=v(hc0)*(v(X_PAD.A_n)-v(h0_0))/") && h.contains("B_H1_0 X_PAD.B_n"), "{h}");
+        assert!(h.contains("S_H0_0 X_PAD.A_n h0_0 hc0 0 napin_hold") && h.contains("S_H1_0 X_PAD.B_n"), "{h}");
     }
 }
