@@ -83,15 +83,15 @@ pub const TMAX_LIMIT_S: f64 = 10e-9;
 pub const MIN_PIECE_S: f64 = 2.5e-12;
 /// The held deck's switch: on and off resistance (ohm). At 1 ohm the
 /// Miller current of a first stage (microamperes) moves a held net by
-/// microvolts. ngspice's `sw` model closes abruptly: with the first edge
-/// 2 ns into the run (the switch closing at 1 ns) and a 10 ns largest
-/// step, a held deck of ten pins on the plain netlist stopped there with
-/// "timestep too small"; with the first edge after the 500 ns settling it
-/// ran, and gave the same charges to 1e-5 as a smooth conductance (a `B`
-/// source), which took over 15 minutes on an extracted deck that the
-/// switch runs in one (one-off runs of this decks, before commit).
+/// microvolts.
 pub const HOLD_RON_OHM: f64 = 1.0;
 pub const HOLD_ROFF_OHM: f64 = 1e12;
+/// The switch's control source moves between its levels over this time.
+/// With the 10 ns largest step, a control step of 1 ps (two breakpoints
+/// 1 ps apart) stopped ngspice with "timestep too small" where a switch
+/// closed, on several held decks of the plain netlist; with 100 ps the same
+/// decks ran (one-off runs of this decks, before commit).
+pub const HOLD_SWITCH_S: f64 = 100e-12;
 /// The held deck's switch closes this long before a pin's first ramp, its
 /// sources move from the first edge's level to the second's starting this
 /// long after the first ramp ends (and over this long), and it opens this
@@ -277,7 +277,7 @@ impl SeqSpec {
                 return Err(Error::Check { check: "held deck".into(), msg: "the hold does not fit between the ramps".into() });
             }
             s.push_str(&format!("* {}: {} first-stage nets held\n", sl.pin, sl.held.len()));
-            s.push_str(&format!("V_HC{i} hc{i} 0 PWL(0 0 {} 0 {} 1 {} 1 {} 0)\n", num(on), num(on + 1e-12), num(off), num(off + 1e-12)));
+            s.push_str(&format!("V_HC{i} hc{i} 0 PWL(0 0 {} 0 {} 1 {} 1 {} 0)\n", num(on), num(on + HOLD_SWITCH_S), num(off), num(off + HOLD_SWITCH_S)));
             for (j, node) in sl.held.iter().enumerate() {
                 let (la, lb) = levels[i][j];
                 s.push_str(&format!("S_H{i}_{j} {node} h{i}_{j} hc{i} 0 napin_hold\n"));
