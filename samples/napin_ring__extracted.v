@@ -1,4 +1,4 @@
-// written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables (or no cell at all; see the unmet list)
+// written from napin's CANDIDATE library (entries not yet released), as the released library of this class holds no OUT-to-PAD arc with both delay tables: the released library's OUT-to-PAD arc holds the rise edge only: the fall edge is not timed: cell_fall and fall_transition were left out by the kit gate (kit check on OUT-to-PAD combinational:fall_transition: 14.4 % against median 10%) (see the unmet list)
 // napin_ring: one sky130_fd_io__top_gpiov2 driven by a core-side sky130_fd_sc_hd__buf_2, written by napin
 // for OpenSTA. Pad inputs are tied to the constants of the characterised
 // arc's condition and the static pins given; supply pins are unconnected.

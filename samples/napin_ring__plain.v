@@ -1,4 +1,4 @@
-// written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables (or no cell at all; see the unmet list)
+// written from napin's CANDIDATE library (entries not yet released), as the released library of this class holds no OUT-to-PAD arc with both delay tables: the released library holds the cell but no arc, so there is no path to time: cell_rise and rise_transition were left out by the kit gate (kit check on OUT-to-PAD combinational:cell_rise: 31.2 % against median 25%; kit check on OUT-to-PAD combinational:rise_transition: 34.8 % against median 25%); cell_fall and fall_transition were left out by the kit gate (kit check on OUT-to-PAD combinational:cell_fall: 30.9 % against median 25%) (see the unmet list)
 // napin_ring: one sky130_fd_io__top_gpiov2 driven by a core-side sky130_fd_sc_hd__buf_2, written by napin
 // for OpenSTA. Pad inputs are tied to the constants of the characterised
 // arc's condition and the static pins given; supply pins are unconnected.

@@ -1,4 +1,4 @@
-// written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables (or no cell at all; see the unmet list)
+// written from napin's CANDIDATE library (entries not yet released), as the released library of this class holds no OUT-to-PAD arc with both delay tables: the released library's OUT-to-PAD arc holds the rise edge only: the fall edge is not timed: cell_fall and fall_transition were left out by the kit gate (kit check on OUT-to-PAD combinational:fall_transition: 14.4 % against median 10%) (see the unmet list)
 // sky130_fd_io__top_gpiov2 : behavioural model with specify path delays, written by napin.
 // The logic is the cell's Liberty pin functions (function, three_state), as
 // the library napin writes carries them; napin adds which states drive with
@@ -108,7 +108,7 @@ module sky130_fd_io__top_gpiov2 (
 
   specify
     // OUT -> PAD when "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )": cell_rise at input transition 0.300000 ns, cell_fall at 0.300000 ns,
-    // at total output net capacitance 6.909033 pF (rise) and 6.909033 pF (fall)
-    if ((OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0)) (OUT => PAD) = (4.382893, 4.614602);
+    // at total output net capacitance 6.309058 pF (rise) and 6.309058 pF (fall)
+    if ((OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0)) (OUT => PAD) = (4.385981, 4.613765);
   endspecify
 endmodule

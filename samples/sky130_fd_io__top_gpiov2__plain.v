@@ -1,4 +1,4 @@
-// written from napin's CANDIDATE library (entries not yet released): the released library of this class holds no OUT-to-PAD arc with both delay tables (or no cell at all; see the unmet list)
+// written from napin's CANDIDATE library (entries not yet released), as the released library of this class holds no OUT-to-PAD arc with both delay tables: the released library holds the cell but no arc, so there is no path to time: cell_rise and rise_transition were left out by the kit gate (kit check on OUT-to-PAD combinational:cell_rise: 31.2 % against median 25%; kit check on OUT-to-PAD combinational:rise_transition: 34.8 % against median 25%); cell_fall and fall_transition were left out by the kit gate (kit check on OUT-to-PAD combinational:cell_fall: 30.9 % against median 25%) (see the unmet list)
 // sky130_fd_io__top_gpiov2 : behavioural model with specify path delays, written by napin.
 // The logic is the cell's Liberty pin functions (function, three_state), as
 // the library napin writes carries them; napin adds which states drive with
@@ -108,7 +108,7 @@ module sky130_fd_io__top_gpiov2 (
 
   specify
     // OUT -> PAD when "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )": cell_rise at input transition 0.300000 ns, cell_fall at 0.300000 ns,
-    // at total output net capacitance 5.589922 pF (rise) and 5.589922 pF (fall)
-    if ((OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0)) (OUT => PAD) = (2.908687, 3.024253);
+    // at total output net capacitance 5.289820 pF (rise) and 5.289820 pF (fall)
+    if ((OE_N == 1'b0) && (DM[2] == 1'b1) && (DM[1] == 1'b1) && (DM[0] == 1'b0) && (SLOW == 1'b0)) (OUT => PAD) = (2.911197, 3.020698);
   endspecify
 endmodule

@@ -1,5 +1,6 @@
 /*
- * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (commit c10468a); the kit Liberty's header supplied units, thresholds, derate and supplies.
+ * napin candidate library for sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted` (a flat Magic extraction of the kit's layout: devices, junction areas, wiring capacitance and drawn resistors, no wire resistance): values from napin's own ngspice runs (`napin run --pad sky130_fd_io__top_gpiov2 --corner tt_tt_025C_1v80_3v30 --class extracted`, commit 18f5d19); the kit Liberty's header supplied units, thresholds, derate, default_max_transition and supplies.
+ * Pin capacitance: the charge a linear edge on the pin delivers between the header's slew thresholds (20-80 %), divided by the swing between them (the specification's invariant), rise and fall; `capacitance` is their mean. The edge is the one whose Liberty transition is the slew index's smallest input transition, 0.01 ns (16.67 ps 0-100 % with the header's thresholds and derate): the field's convention, as Synopsys Liberty NCX's public input-capacitance decks (the library's smallest slew index) and CharLib's charge integration (the fastest data slew) measure it. The value depends on the edge (part of PAD's capacitance sits behind its series resistors); the datasheet gives every pin at a 1 ns ramp too. Timing tables: index_2 is napin's own PAD capacitance plus the external load. max_capacitance and max_transition: the range of the measured tables; pins no table touches are covered by default_max_transition. output_voltage: DC levels of the driver at 4 mA load and at none.
  */
 library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candidate) {
   delay_model : table_lookup ;
@@ -19,6 +20,7 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
   slew_upper_threshold_pct_rise : 80 ;
   slew_upper_threshold_pct_fall : 80 ;
   slew_derate_from_library : 1 ;
+  default_max_transition : 1.5 ;
   nom_process : 1 ;
   nom_temperature : 25 ;
   nom_voltage : 1.8 ;
@@ -34,6 +36,12 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
   voltage_map (VSSIO_Q, 0) ;
   voltage_map (VSWITCH, 3.3) ;
   define (signal_voltage_type, pin, string) ;
+  output_voltage (sky130_fd_io__top_gpiov2__PAD) {
+    vol : 0.04128287 ;
+    voh : 3.156626 ;
+    vomin : 6.970146e-8 ;
+    vomax : 3.299955 ;
+  }
   operating_conditions (tt_tt_025C_1v80_3v30) {
     process : 1 ;
     temperature : 25 ;
@@ -107,25 +115,25 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
         direction : input ;
         related_power_pin : VCCD ;
         related_ground_pin : VSSD ;
-        capacitance : 0.007678481481 ;
-        rise_capacitance : 0.008253777778 ;
-        fall_capacitance : 0.007103185185 ;
+        capacitance : 0.006874074074 ;
+        rise_capacitance : 0.006918916667 ;
+        fall_capacitance : 0.006829231481 ;
       }
       pin ("DM[1]") {
         direction : input ;
         related_power_pin : VCCD ;
         related_ground_pin : VSSD ;
-        capacitance : 0.006913648148 ;
-        rise_capacitance : 0.007702935185 ;
-        fall_capacitance : 0.006124361111 ;
+        capacitance : 0.005813944444 ;
+        rise_capacitance : 0.005867064815 ;
+        fall_capacitance : 0.005760824074 ;
       }
       pin ("DM[0]") {
         direction : input ;
         related_power_pin : VCCD ;
         related_ground_pin : VSSD ;
-        capacitance : 0.0103962963 ;
-        rise_capacitance : 0.01096333333 ;
-        fall_capacitance : 0.009829259259 ;
+        capacitance : 0.009593518519 ;
+        rise_capacitance : 0.009638518519 ;
+        fall_capacitance : 0.009548518519 ;
       }
     }
     pin (PAD_A_NOESD_H) {
@@ -150,129 +158,130 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       direction : input ;
       related_power_pin : VSWITCH ;
       related_ground_pin : VSSA ;
-      capacitance : 0.03554906566 ;
-      rise_capacitance : 0.03577914141 ;
-      fall_capacitance : 0.0353189899 ;
+      capacitance : 0.03034931818 ;
+      rise_capacitance : 0.03020484848 ;
+      fall_capacitance : 0.03049378788 ;
     }
     pin (ANALOG_EN) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.03893944444 ;
-      rise_capacitance : 0.03974277778 ;
-      fall_capacitance : 0.03813611111 ;
+      capacitance : 0.03751449074 ;
+      rise_capacitance : 0.03766694444 ;
+      fall_capacitance : 0.03736203704 ;
     }
     pin (ENABLE_VDDIO) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
-      capacitance : 0.06281222222 ;
-      rise_capacitance : 0.06294416667 ;
-      fall_capacitance : 0.06268027778 ;
+      capacitance : 0.05920712963 ;
+      rise_capacitance : 0.05928657407 ;
+      fall_capacitance : 0.05912768519 ;
     }
     pin (ANALOG_SEL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.02588782407 ;
-      rise_capacitance : 0.02608231481 ;
-      fall_capacitance : 0.02569333333 ;
+      capacitance : 0.02528162037 ;
+      rise_capacitance : 0.02532435185 ;
+      fall_capacitance : 0.02523888889 ;
     }
     pin (OUT) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
-      capacitance : 0.04337398148 ;
-      rise_capacitance : 0.04495888889 ;
-      fall_capacitance : 0.04178907407 ;
+      capacitance : 0.04070680556 ;
+      rise_capacitance : 0.04097805556 ;
+      fall_capacitance : 0.04043555556 ;
+      max_transition : 1.5 ;
     }
     pin (ENABLE_INP_H) {
       direction : input ;
       related_power_pin : VDDIO ;
       related_ground_pin : VSSIO ;
-      capacitance : 0.0123465404 ;
-      rise_capacitance : 0.0123640404 ;
-      fall_capacitance : 0.0123290404 ;
+      capacitance : 0.0114609596 ;
+      rise_capacitance : 0.01169050505 ;
+      fall_capacitance : 0.01123141414 ;
     }
     pin (VTRIP_SEL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.008015916667 ;
-      rise_capacitance : 0.008592962963 ;
-      fall_capacitance : 0.00743887037 ;
+      capacitance : 0.007207972222 ;
+      rise_capacitance : 0.00725387037 ;
+      fall_capacitance : 0.007162074074 ;
     }
     pin (ANALOG_POL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.02321226852 ;
-      rise_capacitance : 0.0232625 ;
-      fall_capacitance : 0.02316203704 ;
+      capacitance : 0.02254851852 ;
+      rise_capacitance : 0.02259851852 ;
+      fall_capacitance : 0.02249851852 ;
     }
     pin (IB_MODE_SEL) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.005864013889 ;
-      rise_capacitance : 0.006211009259 ;
-      fall_capacitance : 0.005517018519 ;
+      capacitance : 0.005390472222 ;
+      rise_capacitance : 0.005421027778 ;
+      fall_capacitance : 0.005359916667 ;
     }
     pin (HLD_H_N) {
       direction : input ;
       related_power_pin : VDDIO ;
       related_ground_pin : VSSIO ;
-      capacitance : 0.007373914141 ;
-      rise_capacitance : 0.007266616162 ;
-      fall_capacitance : 0.007481212121 ;
+      capacitance : 0.005796287879 ;
+      rise_capacitance : 0.00584040404 ;
+      fall_capacitance : 0.005752171717 ;
     }
     pin (OE_N) {
       direction : input ;
       related_power_pin : VCCHIB ;
       related_ground_pin : VSSD ;
-      capacitance : 0.02793407407 ;
-      rise_capacitance : 0.02918805556 ;
-      fall_capacitance : 0.02668009259 ;
+      capacitance : 0.02593240741 ;
+      rise_capacitance : 0.02614407407 ;
+      fall_capacitance : 0.02572074074 ;
     }
     pin (INP_DIS) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.007616208333 ;
-      rise_capacitance : 0.008198296296 ;
-      fall_capacitance : 0.00703412037 ;
+      capacitance : 0.006800083333 ;
+      rise_capacitance : 0.006845703704 ;
+      fall_capacitance : 0.006754462963 ;
     }
     pin (ENABLE_H) {
       direction : input ;
       related_power_pin : VDDIO ;
       related_ground_pin : VSSIO ;
-      capacitance : 0.02067856061 ;
-      rise_capacitance : 0.02157166667 ;
-      fall_capacitance : 0.01978545455 ;
+      capacitance : 0.01803580808 ;
+      rise_capacitance : 0.01870909091 ;
+      fall_capacitance : 0.01736252525 ;
     }
     pin (ENABLE_VDDA_H) {
       direction : input ;
       related_power_pin : VDDA ;
       related_ground_pin : VSSA ;
-      capacitance : 0.04150580808 ;
-      rise_capacitance : 0.04161393939 ;
-      fall_capacitance : 0.04139767677 ;
+      capacitance : 0.03851212121 ;
+      rise_capacitance : 0.03867106061 ;
+      fall_capacitance : 0.03835318182 ;
     }
     pin (HLD_OVR) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.008185759259 ;
-      rise_capacitance : 0.008703814815 ;
-      fall_capacitance : 0.007667703704 ;
+      capacitance : 0.007442888889 ;
+      rise_capacitance : 0.00748512963 ;
+      fall_capacitance : 0.007400648148 ;
     }
     pin (SLOW) {
       direction : input ;
       related_power_pin : VCCD ;
       related_ground_pin : VSSD ;
-      capacitance : 0.01792643519 ;
-      rise_capacitance : 0.01844361111 ;
-      fall_capacitance : 0.01740925926 ;
+      capacitance : 0.01708587963 ;
+      rise_capacitance : 0.01712833333 ;
+      fall_capacitance : 0.01704342593 ;
     }
     pin (IN) {
       direction : output ;
@@ -292,10 +301,13 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       related_ground_pin : VSSIO ;
       is_pad : true ;
       function : "(OUT)" ;
-      three_state : OE_N ;
-      capacitance : 1.909032828 ;
-      rise_capacitance : 1.906035354 ;
-      fall_capacitance : 1.912030303 ;
+      three_state : "OE_N" ;
+      output_voltage : sky130_fd_io__top_gpiov2__PAD ;
+      capacitance : 1.309058081 ;
+      rise_capacitance : 1.305530303 ;
+      fall_capacitance : 1.312585859 ;
+      max_capacitance : 561.3090581 ;
+      max_transition : 49.5666 ;
       timing () {
         related_pin : OUT ;
         timing_type : combinational ;
@@ -304,31 +316,33 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
         sdf_cond : "OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0" ;
         cell_rise (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
-          values ("3.19264, 3.23188, 3.29669, 3.40509, 3.59711, 3.94477, 4.29394, 4.76281, 5.14603, 5.5033, 6.19234, 7.53647, 10.83387, 17.29907, 29.61847, 39.06597", \
-            "3.34576, 3.38658, 3.45301, 3.56508, 3.74839, 4.07927, 4.44424, 4.9208, 5.28221, 5.66594, 6.34013, 7.65306, 10.86503, 17.49043, 29.86583, 39.34093", \
-            "3.4522, 3.49502, 3.56545, 3.67768, 3.86065, 4.21981, 4.54169, 5.02281, 5.42457, 5.80129, 6.48721, 7.7809, 11.0764, 17.3619, 29.6749, 39.1193") ;
+          index_2 ("1.319058081, 1.409058081, 1.559058081, 1.809058081, 2.309058081, 3.809058081, 6.309058081, 11.30905808, 16.30905808, 21.30905808, 31.30905808, 51.30905808, 101.3090581, 201.3090581, 401.3090581, 561.3090581") ;
+          values ("3.19193, 3.23206, 3.29846, 3.40851, 3.59952, 3.94812, 4.28747, 4.7612, 5.14339, 5.50504, 6.18383, 7.53573, 10.83387, 17.29907, 29.61847, 39.06597", \
+            "3.3381, 3.37906, 3.44768, 3.56049, 3.75905, 4.07932, 4.45392, 4.91345, 5.2767, 5.66419, 6.3164, 7.64837, 10.87213, 17.49043, 29.86583, 39.34093", \
+            "3.45187, 3.48973, 3.55456, 3.66584, 3.87004, 4.21394, 4.56493, 5.04961, 5.40583, 5.80401, 6.44009, 7.7746, 11.0424, 17.3619, 29.6749, 39.1193") ;
         }
         rise_transition (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
-          values ("1.22922, 1.24372, 1.26678, 1.30131, 1.35491, 1.44701, 1.48805, 1.67323, 2.02847, 2.44846, 3.37206, 5.32145, 10.13318, 19.36991, 36.4581, 49.4409", \
-            "1.22979, 1.24403, 1.26706, 1.30082, 1.35551, 1.44596, 1.48791, 1.67379, 2.02824, 2.44676, 3.37193, 5.31993, 10.13614, 19.475, 36.5864, 49.5666", \
-            "1.23012, 1.24423, 1.267, 1.30098, 1.35502, 1.44651, 1.48798, 1.67339, 2.02834, 2.44751, 3.37186, 5.31905, 10.13516, 19.3603, 36.4455, 49.4269") ;
+          index_2 ("1.319058081, 1.409058081, 1.559058081, 1.809058081, 2.309058081, 3.809058081, 6.309058081, 11.30905808, 16.30905808, 21.30905808, 31.30905808, 51.30905808, 101.3090581, 201.3090581, 401.3090581, 561.3090581") ;
+          values ("1.23081, 1.24537, 1.26749, 1.3004, 1.35596, 1.44793, 1.48783, 1.67416, 2.02793, 2.44707, 3.37027, 5.32008, 10.13313, 19.36991, 36.4581, 49.4409", \
+            "1.22907, 1.24391, 1.26602, 1.30056, 1.35566, 1.44765, 1.48799, 1.67357, 2.02783, 2.44711, 3.36906, 5.32075, 10.13113, 19.475, 36.5865, 49.5666", \
+            "1.22914, 1.24401, 1.26608, 1.30085, 1.35568, 1.44732, 1.4877, 1.67289, 2.02847, 2.44658, 3.3691, 5.31929, 10.13304, 19.3594, 36.4455, 49.4269") ;
         }
+        /* left out of the released library with the entry it pairs with (a delay table goes with its transition table, an arc with its timing sense) */
         cell_fall (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
-          values ("3.58211, 3.61321, 3.66171, 3.73201, 3.85111, 4.1312, 4.4857, 5.08, 5.6101, 6.1454, 7.0781, 8.4244, 10.6803, 13.8532, 18.883, 22.566", \
-            "3.81068, 3.84188, 3.88998, 3.9593, 4.0777, 4.3579, 4.7035, 5.299, 5.8486, 6.372, 7.2846, 8.6488, 10.8751, 14.0063, 19.037, 22.75", \
-            "4.223, 4.2518, 4.2968, 4.374, 4.5097, 4.7853, 5.1231, 5.7292, 6.2673, 6.8256, 7.6988, 9.139, 11.3587, 14.4914, 19.512, 23.2") ;
+          index_2 ("1.319058081, 1.409058081, 1.559058081, 1.809058081, 2.309058081, 3.809058081, 6.309058081, 11.30905808, 16.30905808, 21.30905808, 31.30905808, 51.30905808, 101.3090581, 201.3090581, 401.3090581, 561.3090581") ;
+          values ("3.5805, 3.6105, 3.661, 3.7325, 3.8387, 4.1266, 4.4851, 5.0792, 5.6174, 6.1439, 7.072, 8.4322, 10.6794, 13.8518, 18.882, 22.565", \
+            "3.81267, 3.84437, 3.89187, 3.96247, 4.08027, 4.3567, 4.7025, 5.2972, 5.8499, 6.369, 7.2816, 8.6437, 10.877, 14.0052, 19.016, 22.719", \
+            "4.245, 4.2772, 4.3206, 4.3791, 4.4875, 4.7709, 5.1294, 5.7454, 6.2815, 6.8146, 7.7082, 9.114, 11.3334, 14.4905, 19.511, 23.199") ;
         }
+        /* left out of the released library: kit check OUT-to-PAD combinational:fall_transition 14.40% against median 10% */
         fall_transition (napin_del_3x16) {
           index_1 ("0.01, 0.5, 1.5") ;
-          index_2 ("1.919032828, 2.009032828, 2.159032828, 2.409032828, 2.909032828, 4.409032828, 6.909032828, 11.90903283, 16.90903283, 21.90903283, 31.90903283, 51.90903283, 101.9090328, 201.9090328, 401.9090328, 561.9090328") ;
-          values ("0.9701, 0.9808, 0.9972, 1.0243, 1.0694, 1.1822, 1.4218, 2.0095, 2.6371, 3.1576, 3.8359, 4.6236, 5.9584, 8.4285, 13.572, 17.993", \
-            "0.9708, 0.9818, 0.9983, 1.0258, 1.0693, 1.1844, 1.4215, 2.009, 2.6369, 3.1564, 3.833, 4.6305, 5.9603, 8.428, 13.576, 17.991", \
-            "0.9708, 0.9825, 0.9987, 1.0233, 1.0676, 1.1852, 1.4207, 2.0087, 2.6368, 3.157, 3.8261, 4.6238, 5.9604, 8.424, 13.575, 17.99") ;
+          index_2 ("1.319058081, 1.409058081, 1.559058081, 1.809058081, 2.309058081, 3.809058081, 6.309058081, 11.30905808, 16.30905808, 21.30905808, 31.30905808, 51.30905808, 101.3090581, 201.3090581, 401.3090581, 561.3090581") ;
+          values ("0.9687, 0.9794, 0.9969, 1.0219, 1.0686, 1.1816, 1.4208, 2.0092, 2.6367, 3.1576, 3.8297, 4.6304, 5.9592, 8.4296, 13.573, 17.993", \
+            "0.97, 0.9808, 0.998, 1.023, 1.0709, 1.1818, 1.4204, 2.0089, 2.6366, 3.1569, 3.8353, 4.6302, 5.961, 8.4286, 13.574, 17.992", \
+            "0.9695, 0.9798, 0.9976, 1.024, 1.0697, 1.1836, 1.4206, 2.0088, 2.6365, 3.155, 3.8337, 4.6214, 5.9561, 8.4247, 13.575, 17.992") ;
         }
       }
     }
@@ -344,9 +358,9 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       related_power_pin : VDDA ;
       related_ground_pin : VSSA ;
       signal_voltage_type : analog ;
-      capacitance : 0.1649032828 ;
-      rise_capacitance : 0.1652353535 ;
-      fall_capacitance : 0.1645712121 ;
+      capacitance : 0.1445335859 ;
+      rise_capacitance : 0.1448787879 ;
+      fall_capacitance : 0.1441883838 ;
     }
     pin (TIE_HI_ESD) {
       direction : output ;
@@ -360,9 +374,9 @@ library (napin_sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30__extracted_candida
       related_power_pin : VDDA ;
       related_ground_pin : VSSA ;
       signal_voltage_type : analog ;
-      capacitance : 0.1569108586 ;
-      rise_capacitance : 0.1572479798 ;
-      fall_capacitance : 0.1565737374 ;
+      capacitance : 0.135644697 ;
+      rise_capacitance : 0.1360121212 ;
+      fall_capacitance : 0.1352772727 ;
     }
   }
 }

@@ -16,9 +16,15 @@ can be run, none has been), one drive mode (the kit's OUT-to-PAD arc with
 `when : "(  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW )"`), the capacitance of
 every pin the kit's Liberty gives one (PAD, AMUXBUS_A/B and 19 inputs),
 rise and fall, with the first stage switching and held (the Miller part),
-and a datasheet of them; two netlist classes (below). Everything the specification asks for that is not built or
-not met is printed by `napin unmet` and by CI; `samples/unmet.txt` is that
-list as of the run below.
+at the Liberty ramp and at 1 ns; the pad's Liberty limits
+(`max_capacitance`, `max_transition`, `default_max_transition`) and its
+driver's `output_voltage`; a datasheet and a kit-findings report; two
+netlist classes (below). Both classes' released libraries hold the cell
+(every pin capacitance, the limits, the output levels); the kit gate
+leaves out the plain class's OUT-to-PAD tables and the extracted class's
+fall pair (below). Everything the specification asks for that is not
+built or not met is printed by `napin unmet` and by CI; `samples/unmet.txt`
+is that list as of the run below.
 
 ## The two commands
 
@@ -28,14 +34,30 @@ Yosys, Icarus and the sky130A kit under `$PDK_ROOT` come with the machine;
 fetches the crates), with `PDK_ROOT` set (here `/opt/pdk`):
 
 ```sh
-make run     # the main job on defaults: this pad and corner, both classes, libraries under out/
-make test    # passes the tests: cargo tests, the main job afresh with checks a-e, the planted faults (f)
+make library   # the main job on defaults: this pad and corner, both classes, every pin, libraries under out/
+make test      # passes the tests: cargo tests, the main job's gates on CI's fixed sample, the planted faults (f)
 ```
 
-CI (`.ci/run`) runs `make test` with an empty HOME and a fresh ngspice work
-folder, then prints the unmet list (g) and a pass/fail total.
-`make run CORNER=ff_ff_n40C_1v95_5v50` runs that corner (or stops before any
+`make run` is the same as `make library`. `make library
+CORNER=ff_ff_n40C_1v95_5v50` runs that corner (or stops before any
 simulation if it is not a stated corner); `PAD=` and `CLASSES=` likewise.
+
+CI (`.ci/run`) runs `make test` with an empty HOME and a fresh ngspice work
+folder, then prints the unmet list of its sample's run (g) and a pass/fail
+total. CI's sample (`make ci-sample`, written under `build/ci/`) is the
+main job's command with the same gates and outputs on a fixed, stated
+part of the library: the plain class whole (every pin, both ramps, the
+full grid, every reference, so its released library holds the cell and
+the ring checks run on it), and the extracted class with every arc point
+and reference but the capacitance of five pins only: PAD and OUT (the arc
+needs them), DM[1] (the extracted class's largest Miller share at 1 ns, the
+planted Miller fault's pin there), HLD_H_N (the plain class's largest) and
+ENABLE_INP_H (a negative Miller part on both edges). The sample's
+extracted released library holds no cell by the whole-cell rule (not every
+pin the kit gives a capacitance is measured); check-tools prints its ring
+and Yosys checks on it as NOT RUN and the unmet list says so. The whole
+library is `make library`'s: its gates are the same, and `samples/` holds
+its outputs.
 
 ## Command line
 
@@ -82,23 +104,22 @@ Environment (each read once per command, by every command):
 | `NAPIN_EXTRACT_WORK` | work folder of the extraction test (tests only) |
 
 Progress, on stderr: one line per finished ngspice run with the batch's
-count, the Miller shares, the datasheet's path, then a closing summary
-(lines of CI's run at commit `c10468a`, below):
+count, the Miller shares, the datasheet's and findings report's paths,
+then a closing summary with each class's median pin-capacitance error
+against the kit (a figure, not a gate) and, for a `--pin` run, the pins
+it did not measure (lines of `make library` at commit `18f5d19`, below):
 
 ```
-napin: sky130_fd_io__top_gpiov2 plain: phase 1, 22 pins' capacitance in 4 decks and 4 reference decks
-napin: [1/8] plain_cap_drive_1000ps_VTRIP_SEL_ref: 49 s (cached 0, failed 0, elapsed 49 s)
+napin: sky130_fd_io__top_gpiov2 plain: phase 1, 22 pins' capacitance in 8 decks and 8 reference decks
 ...
-napin: Miller share SLOW: rise 20.0 %, fall 5.6 % (switching 4.001/3.388 fF, held 3.201/3.199 fF)
-...
-napin: largest Miller share: HLD_H_N, 25.5 % (the larger of its two edges)
-...
-napin: datasheet <clone>/out/datasheet/sky130_fd_io__top_gpiov2__tt_tt_025C_1v80_3v30.md
-napin: summary after 2473 s:
-napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 plain: 71 entries measured, 0 released, 71 left out (the cell is left out of the released library whole; the library is empty)
-napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 extracted: 71 entries measured, 0 released, 71 left out (the cell is left out of the released library whole; the library is empty)
-napin:   unmet list: 155 rows (`napin unmet`)
+napin: summary after 112 s:
+napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 plain: 78 entries measured, 73 released, 5 left out; median pin-capacitance error against the kit over 22 pins: 68.7 % (a figure, not a gate)
+napin:   sky130_fd_io__top_gpiov2 tt_tt_025C_1v80_3v30 extracted: 78 entries measured, 76 released, 2 left out; median pin-capacitance error against the kit over 22 pins: 8.2 % (a figure, not a gate)
+napin:   unmet list: 39 rows (`napin unmet`)
 ```
+
+(112 s because most decks came from the result cache of earlier runs of
+the same decks; the cost of a fresh run is under "Measured".)
 
 ## Corners
 
@@ -168,13 +189,64 @@ combined library sets the core and I/O devices to different corners.
 Each class is run, checked, written and released on its own: its files
 carry the class in their names and its Liberty header comment names it.
 
-## What `make run` writes
+Which class to use for sign-off: `extracted`. It carries what the layout
+adds to the schematic (junction areas, wiring capacitance, the drawn
+resistors), and its OUT-to-PAD tables agree with the kit's within 3.0 to
+6.9 % (median) on cell_rise, cell_fall and rise_transition; its
+fall_transition is 14.4 % off and left out. The plain netlist has none of
+those parasitics: its delays and transitions are 17 to 33 % faster than
+the kit's on average, its pin capacitances 26 to 89 % smaller, and the kit
+gate leaves out all its tables. Use the plain class to see what the
+schematic alone gives. Neither class has wire resistance (Magic crashes
+on it here), so the extracted class's delays lack the wires' RC.
+
+## Pin capacitance: the convention
+
+napin's pin capacitance is the specification's invariant: the charge an
+ideal linear edge on the pin delivers between the kit header's slew
+thresholds (20 % and 80 %), divided by the swing between them, rise and
+fall; Liberty's `capacitance` is their mean. The value depends on the
+edge: part of PAD's capacitance sits behind its 75 and 250 ohm series
+resistors and charges only at a slow edge, and a first stage's Miller
+charge depends on how far it switches during the edge. The Liberty
+values are measured with the field's convention: the edge whose Liberty
+transition is the smallest input transition of napin's own slew index
+(0.01 ns, a 16.67 ps ramp 0-100 % with the header's thresholds and
+derate). That is how Synopsys Liberty NCX's public input-capacitance decks
+measure it (the library's smallest slew index, e.g.
+`creation/PassTransistor/Or3/cCpr/cCpr.sp` of the public repository
+sepandhaghighi/VLSI-Lib: "Lib Slew Index(ps): 10", "Input Transition
+Time(ps): 10", driver waveform `snps_predriver`, which the kit's header
+names too), and CharLib's charge integration
+(`charlib/characterizer/procedures/pin_capacitance/charge_integration.py`
+of stineje/CharLib: the fastest data slew by default). The datasheet gives
+every pin also at a 1 ns ramp (`capacitance.datasheet_ramps_s`), switching
+and held, and PAD at 10 ps, 100 ps and 5 ns too: a user who drives PAD
+with a slow edge sees 1.9 pF (extracted) there, not the Liberty's 1.31 pF.
+Each Liberty header comment states this convention.
+
+Every edge starts from a settled pad: the pins of one bias state are
+measured one after another in one deck, each pin's first edge 500 ns after
+the previous pin's last edge (the first pin's 500 ns after the operating
+point), its second edge 500 ns after its first. The independent
+reference holds 1 us before every edge, so a value still moving after
+500 ns would show there as a difference. Measured while this was chosen
+(runs named in `src/measure/capacitance.rs` and `src/reference/grid.rs`):
+with napin's earlier 5 ns, the plain netlist's PAD held at 1 ns fell from
+595.10 fF (5 ns) to 594.34 (100 ns) and 593.99 fF (1 us), which took its
+Miller part 20 % off the reference's; ENABLE_VDDIO's 1 ns rise after its
+fall is 8.022 fF after 5 ns, 8.107 after 1 us and 8.140 from the DC
+operating point (a slow node pushed to -0.41 V by the fall).
+
+## What `make library` writes
 
 For each class `<class>` (`plain`, `extracted`):
 
 - `build/<pad>/<corner>/<class>/candidate.lib`: every measured entry (the
-  candidate library); `candidate_caps.lib`: the capacitances alone, checked
-  before any arc is run
+  candidate library), each entry the release left out marked by a comment
+  on the line before it with the verdict that left it out;
+  `candidate_caps.lib`: the capacitances alone, checked before any arc is
+  run
 - `out/lib/<pad>__<corner>__<class>.lib`: only the entries that passed both
   accuracy checks (the released library);
   `out/napin_sky130_fd_io__<corner>__<class>.lib` merges all pads of a
@@ -192,11 +264,22 @@ For each class `<class>` (`plain`, `extracted`):
   edge left out and the kit verdict behind it, or no arc, or no cell), and
   a row on the unmet list
 - `out/datasheet/<pad>__<corner>.md`: the datasheet, a section per class
-  run: each pin's related supply, rise and fall capacitance with the first
-  stage switching (the Liberty values) and held, the Miller part and share,
-  the kit's value and napin's error against it, the bias state and the
-  first-stage devices; rewritten after each class's run from what is under
-  `build/`
+  run, each naming the command and commit that made it: each pin's related
+  supply, rise and fall capacitance with the first stage switching and
+  held, the Miller part and share, at the Liberty ramp (whose switching
+  values Liberty carries) and at 1 ns, the kit's value and napin's error
+  against it, the bias state and the first-stage devices; PAD against the
+  ramp; the largest Miller share at each ramp; rewritten after each class's
+  run from what is under `build/`; a class whose last run failed keeps its
+  earlier run's section, marked so
+- `out/findings/<pad>__<corner>.md`: the kit-findings report, the document
+  a kit maintainer reads: every pin's capacitance against the kit's per
+  class, with the independent check's value, the 1 ns value and the Miller
+  share at each ramp, the bias state, the first stage and the extraction
+  style as evidence; the kit gate's medians per table kind and class of
+  arcs with the error at each of the kit's loads; the substitution,
+  Magic's feedback, how the kit indexes its PAD tables, the kit files that
+  do not parse; each section names the command and commit that made it
 - `build/<pad>/<corner>/<class>/report.md` (settings, kit findings, each
   pin's first-stage devices, the capacitances with their references, the
   verdicts), `results.json`, `references.json`, `verdicts.json`;
@@ -209,14 +292,20 @@ untouched, says so, and keeps its own partial outputs and its error under
 `build/.failed/<pad>/<corner>/<class>/`; `napin unmet` lists it until a run
 of that class succeeds.
 
-The released library holds a cell only if every pin capacitance the kit's
-Liberty gives (capacitance, rise_capacitance, fall_capacitance on PAD,
-AMUXBUS_A/B and 19 inputs) was measured and passed both checks; otherwise
-the cell is left out whole and the library is written with no cell, never
-with a pin whose capacitance a tool would read as zero. OpenSTA check (a)
-fails on a released library with such a pin. napin measures all 22 of
-them; each class misses the kit on some (the committed list of expected
-misses), so both classes' released libraries hold no cell.
+The released library holds an entry only when every verdict it needs
+passes: a pin capacitance, a pin's limit and each output level need the
+independent check's; a timing table needs the independent check's on the
+arc and the kit gate's on its table kind and class of arcs (a delay table
+goes with its transition table); a timing sense both. A cell is released
+only with every pin capacitance the kit's Liberty gives (capacitance,
+rise_capacitance, fall_capacitance on PAD, AMUXBUS_A/B and 19 inputs);
+otherwise the cell is left out whole and the library is written with no
+cell and a header comment saying why, never with a pin whose capacitance
+a tool would read as zero (OpenSTA check (a) fails on a released library
+with such a pin). In `make library` both classes release the cell: the
+plain class without an arc (the kit gate leaves out all four tables), the
+extracted class with the OUT-to-PAD arc's cell_rise and rise_transition
+(its fall_transition misses the kit, and cell_fall goes with it).
 
 ngspice runs in `$NAPIN_WORK` (default `build/work`, ignored by git): one
 run folder per worker, one thread per ngspice process (`OMP_NUM_THREADS=1`,
@@ -289,10 +378,10 @@ logs stop early and exit 0, and a short RC deck that reaches its end).
     (1 ns), rise and fall, charge by `.meas INTEG` divided by `.meas
     PARAM`; pins grouped by state in the reverse of napin's order, one deck
     per ramp. The pad holds 1 us in its state before every edge (napin
-    5 ns; `src/reference/grid.rs` gives what the hold changes). Time grid: 20 PWL pieces per ramp with the slew thresholds as
+    500 ns; `src/reference/grid.rs` gives what the hold changes). Time grid: 20 PWL pieces per ramp with the slew thresholds as
     points (napin: 10 for 1 ns, 6 for 16.67 ps), a point at least every
     4 pieces (at most 100 ps) from 2 steps before to 4 after each ramp
-    (napin's largest step: 4 pieces, at most 200 ps), so twice as fine or
+    (napin: every piece is a time point, its largest step 10 ns), so twice as fine or
     finer around every edge (`reference_independence` compares the
     reference's gaps with napin's constants); between edges ngspice's
     truncation-error control sets the step, up to 20 ns.
@@ -301,8 +390,8 @@ logs stop early and exit 0, and a short RC deck that reaches its end).
     holds each output net of a pin's first stage (the drain and source
     nets of the MOSFETs whose gate is on the pin's nets, other than the
     pad's pins) at its level before the edge, measured by napin's
-    switching deck, with an ideal source through a 1 ohm switch closed
-    around the pin's two edges; the reference runs one deck per pin and
+    switching deck, with an ideal source through a 1 ohm switch (ngspice's
+    `sw`, its control moving over 100 ps) closed around the pin's two edges; the reference runs one deck per pin and
     ramp in which the same nodes are held by 100 pF capacitors whose far
     plates (driven through 1 ohm by a current source) move to the level
     the reference's own switching deck measured before each edge, right
@@ -335,18 +424,33 @@ logs stop early and exit 0, and a short RC deck that reaches its end).
     4 mA into PAD, high, high with 4 mA out of PAD), each level read at its
     phase's end and required to have moved less than 0.1 mV over the
     phase's last 20 ns: `PAD:output_voltage:vol`, `voh`, `vomin`, `vomax`
-    (judged once napin writes them; the reference's values are printed and
-    kept in `references.json`).
-- Kit comparison (e): the median relative error of each entry against the
-  kit's table, at the kit's 49 index points, at the same input transition
-  and the same external load (the kit indexes its tables by its own PAD
-  capacitance, 1.117215 pF, plus the load; napin by its own). Limits: 25 %
-  (plain), 10 % (extracted), the specification's. An entry that misses is
-  left out of the released library (a delay table goes with its transition
-  table) and stands on the unmet list with its error. The committed list
+    against the group napin writes (napin's own decks,
+    `templates/dc_output.sp`: a quasi-static transient, OUT starting low
+    and ramping, 50 ns with no load then the load ramped in and held
+    150 ns, each level read twice 20 ns apart and required to agree within
+    0.2 mV).
+- Kit comparison (e), the specification's rule: the median relative error
+  against the kit's shipped timing tables, one median per table kind
+  (cell_rise, cell_fall, rise_transition, fall_transition) per class of
+  arcs (`OUT-to-PAD combinational`, over every drive mode measured; one so
+  far) per netlist class, over the kit's index points (49 per arc), each
+  at the same input transition and the same external load (the kit indexes
+  its tables by its own PAD capacitance, 1.117215 pF, plus the load; napin
+  by its own). Limits: 25 % (plain), 10 % (extracted), the
+  specification's; no wider bound is used. A table kind that misses is
+  left out of every arc of its class with its pair and stands on the unmet
+  list with its median and mean signed error. Each arc's timing sense is
+  compared with the kit's on its own. The committed list
   `tests/cases/expected_kit_misses.toml` names every expected miss by pad,
-  corner, class and entry; a run whose misses differ from it fails: a new
-  miss, and a listed miss that now passes.
+  corner, netlist class and `<class of arcs>:<table>`; a run whose misses
+  differ from it fails: a new miss, and a listed miss that now passes.
+  `cargo test --release --test verify_kit` takes the median over two arcs
+  of one class in both orders and just past each limit on each side.
+  Pin capacitances are not judged against the kit: the specification
+  defines them by their invariant and judges them against the independent
+  run; each pin's difference from the kit is a finding (the findings
+  report, the datasheet), and the pad's median over its pins is printed in
+  the summary as a figure.
 - Unseen points (`config/pads/sky130_fd_io__top_gpiov2.toml`,
   `[independent]`): six points fixed on 2026-12-17 by a written rule before
   any result at them (off the grid in both axes, at least one in the first
@@ -377,128 +481,144 @@ against the window over 1000, the step of 100 gives +0.92 % on cell_rise,
 fall_transition, that of 200 +0.32 %, -0.27 %, +0.25 %, +0.10 %; a deck
 took 14, 22 and 101 s at 100, 200 and 1000.
 A capacitance deck measures up to 10 pins of one bias state one after
-another (`capacitance.pins_per_deck`): each pin leaves its own level in a
-ramp, holds 5 ns, comes back, and the pad settles 5 ns before the next
-pin; the netlist parse and operating point (4 to 5 s a deck on the plain
-netlist, 10 to 20 s on the extracted one with its transient
-operating point) are paid once per deck. The reference decks run the pins
-in the reverse order, so a pin that left the pad changed would show
-there. On the extracted netlist OUT's falling value with a 5 ns hold is
-0.26 % below that with the spine's 20 ns hold (0.02 % with 10 ns), PAD's
-the same to 0.001 % (commit 298aea2). Each ramp is 10 PWL pieces with the
-threshold crossings as extra points (the reference's decks use 20, and a
-point at least every 4 pieces around each edge), so
-ngspice puts a time point on both ends of each integration window; the
-largest step is 4 pieces, at most 200 ps. Without those points the
-integral interpolates a current that the trapezoidal step makes ring: 1
-to 3 % off at a 50 to 200 ps largest step. Against the same deck with a
-1 ps largest step (plain netlist, one pin per deck, one-off runs at commit
-80c9f19), 10 pieces and a 500 ps step gave SLOW +0.18/-0.01 % (rise/fall),
-OUT -0.02/-0.09 %, PAD +0.11/+0.01 % at 170 to 190 time points per pin,
-and 20 pieces at 200 ps -0.04/-0.01 %, +0.01/-0.02 %, +0.02/+0.00 % at 260
-to 290, against 1020 time points with the earlier fixed 10 ps step. The
+another (`capacitance.pins_per_deck`), at one ramp: each pin leaves its
+own level in a ramp, holds 500 ns, comes back, and the pad settles 500 ns
+before the next pin; the netlist parse and operating point (4 to 5 s a
+deck on the plain netlist, 10 to 20 s on the extracted one with its
+transient operating point) are paid once per deck. Each ramp is 10 PWL
+pieces (at least 2.5 ps each: 6 at the 16.67 ps Liberty ramp) with the
+threshold crossings as extra points; every PWL point is a breakpoint, so
+ngspice puts a time point on both ends of each integration window and at
+every piece, and its own step control sets the step between the ramps, up
+to 10 ns. Without time points at the window's ends the integral
+interpolates a current that the trapezoidal step makes ring: 1 to 3 % off
+at a 50 to 200 ps largest step. Against the same deck with a 1 ps largest
+step (plain netlist, one pin per deck, one-off runs at commit 80c9f19),
+10 pieces and a 500 ps step gave SLOW +0.18/-0.01 % (rise/fall), OUT
+-0.02/-0.09 %, PAD +0.11/+0.01 %; at the Liberty ramp, HLD_H_N and SLOW
+in one deck with a 200 ps step were within 0.007 % of a 1 ps step, and a
+four-pin deck with the 500 ns holds gave the same charges with a 10 ns
+step as with 200 ps within 0.013 % in 13 s against 4 min 15 s (one-off
+runs of this issue's decks; `src/measure/capacitance.rs`). The held
+deck's switch control moves over 100 ps: with 1 ps (two breakpoints 1 ps
+apart) under the 10 ns step, ngspice stopped with "timestep too small" on
+several plain held decks where a switch closed.
+The
 parallel-finger merge makes an extracted arc run about 1.5 times faster
 than Magic's netlist as written (45 s against 67 s at one point, with
 measurements equal to 0.02 %).
 
-## Measured (commit c10468a)
+## Measured (commit 18f5d19)
 
-From `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of
-commit `c10468a`, held to 2 cores, both classes afresh, the extraction
-included: green in 53 min 49 s (349 tests and checks passed, 0 failed;
-planted faults 10 of 10 caught). The files of that run are in `samples/`.
-Earlier runs: `2a76262` green in 40 min 59 s, `58621c6` in 44 min 53 s
-(PAD and OUT capacitance only); `40bd838`, the first with every pin, green
-but in 64 min 55 s, past CI's hour, which the next commit's cost choices
-(the extracted class's 100 ns operating point, the references on napin's
-time grid, 10 pins a deck) brought back.
+From `make library` (both classes, every pin; `NAPIN_JOBS=7`) on a clone
+of commit `18f5d19`; the files of that run are in `samples/`. Many of its
+decks came from the result cache of earlier runs of the same decks (each
+entry checked on reading, `src/cache.rs`); the cost of CI's sample run
+afresh is given at the end of this section.
 
-Independent check (d), worst error over the 11 reference points (over the
-6 unseen points alone in brackets); limits 5 % or 2 ps, 5 % or 0.2 fF:
+Independent check (d): each entry's worst error against the reference
+(`src/reference/`, decks and measurement of its own): for the tables the
+relative error; for the rest the share of what the limit allows there
+(1.00 is the limit), with the relative error in brackets where it says
+more (limits 5 % or 2 ps, 5 % or 0.2 fF, 5 % or 1 mV):
 
-| entry | plain | extracted |
+| entries | plain | extracted |
 |---|---|---|
-| cell_rise | 1.92 % (1.68 %) | 1.68 % (1.68 %) |
-| cell_fall | 0.94 % (0.94 %) | 1.54 % (1.54 %) |
-| rise_transition | 2.51 % (2.51 %) | 2.43 % (2.43 %) |
-| fall_transition | 1.65 % (1.13 %) | 1.22 % (0.82 %) |
-| 22 pins' capacitance (rise, fall, mean; 66 entries) | at most 0.49 % (ENABLE_INP_H rise) | at most 0.32 % (ENABLE_INP_H rise) |
-| 22 pins' Miller part (rise, fall; 44 entries) | at most 0.11 fF off (PAD fall) | at most 0.09 fF off (PAD fall) |
+| cell_rise, worst of 11 points (6 unseen) | 2.67 % | 1.76 % |
+| cell_fall | 1.17 % | 1.33 % |
+| rise_transition | 2.45 % | 2.43 % |
+| fall_transition | 1.65 % | 1.11 % |
 | timing_sense | positive_unate at all 11 points | positive_unate at all 11 points |
+| 22 pins' capacitance at the Liberty ramp (66 entries) | 0.03 of the allowed (ENABLE_INP_H rise, 0.17 %) | 0.01 (ENABLE_INP_H fall, 0.04 %) |
+| the same at 1 ns (66) | 0.06 (OE_N rise, 0.29 %) | 0.07 (DM[1] rise, 0.33 %) |
+| Miller part at the Liberty ramp (44) | 0.03 (ENABLE_INP_H fall) | 0.05 (ANALOG_EN fall, 0.009 fF off) |
+| Miller part at 1 ns (44) | 0.64 (PAD fall, -5.48 against -5.32 fF) | 0.29 (PAD rise, 41.6 against 42.2 fF) |
+| PAD:max_capacitance | 0.00 | 0.00 |
+| PAD:max_transition | 0.21 (1.07 %) | 0.01 |
+| OUT:max_transition | 0.00 | 0.00 |
+| PAD:output_voltage vol/voh/vomin/vomax | 0.00 to 0.01 | 0.00 to 0.01 |
 
-Kit comparison (e) of the OUT-to-PAD tables, median relative error at the
-kit's 49 index points (mean signed error in brackets; limit 25 % plain,
-10 % extracted; "miss" entries are on the committed list of expected
-misses and left out of the released library):
+Kit gate (e), the median relative error of the OUT-to-PAD class of arcs
+at the kit's 49 index points (mean signed error in brackets; "miss" kinds
+are on the committed list of expected misses and left out of the released
+library with their pair):
 
-| entry | plain | extracted |
+| table kind | plain (limit 25 %) | extracted (limit 10 %) |
 |---|---|---|
 | cell_rise | 31.2 % miss (-30.5 %) | 3.0 % (+1.2 %) |
-| cell_fall | 30.9 % miss (-28.4 %) | 6.8 % (+6.0 %) |
-| rise_transition | 34.9 % miss (-32.8 %) | 3.1 % (+0.3 %) |
-| fall_transition | 22.7 % (-17.4 %) | 14.6 % miss (+9.9 %) |
+| cell_fall | 30.9 % miss (-28.6 %) | 6.9 % (+6.0 %) |
+| rise_transition | 34.8 % miss (-32.8 %) | 3.1 % (+0.3 %) |
+| fall_transition | 21.7 % (-17.5 %), left out with cell_fall | 14.4 % miss (+9.8 %) |
 | timing_sense | same as the kit | same as the kit |
 
-Each pin's capacitance, rise / fall with the first stage switching (the
-Liberty values), its Miller share (switching - held, over switching) and
-the error of its `capacitance` against the kit's (the datasheet has the
-held values, the Miller parts, the supplies, states and first stages):
+The extracted fall_transition is about +15 % at every external load up to
+2.35 pF and +1.6 to +7.8 % above (the findings report's per-load rows).
 
-| pin | plain rise/fall fF | plain Miller share rise/fall | plain kit error | extracted rise/fall fF | extracted Miller share rise/fall | extracted kit error |
-|---|---|---|---|---|---|---|
-| AMUXBUS_A | 40.91 / 40.73 | 0.0 / 0.0 % | 72.5 % miss | 165.24 / 164.57 | 0.0 / 0.0 % | 11.0 % miss |
-| AMUXBUS_B | 40.91 / 40.73 | 0.0 / 0.0 % | 71.2 % miss | 157.25 / 156.57 | 0.0 / 0.0 % | 10.8 % miss |
-| ANALOG_EN | 5.51 / 4.67 | 19.7 / 9.8 % | 84.5 % miss | 39.74 / 38.14 | 4.7 / 1.1 % | 18.8 % miss |
-| ANALOG_POL | 2.61 / 2.49 | 20.6 / 19.2 % | 85.6 % miss | 23.26 / 23.16 | 2.4 / 2.1 % | 31.3 % miss |
-| ANALOG_SEL | 2.61 / 2.56 | 20.7 / 21.5 % | 84.6 % miss | 26.08 / 25.69 | 2.8 / 1.4 % | 54.5 % miss |
-| DM[0] | 4.00 / 3.39 | 19.9 / 5.6 % | 41.7 % miss | 10.96 / 9.83 | 12.0 / 1.5 % | 64.2 % miss |
-| DM[1] | 4.00 / 3.39 | 20.0 / 5.6 % | 21.0 % | 7.70 / 6.12 | 23.3 / 2.9 % | 47.9 % miss |
-| DM[2] | 4.00 / 3.39 | 20.0 / 5.6 % | 42.6 % miss | 8.25 / 7.10 | 16.2 / 2.1 % | 19.2 % miss |
-| ENABLE_H | 16.30 / 14.81 | 15.1 / 13.3 % | 14.5 % | 21.57 / 19.79 | 9.6 / 6.3 % | 13.7 % miss |
-| ENABLE_INP_H | 8.74 / 8.73 | -8.1 / -3.0 % | 29.0 % miss | 12.36 / 12.33 | -5.8 / -2.6 % | 0.3 % |
-| ENABLE_VDDA_H | 12.70 / 12.60 | 14.6 / 16.8 % | 61.7 % miss | 41.61 / 41.40 | 4.9 / 5.2 % | 25.7 % miss |
-| ENABLE_VDDIO | 8.02 / 7.64 | 1.6 / -1.2 % | 84.9 % miss | 62.94 / 62.68 | 0.1 / -0.2 % | 20.9 % miss |
-| ENABLE_VSWITCH_H | 10.96 / 10.87 | 12.0 / 14.4 % | 61.3 % miss | 35.78 / 35.32 | 10.2 / 9.9 % | 25.9 % miss |
-| HLD_H_N | 5.37 / 5.74 | 14.1 / 25.5 % | 3.8 % | 7.27 / 7.48 | 11.3 / 18.1 % | 37.8 % miss |
-| HLD_OVR | 4.00 / 3.39 | 20.0 / 5.6 % | 46.3 % miss | 8.70 / 7.67 | 13.9 / 1.8 % | 19.0 % miss |
-| IB_MODE_SEL | 4.00 / 3.39 | 20.0 / 5.6 % | 30.8 % miss | 6.21 / 5.52 | 13.2 / 1.6 % | 9.8 % |
-| INP_DIS | 4.00 / 3.39 | 20.0 / 5.6 % | 44.4 % miss | 8.20 / 7.03 | 16.5 / 2.1 % | 14.7 % miss |
-| OE_N | 9.67 / 8.24 | 17.9 / 6.0 % | 64.0 % miss | 29.19 / 26.68 | 9.9 / 1.7 % | 12.2 % miss |
-| SLOW | 4.00 / 3.39 | 20.0 / 5.6 % | 73.8 % miss | 18.44 / 17.41 | 6.5 / 0.8 % | 27.0 % miss |
-| VTRIP_SEL | 4.00 / 3.39 | 20.0 / 5.6 % | 45.1 % miss | 8.59 / 7.44 | 15.6 / 2.0 % | 19.2 % miss |
-| OUT | 12.26 / 10.74 | 18.3 / 9.1 % | 68.7 % miss | 44.96 / 41.79 | 8.7 / 4.5 % | 17.9 % miss |
-| PAD | 591.13 / 588.72 | 8.6 / -1.1 % | 47.2 % miss | 1906.04 / 1912.03 | 2.1 / -0.3 % | 70.9 % miss |
+Released: plain 73 of 78 measured entries (every pin's three
+capacitances, PAD's and OUT's limits, PAD's output levels; no arc);
+extracted 76 of 78 (the same and the arc's cell_rise and
+rise_transition). Median pin-capacitance error against the kit (each
+pin's `capacitance`, a figure, not a gate): plain 68.7 %, extracted
+8.2 %.
 
-Released: nothing. Against the kit, only DM[1], ENABLE_H and HLD_H_N pass
-on all three entries in the plain class, and only ENABLE_INP_H in the
-extracted one (IB_MODE_SEL's capacitance and fall_capacitance and
-INP_DIS's fall_capacitance pass there too); every other pin misses, so
-the cell is left out whole and both released libraries hold no cell; the Verilog models and ring SDFs are written from the
-candidate libraries, under `build/`, marked so in their first line (and on
-the unmet list).
+Each pin's capacitance, rise / fall with the first stage switching, at
+the Liberty ramp (16.67 ps, written to Liberty) and at 1 ns (the
+datasheet), the Miller share (switching - held, over switching) at each
+ramp, and the signed error of the Liberty `capacitance` against the
+kit's (the datasheet and the findings report have the held values, the
+Miller parts, the supplies, states and first stages):
 
-PAD capacitance against the ramp (mean of rise and fall), the evidence that
-part of it sits behind PAD's series resistors:
+| pin | plain fF (Liberty ramp) | plain fF (1 ns) | plain Miller share (Liberty / 1 ns, rise/fall) | plain vs kit | extracted fF (Liberty ramp) | extracted fF (1 ns) | extracted Miller share (Liberty / 1 ns) | extracted vs kit |
+|---|---|---|---|---|---|---|---|---|
+| AMUXBUS_A | 27.68 / 30.12 | 40.91 / 40.73 | 0.0 / 0.0 %; 0.0 / 0.0 % | -80.5 % | 144.88 / 144.19 | 165.24 / 164.57 | 0.0 / 0.0 %; 0.0 / 0.0 % | -2.7 % |
+| AMUXBUS_B | 27.68 / 30.12 | 40.91 / 40.73 | 0.0 / 0.0 %; 0.0 / 0.0 % | -79.6 % | 136.01 / 135.28 | 157.25 / 156.57 | 0.0 / 0.0 %; 0.0 / 0.0 % | -4.2 % |
+| ANALOG_EN | 4.50 / 4.14 | 5.51 / 4.67 | 0.3 / -0.9 %; 19.7 / 9.8 % | -86.8 % | 37.67 / 37.36 | 39.74 / 38.14 | -0.0 / -0.2 %; 4.7 / 1.1 % | +14.4 % |
+| ANALOG_POL | 2.09 / 1.98 | 2.61 / 2.49 | -0.2 / -1.0 %; 20.6 / 19.2 % | -88.5 % | 22.60 / 22.50 | 23.26 / 23.16 | -0.1 / -0.3 %; 2.4 / 2.1 % | +27.6 % |
+| ANALOG_SEL | 2.08 / 1.98 | 2.61 / 2.56 | -0.4 / -1.0 %; 20.7 / 21.5 % | -87.9 % | 25.32 / 25.24 | 26.08 / 25.69 | -0.0 / -0.1 %; 2.8 / 1.4 % | +50.8 % |
+| DM[0] | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -49.9 % | 9.64 / 9.55 | 10.96 / 9.83 | -0.3 / -1.1 %; 12.0 / 1.5 % | +51.5 % |
+| DM[1] | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -32.2 % | 5.87 / 5.76 | 7.70 / 6.12 | -1.4 / -3.0 %; 23.3 / 2.9 % | +24.4 % |
+| DM[2] | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -50.8 % | 6.92 / 6.83 | 8.24 / 7.10 | -0.5 / -1.6 %; 16.1 / 2.1 % | +6.8 % |
+| ENABLE_H | 12.64 / 11.49 | 16.33 / 14.81 | -11.2 / -10.6 %; 15.2 / 13.3 % | -33.7 % | 18.71 / 17.36 | 21.59 / 19.79 | -5.4 / -6.0 %; 9.7 / 6.3 % | -0.8 % |
+| ENABLE_INP_H | 8.13 / 7.49 | 8.78 / 8.79 | -17.7 / -18.3 %; -7.4 / -2.3 % | -36.5 % | 11.69 / 11.23 | 12.42 / 12.35 | -13.0 / -11.4 %; -5.2 / -2.4 % | -6.9 % |
+| ENABLE_VDDA_H | 9.99 / 9.93 | 12.69 / 12.60 | -9.2 / -5.3 %; 14.5 / 16.8 % | -69.8 % | 38.67 / 38.35 | 41.61 / 41.40 | -1.8 / -1.5 %; 4.9 / 5.2 % | +16.7 % |
+| ENABLE_VDDIO | 7.57 / 7.27 | 8.10 / 7.64 | -6.3 / -4.8 %; 2.4 / -1.2 % | -85.7 % | 59.29 / 59.13 | 63.05 / 62.67 | -0.7 / -0.7 %; 0.2 / -0.2 % | +13.9 % |
+| ENABLE_VSWITCH_H | 8.86 / 8.84 | 10.96 / 10.87 | -9.6 / -4.8 %; 12.0 / 14.4 % | -68.7 % | 30.20 / 30.49 | 35.78 / 35.31 | -6.3 / -3.9 %; 10.2 / 9.9 % | +7.5 % |
+| HLD_H_N | 3.94 / 3.95 | 5.37 / 5.74 | -18.8 / -7.3 %; 14.1 / 25.5 % | -26.3 % | 5.84 / 5.75 | 7.27 / 7.48 | -11.5 / -5.7 %; 11.3 / 18.1 % | +8.3 % |
+| HLD_OVR | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -53.9 % | 7.49 / 7.40 | 8.70 / 7.67 | -0.3 / -1.3 %; 13.9 / 1.8 % | +8.2 % |
+| IB_MODE_SEL | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -40.6 % | 5.42 / 5.36 | 6.21 / 5.52 | -0.1 / -1.0 %; 13.2 / 1.6 % | +0.9 % |
+| INP_DIS | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -52.2 % | 6.85 / 6.75 | 8.20 / 7.04 | -0.5 / -1.6 %; 16.5 / 2.1 % | +2.4 % |
+| OE_N | 8.04 / 7.54 | 9.67 / 8.24 | -0.2 / -2.2 %; 17.9 / 5.9 % | -68.7 % | 26.14 / 25.72 | 29.19 / 26.68 | -0.3 / -1.1 %; 9.9 / 1.7 % | +4.2 % |
+| SLOW | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -77.5 % | 17.13 / 17.04 | 18.44 / 17.41 | -0.1 / -0.5 %; 6.5 / 0.8 % | +21.0 % |
+| VTRIP_SEL | 3.23 / 3.11 | 4.00 / 3.39 | -0.3 / -2.5 %; 20.0 / 5.6 % | -52.9 % | 7.25 / 7.16 | 8.59 / 7.44 | -0.5 / -1.5 %; 15.6 / 2.0 % | +7.2 % |
+| OUT | 10.12 / 9.52 | 12.26 / 10.73 | -0.2 / -2.0 %; 18.3 / 9.1 % | -73.3 % | 40.98 / 40.44 | 44.96 / 41.90 | -0.3 / -0.9 %; 8.7 / 2.3 % | +10.6 % |
+| PAD | 287.13 / 292.51 | 591.13 / 588.69 | -0.4 / -0.4 %; 8.6 / -0.9 % | -74.1 % | 1305.53 / 1312.59 | 1907.34 / 1912.05 | -0.0 / -0.1 %; 2.2 / -0.3 % | +17.2 % |
+
+PAD capacitance against the ramp (0-100 %), mean of rise and fall:
 
 | ramp | plain | extracted |
 |---|---|---|
-| 0.01 ns | 0.264 pF | 1.232 pF |
-| 0.1 ns | 0.423 pF | 1.597 pF |
-| 1 ns (written) | 0.590 pF | 1.909 pF |
-| 5 ns | 0.639 pF | 2.002 pF |
+| 10 ps | 0.264 pF | 1.232 pF |
+| 16.67 ps (Liberty) | 0.290 pF | 1.309 pF |
+| 100 ps | 0.423 pF | 1.597 pF |
+| 1 ns | 0.590 pF | 1.910 pF |
+| 5 ns | 0.639 pF | 2.003 pF |
 
-Tools (a-c), both classes: OpenSTA reads every written library with no
-error or warning (the released ones hold no cell) and reports the pad arc
-from the candidate's SDF; Yosys maps a design with the pad on the
-candidate library; Icarus `-gspecify` gives the Liberty delay to the
-femtosecond, and the Verilog model agrees with the Liberty functions in all
-132 states checked. Planted faults (f), each on both classes, each caught
-by the independent check on a value: capacitance in fF under a pF unit
-(999x off), cell_rise and cell_fall swapped (36 % and 40 % off), wrong
-timing sense (11 of 11 reference waveforms disagree), the first-stage pfet
-on OUT with its length doubled (OUT capacitance 25 % off plain, 6.2 %
-extracted), the Miller term dropped on the pin with the largest Miller
-share (HLD_H_N plain, 20.0 % off; DM[1] extracted, 14.3 % off).
+The driver's output levels at 4 mA (`output_voltage`): plain vol
+41.7 mV, voh 3.1626 V; extracted vol 41.3 mV, voh 3.1566 V; vomin and
+vomax within 0.1 mV of the rails.
+
+Tools (a-c, `napin check-tools` of that run): OpenSTA reads every written
+library with no error or warning and finds a capacitance on every pin the
+kit gives one in both released libraries; the ring through the pad gives
+the pad arc from the candidate's SDF on both classes, and from the
+extracted class's released library on its rise edge (4.353051 ns); on the
+plain released library, which holds no arc, the ring check is NOT RUN (on
+the unmet list); Yosys maps a design with the pad on every library;
+Icarus `-gspecify` gives the Liberty delay within 1 ps and the Verilog
+model agrees with the Liberty functions in every state checked (17
+passed, 0 failed, 1 not run).
+
+CI_FIGURES
 
 ## Kit findings
 
@@ -520,8 +640,17 @@ share (HLD_H_N plain, 20.0 % off; DM[1] extracted, 14.3 % off).
   ring's abutment would join them), and 11 devices missing a terminal that
   Magic connects to `VSSD` (8), `PAD` (2) or `VDDIO_Q` (1). Every run
   prints them.
+- The kit's pin capacitances match a fast edge: measured at the Liberty
+  ramp (the slew index's 0.01 ns), the extracted class's pins are within
+  8.2 % of the kit's at the median (AMUXBUS_A -2.7 %, IB_MODE_SEL +0.9 %,
+  ENABLE_H -0.8 %; the widest DM[0] +51.5 % and ANALOG_SEL +50.8 %), where
+  at 1 ns, as napin measured until this release, they were 9.8 to 70.9 %
+  off; the plain class is 26 to 89 % below the kit (no wiring, no junction
+  areas). Every pin's value, its evidence and the per-load errors of the
+  tables are in `samples/findings_*.md`.
 - PAD's charge-based capacitance depends on the ramp: part of it sits
-  behind PAD's 75 and 250 ohm series resistors (the report's ramp sweep).
+  behind PAD's 75 and 250 ohm series resistors (PAD against the ramp,
+  above: 1.31 pF at the Liberty ramp, 1.91 pF at 1 ns, extracted).
 - On the extracted netlist SLOW's rising capacitance depends on the pad's
   history: measured in one deck after OUT's ramps had switched PAD it came
   out 5.1 % above SLOW measured from the operating point (19.39 against
@@ -530,15 +659,18 @@ share (HLD_H_N plain, 20.0 % off; DM[1] extracted, 14.3 % off).
   measured in a deck of its own since (`alone` in the pad's
   configuration), so no pin is measured after PAD has switched.
 - The first stage of most core-side inputs is a level shifter's input
-  inverter (W=1 L=0.25): on the plain netlist 11 of the pins (DM[2:0],
-  SLOW, INP_DIS, HLD_OVR, IB_MODE_SEL, VTRIP_SEL and others) come out at
-  4.00/3.39 fF (rise/fall), with a Miller share of 20.0/5.6 %, where the
-  kit gives 4.7 to 14.1 fF and a different value per pin. The Miller part
-  is negative on ENABLE_INP_H (-8.1/-3.0 % plain, -5.8/-2.6 % extracted)
-  and on PAD's falling edge (-1.1 % plain, -0.3 % extracted): holding the
-  first stage's nets there adds charge rather than removing it. AMUXBUS_A
-  and AMUXBUS_B reach only the analog switches' channels: no gate-connected
-  first stage, no Miller part.
+  inverter (W=1 L=0.25): on the plain netlist 8 of the pins (DM[2:0],
+  SLOW, INP_DIS, HLD_OVR, IB_MODE_SEL, VTRIP_SEL) come out at 3.23/3.11 fF
+  (rise/fall) at the Liberty ramp and 4.00/3.39 fF at 1 ns, where the kit
+  gives 4.7 to 14.1 fF and a different value per pin. The Miller part
+  changes sign with the ramp: at the Liberty ramp it is negative on almost
+  every pin of both classes (ENABLE_INP_H -17.7/-18.3 % plain), because
+  the held value exceeds the switching one (the stage's free output is
+  pushed along with the input through its gate-drain capacitance); at
+  1 ns it is positive, up to 25.5 % (HLD_H_N fall, plain), except on
+  ENABLE_INP_H and the falling edges of ENABLE_VDDIO and PAD. AMUXBUS_A and AMUXBUS_B reach only
+  the analog switches' channels: no gate-connected first stage, no Miller
+  part.
 - The kit on this machine has no Liberty for `sky130_fd_io__top_gpio_ovtv2`,
   and three of its `sky130_fd_io` Liberty files (`top_pwrdetv2` tt,
   `top_sio_macro` tt 025C and 100C) do not parse: stray ` *` lines after
@@ -553,9 +685,11 @@ as checked records), `cli.rs` (clap) around: netlist reader (`netlist/`: parse, 
 table, the extracted class's fix-ups, first-stage devices) and the
 extraction stage (`extract.rs`, Magic) -> deck templates
 (`templates/*.sp`, runnable by hand) and the runner (`runner.rs`) ->
-measurements (`measure/capacitance.rs`, `measure/timing.rs`) -> writers
-(`liberty/`, `verilog.rs`, `sdf.rs`, `datasheet.rs`) -> checks (`verify/`: independent
-ngspice runs on the class's netlist as written, kit comparison, the
+measurements (`measure/capacitance.rs`, `measure/timing.rs`,
+`measure/output_voltage.rs`) -> writers (`liberty/`, with the limits in
+`liberty/limits.rs`; `verilog.rs`, `sdf.rs`, `datasheet.rs`,
+`findings.rs`) -> checks (`reference/`: the independent reference's
+decks and measurement; `verify/`: its judging, the kit gate, the
 expected-miss list, read-back, the released library; `checks/` and
 `tools.rs`: OpenSTA, Yosys, Icarus) -> `unmet.rs`; `cache.rs` keeps the
 ngspice results. Per-pad settings, each

@@ -1,6 +1,6 @@
 # napin report: sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30, netlist class `extracted`
 
-Made by `napin run --pad sky130_fd_io__top_gpiov2 --corner tt_tt_025C_1v80_3v30 --class extracted` at commit `c10468a`: 59 ngspice runs (0 reused from the deck-hash cache of the same work folder).
+Made by `napin run --pad sky130_fd_io__top_gpiov2 --corner tt_tt_025C_1v80_3v30 --class extracted` at commit `18f5d19`: 67 ngspice runs (59 reused from the deck-hash cache of the same work folder).
 
 ## Settings as run (read from the kit)
 
@@ -9,7 +9,7 @@ Made by `napin run --pad sky130_fd_io__top_gpiov2 --corner tt_tt_025C_1v80_3v30 
 - supplies (voltage_map): VCCD 1.8 V, VCCHIB 1.8 V, VDDA 3.3 V, VDDIO 3.3 V, VDDIO_Q 3.3 V, VSS 0 V, VSSA 0 V, VSSD 0 V, VSSIO 0 V, VSSIO_Q 0 V, VSWITCH 3.3 V
 - thresholds: input 50/50 %, output 50/50 %, slew 20-80 % (rise) 20-80 % (fall), slew_derate_from_library 1
 - units: time 1e-9 s, capacitance 1e-12 F
-- capacitance ramp (0-100 %): 1000.0 ps (a stated input: the result depends on it; see the ramp sweep below)
+- capacitance ramp (0-100 %): 16.7 ps (a stated input: the result depends on it; see the ramp sweep below)
 - simulated netlist: `$NAPIN_WORK/netlists/sky130_fd_io__top_gpiov2.extracted.flat.spice`; the independent check includes `$NAPIN_WORK/extract/2fc2b75e6ba62f944410644f102a03ec28f2d0f8892fa72ebce84ec83ebb5705/sky130_fd_io__top_gpiov2__flat.spice` as written
 - netlist class `extracted`: a flat Magic extraction of the kit's layout: devices with junction areas and perimeters, wiring capacitance to substrate and between nets, and the drawn resistors (poly, and the metal resistor shapes). Wire resistance is not extracted: this Magic build crashes on `extresist` and `extract do resistance` (on the unmet list)
 - operating point: every deck's .spiceinit adds `optran 0 0 0 1n 100n 0`
@@ -170,32 +170,32 @@ Made by `napin run --pad sky130_fd_io__top_gpiov2 --corner tt_tt_025C_1v80_3v30 
 
 ## Pin capacitance (napin, extracted netlist) and reference (extracted netlist as written)
 
-Switching: the Liberty values. Held: every output net of the pin's first stage held at its level before the edge (napin: an ideal source through a 1 ohm switch; reference: a 100 pF capacitor whose far plate a source moves between the levels). Miller = switching - held.
+Switching: the Liberty values. Held: every output net of the pin's first stage held at its level before the edge (napin: an ideal source through a 1 ohm switch; reference: a 100 pF capacitor whose far plate a source moves between the levels). Miller = switching - held. The reference (its own decks, `templates/reference/`) holds the pad 1 ms in its state before every edge; its values at the ramps napin did not run are in references.json.
 
 | pin | state | rise | fall | reference rise | reference fall | held rise | held fall | reference held rise | reference held fall | Miller share rise | Miller share fall |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| AMUXBUS_A | drive | 165.24 fF | 164.57 fF | 165.23 fF | 164.57 fF | 165.24 fF | 164.57 fF | 165.23 fF | 164.57 fF | 0.0 % | 0.0 % |
-| AMUXBUS_B | drive | 157.25 fF | 156.57 fF | 157.25 fF | 156.57 fF | 157.25 fF | 156.57 fF | 157.24 fF | 156.57 fF | 0.0 % | 0.0 % |
-| ANALOG_EN | drive | 39.74 fF | 38.14 fF | 39.73 fF | 38.14 fF | 37.86 fF | 37.71 fF | 37.85 fF | 37.72 fF | 4.7 % | 1.1 % |
-| ANALOG_POL | drive | 23.26 fF | 23.16 fF | 23.28 fF | 23.17 fF | 22.70 fF | 22.67 fF | 22.71 fF | 22.68 fF | 2.4 % | 2.1 % |
-| ANALOG_SEL | drive | 26.08 fF | 25.69 fF | 26.08 fF | 25.70 fF | 25.36 fF | 25.32 fF | 25.36 fF | 25.33 fF | 2.8 % | 1.4 % |
-| DM[0] | drive | 10.96 fF | 9.83 fF | 10.96 fF | 9.83 fF | 9.64 fF | 9.68 fF | 9.64 fF | 9.69 fF | 12.0 % | 1.5 % |
-| DM[1] | drive | 7.70 fF | 6.12 fF | 7.70 fF | 6.12 fF | 5.90 fF | 5.95 fF | 5.91 fF | 5.95 fF | 23.3 % | 2.9 % |
-| DM[2] | drive | 8.25 fF | 7.10 fF | 8.25 fF | 7.11 fF | 6.92 fF | 6.96 fF | 6.92 fF | 6.96 fF | 16.2 % | 2.1 % |
-| ENABLE_H | drive | 21.57 fF | 19.79 fF | 21.57 fF | 19.79 fF | 19.51 fF | 18.54 fF | 19.52 fF | 18.54 fF | 9.6 % | 6.3 % |
-| ENABLE_INP_H | drive | 12.36 fF | 12.33 fF | 12.40 fF | 12.33 fF | 13.09 fF | 12.65 fF | 13.08 fF | 12.65 fF | -5.8 % | -2.6 % |
-| ENABLE_VDDA_H | drive | 41.61 fF | 41.40 fF | 41.61 fF | 41.40 fF | 39.55 fF | 39.23 fF | 39.56 fF | 39.23 fF | 4.9 % | 5.2 % |
-| ENABLE_VDDIO | drive | 62.94 fF | 62.68 fF | 62.92 fF | 62.70 fF | 62.88 fF | 62.78 fF | 62.86 fF | 62.79 fF | 0.1 % | -0.2 % |
-| ENABLE_VSWITCH_H | drive | 35.78 fF | 35.32 fF | 35.78 fF | 35.31 fF | 32.14 fF | 31.82 fF | 32.14 fF | 31.82 fF | 10.2 % | 9.9 % |
-| HLD_H_N | drive | 7.27 fF | 7.48 fF | 7.27 fF | 7.48 fF | 6.44 fF | 6.12 fF | 6.45 fF | 6.12 fF | 11.3 % | 18.1 % |
-| HLD_OVR | drive | 8.70 fF | 7.67 fF | 8.70 fF | 7.67 fF | 7.49 fF | 7.53 fF | 7.49 fF | 7.54 fF | 13.9 % | 1.8 % |
-| IB_MODE_SEL | drive | 6.21 fF | 5.52 fF | 6.21 fF | 5.52 fF | 5.39 fF | 5.43 fF | 5.39 fF | 5.43 fF | 13.2 % | 1.6 % |
-| INP_DIS | drive | 8.20 fF | 7.03 fF | 8.20 fF | 7.03 fF | 6.84 fF | 6.88 fF | 6.85 fF | 6.89 fF | 16.5 % | 2.1 % |
-| OE_N | drive | 29.19 fF | 26.68 fF | 29.19 fF | 26.68 fF | 26.29 fF | 26.22 fF | 26.28 fF | 26.24 fF | 9.9 % | 1.7 % |
-| SLOW | drive | 18.44 fF | 17.41 fF | 18.44 fF | 17.41 fF | 17.24 fF | 17.28 fF | 17.24 fF | 17.28 fF | 6.5 % | 0.8 % |
-| VTRIP_SEL | drive | 8.59 fF | 7.44 fF | 8.59 fF | 7.44 fF | 7.25 fF | 7.29 fF | 7.25 fF | 7.29 fF | 15.6 % | 2.0 % |
-| OUT | drive | 44.96 fF | 41.79 fF | 44.96 fF | 41.79 fF | 41.05 fF | 39.89 fF | 41.05 fF | 39.91 fF | 8.7 % | 4.5 % |
-| PAD | driver_off | 1906.04 fF | 1912.03 fF | 1906.04 fF | 1912.01 fF | 1866.39 fF | 1917.30 fF | 1866.36 fF | 1917.37 fF | 2.1 % | -0.3 % |
+| AMUXBUS_A | drive | 144.88 fF | 144.19 fF | 144.88 fF | 144.19 fF | 144.88 fF | 144.19 fF | 144.88 fF | 144.19 fF | 0.0 % | 0.0 % |
+| AMUXBUS_B | drive | 136.01 fF | 135.28 fF | 136.01 fF | 135.27 fF | 136.01 fF | 135.28 fF | 136.01 fF | 135.27 fF | 0.0 % | 0.0 % |
+| ANALOG_EN | drive | 37.67 fF | 37.36 fF | 37.67 fF | 37.36 fF | 37.68 fF | 37.43 fF | 37.67 fF | 37.42 fF | -0.0 % | -0.2 % |
+| ANALOG_POL | drive | 22.60 fF | 22.50 fF | 22.60 fF | 22.50 fF | 22.63 fF | 22.56 fF | 22.63 fF | 22.56 fF | -0.1 % | -0.3 % |
+| ANALOG_SEL | drive | 25.32 fF | 25.24 fF | 25.33 fF | 25.24 fF | 25.33 fF | 25.27 fF | 25.33 fF | 25.27 fF | -0.0 % | -0.1 % |
+| DM[0] | drive | 9.64 fF | 9.55 fF | 9.64 fF | 9.55 fF | 9.67 fF | 9.66 fF | 9.67 fF | 9.66 fF | -0.3 % | -1.1 % |
+| DM[1] | drive | 5.87 fF | 5.76 fF | 5.87 fF | 5.76 fF | 5.95 fF | 5.93 fF | 5.95 fF | 5.93 fF | -1.4 % | -3.0 % |
+| DM[2] | drive | 6.92 fF | 6.83 fF | 6.92 fF | 6.83 fF | 6.95 fF | 6.94 fF | 6.95 fF | 6.94 fF | -0.5 % | -1.6 % |
+| ENABLE_H | drive | 18.71 fF | 17.36 fF | 18.71 fF | 17.36 fF | 19.72 fF | 18.40 fF | 19.71 fF | 18.40 fF | -5.4 % | -6.0 % |
+| ENABLE_INP_H | drive | 11.69 fF | 11.23 fF | 11.69 fF | 11.24 fF | 13.21 fF | 12.51 fF | 13.21 fF | 12.51 fF | -13.0 % | -11.4 % |
+| ENABLE_VDDA_H | drive | 38.67 fF | 38.35 fF | 38.67 fF | 38.35 fF | 39.36 fF | 38.92 fF | 39.36 fF | 38.92 fF | -1.8 % | -1.5 % |
+| ENABLE_VDDIO | drive | 59.29 fF | 59.13 fF | 59.29 fF | 59.13 fF | 59.70 fF | 59.52 fF | 59.71 fF | 59.52 fF | -0.7 % | -0.7 % |
+| ENABLE_VSWITCH_H | drive | 30.20 fF | 30.49 fF | 30.20 fF | 30.50 fF | 32.10 fF | 31.67 fF | 32.10 fF | 31.67 fF | -6.3 % | -3.9 % |
+| HLD_H_N | drive | 5.84 fF | 5.75 fF | 5.84 fF | 5.75 fF | 6.51 fF | 6.08 fF | 6.51 fF | 6.08 fF | -11.5 % | -5.7 % |
+| HLD_OVR | drive | 7.49 fF | 7.40 fF | 7.48 fF | 7.40 fF | 7.51 fF | 7.49 fF | 7.51 fF | 7.49 fF | -0.3 % | -1.3 % |
+| IB_MODE_SEL | drive | 5.42 fF | 5.36 fF | 5.42 fF | 5.36 fF | 5.43 fF | 5.41 fF | 5.43 fF | 5.41 fF | -0.1 % | -1.0 % |
+| INP_DIS | drive | 6.85 fF | 6.75 fF | 6.85 fF | 6.75 fF | 6.88 fF | 6.87 fF | 6.88 fF | 6.87 fF | -0.5 % | -1.6 % |
+| OE_N | drive | 26.14 fF | 25.72 fF | 26.14 fF | 25.72 fF | 26.22 fF | 26.01 fF | 26.22 fF | 26.01 fF | -0.3 % | -1.1 % |
+| SLOW | drive | 17.13 fF | 17.04 fF | 17.13 fF | 17.04 fF | 17.15 fF | 17.14 fF | 17.15 fF | 17.14 fF | -0.1 % | -0.5 % |
+| VTRIP_SEL | drive | 7.25 fF | 7.16 fF | 7.25 fF | 7.16 fF | 7.29 fF | 7.27 fF | 7.29 fF | 7.27 fF | -0.5 % | -1.5 % |
+| OUT | drive | 40.98 fF | 40.44 fF | 40.98 fF | 40.44 fF | 41.10 fF | 40.82 fF | 41.10 fF | 40.82 fF | -0.3 % | -0.9 % |
+| PAD | driver_off | 1305.53 fF | 1312.59 fF | 1305.57 fF | 1312.64 fF | 1306.17 fF | 1313.35 fF | 1306.21 fF | 1313.41 fF | -0.0 % | -0.1 % |
 
 Each pin's bias state:
 
@@ -222,16 +222,16 @@ Each pin's bias state:
 - OUT: state `drive` (OUT=0, 1.000000000e-12 F on PAD; the other pins per the arc's `when` (  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW ) and the static pins): the arc's drive mode with OUT low, driving 1 pF on PAD, input buffer enabled: the pad in bidirectional use, as a core sees it. Why this state for OUT: OUT matters when the driver follows it: the drive mode of the OUT-to-PAD arc. In a deck of its own: OUT's ramps switch PAD, and on the extracted netlist SLOW measured after them in one deck came out 5.1 % above SLOW measured alone (rise; 19.39 against 18.44 fF, the independent check's reverse order caught it), so no pin is measured after PAD has switched
 - PAD: state `driver_off` (OE_N=1, OUT=0; the other pins per the arc's `when` (  !OE_N & DM[2] & DM[1] & !DM[0] & !SLOW ) and the static pins): output driver disabled (OE_N high, OUT low), the rest in the arc's drive mode: PAD as an input, so its capacitance is the receiver's and the idle driver's. Why this state for PAD: PAD's capacitance as a load on whatever drives the pad: driver off
 
-index_2 of the tables is the external load plus napin's PAD capacitance, 1909.03 fF.
+index_2 of the tables is the external load plus napin's PAD capacitance, 1309.06 fF.
 
 ### PAD capacitance against the ramp (0-100 %) of the charging source
 
 | ramp | rise | fall | mean |
 |---|---|---|---|
-| 10.0 ps | 1227.91 fF | 1236.23 fF | 1232.07 fF |
-| 100.0 ps | 1589.83 fF | 1604.71 fF | 1597.27 fF |
-| 1000.0 ps | 1906.04 fF | 1912.03 fF | 1909.03 fF |
-| 5000.0 ps | 2019.75 fF | 1984.87 fF | 2002.31 fF |
+| 10.0 ps | 1227.96 fF | 1236.22 fF | 1232.09 fF |
+| 16.7 ps | 1305.53 fF | 1312.59 fF | 1309.06 fF |
+| 100.0 ps | 1589.82 fF | 1604.67 fF | 1597.24 fF |
+| 5000.0 ps | 2020.87 fF | 1985.11 fF | 2002.99 fF |
 
 Only the value at the main ramp is written to Liberty and checked against an independent run; the others are evidence for the kit finding that the charge-based value depends on the ramp (part of PAD's capacitance sits behind its series resistors) and have no independent check (on the unmet list).
 
@@ -239,17 +239,17 @@ Only the value at the main ramp is written to Liberty and checked against an ind
 
 | point | input transition | load | cell_rise ref | cell_fall ref | rise_transition ref | fall_transition ref | sense |
 |---|---|---|---|---|---|---|---|
-| unseen | 400.0 ps | 0.05 pF | 3323.0 ps | 3775.3 ps | 1237.5 ps | 973.1 ps | positive_unate |
-| unseen | 1300.0 ps | 0.70 pF | 3733.9 ps | 4350.7 ps | 1324.2 ps | 1040.0 ps | positive_unate |
-| unseen | 300.0 ps | 7.00 pF | 4589.2 ps | 4858.1 ps | 1525.2 ps | 1643.2 ps | positive_unate |
-| unseen | 800.0 ps | 150.00 pF | 14348.5 ps | 12782.6 ps | 14952.8 ps | 7187.2 ps | positive_unate |
-| unseen | 100.0 ps | 470.00 pF | 34079.7 ps | 20516.2 ps | 42424.4 ps | 15469.4 ps | positive_unate |
-| unseen | 1300.0 ps | 300.00 pF | 23953.9 ps | 17012.3 ps | 28273.3 ps | 10936.0 ps | positive_unate |
-| used to choose the grid | 100.0 ps | 0.30 pF | 3342.2 ps | 3696.0 ps | 1274.4 ps | 1000.7 ps | positive_unate |
-| used to choose the grid | 250.0 ps | 2.00 pF | 3932.3 ps | 4149.4 ps | 1424.2 ps | 1143.0 ps | positive_unate |
-| used to choose the grid | 1000.0 ps | 13.00 pF | 5212.0 ps | 5847.1 ps | 1873.4 ps | 2387.0 ps | positive_unate |
-| used to choose the grid | 700.0 ps | 40.00 pF | 7028.5 ps | 8141.3 ps | 4354.0 ps | 4282.6 ps | positive_unate |
-| used to choose the grid | 1200.0 ps | 370.00 pF | 28217.6 ps | 18735.9 ps | 34165.3 ps | 12768.3 ps | positive_unate |
+| unseen | 400.0 ps | 0.05 pF | 3323.4 ps | 3776.2 ps | 1237.5 ps | 973.1 ps | positive_unate |
+| unseen | 1300.0 ps | 0.70 pF | 3732.6 ps | 4349.0 ps | 1324.5 ps | 1039.7 ps | positive_unate |
+| unseen | 300.0 ps | 7.00 pF | 4592.7 ps | 4861.4 ps | 1525.3 ps | 1642.7 ps | positive_unate |
+| unseen | 800.0 ps | 150.00 pF | 14412.2 ps | 12751.5 ps | 15015.3 ps | 7163.6 ps | positive_unate |
+| unseen | 100.0 ps | 470.00 pF | 34025.2 ps | 20597.7 ps | 42376.3 ps | 15454.8 ps | positive_unate |
+| unseen | 1300.0 ps | 300.00 pF | 23971.5 ps | 17052.0 ps | 28302.3 ps | 10911.1 ps | positive_unate |
+| used to choose the grid | 100.0 ps | 0.30 pF | 3342.1 ps | 3696.8 ps | 1274.4 ps | 1000.5 ps | positive_unate |
+| used to choose the grid | 250.0 ps | 2.00 pF | 3934.2 ps | 4147.4 ps | 1424.3 ps | 1142.7 ps | positive_unate |
+| used to choose the grid | 1000.0 ps | 13.00 pF | 5210.2 ps | 5851.5 ps | 1872.9 ps | 2386.9 ps | positive_unate |
+| used to choose the grid | 700.0 ps | 40.00 pF | 7048.6 ps | 8135.9 ps | 4354.5 ps | 4279.1 ps | positive_unate |
+| used to choose the grid | 1200.0 ps | 370.00 pF | 28268.5 ps | 18837.2 ps | 34207.0 ps | 12744.5 ps | positive_unate |
 
 Points marked as used were seen when the load grid was chosen; the unseen ones were fixed by a written rule (the pad's configuration) before any result at them. Each arc verdict below gives its worst error over all points and over the unseen points alone.
 
@@ -257,255 +257,245 @@ Points marked as used were seen when the load grid was chosen; the unseen ones w
 
 | check | entry | figure | limit | pass | detail |
 |---|---|---|---|---|---|
-| independent | VTRIP_SEL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 8.015917e-15 F, reference 8.015890e-15 F, error 2.666700e-20 F |
-| independent | VTRIP_SEL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 8.592963e-15 F, reference 8.592980e-15 F, error -1.703700e-20 F |
-| independent | VTRIP_SEL:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.438870e-15 F, reference 7.438800e-15 F, error 7.037000e-20 F |
-| independent | SLOW:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.792644e-14 F, reference 1.792600e-14 F, error 4.351900e-19 F |
-| independent | SLOW:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.844361e-14 F, reference 1.844290e-14 F, error 7.111100e-19 F |
-| independent | SLOW:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.740926e-14 F, reference 1.740910e-14 F, error 1.592600e-19 F |
-| independent | OE_N:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.793407e-14 F, reference 2.793310e-14 F, error 9.740700e-19 F |
-| independent | OE_N:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 2.918806e-14 F, reference 2.918620e-14 F, error 1.855560e-18 F |
-| independent | OE_N:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.668009e-14 F, reference 2.668000e-14 F, error 9.259000e-20 F |
-| independent | INP_DIS:capacitance | 0.01% | 5% or 2e-16 F | yes | ours 7.616208e-15 F, reference 7.617300e-15 F, error -1.091667e-18 F |
-| independent | INP_DIS:rise_capacitance | 0.03% | 5% or 2e-16 F | yes | ours 8.198296e-15 F, reference 8.200590e-15 F, error -2.293704e-18 F |
-| independent | INP_DIS:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.034120e-15 F, reference 7.034010e-15 F, error 1.103700e-19 F |
-| independent | IB_MODE_SEL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.864014e-15 F, reference 5.864030e-15 F, error -1.611100e-20 F |
-| independent | IB_MODE_SEL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.211009e-15 F, reference 6.211000e-15 F, error 9.259000e-21 F |
-| independent | IB_MODE_SEL:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.517019e-15 F, reference 5.517060e-15 F, error -4.148100e-20 F |
-| independent | HLD_OVR:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 8.185759e-15 F, reference 8.186015e-15 F, error -2.557410e-19 F |
-| independent | HLD_OVR:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 8.703815e-15 F, reference 8.704260e-15 F, error -4.451850e-19 F |
-| independent | HLD_OVR:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.667704e-15 F, reference 7.667770e-15 F, error -6.629600e-20 F |
-| independent | HLD_H_N:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.373914e-15 F, reference 7.373915e-15 F, error -8.590000e-22 F |
-| independent | HLD_H_N:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.266616e-15 F, reference 7.266610e-15 F, error 6.162000e-21 F |
-| independent | HLD_H_N:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.481212e-15 F, reference 7.481220e-15 F, error -7.879000e-21 F |
-| independent | ENABLE_VSWITCH_H:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.554907e-14 F, reference 3.554890e-14 F, error 1.656600e-19 F |
-| independent | ENABLE_VSWITCH_H:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 3.577914e-14 F, reference 3.578340e-14 F, error -4.258590e-18 F |
-| independent | ENABLE_VSWITCH_H:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 3.531899e-14 F, reference 3.531440e-14 F, error 4.589900e-18 F |
-| independent | ENABLE_VDDIO:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.281222e-14 F, reference 6.281230e-14 F, error -7.778000e-20 F |
-| independent | ENABLE_VDDIO:rise_capacitance | 0.03% | 5% or 2e-16 F | yes | ours 6.294417e-14 F, reference 6.292310e-14 F, error 2.106667e-17 F |
-| independent | ENABLE_VDDIO:fall_capacitance | 0.03% | 5% or 2e-16 F | yes | ours 6.268028e-14 F, reference 6.270150e-14 F, error -2.122222e-17 F |
-| independent | ENABLE_VDDA_H:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.150581e-14 F, reference 4.150595e-14 F, error -1.419200e-19 F |
-| independent | ENABLE_VDDA_H:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.161394e-14 F, reference 4.161230e-14 F, error 1.639390e-18 F |
-| independent | ENABLE_VDDA_H:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.139768e-14 F, reference 4.139960e-14 F, error -1.923230e-18 F |
-| independent | ENABLE_INP_H:capacitance | 0.16% | 5% or 2e-16 F | yes | ours 1.234654e-14 F, reference 1.236685e-14 F, error -2.030960e-17 F |
-| independent | ENABLE_INP_H:rise_capacitance | 0.32% | 5% or 2e-16 F | yes | ours 1.236404e-14 F, reference 1.240420e-14 F, error -4.015960e-17 F |
-| independent | ENABLE_INP_H:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.232904e-14 F, reference 1.232950e-14 F, error -4.596000e-19 F |
-| independent | ENABLE_H:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.067856e-14 F, reference 2.067860e-14 F, error -3.939000e-20 F |
-| independent | ENABLE_H:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.157167e-14 F, reference 2.157170e-14 F, error -3.333000e-20 F |
-| independent | ENABLE_H:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.978545e-14 F, reference 1.978550e-14 F, error -4.545000e-20 F |
-| independent | DM[2]:capacitance | 0.03% | 5% or 2e-16 F | yes | ours 7.678481e-15 F, reference 7.680435e-15 F, error -1.953519e-18 F |
-| independent | DM[2]:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 8.253778e-15 F, reference 8.253740e-15 F, error 3.777800e-20 F |
-| independent | DM[2]:fall_capacitance | 0.06% | 5% or 2e-16 F | yes | ours 7.103185e-15 F, reference 7.107130e-15 F, error -3.944815e-18 F |
-| independent | DM[1]:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.913648e-15 F, reference 6.913725e-15 F, error -7.685200e-20 F |
-| independent | DM[1]:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.702935e-15 F, reference 7.702840e-15 F, error 9.518500e-20 F |
-| independent | DM[1]:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.124361e-15 F, reference 6.124610e-15 F, error -2.488890e-19 F |
-| independent | DM[0]:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.039630e-14 F, reference 1.039632e-14 F, error -2.370000e-20 F |
-| independent | DM[0]:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.096333e-14 F, reference 1.096340e-14 F, error -6.667000e-20 F |
-| independent | DM[0]:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 9.829259e-15 F, reference 9.829240e-15 F, error 1.925900e-20 F |
-| independent | ANALOG_SEL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.588782e-14 F, reference 2.588850e-14 F, error -6.759300e-19 F |
-| independent | ANALOG_SEL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.608231e-14 F, reference 2.608110e-14 F, error 1.214810e-18 F |
-| independent | ANALOG_SEL:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 2.569333e-14 F, reference 2.569590e-14 F, error -2.566670e-18 F |
-| independent | ANALOG_POL:capacitance | 0.07% | 5% or 2e-16 F | yes | ours 2.321227e-14 F, reference 2.322865e-14 F, error -1.638148e-17 F |
-| independent | ANALOG_POL:rise_capacitance | 0.09% | 5% or 2e-16 F | yes | ours 2.326250e-14 F, reference 2.328320e-14 F, error -2.070000e-17 F |
-| independent | ANALOG_POL:fall_capacitance | 0.05% | 5% or 2e-16 F | yes | ours 2.316204e-14 F, reference 2.317410e-14 F, error -1.206296e-17 F |
-| independent | ANALOG_EN:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.893944e-14 F, reference 3.893795e-14 F, error 1.494440e-18 F |
-| independent | ANALOG_EN:rise_capacitance | 0.02% | 5% or 2e-16 F | yes | ours 3.974278e-14 F, reference 3.973360e-14 F, error 9.177780e-18 F |
-| independent | ANALOG_EN:fall_capacitance | 0.02% | 5% or 2e-16 F | yes | ours 3.813611e-14 F, reference 3.814230e-14 F, error -6.188890e-18 F |
-| independent | AMUXBUS_B:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.569109e-13 F, reference 1.569100e-13 F, error 8.586000e-19 F |
-| independent | AMUXBUS_B:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.572480e-13 F, reference 1.572460e-13 F, error 1.979800e-18 F |
-| independent | AMUXBUS_B:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.565737e-13 F, reference 1.565740e-13 F, error -2.626000e-19 F |
-| independent | AMUXBUS_A:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.649033e-13 F, reference 1.649025e-13 F, error 7.828000e-19 F |
-| independent | AMUXBUS_A:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.652354e-13 F, reference 1.652330e-13 F, error 2.353500e-18 F |
-| independent | AMUXBUS_A:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.645712e-13 F, reference 1.645720e-13 F, error -7.879000e-19 F |
-| independent | PAD:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.909033e-12 F, reference 1.909025e-12 F, error 7.828000e-18 F |
-| independent | PAD:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.906035e-12 F, reference 1.906040e-12 F, error -4.646000e-18 F |
-| independent | PAD:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.912030e-12 F, reference 1.912010e-12 F, error 2.030300e-17 F |
-| independent | OUT:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.337398e-14 F, reference 4.337430e-14 F, error -3.185200e-19 F |
-| independent | OUT:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.495889e-14 F, reference 4.495890e-14 F, error -1.111000e-20 F |
-| independent | OUT:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.178907e-14 F, reference 4.178970e-14 F, error -6.259300e-19 F |
-| independent | PAD<-OUT:cell_rise | 1.68% | 5% or 2e-12 s | yes | worst of 11 points at (1.3000e-9 s, 3.0000e-10 F): ours 2.355035e-8 s, reference 2.395390e-8 s, error -4.035540e-10 s (0.34 of the allowed); over the 6 unseen points alone: 1.68% (worst of 6 points at (1.3000e-9 s, 3.0000e-10 F): ours 2.355035e-8 s, reference 2.395390e-8 s, error -4.035540e-10 s (0.34 of the allowed)) |
-| independent | PAD<-OUT:cell_fall | 1.54% | 5% or 2e-12 s | yes | worst of 11 points at (8.0000e-10 s, 1.5000e-10 F): ours 1.258601e-8 s, reference 1.278264e-8 s, error -1.966350e-10 s (0.31 of the allowed); over the 6 unseen points alone: 1.54% (worst of 6 points at (8.0000e-10 s, 1.5000e-10 F): ours 1.258601e-8 s, reference 1.278264e-8 s, error -1.966350e-10 s (0.31 of the allowed)) |
-| independent | PAD<-OUT:rise_transition | 2.43% | 5% or 2e-12 s | yes | worst of 11 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.562205e-9 s, reference 1.525178e-9 s, error 3.702686e-11 s (0.49 of the allowed); over the 6 unseen points alone: 2.43% (worst of 6 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.562205e-9 s, reference 1.525178e-9 s, error 3.702686e-11 s (0.49 of the allowed)) |
-| independent | PAD<-OUT:fall_transition | 1.22% | 5% or 2e-12 s | yes | worst of 11 points at (7.0000e-10 s, 4.0000e-11 F) [used to choose the grid]: ours 4.230390e-9 s, reference 4.282563e-9 s, error -5.217300e-11 s (0.24 of the allowed); over the 6 unseen points alone: 0.82% (worst of 6 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.656655e-9 s, reference 1.643187e-9 s, error 1.346810e-11 s (0.16 of the allowed)) |
+| independent | VTRIP_SEL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.207972e-15 F, reference 7.208240e-15 F, error -2.677780e-19 F |
+| independent | VTRIP_SEL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.253870e-15 F, reference 7.253520e-15 F, error 3.503700e-19 F |
+| independent | VTRIP_SEL:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 7.162074e-15 F, reference 7.162960e-15 F, error -8.859260e-19 F |
+| independent | SLOW:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.708588e-14 F, reference 1.708590e-14 F, error -2.037000e-20 F |
+| independent | SLOW:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.712833e-14 F, reference 1.712820e-14 F, error 1.333300e-19 F |
+| independent | SLOW:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.704343e-14 F, reference 1.704360e-14 F, error -1.740700e-19 F |
+| independent | OE_N:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.593241e-14 F, reference 2.593220e-14 F, error 2.074100e-19 F |
+| independent | OE_N:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.614407e-14 F, reference 2.614340e-14 F, error 6.740700e-19 F |
+| independent | OE_N:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.572074e-14 F, reference 2.572100e-14 F, error -2.592600e-19 F |
+| independent | INP_DIS:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.800083e-15 F, reference 6.799830e-15 F, error 2.533330e-19 F |
+| independent | INP_DIS:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 6.845704e-15 F, reference 6.845340e-15 F, error 3.637040e-19 F |
+| independent | INP_DIS:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.754463e-15 F, reference 6.754320e-15 F, error 1.429630e-19 F |
+| independent | IB_MODE_SEL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.390472e-15 F, reference 5.390490e-15 F, error -1.777800e-20 F |
+| independent | IB_MODE_SEL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.421028e-15 F, reference 5.420900e-15 F, error 1.277780e-19 F |
+| independent | IB_MODE_SEL:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.359917e-15 F, reference 5.360080e-15 F, error -1.633330e-19 F |
+| independent | HLD_OVR:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.442889e-15 F, reference 7.442975e-15 F, error -8.611100e-20 F |
+| independent | HLD_OVR:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 7.485130e-15 F, reference 7.484840e-15 F, error 2.896300e-19 F |
+| independent | HLD_OVR:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 7.400648e-15 F, reference 7.401110e-15 F, error -4.618520e-19 F |
+| independent | HLD_H_N:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.796288e-15 F, reference 5.796230e-15 F, error 5.787900e-20 F |
+| independent | HLD_H_N:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.840404e-15 F, reference 5.840570e-15 F, error -1.659600e-19 F |
+| independent | HLD_H_N:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.752172e-15 F, reference 5.751890e-15 F, error 2.817170e-19 F |
+| independent | ENABLE_VSWITCH_H:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.034932e-14 F, reference 3.035070e-14 F, error -1.381820e-18 F |
+| independent | ENABLE_VSWITCH_H:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.020485e-14 F, reference 3.020390e-14 F, error 9.484800e-19 F |
+| independent | ENABLE_VSWITCH_H:fall_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 3.049379e-14 F, reference 3.049750e-14 F, error -3.712120e-18 F |
+| independent | ENABLE_VDDIO:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.920713e-14 F, reference 5.920775e-14 F, error -6.203700e-19 F |
+| independent | ENABLE_VDDIO:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.928657e-14 F, reference 5.928650e-14 F, error 7.407000e-20 F |
+| independent | ENABLE_VDDIO:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.912769e-14 F, reference 5.912900e-14 F, error -1.314810e-18 F |
+| independent | ENABLE_VDDA_H:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.851212e-14 F, reference 3.851240e-14 F, error -2.787900e-19 F |
+| independent | ENABLE_VDDA_H:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.867106e-14 F, reference 3.867210e-14 F, error -1.039390e-18 F |
+| independent | ENABLE_VDDA_H:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.835318e-14 F, reference 3.835270e-14 F, error 4.818200e-19 F |
+| independent | ENABLE_INP_H:capacitance | 0.01% | 5% or 2e-16 F | yes | ours 1.146096e-14 F, reference 1.146250e-14 F, error -1.540400e-18 F |
+| independent | ENABLE_INP_H:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 1.169051e-14 F, reference 1.168960e-14 F, error 9.050500e-19 F |
+| independent | ENABLE_INP_H:fall_capacitance | 0.04% | 5% or 2e-16 F | yes | ours 1.123141e-14 F, reference 1.123540e-14 F, error -3.985860e-18 F |
+| independent | ENABLE_H:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.803581e-14 F, reference 1.803580e-14 F, error 8.080000e-21 F |
+| independent | ENABLE_H:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.870909e-14 F, reference 1.870940e-14 F, error -3.090900e-19 F |
+| independent | ENABLE_H:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.736253e-14 F, reference 1.736220e-14 F, error 3.252500e-19 F |
+| independent | DM[2]:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.874074e-15 F, reference 6.874030e-15 F, error 4.407400e-20 F |
+| independent | DM[2]:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.918917e-15 F, reference 6.918740e-15 F, error 1.766670e-19 F |
+| independent | DM[2]:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 6.829231e-15 F, reference 6.829320e-15 F, error -8.851900e-20 F |
+| independent | DM[1]:capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.813944e-15 F, reference 5.813600e-15 F, error 3.444440e-19 F |
+| independent | DM[1]:rise_capacitance | 0.01% | 5% or 2e-16 F | yes | ours 5.867065e-15 F, reference 5.866290e-15 F, error 7.748150e-19 F |
+| independent | DM[1]:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.760824e-15 F, reference 5.760910e-15 F, error -8.592600e-20 F |
+| independent | DM[0]:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 9.593519e-15 F, reference 9.593355e-15 F, error 1.635190e-19 F |
+| independent | DM[0]:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 9.638519e-15 F, reference 9.638280e-15 F, error 2.385190e-19 F |
+| independent | DM[0]:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 9.548519e-15 F, reference 9.548430e-15 F, error 8.851900e-20 F |
+| independent | ANALOG_SEL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.528162e-14 F, reference 2.528175e-14 F, error -1.296300e-19 F |
+| independent | ANALOG_SEL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.532435e-14 F, reference 2.532510e-14 F, error -7.481500e-19 F |
+| independent | ANALOG_SEL:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.523889e-14 F, reference 2.523840e-14 F, error 4.888900e-19 F |
+| independent | ANALOG_POL:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.254852e-14 F, reference 2.254860e-14 F, error -8.148000e-20 F |
+| independent | ANALOG_POL:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.259852e-14 F, reference 2.259840e-14 F, error 1.185200e-19 F |
+| independent | ANALOG_POL:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 2.249852e-14 F, reference 2.249880e-14 F, error -2.814800e-19 F |
+| independent | ANALOG_EN:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.751449e-14 F, reference 3.751370e-14 F, error 7.907400e-19 F |
+| independent | ANALOG_EN:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.766694e-14 F, reference 3.766610e-14 F, error 8.444400e-19 F |
+| independent | ANALOG_EN:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 3.736204e-14 F, reference 3.736130e-14 F, error 7.370400e-19 F |
+| independent | AMUXBUS_B:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.356447e-13 F, reference 1.356420e-13 F, error 2.697000e-18 F |
+| independent | AMUXBUS_B:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.360121e-13 F, reference 1.360120e-13 F, error 1.212000e-19 F |
+| independent | AMUXBUS_B:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.352773e-13 F, reference 1.352720e-13 F, error 5.272700e-18 F |
+| independent | AMUXBUS_A:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.445336e-13 F, reference 1.445335e-13 F, error 8.590000e-20 F |
+| independent | AMUXBUS_A:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.448788e-13 F, reference 1.448800e-13 F, error -1.212100e-18 F |
+| independent | AMUXBUS_A:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.441884e-13 F, reference 1.441870e-13 F, error 1.383800e-18 F |
+| independent | PAD:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.309058e-12 F, reference 1.309105e-12 F, error -4.691900e-17 F |
+| independent | PAD:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.305530e-12 F, reference 1.305570e-12 F, error -3.969700e-17 F |
+| independent | PAD:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 1.312586e-12 F, reference 1.312640e-12 F, error -5.414100e-17 F |
+| independent | OUT:capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.070681e-14 F, reference 4.070610e-14 F, error 7.055600e-19 F |
+| independent | OUT:rise_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.097806e-14 F, reference 4.097680e-14 F, error 1.255560e-18 F |
+| independent | OUT:fall_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 4.043556e-14 F, reference 4.043540e-14 F, error 1.555600e-19 F |
+| independent | PAD<-OUT:cell_rise | 1.76% | 5% or 2e-12 s | yes | worst of 11 points at (1.3000e-9 s, 3.0000e-10 F): ours 2.355035e-8 s, reference 2.397146e-8 s, error -4.211140e-10 s (0.35 of the allowed); over the 6 unseen points alone: 1.76% (worst of 6 points at (1.3000e-9 s, 3.0000e-10 F): ours 2.355035e-8 s, reference 2.397146e-8 s, error -4.211140e-10 s (0.35 of the allowed)) |
+| independent | PAD<-OUT:cell_fall | 1.33% | 5% or 2e-12 s | yes | worst of 11 points at (8.0000e-10 s, 1.5000e-10 F): ours 1.258235e-8 s, reference 1.275151e-8 s, error -1.691550e-10 s (0.27 of the allowed); over the 6 unseen points alone: 1.33% (worst of 6 points at (8.0000e-10 s, 1.5000e-10 F): ours 1.258235e-8 s, reference 1.275151e-8 s, error -1.691550e-10 s (0.27 of the allowed)) |
+| independent | PAD<-OUT:rise_transition | 2.43% | 5% or 2e-12 s | yes | worst of 11 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.562279e-9 s, reference 1.525280e-9 s, error 3.699914e-11 s (0.49 of the allowed); over the 6 unseen points alone: 2.43% (worst of 6 points at (3.0000e-10 s, 7.0000e-12 F): ours 1.562279e-9 s, reference 1.525280e-9 s, error 3.699914e-11 s (0.49 of the allowed)) |
+| independent | PAD<-OUT:fall_transition | 1.11% | 5% or 2e-12 s | yes | worst of 11 points at (7.0000e-10 s, 4.0000e-11 F) [used to choose the grid]: ours 4.231710e-9 s, reference 4.279099e-9 s, error -4.738900e-11 s (0.22 of the allowed); over the 6 unseen points alone: 0.82% (worst of 6 points at (1.3000e-9 s, 3.0000e-10 F): ours 1.100014e-8 s, reference 1.091110e-8 s, error 8.904000e-11 s (0.16 of the allowed)) |
 | independent | PAD<-OUT:timing_sense | 0.00% | 0 reference points with another sense | yes | written positive_unate matches every reference waveform |
-| independent | VTRIP_SEL:miller_rise | 0.03% | 5% or 2e-16 F | yes | ours 1.342083e-15 F, reference 1.341740e-15 F, error 3.433333e-19 F; switching/held: ours 8.5930e-15/7.2509e-15 F, reference 8.5930e-15/7.2512e-15 F |
-| independent | VTRIP_SEL:miller_fall | 3.26% | 5% or 2e-16 F | yes | ours 1.491667e-16 F, reference 1.444600e-16 F, error 4.706667e-18 F; switching/held: ours 7.4389e-15/7.2897e-15 F, reference 7.4388e-15/7.2943e-15 F |
-| independent | SLOW:miller_rise | 0.02% | 5% or 2e-16 F | yes | ours 1.204722e-15 F, reference 1.205000e-15 F, error -2.777778e-19 F; switching/held: ours 1.8444e-14/1.7239e-14 F, reference 1.8443e-14/1.7238e-14 F |
-| independent | SLOW:miller_fall | 3.68% | 5% or 2e-16 F | yes | ours 1.333333e-16 F, reference 1.286000e-16 F, error 4.733333e-18 F; switching/held: ours 1.7409e-14/1.7276e-14 F, reference 1.7409e-14/1.7281e-14 F |
-| independent | OE_N:miller_rise | 0.00% | 5% or 2e-16 F | yes | ours 2.902130e-15 F, reference 2.902200e-15 F, error -7.037037e-20 F; switching/held: ours 2.9188e-14/2.6286e-14 F, reference 2.9186e-14/2.6284e-14 F |
-| independent | OE_N:miller_fall | 3.93% | 5% or 2e-16 F | yes | ours 4.607407e-16 F, reference 4.433000e-16 F, error 1.744074e-17 F; switching/held: ours 2.6680e-14/2.6219e-14 F, reference 2.6680e-14/2.6237e-14 F |
-| independent | INP_DIS:miller_rise | 0.02% | 5% or 2e-16 F | yes | ours 1.354296e-15 F, reference 1.354010e-15 F, error 2.862963e-19 F; switching/held: ours 8.1983e-15/6.8440e-15 F, reference 8.2006e-15/6.8466e-15 F |
-| independent | INP_DIS:miller_fall | 3.21% | 5% or 2e-16 F | yes | ours 1.510741e-16 F, reference 1.463700e-16 F, error 4.704074e-18 F; switching/held: ours 7.0341e-15/6.8830e-15 F, reference 7.0340e-15/6.8876e-15 F |
-| independent | IB_MODE_SEL:miller_rise | 0.05% | 5% or 2e-16 F | yes | ours 8.206667e-16 F, reference 8.210800e-16 F, error -4.133333e-19 F; switching/held: ours 6.2110e-15/5.3903e-15 F, reference 6.2110e-15/5.3899e-15 F |
-| independent | IB_MODE_SEL:miller_fall | 5.40% | 5% or 2e-16 F | yes | ours 8.845370e-17 F, reference 8.392000e-17 F, error 4.533704e-18 F; switching/held: ours 5.5170e-15/5.4286e-15 F, reference 5.5171e-15/5.4331e-15 F |
-| independent | HLD_OVR:miller_rise | 0.12% | 5% or 2e-16 F | yes | ours 1.208926e-15 F, reference 1.210340e-15 F, error -1.414074e-18 F; switching/held: ours 8.7038e-15/7.4949e-15 F, reference 8.7043e-15/7.4939e-15 F |
-| independent | HLD_OVR:miller_fall | 3.55% | 5% or 2e-16 F | yes | ours 1.343519e-16 F, reference 1.297500e-16 F, error 4.601852e-18 F; switching/held: ours 7.6677e-15/7.5334e-15 F, reference 7.6678e-15/7.5380e-15 F |
-| independent | HLD_H_N:miller_rise | 0.49% | 5% or 2e-16 F | yes | ours 8.243939e-16 F, reference 8.203800e-16 F, error 4.013939e-18 F; switching/held: ours 7.2666e-15/6.4422e-15 F, reference 7.2666e-15/6.4462e-15 F |
-| independent | HLD_H_N:miller_fall | 0.00% | 5% or 2e-16 F | yes | ours 1.356465e-15 F, reference 1.356410e-15 F, error 5.464646e-20 F; switching/held: ours 7.4812e-15/6.1247e-15 F, reference 7.4812e-15/6.1248e-15 F |
-| independent | ENABLE_VSWITCH_H:miller_rise | 0.22% | 5% or 2e-16 F | yes | ours 3.638990e-15 F, reference 3.647000e-15 F, error -8.010101e-18 F; switching/held: ours 3.5779e-14/3.2140e-14 F, reference 3.5783e-14/3.2136e-14 F |
-| independent | ENABLE_VSWITCH_H:miller_fall | 0.18% | 5% or 2e-16 F | yes | ours 3.496061e-15 F, reference 3.489800e-15 F, error 6.260606e-18 F; switching/held: ours 3.5319e-14/3.1823e-14 F, reference 3.5314e-14/3.1825e-14 F |
-| independent | ENABLE_VDDIO:miller_rise | 3.92% | 5% or 2e-16 F | yes | ours 6.370370e-17 F, reference 6.630000e-17 F, error -2.596296e-18 F; switching/held: ours 6.2944e-14/6.2880e-14 F, reference 6.2923e-14/6.2857e-14 F |
-| independent | ENABLE_VDDIO:miller_fall | 10.19% | 5% or 2e-16 F | yes | ours -1.020370e-16 F, reference -9.260000e-17 F, error -9.437037e-18 F; switching/held: ours 6.2680e-14/6.2782e-14 F, reference 6.2701e-14/6.2794e-14 F |
-| independent | ENABLE_VDDA_H:miller_rise | 0.46% | 5% or 2e-16 F | yes | ours 2.059646e-15 F, reference 2.050200e-15 F, error 9.446465e-18 F; switching/held: ours 4.1614e-14/3.9554e-14 F, reference 4.1612e-14/3.9562e-14 F |
-| independent | ENABLE_VDDA_H:miller_fall | 0.04% | 5% or 2e-16 F | yes | ours 2.172576e-15 F, reference 2.173400e-15 F, error -8.242424e-19 F; switching/held: ours 4.1398e-14/3.9225e-14 F, reference 4.1400e-14/3.9226e-14 F |
-| independent | ENABLE_INP_H:miller_rise | 7.38% | 5% or 2e-16 F | yes | ours -7.222222e-16 F, reference -6.726000e-16 F, error -4.962222e-17 F; switching/held: ours 1.2364e-14/1.3086e-14 F, reference 1.2404e-14/1.3077e-14 F |
-| independent | ENABLE_INP_H:miller_fall | 0.74% | 5% or 2e-16 F | yes | ours -3.210606e-16 F, reference -3.187000e-16 F, error -2.360606e-18 F; switching/held: ours 1.2329e-14/1.2650e-14 F, reference 1.2329e-14/1.2648e-14 F |
-| independent | ENABLE_H:miller_rise | 0.38% | 5% or 2e-16 F | yes | ours 2.060859e-15 F, reference 2.053000e-15 F, error 7.858586e-18 F; switching/held: ours 2.1572e-14/1.9511e-14 F, reference 2.1572e-14/1.9519e-14 F |
-| independent | ENABLE_H:miller_fall | 0.10% | 5% or 2e-16 F | yes | ours 1.240606e-15 F, reference 1.241900e-15 F, error -1.293939e-18 F; switching/held: ours 1.9785e-14/1.8545e-14 F, reference 1.9785e-14/1.8544e-14 F |
-| independent | DM[2]:miller_rise | 0.08% | 5% or 2e-16 F | yes | ours 1.336981e-15 F, reference 1.335960e-15 F, error 1.021481e-18 F; switching/held: ours 8.2538e-15/6.9168e-15 F, reference 8.2537e-15/6.9178e-15 F |
-| independent | DM[2]:miller_fall | 0.56% | 5% or 2e-16 F | yes | ours 1.474537e-16 F, reference 1.482800e-16 F, error -8.262963e-19 F; switching/held: ours 7.1032e-15/6.9557e-15 F, reference 7.1071e-15/6.9588e-15 F |
-| independent | DM[1]:miller_rise | 0.26% | 5% or 2e-16 F | yes | ours 1.798333e-15 F, reference 1.793710e-15 F, error 4.623333e-18 F; switching/held: ours 7.7029e-15/5.9046e-15 F, reference 7.7028e-15/5.9091e-15 F |
-| independent | DM[1]:miller_fall | 0.01% | 5% or 2e-16 F | yes | ours 1.786574e-16 F, reference 1.786400e-16 F, error 1.740741e-20 F; switching/held: ours 6.1244e-15/5.9457e-15 F, reference 6.1246e-15/5.9460e-15 F |
-| independent | DM[0]:miller_rise | 0.02% | 5% or 2e-16 F | yes | ours 1.319722e-15 F, reference 1.319500e-15 F, error 2.222222e-19 F; switching/held: ours 1.0963e-14/9.6436e-15 F, reference 1.0963e-14/9.6439e-15 F |
-| independent | DM[0]:miller_fall | 3.07% | 5% or 2e-16 F | yes | ours 1.461111e-16 F, reference 1.417600e-16 F, error 4.351111e-18 F; switching/held: ours 9.8293e-15/9.6831e-15 F, reference 9.8292e-15/9.6875e-15 F |
-| independent | ANALOG_SEL:miller_rise | 0.03% | 5% or 2e-16 F | yes | ours 7.238889e-16 F, reference 7.237000e-16 F, error 1.888889e-19 F; switching/held: ours 2.6082e-14/2.5358e-14 F, reference 2.6081e-14/2.5357e-14 F |
-| independent | ANALOG_SEL:miller_fall | 0.50% | 5% or 2e-16 F | yes | ours 3.718519e-16 F, reference 3.700000e-16 F, error 1.851852e-18 F; switching/held: ours 2.5693e-14/2.5321e-14 F, reference 2.5696e-14/2.5326e-14 F |
-| independent | ANALOG_POL:miller_rise | 2.55% | 5% or 2e-16 F | yes | ours 5.604630e-16 F, reference 5.751000e-16 F, error -1.463704e-17 F; switching/held: ours 2.3262e-14/2.2702e-14 F, reference 2.3283e-14/2.2708e-14 F |
-| independent | ANALOG_POL:miller_fall | 0.58% | 5% or 2e-16 F | yes | ours 4.968519e-16 F, reference 4.940000e-16 F, error 2.851852e-18 F; switching/held: ours 2.3162e-14/2.2665e-14 F, reference 2.3174e-14/2.2680e-14 F |
-| independent | ANALOG_EN:miller_rise | 0.02% | 5% or 2e-16 F | yes | ours 1.881667e-15 F, reference 1.881300e-15 F, error 3.666667e-19 F; switching/held: ours 3.9743e-14/3.7861e-14 F, reference 3.9734e-14/3.7852e-14 F |
-| independent | ANALOG_EN:miller_fall | 0.92% | 5% or 2e-16 F | yes | ours 4.297222e-16 F, reference 4.258000e-16 F, error 3.922222e-18 F; switching/held: ours 3.8136e-14/3.7706e-14 F, reference 3.8142e-14/3.7717e-14 F |
-| independent | AMUXBUS_B:miller_rise | 100.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 3.000000e-18 F, error -3.000000e-18 F; switching/held: ours 1.5725e-13/1.5725e-13 F, reference 1.5725e-13/1.5724e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
-| independent | AMUXBUS_B:miller_fall | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.5657e-13/1.5657e-13 F, reference 1.5657e-13/1.5657e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
-| independent | AMUXBUS_A:miller_rise | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.6524e-13/1.6524e-13 F, reference 1.6523e-13/1.6523e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
-| independent | AMUXBUS_A:miller_fall | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.6457e-13/1.6457e-13 F, reference 1.6457e-13/1.6457e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
-| independent | PAD:miller_rise | 0.10% | 5% or 2e-16 F | yes | ours 3.964141e-14 F, reference 3.968000e-14 F, error -3.858586e-17 F; switching/held: ours 1.9060e-12/1.8664e-12 F, reference 1.9060e-12/1.8664e-12 F |
-| independent | PAD:miller_fall | 1.72% | 5% or 2e-16 F | yes | ours -5.267677e-15 F, reference -5.360000e-15 F, error 9.232323e-17 F; switching/held: ours 1.9120e-12/1.9173e-12 F, reference 1.9120e-12/1.9174e-12 F |
-| independent | OUT:miller_rise | 0.00% | 5% or 2e-16 F | yes | ours 3.905370e-15 F, reference 3.905400e-15 F, error -2.962963e-20 F; switching/held: ours 4.4959e-14/4.1054e-14 F, reference 4.4959e-14/4.1054e-14 F |
-| independent | OUT:miller_fall | 1.09% | 5% or 2e-16 F | yes | ours 1.897685e-15 F, reference 1.877300e-15 F, error 2.038519e-17 F; switching/held: ours 4.1789e-14/3.9891e-14 F, reference 4.1790e-14/3.9912e-14 F |
-| kit | ENABLE_VSWITCH_H:capacitance | 25.88% | median 10% | **no** | ours 3.554907e-14 F, kit 2.824100e-14 F |
-| kit | ENABLE_VSWITCH_H:rise_capacitance | 26.67% | median 10% | **no** | ours 3.577914e-14 F, kit 2.824500e-14 F |
-| kit | ENABLE_VSWITCH_H:fall_capacitance | 25.08% | median 10% | **no** | ours 3.531899e-14 F, kit 2.823600e-14 F |
-| kit | ANALOG_EN:capacitance | 18.78% | median 10% | **no** | ours 3.893944e-14 F, kit 3.278400e-14 F |
-| kit | ANALOG_EN:rise_capacitance | 19.89% | median 10% | **no** | ours 3.974278e-14 F, kit 3.315000e-14 F |
-| kit | ANALOG_EN:fall_capacitance | 17.64% | median 10% | **no** | ours 3.813611e-14 F, kit 3.241800e-14 F |
-| kit | ENABLE_VDDIO:capacitance | 20.86% | median 10% | **no** | ours 6.281222e-14 F, kit 5.196900e-14 F |
-| kit | ENABLE_VDDIO:rise_capacitance | 19.84% | median 10% | **no** | ours 6.294417e-14 F, kit 5.252500e-14 F |
-| kit | ENABLE_VDDIO:fall_capacitance | 21.92% | median 10% | **no** | ours 6.268028e-14 F, kit 5.141300e-14 F |
-| kit | ANALOG_SEL:capacitance | 54.45% | median 10% | **no** | ours 2.588782e-14 F, kit 1.676100e-14 F |
-| kit | ANALOG_SEL:rise_capacitance | 54.88% | median 10% | **no** | ours 2.608231e-14 F, kit 1.684000e-14 F |
-| kit | ANALOG_SEL:fall_capacitance | 54.03% | median 10% | **no** | ours 2.569333e-14 F, kit 1.668100e-14 F |
-| kit | OUT:capacitance | 17.89% | median 10% | **no** | ours 4.337398e-14 F, kit 3.679300e-14 F |
-| kit | OUT:rise_capacitance | 20.15% | median 10% | **no** | ours 4.495889e-14 F, kit 3.741800e-14 F |
-| kit | OUT:fall_capacitance | 15.54% | median 10% | **no** | ours 4.178907e-14 F, kit 3.616700e-14 F |
-| kit | ENABLE_INP_H:capacitance | 0.35% | median 10% | yes | ours 1.234654e-14 F, kit 1.230400e-14 F |
-| kit | ENABLE_INP_H:rise_capacitance | 1.90% | median 10% | yes | ours 1.236404e-14 F, kit 1.260300e-14 F |
-| kit | ENABLE_INP_H:fall_capacitance | 2.69% | median 10% | yes | ours 1.232904e-14 F, kit 1.200600e-14 F |
-| kit | VTRIP_SEL:capacitance | 19.20% | median 10% | **no** | ours 8.015917e-15 F, kit 6.725000e-15 F |
-| kit | VTRIP_SEL:rise_capacitance | 24.39% | median 10% | **no** | ours 8.592963e-15 F, kit 6.908000e-15 F |
-| kit | VTRIP_SEL:fall_capacitance | 13.69% | median 10% | **no** | ours 7.438870e-15 F, kit 6.543000e-15 F |
-| kit | ANALOG_POL:capacitance | 31.31% | median 10% | **no** | ours 2.321227e-14 F, kit 1.767700e-14 F |
-| kit | ANALOG_POL:rise_capacitance | 30.96% | median 10% | **no** | ours 2.326250e-14 F, kit 1.776300e-14 F |
-| kit | ANALOG_POL:fall_capacitance | 31.66% | median 10% | **no** | ours 2.316204e-14 F, kit 1.759200e-14 F |
-| kit | IB_MODE_SEL:capacitance | 9.79% | median 10% | yes | ours 5.864014e-15 F, kit 5.341000e-15 F |
-| kit | IB_MODE_SEL:rise_capacitance | 12.89% | median 10% | **no** | ours 6.211009e-15 F, kit 5.502000e-15 F |
-| kit | IB_MODE_SEL:fall_capacitance | 6.53% | median 10% | yes | ours 5.517019e-15 F, kit 5.179000e-15 F |
-| kit | HLD_H_N:capacitance | 37.78% | median 10% | **no** | ours 7.373914e-15 F, kit 5.352000e-15 F |
-| kit | HLD_H_N:rise_capacitance | 28.61% | median 10% | **no** | ours 7.266616e-15 F, kit 5.650000e-15 F |
-| kit | HLD_H_N:fall_capacitance | 48.05% | median 10% | **no** | ours 7.481212e-15 F, kit 5.053000e-15 F |
-| kit | OE_N:capacitance | 12.19% | median 10% | **no** | ours 2.793407e-14 F, kit 2.489800e-14 F |
-| kit | OE_N:rise_capacitance | 15.80% | median 10% | **no** | ours 2.918806e-14 F, kit 2.520500e-14 F |
-| kit | OE_N:fall_capacitance | 11.08% | median 10% | **no** | ours 2.668009e-14 F, kit 2.401900e-14 F |
-| kit | INP_DIS:capacitance | 14.72% | median 10% | **no** | ours 7.616208e-15 F, kit 6.639000e-15 F |
-| kit | INP_DIS:rise_capacitance | 20.19% | median 10% | **no** | ours 8.198296e-15 F, kit 6.821000e-15 F |
-| kit | INP_DIS:fall_capacitance | 8.92% | median 10% | yes | ours 7.034120e-15 F, kit 6.458000e-15 F |
-| kit | ENABLE_H:capacitance | 13.69% | median 10% | **no** | ours 2.067856e-14 F, kit 1.818900e-14 F |
-| kit | ENABLE_H:rise_capacitance | 12.87% | median 10% | **no** | ours 2.157167e-14 F, kit 1.911200e-14 F |
-| kit | ENABLE_H:fall_capacitance | 14.60% | median 10% | **no** | ours 1.978545e-14 F, kit 1.726500e-14 F |
-| kit | ENABLE_VDDA_H:capacitance | 25.74% | median 10% | **no** | ours 4.150581e-14 F, kit 3.301000e-14 F |
-| kit | ENABLE_VDDA_H:rise_capacitance | 25.75% | median 10% | **no** | ours 4.161394e-14 F, kit 3.309300e-14 F |
-| kit | ENABLE_VDDA_H:fall_capacitance | 25.73% | median 10% | **no** | ours 4.139768e-14 F, kit 3.292700e-14 F |
-| kit | HLD_OVR:capacitance | 18.98% | median 10% | **no** | ours 8.185759e-15 F, kit 6.880000e-15 F |
-| kit | HLD_OVR:rise_capacitance | 23.30% | median 10% | **no** | ours 8.703815e-15 F, kit 7.059000e-15 F |
-| kit | HLD_OVR:fall_capacitance | 14.43% | median 10% | **no** | ours 7.667704e-15 F, kit 6.701000e-15 F |
-| kit | SLOW:capacitance | 26.99% | median 10% | **no** | ours 1.792644e-14 F, kit 1.411600e-14 F |
-| kit | SLOW:rise_capacitance | 29.51% | median 10% | **no** | ours 1.844361e-14 F, kit 1.424100e-14 F |
-| kit | SLOW:fall_capacitance | 24.44% | median 10% | **no** | ours 1.740926e-14 F, kit 1.399000e-14 F |
-| kit | PAD:capacitance | 70.87% | median 10% | **no** | ours 1.909033e-12 F, kit 1.117215e-12 F |
-| kit | PAD:rise_capacitance | 70.61% | median 10% | **no** | ours 1.906035e-12 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
-| kit | PAD:fall_capacitance | 71.14% | median 10% | **no** | ours 1.912030e-12 F, kit capacitance (the kit gives no edge value) 1.117215e-12 F |
-| kit | AMUXBUS_A:capacitance | 11.02% | median 10% | **no** | ours 1.649033e-13 F, kit 1.485390e-13 F |
-| kit | AMUXBUS_A:rise_capacitance | 10.71% | median 10% | **no** | ours 1.652354e-13 F, kit 1.492510e-13 F |
-| kit | AMUXBUS_A:fall_capacitance | 11.33% | median 10% | **no** | ours 1.645712e-13 F, kit 1.478270e-13 F |
-| kit | AMUXBUS_B:capacitance | 10.76% | median 10% | **no** | ours 1.569109e-13 F, kit 1.416640e-13 F |
-| kit | AMUXBUS_B:rise_capacitance | 10.47% | median 10% | **no** | ours 1.572480e-13 F, kit 1.423390e-13 F |
-| kit | AMUXBUS_B:fall_capacitance | 11.05% | median 10% | **no** | ours 1.565737e-13 F, kit 1.409890e-13 F |
-| kit | DM[2]:capacitance | 19.25% | median 10% | **no** | ours 7.678481e-15 F, kit 6.439000e-15 F |
-| kit | DM[2]:rise_capacitance | 24.60% | median 10% | **no** | ours 8.253778e-15 F, kit 6.624000e-15 F |
-| kit | DM[2]:fall_capacitance | 13.56% | median 10% | **no** | ours 7.103185e-15 F, kit 6.255000e-15 F |
-| kit | DM[1]:capacitance | 47.92% | median 10% | **no** | ours 6.913648e-15 F, kit 4.674000e-15 F |
-| kit | DM[1]:rise_capacitance | 59.32% | median 10% | **no** | ours 7.702935e-15 F, kit 4.835000e-15 F |
-| kit | DM[1]:fall_capacitance | 35.67% | median 10% | **no** | ours 6.124361e-15 F, kit 4.514000e-15 F |
-| kit | DM[0]:capacitance | 64.21% | median 10% | **no** | ours 1.039630e-14 F, kit 6.331000e-15 F |
-| kit | DM[0]:rise_capacitance | 68.28% | median 10% | **no** | ours 1.096333e-14 F, kit 6.515000e-15 F |
-| kit | DM[0]:fall_capacitance | 59.90% | median 10% | **no** | ours 9.829259e-15 F, kit 6.147000e-15 F |
-| kit | PAD<-OUT:cell_rise | 3.04% | median 10% | yes | 49 kit points at the kit's external loads; mean signed error +1.2% |
-| kit | PAD<-OUT:cell_fall | 6.78% | median 10% | yes | 49 kit points at the kit's external loads; mean signed error +6.0% |
-| kit | PAD<-OUT:rise_transition | 3.10% | median 10% | yes | 49 kit points at the kit's external loads; mean signed error +0.3% |
-| kit | PAD<-OUT:fall_transition | 14.60% | median 10% | **no** | 49 kit points at the kit's external loads; mean signed error +9.9% |
+| independent | AMUXBUS_A:capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.649035e-13 F, reference 1.649010e-13 F, error 2.535354e-18 F |
+| independent | AMUXBUS_A:rise_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.652359e-13 F, reference 1.652330e-13 F, error 2.858586e-18 F |
+| independent | AMUXBUS_A:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.645712e-13 F, reference 1.645690e-13 F, error 2.212121e-18 F |
+| independent | AMUXBUS_B:capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.569111e-13 F, reference 1.569075e-13 F, error 3.611111e-18 F |
+| independent | AMUXBUS_B:rise_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.572485e-13 F, reference 1.572440e-13 F, error 4.484848e-18 F |
+| independent | AMUXBUS_B:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.565737e-13 F, reference 1.565710e-13 F, error 2.737374e-18 F |
+| independent | ANALOG_EN:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 3.893940e-14 F, reference 3.893630e-14 F, error 3.098148e-18 F |
+| independent | ANALOG_EN:rise_capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 3.974269e-14 F, reference 3.973760e-14 F, error 5.085185e-18 F |
+| independent | ANALOG_EN:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 3.813611e-14 F, reference 3.813500e-14 F, error 1.111111e-18 F |
+| independent | ANALOG_POL:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 2.321102e-14 F, reference 2.321260e-14 F, error -1.581481e-18 F |
+| independent | ANALOG_POL:rise_capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 2.326019e-14 F, reference 2.325740e-14 F, error 2.785185e-18 F |
+| independent | ANALOG_POL:fall_capacitance@1000ps | 0.03% | 5% or 2e-16 F | yes | ours 2.316185e-14 F, reference 2.316780e-14 F, error -5.948148e-18 F |
+| independent | ANALOG_SEL:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 2.588741e-14 F, reference 2.588880e-14 F, error -1.392593e-18 F |
+| independent | ANALOG_SEL:rise_capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 2.608222e-14 F, reference 2.608430e-14 F, error -2.077778e-18 F |
+| independent | ANALOG_SEL:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 2.569259e-14 F, reference 2.569330e-14 F, error -7.074074e-19 F |
+| independent | DM[0]:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 1.039630e-14 F, reference 1.039510e-14 F, error 1.196296e-18 F |
+| independent | DM[0]:rise_capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 1.096343e-14 F, reference 1.096100e-14 F, error 2.425926e-18 F |
+| independent | DM[0]:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 9.829167e-15 F, reference 9.829200e-15 F, error -3.333333e-20 F |
+| independent | DM[1]:capacitance@1000ps | 0.18% | 5% or 2e-16 F | yes | ours 6.913736e-15 F, reference 6.926160e-15 F, error -1.242389e-17 F |
+| independent | DM[1]:rise_capacitance@1000ps | 0.33% | 5% or 2e-16 F | yes | ours 7.702926e-15 F, reference 7.728670e-15 F, error -2.574407e-17 F |
+| independent | DM[1]:fall_capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 6.124546e-15 F, reference 6.123650e-15 F, error 8.962963e-19 F |
+| independent | DM[2]:capacitance@1000ps | 0.08% | 5% or 2e-16 F | yes | ours 7.672463e-15 F, reference 7.678370e-15 F, error -5.907037e-18 F |
+| independent | DM[2]:rise_capacitance@1000ps | 0.14% | 5% or 2e-16 F | yes | ours 8.241787e-15 F, reference 8.253510e-15 F, error -1.172296e-17 F |
+| independent | DM[2]:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 7.103139e-15 F, reference 7.103230e-15 F, error -9.111111e-20 F |
+| independent | ENABLE_H:capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 2.068932e-14 F, reference 2.069405e-14 F, error -4.731818e-18 F |
+| independent | ENABLE_H:rise_capacitance@1000ps | 0.03% | 5% or 2e-16 F | yes | ours 2.159318e-14 F, reference 2.160010e-14 F, error -6.918182e-18 F |
+| independent | ENABLE_H:fall_capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 1.978545e-14 F, reference 1.978800e-14 F, error -2.545455e-18 F |
+| independent | ENABLE_INP_H:capacitance@1000ps | 0.08% | 5% or 2e-16 F | yes | ours 1.238684e-14 F, reference 1.239665e-14 F, error -9.806566e-18 F |
+| independent | ENABLE_INP_H:rise_capacitance@1000ps | 0.06% | 5% or 2e-16 F | yes | ours 1.242475e-14 F, reference 1.243280e-14 F, error -8.052525e-18 F |
+| independent | ENABLE_INP_H:fall_capacitance@1000ps | 0.09% | 5% or 2e-16 F | yes | ours 1.234894e-14 F, reference 1.236050e-14 F, error -1.156061e-17 F |
+| independent | ENABLE_VDDA_H:capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 4.150503e-14 F, reference 4.150455e-14 F, error 4.752525e-19 F |
+| independent | ENABLE_VDDA_H:rise_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 4.161293e-14 F, reference 4.161260e-14 F, error 3.292929e-19 F |
+| independent | ENABLE_VDDA_H:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 4.139712e-14 F, reference 4.139650e-14 F, error 6.212121e-19 F |
+| independent | ENABLE_VDDIO:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 6.285968e-14 F, reference 6.286410e-14 F, error -4.424074e-18 F |
+| independent | ENABLE_VDDIO:rise_capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 6.304898e-14 F, reference 6.305850e-14 F, error -9.518519e-18 F |
+| independent | ENABLE_VDDIO:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 6.267037e-14 F, reference 6.266970e-14 F, error 6.703704e-19 F |
+| independent | ENABLE_VSWITCH_H:capacitance@1000ps | 0.04% | 5% or 2e-16 F | yes | ours 3.554598e-14 F, reference 3.556145e-14 F, error -1.546515e-17 F |
+| independent | ENABLE_VSWITCH_H:rise_capacitance@1000ps | 0.05% | 5% or 2e-16 F | yes | ours 3.577919e-14 F, reference 3.579600e-14 F, error -1.680808e-17 F |
+| independent | ENABLE_VSWITCH_H:fall_capacitance@1000ps | 0.04% | 5% or 2e-16 F | yes | ours 3.531278e-14 F, reference 3.532690e-14 F, error -1.412222e-17 F |
+| independent | HLD_H_N:capacitance@1000ps | 0.06% | 5% or 2e-16 F | yes | ours 7.373864e-15 F, reference 7.378325e-15 F, error -4.461364e-18 F |
+| independent | HLD_H_N:rise_capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 7.266616e-15 F, reference 7.267400e-15 F, error -7.838384e-19 F |
+| independent | HLD_H_N:fall_capacitance@1000ps | 0.11% | 5% or 2e-16 F | yes | ours 7.481111e-15 F, reference 7.489250e-15 F, error -8.138889e-18 F |
+| independent | HLD_OVR:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 8.186218e-15 F, reference 8.185150e-15 F, error 1.067593e-18 F |
+| independent | HLD_OVR:rise_capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 8.704704e-15 F, reference 8.702610e-15 F, error 2.093704e-18 F |
+| independent | HLD_OVR:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 7.667731e-15 F, reference 7.667690e-15 F, error 4.148148e-20 F |
+| independent | IB_MODE_SEL:capacitance@1000ps | 0.12% | 5% or 2e-16 F | yes | ours 5.864148e-15 F, reference 5.871325e-15 F, error -7.176852e-18 F |
+| independent | IB_MODE_SEL:rise_capacitance@1000ps | 0.23% | 5% or 2e-16 F | yes | ours 6.211000e-15 F, reference 6.225300e-15 F, error -1.430000e-17 F |
+| independent | IB_MODE_SEL:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 5.517296e-15 F, reference 5.517350e-15 F, error -5.370370e-20 F |
+| independent | INP_DIS:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 7.617898e-15 F, reference 7.617265e-15 F, error 6.331481e-19 F |
+| independent | INP_DIS:rise_capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 8.200648e-15 F, reference 8.199260e-15 F, error 1.388148e-18 F |
+| independent | INP_DIS:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 7.035148e-15 F, reference 7.035270e-15 F, error -1.218519e-19 F |
+| independent | OE_N:capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 2.793273e-14 F, reference 2.792750e-14 F, error 5.231481e-18 F |
+| independent | OE_N:rise_capacitance@1000ps | 0.04% | 5% or 2e-16 F | yes | ours 2.918574e-14 F, reference 2.917540e-14 F, error 1.034074e-17 F |
+| independent | OE_N:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 2.667972e-14 F, reference 2.667960e-14 F, error 1.222222e-19 F |
+| independent | SLOW:capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.792593e-14 F, reference 1.792555e-14 F, error 3.759259e-19 F |
+| independent | SLOW:rise_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.844287e-14 F, reference 1.844200e-14 F, error 8.703704e-19 F |
+| independent | SLOW:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.740898e-14 F, reference 1.740910e-14 F, error -1.185185e-19 F |
+| independent | VTRIP_SEL:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 8.015801e-15 F, reference 8.015185e-15 F, error 6.159259e-19 F |
+| independent | VTRIP_SEL:rise_capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 8.593046e-15 F, reference 8.591620e-15 F, error 1.426296e-18 F |
+| independent | VTRIP_SEL:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 7.438556e-15 F, reference 7.438750e-15 F, error -1.944444e-19 F |
+| independent | OUT:capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 4.343069e-14 F, reference 4.342285e-14 F, error 7.844444e-18 F |
+| independent | OUT:rise_capacitance@1000ps | 0.04% | 5% or 2e-16 F | yes | ours 4.495731e-14 F, reference 4.494090e-14 F, error 1.641481e-17 F |
+| independent | OUT:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 4.190407e-14 F, reference 4.190480e-14 F, error -7.259259e-19 F |
+| independent | PAD:capacitance@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 1.909694e-12 F, reference 1.909790e-12 F, error -9.555556e-17 F |
+| independent | PAD:rise_capacitance@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 1.907343e-12 F, reference 1.907630e-12 F, error -2.865657e-16 F |
+| independent | PAD:fall_capacitance@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 1.912045e-12 F, reference 1.911950e-12 F, error 9.545455e-17 F |
+| independent | VTRIP_SEL:miller_rise | 0.72% | 5% or 2e-16 F | yes | ours -3.424074e-17 F, reference -3.449000e-17 F, error 2.492593e-19 F; switching/held: ours 7.2539e-15/7.2881e-15 F, reference 7.2535e-15/7.2880e-15 F |
+| independent | VTRIP_SEL:miller_fall | 0.62% | 5% or 2e-16 F | yes | ours -1.100648e-16 F, reference -1.093900e-16 F, error -6.748148e-19 F; switching/held: ours 7.1621e-15/7.2721e-15 F, reference 7.1630e-15/7.2723e-15 F |
+| independent | SLOW:miller_rise | 0.71% | 5% or 2e-16 F | yes | ours -2.472222e-17 F, reference -2.490000e-17 F, error 1.777778e-19 F; switching/held: ours 1.7128e-14/1.7153e-14 F, reference 1.7128e-14/1.7153e-14 F |
+| independent | SLOW:miller_fall | 0.44% | 5% or 2e-16 F | yes | ours -9.240741e-17 F, reference -9.200000e-17 F, error -4.074074e-19 F; switching/held: ours 1.7043e-14/1.7136e-14 F, reference 1.7044e-14/1.7136e-14 F |
+| independent | OE_N:miller_rise | 0.36% | 5% or 2e-16 F | yes | ours -7.851852e-17 F, reference -7.880000e-17 F, error 2.814815e-19 F; switching/held: ours 2.6144e-14/2.6223e-14 F, reference 2.6143e-14/2.6222e-14 F |
+| independent | OE_N:miller_fall | 0.15% | 5% or 2e-16 F | yes | ours -2.907407e-16 F, reference -2.903000e-16 F, error -4.407407e-19 F; switching/held: ours 2.5721e-14/2.6011e-14 F, reference 2.5721e-14/2.6011e-14 F |
+| independent | INP_DIS:miller_rise | 0.74% | 5% or 2e-16 F | yes | ours -3.529630e-17 F, reference -3.556000e-17 F, error 2.637037e-19 F; switching/held: ours 6.8457e-15/6.8810e-15 F, reference 6.8453e-15/6.8809e-15 F |
+| independent | INP_DIS:miller_fall | 0.16% | 5% or 2e-16 F | yes | ours -1.108704e-16 F, reference -1.110500e-16 F, error 1.796296e-19 F; switching/held: ours 6.7545e-15/6.8653e-15 F, reference 6.7543e-15/6.8654e-15 F |
+| independent | IB_MODE_SEL:miller_rise | 0.44% | 5% or 2e-16 F | yes | ours -7.805556e-18 F, reference -7.840000e-18 F, error 3.444444e-20 F; switching/held: ours 5.4210e-15/5.4288e-15 F, reference 5.4209e-15/5.4287e-15 F |
+| independent | IB_MODE_SEL:miller_fall | 0.20% | 5% or 2e-16 F | yes | ours -5.143519e-17 F, reference -5.133000e-17 F, error -1.051852e-19 F; switching/held: ours 5.3599e-15/5.4114e-15 F, reference 5.3601e-15/5.4114e-15 F |
+| independent | HLD_OVR:miller_rise | 0.97% | 5% or 2e-16 F | yes | ours -2.519444e-17 F, reference -2.544000e-17 F, error 2.455556e-19 F; switching/held: ours 7.4851e-15/7.5103e-15 F, reference 7.4848e-15/7.5103e-15 F |
+| independent | HLD_OVR:miller_fall | 0.28% | 5% or 2e-16 F | yes | ours -9.322222e-17 F, reference -9.348000e-17 F, error 2.577778e-19 F; switching/held: ours 7.4006e-15/7.4939e-15 F, reference 7.4011e-15/7.4946e-15 F |
+| independent | HLD_H_N:miller_rise | 0.07% | 5% or 2e-16 F | yes | ours -6.735354e-16 F, reference -6.730900e-16 F, error -4.453535e-19 F; switching/held: ours 5.8404e-15/6.5139e-15 F, reference 5.8406e-15/6.5137e-15 F |
+| independent | HLD_H_N:miller_fall | 0.07% | 5% or 2e-16 F | yes | ours -3.250505e-16 F, reference -3.252700e-16 F, error 2.194949e-19 F; switching/held: ours 5.7522e-15/6.0772e-15 F, reference 5.7519e-15/6.0772e-15 F |
+| independent | ENABLE_VSWITCH_H:miller_rise | 0.06% | 5% or 2e-16 F | yes | ours -1.892020e-15 F, reference -1.893100e-15 F, error 1.079798e-18 F; switching/held: ours 3.0205e-14/3.2097e-14 F, reference 3.0204e-14/3.2097e-14 F |
+| independent | ENABLE_VSWITCH_H:miller_fall | 0.30% | 5% or 2e-16 F | yes | ours -1.177323e-15 F, reference -1.173800e-15 F, error -3.523232e-18 F; switching/held: ours 3.0494e-14/3.1671e-14 F, reference 3.0497e-14/3.1671e-14 F |
+| independent | ENABLE_VDDIO:miller_rise | 0.65% | 5% or 2e-16 F | yes | ours -4.163889e-16 F, reference -4.191000e-16 F, error 2.711111e-18 F; switching/held: ours 5.9287e-14/5.9703e-14 F, reference 5.9287e-14/5.9706e-14 F |
+| independent | ENABLE_VDDIO:miller_fall | 0.05% | 5% or 2e-16 F | yes | ours -3.950000e-16 F, reference -3.948000e-16 F, error -2.000000e-19 F; switching/held: ours 5.9128e-14/5.9523e-14 F, reference 5.9129e-14/5.9524e-14 F |
+| independent | ENABLE_VDDA_H:miller_rise | 0.24% | 5% or 2e-16 F | yes | ours -6.850505e-16 F, reference -6.834000e-16 F, error -1.650505e-18 F; switching/held: ours 3.8671e-14/3.9356e-14 F, reference 3.8672e-14/3.9355e-14 F |
+| independent | ENABLE_VDDA_H:miller_fall | 0.11% | 5% or 2e-16 F | yes | ours -5.670707e-16 F, reference -5.677000e-16 F, error 6.292929e-19 F; switching/held: ours 3.8353e-14/3.8920e-14 F, reference 3.8353e-14/3.8920e-14 F |
+| independent | ENABLE_INP_H:miller_rise | 0.12% | 5% or 2e-16 F | yes | ours -1.524242e-15 F, reference -1.522400e-15 F, error -1.842424e-18 F; switching/held: ours 1.1691e-14/1.3215e-14 F, reference 1.1690e-14/1.3212e-14 F |
+| independent | ENABLE_INP_H:miller_fall | 0.52% | 5% or 2e-16 F | yes | ours -1.280808e-15 F, reference -1.274200e-15 F, error -6.608081e-18 F; switching/held: ours 1.1231e-14/1.2512e-14 F, reference 1.1235e-14/1.2510e-14 F |
+| independent | ENABLE_H:miller_rise | 0.23% | 5% or 2e-16 F | yes | ours -1.007576e-15 F, reference -1.005300e-15 F, error -2.275758e-18 F; switching/held: ours 1.8709e-14/1.9717e-14 F, reference 1.8709e-14/1.9715e-14 F |
+| independent | ENABLE_H:miller_fall | 0.08% | 5% or 2e-16 F | yes | ours -1.036465e-15 F, reference -1.037300e-15 F, error 8.353535e-19 F; switching/held: ours 1.7363e-14/1.8399e-14 F, reference 1.7362e-14/1.8400e-14 F |
+| independent | DM[2]:miller_rise | 1.80% | 5% or 2e-16 F | yes | ours -3.373148e-17 F, reference -3.435000e-17 F, error 6.185185e-19 F; switching/held: ours 6.9189e-15/6.9526e-15 F, reference 6.9187e-15/6.9531e-15 F |
+| independent | DM[2]:miller_fall | 0.13% | 5% or 2e-16 F | yes | ours -1.082037e-16 F, reference -1.080600e-16 F, error -1.437037e-19 F; switching/held: ours 6.8292e-15/6.9374e-15 F, reference 6.8293e-15/6.9374e-15 F |
+| independent | DM[1]:miller_rise | 0.05% | 5% or 2e-16 F | yes | ours -8.297222e-17 F, reference -8.301000e-17 F, error 3.777778e-20 F; switching/held: ours 5.8671e-15/5.9500e-15 F, reference 5.8663e-15/5.9493e-15 F |
+| independent | DM[1]:miller_fall | 0.10% | 5% or 2e-16 F | yes | ours -1.715093e-16 F, reference -1.713400e-16 F, error -1.692593e-19 F; switching/held: ours 5.7608e-15/5.9323e-15 F, reference 5.7609e-15/5.9323e-15 F |
+| independent | DM[0]:miller_rise | 0.65% | 5% or 2e-16 F | yes | ours -3.268519e-17 F, reference -3.290000e-17 F, error 2.148148e-19 F; switching/held: ours 9.6385e-15/9.6712e-15 F, reference 9.6383e-15/9.6712e-15 F |
+| independent | DM[0]:miller_fall | 0.11% | 5% or 2e-16 F | yes | ours -1.070370e-16 F, reference -1.071600e-16 F, error 1.229630e-19 F; switching/held: ours 9.5485e-15/9.6556e-15 F, reference 9.5484e-15/9.6556e-15 F |
+| independent | ANALOG_SEL:miller_rise | 5.15% | 5% or 2e-16 F | yes | ours -3.888889e-18 F, reference -4.100000e-18 F, error 2.111111e-19 F; switching/held: ours 2.5324e-14/2.5328e-14 F, reference 2.5325e-14/2.5329e-14 F |
+| independent | ANALOG_SEL:miller_fall | 0.98% | 5% or 2e-16 F | yes | ours -2.898148e-17 F, reference -2.870000e-17 F, error -2.814815e-19 F; switching/held: ours 2.5239e-14/2.5268e-14 F, reference 2.5238e-14/2.5267e-14 F |
+| independent | ANALOG_POL:miller_rise | 2.27% | 5% or 2e-16 F | yes | ours -2.740741e-17 F, reference -2.680000e-17 F, error -6.074074e-19 F; switching/held: ours 2.2599e-14/2.2626e-14 F, reference 2.2598e-14/2.2625e-14 F |
+| independent | ANALOG_POL:miller_fall | 1.42% | 5% or 2e-16 F | yes | ours -5.851852e-17 F, reference -5.770000e-17 F, error -8.185185e-19 F; switching/held: ours 2.2499e-14/2.2557e-14 F, reference 2.2499e-14/2.2556e-14 F |
+| independent | ANALOG_EN:miller_rise | 226.51% | 5% or 2e-16 F | yes | ours -1.240741e-17 F, reference -3.800000e-18 F, error -8.607407e-18 F; switching/held: ours 3.7667e-14/3.7679e-14 F, reference 3.7666e-14/3.7670e-14 F |
+| independent | ANALOG_EN:miller_fall | 14.90% | 5% or 2e-16 F | yes | ours -6.962963e-17 F, reference -6.060000e-17 F, error -9.029630e-18 F; switching/held: ours 3.7362e-14/3.7432e-14 F, reference 3.7361e-14/3.7422e-14 F |
+| independent | AMUXBUS_B:miller_rise | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.3601e-13/1.3601e-13 F, reference 1.3601e-13/1.3601e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | AMUXBUS_B:miller_fall | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.3528e-13/1.3528e-13 F, reference 1.3527e-13/1.3527e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | AMUXBUS_A:miller_rise | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.4488e-13/1.4488e-13 F, reference 1.4488e-13/1.4488e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | AMUXBUS_A:miller_fall | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.4419e-13/1.4419e-13 F, reference 1.4419e-13/1.4419e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | PAD:miller_rise | 0.22% | 5% or 2e-16 F | yes | ours -6.414141e-16 F, reference -6.400000e-16 F, error -1.414141e-18 F; switching/held: ours 1.3055e-12/1.3062e-12 F, reference 1.3056e-12/1.3062e-12 F |
+| independent | PAD:miller_fall | 0.96% | 5% or 2e-16 F | yes | ours -7.626263e-16 F, reference -7.700000e-16 F, error 7.373737e-18 F; switching/held: ours 1.3126e-12/1.3133e-12 F, reference 1.3126e-12/1.3134e-12 F |
+| independent | OUT:miller_rise | 0.23% | 5% or 2e-16 F | yes | ours -1.196296e-16 F, reference -1.199000e-16 F, error 2.703704e-19 F; switching/held: ours 4.0978e-14/4.1098e-14 F, reference 4.0977e-14/4.1097e-14 F |
+| independent | OUT:miller_fall | 0.00% | 5% or 2e-16 F | yes | ours -3.799074e-16 F, reference -3.799000e-16 F, error -7.407407e-21 F; switching/held: ours 4.0436e-14/4.0815e-14 F, reference 4.0435e-14/4.0815e-14 F |
+| independent | VTRIP_SEL:miller_rise@1000ps | 0.12% | 5% or 2e-16 F | yes | ours 1.341907e-15 F, reference 1.340250e-15 F, error 1.657407e-18 F; switching/held: ours 8.5930e-15/7.2511e-15 F, reference 8.5916e-15/7.2514e-15 F |
+| independent | VTRIP_SEL:miller_fall@1000ps | 0.01% | 5% or 2e-16 F | yes | ours 1.489352e-16 F, reference 1.489200e-16 F, error 1.518519e-20 F; switching/held: ours 7.4386e-15/7.2896e-15 F, reference 7.4388e-15/7.2898e-15 F |
+| independent | SLOW:miller_rise@1000ps | 0.06% | 5% or 2e-16 F | yes | ours 1.205000e-15 F, reference 1.204300e-15 F, error 7.000000e-19 F; switching/held: ours 1.8443e-14/1.7238e-14 F, reference 1.8442e-14/1.7238e-14 F |
+| independent | SLOW:miller_fall@1000ps | 0.10% | 5% or 2e-16 F | yes | ours 1.333333e-16 F, reference 1.332000e-16 F, error 1.333333e-19 F; switching/held: ours 1.7409e-14/1.7276e-14 F, reference 1.7409e-14/1.7276e-14 F |
+| independent | OE_N:miller_rise@1000ps | 0.38% | 5% or 2e-16 F | yes | ours 2.901667e-15 F, reference 2.890600e-15 F, error 1.106667e-17 F; switching/held: ours 2.9186e-14/2.6284e-14 F, reference 2.9175e-14/2.6285e-14 F |
+| independent | OE_N:miller_fall@1000ps | 0.12% | 5% or 2e-16 F | yes | ours 4.608333e-16 F, reference 4.603000e-16 F, error 5.333333e-19 F; switching/held: ours 2.6680e-14/2.6219e-14 F, reference 2.6680e-14/2.6219e-14 F |
+| independent | INP_DIS:miller_rise@1000ps | 0.11% | 5% or 2e-16 F | yes | ours 1.354324e-15 F, reference 1.352820e-15 F, error 1.504074e-18 F; switching/held: ours 8.2006e-15/6.8463e-15 F, reference 8.1993e-15/6.8464e-15 F |
+| independent | INP_DIS:miller_fall@1000ps | 0.05% | 5% or 2e-16 F | yes | ours 1.502222e-16 F, reference 1.501500e-16 F, error 7.222222e-20 F; switching/held: ours 7.0351e-15/6.8849e-15 F, reference 7.0353e-15/6.8851e-15 F |
+| independent | IB_MODE_SEL:miller_rise@1000ps | 1.71% | 5% or 2e-16 F | yes | ours 8.206852e-16 F, reference 8.349900e-16 F, error -1.430481e-17 F; switching/held: ours 6.2110e-15/5.3903e-15 F, reference 6.2253e-15/5.3903e-15 F |
+| independent | IB_MODE_SEL:miller_fall@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 8.892593e-17 F, reference 8.891000e-17 F, error 1.592593e-20 F; switching/held: ours 5.5173e-15/5.4284e-15 F, reference 5.5173e-15/5.4284e-15 F |
+| independent | HLD_OVR:miller_rise@1000ps | 0.19% | 5% or 2e-16 F | yes | ours 1.210037e-15 F, reference 1.207700e-15 F, error 2.337037e-18 F; switching/held: ours 8.7047e-15/7.4947e-15 F, reference 8.7026e-15/7.4949e-15 F |
+| independent | HLD_OVR:miller_fall@1000ps | 0.17% | 5% or 2e-16 F | yes | ours 1.343981e-16 F, reference 1.341700e-16 F, error 2.281481e-19 F; switching/held: ours 7.6677e-15/7.5333e-15 F, reference 7.6677e-15/7.5335e-15 F |
+| independent | HLD_H_N:miller_rise@1000ps | 0.08% | 5% or 2e-16 F | yes | ours 8.242929e-16 F, reference 8.249700e-16 F, error -6.770707e-19 F; switching/held: ours 7.2666e-15/6.4423e-15 F, reference 7.2674e-15/6.4424e-15 F |
+| independent | HLD_H_N:miller_fall@1000ps | 0.58% | 5% or 2e-16 F | yes | ours 1.356414e-15 F, reference 1.364270e-15 F, error -7.855859e-18 F; switching/held: ours 7.4811e-15/6.1247e-15 F, reference 7.4893e-15/6.1250e-15 F |
+| independent | ENABLE_VSWITCH_H:miller_rise@1000ps | 0.46% | 5% or 2e-16 F | yes | ours 3.639040e-15 F, reference 3.655800e-15 F, error -1.675960e-17 F; switching/held: ours 3.5779e-14/3.2140e-14 F, reference 3.5796e-14/3.2140e-14 F |
+| independent | ENABLE_VSWITCH_H:miller_fall@1000ps | 0.39% | 5% or 2e-16 F | yes | ours 3.490101e-15 F, reference 3.503700e-15 F, error -1.359899e-17 F; switching/held: ours 3.5313e-14/3.1823e-14 F, reference 3.5327e-14/3.1823e-14 F |
+| independent | ENABLE_VDDIO:miller_rise@1000ps | 4.82% | 5% or 2e-16 F | yes | ours 1.364815e-16 F, reference 1.434000e-16 F, error -6.918519e-18 F; switching/held: ours 6.3049e-14/6.2912e-14 F, reference 6.3059e-14/6.2915e-14 F |
+| independent | ENABLE_VDDIO:miller_fall@1000ps | 0.06% | 5% or 2e-16 F | yes | ours -1.020370e-16 F, reference -1.021000e-16 F, error 6.296296e-20 F; switching/held: ours 6.2670e-14/6.2772e-14 F, reference 6.2670e-14/6.2772e-14 F |
+| independent | ENABLE_VDDA_H:miller_rise@1000ps | 0.06% | 5% or 2e-16 F | yes | ours 2.058283e-15 F, reference 2.057100e-15 F, error 1.182828e-18 F; switching/held: ours 4.1613e-14/3.9555e-14 F, reference 4.1613e-14/3.9555e-14 F |
+| independent | ENABLE_VDDA_H:miller_fall@1000ps | 0.13% | 5% or 2e-16 F | yes | ours 2.172626e-15 F, reference 2.169900e-15 F, error 2.726263e-18 F; switching/held: ours 4.1397e-14/3.9224e-14 F, reference 4.1396e-14/3.9227e-14 F |
+| independent | ENABLE_INP_H:miller_rise@1000ps | 1.43% | 5% or 2e-16 F | yes | ours -6.478283e-16 F, reference -6.387000e-16 F, error -9.128283e-18 F; switching/held: ours 1.2425e-14/1.3073e-14 F, reference 1.2433e-14/1.3071e-14 F |
+| independent | ENABLE_INP_H:miller_fall@1000ps | 5.03% | 5% or 2e-16 F | yes | ours -2.984848e-16 F, reference -2.842000e-16 F, error -1.428485e-17 F; switching/held: ours 1.2349e-14/1.2647e-14 F, reference 1.2361e-14/1.2645e-14 F |
+| independent | ENABLE_H:miller_rise@1000ps | 0.32% | 5% or 2e-16 F | yes | ours 2.087525e-15 F, reference 2.094300e-15 F, error -6.774747e-18 F; switching/held: ours 2.1593e-14/1.9506e-14 F, reference 2.1600e-14/1.9506e-14 F |
+| independent | ENABLE_H:miller_fall@1000ps | 0.19% | 5% or 2e-16 F | yes | ours 1.240354e-15 F, reference 1.242700e-15 F, error -2.346465e-18 F; switching/held: ours 1.9785e-14/1.8545e-14 F, reference 1.9788e-14/1.8545e-14 F |
+| independent | DM[2]:miller_rise@1000ps | 0.85% | 5% or 2e-16 F | yes | ours 1.324833e-15 F, reference 1.336190e-15 F, error -1.135667e-17 F; switching/held: ours 8.2418e-15/6.9170e-15 F, reference 8.2535e-15/6.9173e-15 F |
+| independent | DM[2]:miller_fall@1000ps | 0.02% | 5% or 2e-16 F | yes | ours 1.474167e-16 F, reference 1.473800e-16 F, error 3.666667e-20 F; switching/held: ours 7.1031e-15/6.9557e-15 F, reference 7.1032e-15/6.9558e-15 F |
+| independent | DM[1]:miller_rise@1000ps | 1.40% | 5% or 2e-16 F | yes | ours 1.794935e-15 F, reference 1.820370e-15 F, error -2.543481e-17 F; switching/held: ours 7.7029e-15/5.9080e-15 F, reference 7.7287e-15/5.9083e-15 F |
+| independent | DM[1]:miller_fall@1000ps | 0.60% | 5% or 2e-16 F | yes | ours 1.785185e-16 F, reference 1.774500e-16 F, error 1.068519e-18 F; switching/held: ours 6.1245e-15/5.9460e-15 F, reference 6.1237e-15/5.9462e-15 F |
+| independent | DM[0]:miller_rise@1000ps | 0.18% | 5% or 2e-16 F | yes | ours 1.319815e-15 F, reference 1.317480e-15 F, error 2.334815e-18 F; switching/held: ours 1.0963e-14/9.6436e-15 F, reference 1.0961e-14/9.6435e-15 F |
+| independent | DM[0]:miller_fall@1000ps | 0.14% | 5% or 2e-16 F | yes | ours 1.471296e-16 F, reference 1.469300e-16 F, error 1.996296e-19 F; switching/held: ours 9.8292e-15/9.6820e-15 F, reference 9.8292e-15/9.6823e-15 F |
+| independent | ANALOG_SEL:miller_rise@1000ps | 0.30% | 5% or 2e-16 F | yes | ours 7.232407e-16 F, reference 7.254000e-16 F, error -2.159259e-18 F; switching/held: ours 2.6082e-14/2.5359e-14 F, reference 2.6084e-14/2.5359e-14 F |
+| independent | ANALOG_SEL:miller_fall@1000ps | 0.22% | 5% or 2e-16 F | yes | ours 3.712963e-16 F, reference 3.721000e-16 F, error -8.037037e-19 F; switching/held: ours 2.5693e-14/2.5321e-14 F, reference 2.5693e-14/2.5321e-14 F |
+| independent | ANALOG_POL:miller_rise@1000ps | 0.48% | 5% or 2e-16 F | yes | ours 5.567593e-16 F, reference 5.541000e-16 F, error 2.659259e-18 F; switching/held: ours 2.3260e-14/2.2703e-14 F, reference 2.3257e-14/2.2703e-14 F |
+| independent | ANALOG_POL:miller_fall@1000ps | 1.34% | 5% or 2e-16 F | yes | ours 4.967593e-16 F, reference 5.035000e-16 F, error -6.740741e-18 F; switching/held: ours 2.3162e-14/2.2665e-14 F, reference 2.3168e-14/2.2664e-14 F |
+| independent | ANALOG_EN:miller_rise@1000ps | 0.06% | 5% or 2e-16 F | yes | ours 1.881574e-15 F, reference 1.880500e-15 F, error 1.074074e-18 F; switching/held: ours 3.9743e-14/3.7861e-14 F, reference 3.9738e-14/3.7857e-14 F |
+| independent | ANALOG_EN:miller_fall@1000ps | 1.07% | 5% or 2e-16 F | yes | ours 4.305556e-16 F, reference 4.352000e-16 F, error -4.644444e-18 F; switching/held: ours 3.8136e-14/3.7706e-14 F, reference 3.8135e-14/3.7700e-14 F |
+| independent | AMUXBUS_B:miller_rise@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.5725e-13/1.5725e-13 F, reference 1.5724e-13/1.5724e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | AMUXBUS_B:miller_fall@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.5657e-13/1.5657e-13 F, reference 1.5657e-13/1.5657e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | AMUXBUS_A:miller_rise@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.6524e-13/1.6524e-13 F, reference 1.6523e-13/1.6523e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | AMUXBUS_A:miller_fall@1000ps | 0.00% | 5% or 2e-16 F | yes | ours 0.000000e0 F, reference 0.000000e0 F, error 0.000000e0 F; switching/held: ours 1.6457e-13/1.6457e-13 F, reference 1.6457e-13/1.6457e-13 F (no gate-connected first stage: nothing held, the part is the difference of two runs of the same circuit) |
+| independent | PAD:miller_rise@1000ps | 1.44% | 5% or 2e-16 F | yes | ours 4.160101e-14 F, reference 4.221000e-14 F, error -6.089899e-16 F; switching/held: ours 1.9073e-12/1.8657e-12 F, reference 1.9076e-12/1.8654e-12 F |
+| independent | PAD:miller_fall@1000ps | 1.40% | 5% or 2e-16 F | yes | ours -5.252525e-15 F, reference -5.180000e-15 F, error -7.252525e-17 F; switching/held: ours 1.9120e-12/1.9173e-12 F, reference 1.9120e-12/1.9171e-12 F |
+| independent | OUT:miller_rise@1000ps | 0.44% | 5% or 2e-16 F | yes | ours 3.905463e-15 F, reference 3.888300e-15 F, error 1.716296e-17 F; switching/held: ours 4.4957e-14/4.1052e-14 F, reference 4.4941e-14/4.1053e-14 F |
+| independent | OUT:miller_fall@1000ps | 0.07% | 5% or 2e-16 F | yes | ours 9.613889e-16 F, reference 9.621000e-16 F, error -7.111111e-19 F; switching/held: ours 4.1904e-14/4.0943e-14 F, reference 4.1905e-14/4.0943e-14 F |
+| independent | PAD:max_capacitance | 0.00% | 5% or 2e-16 F | yes | ours 5.613091e-10 F, reference 5.613091e-10 F, error -4.690000e-17 F; reference: own PAD capacitance 1.309105e-12 F + the grid's largest load 5.600000e-10 F |
+| independent | PAD:max_transition | 0.06% | 5% or 2e-12 s | yes | ours 4.956660e-8 s, reference 4.953563e-8 s, error 3.097000e-11 s; reference: the larger of rise 4.953563e-8 s and fall 1.796846e-8 s at the corner (1.5e-9 s, 5.6e-10 F) |
+| independent | OUT:max_transition | 0.00% | 5% or 2e-12 s | yes | ours 1.500000e-9 s, reference 1.500000e-9 s, error 2.067952e-25 s; reference: OUT's own transition measured at the corner (1.5e-9 s, 5.6e-10 F) |
+| independent | PAD:output_voltage:vol | 0.04% | 5% or 1e-3 V | yes | ours 4.128287e-2 V, reference 4.126820e-2 V, error 1.467000e-5 V; reference load current 4e-3 A |
+| independent | PAD:output_voltage:voh | 0.00% | 5% or 1e-3 V | yes | ours 3.156626e0 V, reference 3.156701e0 V, error -7.500000e-5 V; reference load current 4e-3 A |
+| independent | PAD:output_voltage:vomin | 242.85% | 5% or 1e-3 V | yes | ours 6.970146e-8 V, reference -4.879446e-8 V, error 1.184959e-7 V; reference load current 4e-3 A |
+| independent | PAD:output_voltage:vomax | 0.00% | 5% or 1e-3 V | yes | ours 3.299955e0 V, reference 3.299985e0 V, error -3.000000e-5 V; reference load current 4e-3 A |
 | kit | PAD<-OUT:timing_sense | 0.00% | same as the kit | yes | ours positive_unate, kit positive_unate |
+| kit | OUT-to-PAD combinational:cell_rise | 3.04% | median 10% | yes | 49 kit points at the kit's external loads over 1 arc(s) of the class; mean signed error +1.1%; PAD<-OUT:cell_rise median 3.0% over 49 points |
+| kit | OUT-to-PAD combinational:cell_fall | 6.86% | median 10% | yes | 49 kit points at the kit's external loads over 1 arc(s) of the class; mean signed error +6.1%; PAD<-OUT:cell_fall median 6.9% over 49 points |
+| kit | OUT-to-PAD combinational:rise_transition | 3.06% | median 10% | yes | 49 kit points at the kit's external loads over 1 arc(s) of the class; mean signed error +0.3%; PAD<-OUT:rise_transition median 3.1% over 49 points |
+| kit | OUT-to-PAD combinational:fall_transition | 14.40% | median 10% | **no** | 49 kit points at the kit's external loads over 1 arc(s) of the class; mean signed error +9.8%; PAD<-OUT:fall_transition median 14.4% over 49 points |
 
 ## Left out of the released library
 
-- ENABLE_VSWITCH_H:capacitance
-- ENABLE_VSWITCH_H:rise_capacitance
-- ENABLE_VSWITCH_H:fall_capacitance
-- ANALOG_EN:capacitance
-- ANALOG_EN:rise_capacitance
-- ANALOG_EN:fall_capacitance
-- ENABLE_VDDIO:capacitance
-- ENABLE_VDDIO:rise_capacitance
-- ENABLE_VDDIO:fall_capacitance
-- ANALOG_SEL:capacitance
-- ANALOG_SEL:rise_capacitance
-- ANALOG_SEL:fall_capacitance
-- OUT:capacitance
-- OUT:rise_capacitance
-- OUT:fall_capacitance
-- VTRIP_SEL:capacitance
-- VTRIP_SEL:rise_capacitance
-- VTRIP_SEL:fall_capacitance
-- ANALOG_POL:capacitance
-- ANALOG_POL:rise_capacitance
-- ANALOG_POL:fall_capacitance
-- IB_MODE_SEL:rise_capacitance
-- HLD_H_N:capacitance
-- HLD_H_N:rise_capacitance
-- HLD_H_N:fall_capacitance
-- OE_N:capacitance
-- OE_N:rise_capacitance
-- OE_N:fall_capacitance
-- INP_DIS:capacitance
-- INP_DIS:rise_capacitance
-- ENABLE_H:capacitance
-- ENABLE_H:rise_capacitance
-- ENABLE_H:fall_capacitance
-- ENABLE_VDDA_H:capacitance
-- ENABLE_VDDA_H:rise_capacitance
-- ENABLE_VDDA_H:fall_capacitance
-- HLD_OVR:capacitance
-- HLD_OVR:rise_capacitance
-- HLD_OVR:fall_capacitance
-- SLOW:capacitance
-- SLOW:rise_capacitance
-- SLOW:fall_capacitance
-- PAD:capacitance
-- PAD:rise_capacitance
-- PAD:fall_capacitance
-- AMUXBUS_A:capacitance
-- AMUXBUS_A:rise_capacitance
-- AMUXBUS_A:fall_capacitance
-- AMUXBUS_B:capacitance
-- AMUXBUS_B:rise_capacitance
-- AMUXBUS_B:fall_capacitance
-- DM[2]:capacitance
-- DM[2]:rise_capacitance
-- DM[2]:fall_capacitance
-- DM[1]:capacitance
-- DM[1]:rise_capacitance
-- DM[1]:fall_capacitance
-- DM[0]:capacitance
-- DM[0]:rise_capacitance
-- DM[0]:fall_capacitance
 - PAD<-OUT:cell_fall (passed, left out with PAD<-OUT:fall_transition)
-- PAD<-OUT:fall_transition
-- cell sky130_fd_io__top_gpiov2 (whole): 21 of 22 pins lack a released capacitance: ENABLE_VSWITCH_H (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); ANALOG_EN (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); ENABLE_VDDIO (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); ANALOG_SEL (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); OUT (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); VTRIP_SEL (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); ANALOG_POL (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); IB_MODE_SEL (rise_capacitance: left out by a failed check); HLD_H_N (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); OE_N (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); INP_DIS (capacitance, rise_capacitance: left out by a failed check); ENABLE_H (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); ENABLE_VDDA_H (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); HLD_OVR (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); SLOW (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); PAD (capacitance: left out by a failed check); AMUXBUS_A (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); AMUXBUS_B (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); DM[2] (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); DM[1] (capacitance, rise_capacitance, fall_capacitance: left out by a failed check); DM[0] (capacitance, rise_capacitance, fall_capacitance: left out by a failed check)
+- PAD<-OUT:fall_transition (OUT-to-PAD combinational:fall_transition)
