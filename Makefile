@@ -17,20 +17,19 @@ NAPIN   := target/release/napin
 
 # CI's fixed sample (`make test`; the README's "CI's sample"): the same
 # command, gates and outputs as the main job, written under build/ci/, on
-# the plain class whole (every pin, so its released library holds the
-# cell) and on the extracted class with every arc point and the
-# capacitance of these pins only: PAD and OUT (always measured: the arc
-# needs them), DM[1] (the extracted class's largest Miller share at the
-# slow ramp, the planted Miller fault's pin there), HLD_H_N (the plain
-# class's largest, measured on both) and ENABLE_INP_H (a negative Miller
-# part on both edges). The extracted class's released library in this
-# sample holds no cell (not every pin the kit gives a capacitance is
-# measured), and the unmet list says so; `make library` measures them all.
-# check-tools reports the ring check on that released library as NOT RUN
-# (with its reason, on the unmet list; never a pass, not a failure). The
-# planted faults (`faults`) are judged against this clean run
-# (CLEAN_OUT=build/ci); a LIST row of the extracted class says `sample` to
-# measure the same pins.
+# the plain class whole (every pin, both ramps, the full arc grid and every
+# reference, so its released library holds the cell and the arc's checks
+# run on it) and on the extracted class's pin capacitances alone
+# (`--caps-only`: no arc, limit or output level) on these pins: PAD and
+# OUT, DM[1] (the extracted class's largest Miller share at 1 ns, the
+# planted Miller fault's pin there), HLD_H_N (the plain class's largest)
+# and ENABLE_INP_H (a negative Miller part on both edges). The extracted
+# class's arcs, limits and output levels run in the plain class's place
+# only in `make library`, whose gates are the same: a fresh CI run with
+# them took 47 min 56 s on 2 cores here (commit 18f5d19), too close to the
+# hour. The extracted sample's released library holds no cell (not every
+# pin the kit gives a capacitance is measured); check-tools and the unmet
+# list say what was not run.
 CI_OUT  := build/ci
 CI_EXTRACTED_PINS := PAD OUT DM[1] HLD_H_N ENABLE_INP_H
 
@@ -57,7 +56,7 @@ run: library
 # CI's sample: both classes, the extracted one on CI_EXTRACTED_PINS
 ci-sample: build
 	$(NAPIN) run --pad $(PAD) --corner $(CORNER) --class plain --out $(CI_OUT)
-	$(NAPIN) run --pad $(PAD) --corner $(CORNER) --class extracted $(foreach p,$(CI_EXTRACTED_PINS),--pin '$(p)') --out $(CI_OUT)
+	$(NAPIN) run --pad $(PAD) --corner $(CORNER) --class extracted --caps-only $(foreach p,$(CI_EXTRACTED_PINS),--pin '$(p)') --out $(CI_OUT)
 	$(MAKE) merge OUTDIR=$(CI_OUT) BUILDDIR=$(CI_OUT)/build
 	$(NAPIN) check-tools --pad $(PAD) --corner $(CORNER) --class plain --class extracted --out $(CI_OUT)
 

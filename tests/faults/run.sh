@@ -158,6 +158,11 @@ while IFS='|' read -r -u 3 patch class check entry pins || [ -n "$patch" ]; do
     fi
   fi
   pin_args=(); for p in "${pin_list[@]}"; do pin_args+=(--pin "$p"); done
+  # a clean run that measured no arc (`napin run --caps-only`): so does the
+  # faulty one (a row whose entry is an arc's then finds no clean verdict)
+  if python3 -c 'import json,sys; sys.exit(0 if json.load(open(sys.argv[1])).get("arcs_measured", True) is False else 1)' "$CLEAN_DIR/results.json" 2>/dev/null; then
+    pin_args+=(--caps-only)
+  fi
   if [ -n "$DRY" ]; then
     echo "faults: $patch ($class): clean verdicts $CLEAN; would run: napin-fault run --pad $PAD --corner $CORNER --class $class${pin_args[*]:+ ${pin_args[*]}}"
     resolved=$((resolved+1)); continue

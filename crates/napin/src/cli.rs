@@ -96,6 +96,13 @@ pub struct RunArgs {
     /// releases no cell. [default: every configured pin]
     #[arg(long = "pin", value_name = "PIN")]
     pub pins: Vec<String>,
+    /// Measure the pin capacitances alone (switching and held, every ramp,
+    /// with their independent checks): no arc grid, no arc reference, no
+    /// limits, no output levels, no kit gate on tables. The released
+    /// library then holds no arc, and check-tools does not run the checks
+    /// that need one (it says so, and so does the unmet list)
+    #[arg(long = "caps-only")]
+    pub caps_only: bool,
 }
 
 #[derive(Args, Debug, Clone)]
@@ -371,7 +378,7 @@ fn run(a: &RunArgs) -> Result<i32> {
         for &class in &plan.classes {
             let (pad, corner) = (cfg.pad.as_str(), rec.corner.name.as_str());
             let stage = outputs.staging_dir(pad, corner, class);
-            let r = run_class(cfg.clone(), rec, class, &runner, &work, &stage, &a.pins).and_then(|s| {
+            let r = run_class(cfg.clone(), rec, class, &runner, &work, &stage, &a.pins, a.caps_only).and_then(|s| {
                 commit_outputs(&outputs, pad, corner, class, &stage)?;
                 Ok(s)
             });
@@ -395,6 +402,9 @@ fn run(a: &RunArgs) -> Result<i32> {
                         s.pins_measured,
                         s.cap_median_error * 100.0
                     ));
+                    if a.caps_only {
+                        summary.push(format!("{pad} {corner} {class}: --caps-only: no arc, limit or output level measured, so none judged or released"));
+                    }
                     if !s.pins_not_measured.is_empty() {
                         summary.push(format!(
                             "{pad} {corner} {class}: not measured in this run (--pin), so neither judged nor released: {}",
@@ -480,7 +490,8 @@ fn keep_failed(o: &Outputs, pad: &str, corner: &str, class: NetlistClass, stage:
     }
 }
 
-fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, bdir: &Path, pins: &[String]) -> Result<ClassSummary> {
+#[allow(clippy::too_many_arguments)]
+fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &Runner, work: &Path, bdir: &Path, pins: &[String], caps_only: bool) -> Result<ClassSummary> {
     let pad = cfg.pad.clone();
     let corner = rec.corner.name.clone();
     if bdir.exists() {
@@ -515,7 +526,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
         );
     }
     let commit = commit();
-    let command = format!("napin run --pad {pad} --corner {corner} --class {class}{}", pins.iter().map(|p| format!(" --pin '{p}'")).collect::<String>());
+    let command = format!("napin run --pad {pad} --corner {corner} --class {class}{}{}", pins.iter().map(|p| format!(" --pin '{p}'")).collect::<String>(), if caps_only { " --caps-only" } else { "" });
     let liberty_ramp = s.liberty_cap_ramp_s()?;
     let conventions = format!(
         "Pin capacitance: the charge a linear edge on the pin delivers between the header's slew thresholds ({}-{} %), divided by the swing between them (the specification's invariant), rise and fall; `capacitance` is their mean. The edge is the one whose Liberty transition is the slew index's smallest input transition, {} ns ({:.2} ps 0-100 % with the header's thresholds and derate): the field's convention, as Synopsys Liberty NCX's public input-capacitance decks (the library's smallest slew index) and CharLib's charge integration (the fastest data slew) measure it. The value depends on the edge (part of PAD's capacitance sits behind its series resistors); the datasheet gives every pin at a {} ns ramp too. Timing tables: index_2 is napin's own {} capacitance plus the external load. max_capacitance and max_transition: the range of the measured tables; pins no table touches are covered by default_max_transition. output_voltage: DC levels of the driver at {} mA load and at none.",
@@ -591,13 +602,14 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     // candidate
     let miller_jobs = crate::reference::miller_jobs(&rin, &cap_refs)?;
     // the reference's windows are sized by its own PAD capacitance
-    let refs_jobs = crate::reference::arc_jobs(&rin, crate::reference::pad_cap_f(&rin, &cap_refs)?)?;
-    let ref_dc_jobs = crate::reference::dc_jobs(&rin)?;
+    // (a --caps-only run measures no arc and no output level)
+    let refs_jobs = if caps_only { Vec::new() } else { crate::reference::arc_jobs(&rin, crate::reference::pad_cap_f(&rin, &cap_refs)?)? };
+    let ref_dc_jobs = if caps_only { Vec::new() } else { crate::reference::dc_jobs(&rin)? };
     let n_d = ref_dc_jobs.len();
     let held_jobs = flow::held_jobs(&s, &ch)?;
     let sweep_jobs = flow::sweep_jobs(&s)?;
-    let arc_jobs = flow::arc_jobs(&s, ch.pad_cap_f)?;
-    let dc_jobs = crate::measure::output_voltage::jobs(&s)?;
+    let arc_jobs = if caps_only { Vec::new() } else { flow::arc_jobs(&s, ch.pad_cap_f)? };
+    let dc_jobs = if caps_only { Vec::new() } else { crate::measure::output_voltage::jobs(&s)? };
     let (n_m, n_r, n_h, n_s, n_g, n_dc) = (miller_jobs.len(), refs_jobs.len(), held_jobs.len(), sweep_jobs.len(), arc_jobs.len(), dc_jobs.len());
     eprintln!(
         "napin: {pad} {class}: phase 2, {n_m} reference Miller decks, {n_r} arc reference runs, {n_h} held decks, {n_s} runs of the PAD capacitance ramp sweep, {n_g} arc runs ({} input transitions x {} loads)",
@@ -620,13 +632,15 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     };
     crate::reference::miller_from_runs(&rin, &mut cap_refs, next(n_m))?;
     let arc_runs = next(n_r);
-    let arc_refs = crate::reference::arcs_from_runs(&rin, arc_runs)?;
-    let limit_refs = crate::reference::limits_from_runs(&rin, &cap_refs, arc_runs)?;
-    let voltage_refs = crate::reference::dc_from_runs(&rin, next(n_d))?;
+    let (arc_refs, limit_refs) = if caps_only { (Vec::new(), None) } else { (crate::reference::arcs_from_runs(&rin, arc_runs)?, Some(crate::reference::limits_from_runs(&rin, &cap_refs, arc_runs)?)) };
+    let voltage_refs = if caps_only { None } else { Some(crate::reference::dc_from_runs(&rin, next(n_d))?) };
     flow::held_from_runs(&s, &mut ch, next(n_h))?;
     flow::sweep_from_runs(&s, &mut ch, next(n_s))?;
-    flow::arc_from_runs(&s, &mut ch, next(n_g))?;
-    ch.output_levels = Some(crate::measure::output_voltage::from_runs(&s, next(n_dc))?);
+    ch.arcs_measured = !caps_only;
+    if !caps_only {
+        flow::arc_from_runs(&s, &mut ch, next(n_g))?;
+        ch.output_levels = Some(crate::measure::output_voltage::from_runs(&s, next(n_dc))?);
+    }
     write_json(&bdir.join("results.json"), &ch)?;
     print_miller(&ch);
     let candidate = flow::cell_model(&s, &ch)?;
@@ -636,7 +650,7 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     let refs = (cap_refs, arc_refs);
     write_json(
         &bdir.join("references.json"),
-        &verify::independent::References { caps: refs.0.clone(), points: refs.1.clone(), limits: Some(limit_refs.clone()), output_voltage: Some(voltage_refs.clone()) },
+        &verify::independent::References { caps: refs.0.clone(), points: refs.1.clone(), limits: limit_refs.clone(), output_voltage: voltage_refs.clone() },
     )?;
     let mut verdicts = verify::independent::judge(&cand_back, ch.pad_cap_f, &refs.0, lib_ramp, &refs.1, &s.cfg.independent.used_for_grid)?;
     // the datasheet ramps' switching values, and the Miller part at every
@@ -649,18 +663,20 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     }
     verdicts.extend(verify::independent::judge_miller(&all_caps, &miller_refs)?);
     // the pad's limits and output levels as written (read back)
-    let pin_of = |name: &str| cand_back.signal_pins().find(|p| p.name == name).cloned().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no pin {name} in the candidate") });
-    let (out_pin, in_pin) = (pin_of(&limit_refs.pin)?, pin_of(&limit_refs.related_pin)?);
-    let need = |v: Option<f64>, what: &str| v.ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{what} is not written") });
-    verdicts.extend(verify::independent::judge_limits(
-        need(out_pin.max_capacitance_f, &out_pin.entry("max_capacitance"))?,
-        need(out_pin.max_transition_s, &out_pin.entry("max_transition"))?,
-        &[(in_pin.name.clone(), need(in_pin.max_transition_s, &in_pin.entry("max_transition"))?)],
-        &limit_refs,
-    )?);
-    let ov_name = out_pin.output_voltage.clone().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{} names no output_voltage", out_pin.name) })?;
-    let ov = cand_back.output_voltages.iter().find(|o| o.name == ov_name).ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no output_voltage group {ov_name}") })?;
-    verdicts.extend(verify::independent::judge_output_voltage(ov.vol_v, ov.voh_v, ov.vomin_v, ov.vomax_v, &voltage_refs)?);
+    if let (Some(limit_refs), Some(voltage_refs)) = (&limit_refs, &voltage_refs) {
+        let pin_of = |name: &str| cand_back.signal_pins().find(|p| p.name == name).cloned().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no pin {name} in the candidate") });
+        let (out_pin, in_pin) = (pin_of(&limit_refs.pin)?, pin_of(&limit_refs.related_pin)?);
+        let need = |v: Option<f64>, what: &str| v.ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{what} is not written") });
+        verdicts.extend(verify::independent::judge_limits(
+            need(out_pin.max_capacitance_f, &out_pin.entry("max_capacitance"))?,
+            need(out_pin.max_transition_s, &out_pin.entry("max_transition"))?,
+            &[(in_pin.name.clone(), need(in_pin.max_transition_s, &in_pin.entry("max_transition"))?)],
+            limit_refs,
+        )?);
+        let ov_name = out_pin.output_voltage.clone().ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("{} names no output_voltage", out_pin.name) })?;
+        let ov = cand_back.output_voltages.iter().find(|o| o.name == ov_name).ok_or_else(|| Error::Check { check: "independent".into(), msg: format!("no output_voltage group {ov_name}") })?;
+        verdicts.extend(verify::independent::judge_output_voltage(ov.vol_v, ov.voh_v, ov.vomin_v, ov.vomax_v, voltage_refs)?);
+    }
     if verdicts.iter().any(|v| !v.pass) {
         fail_early(&verdicts, &ch, &refs)?;
     }
@@ -707,6 +723,14 @@ fn run_class(cfg: PadConfig, rec: &CornerRecord, class: NetlistClass, runner: &R
     }
     let expected_path = expected_misses_path()?;
     let expected = verify::expected::load(&expected_path)?;
+    // a run that measured no arc judges no table: the list's rows of
+    // classes of arcs it did not measure are not compared (the summary and
+    // the unmet list say the arcs were not measured)
+    let measured_classes: Vec<String> = candidate.arcs.iter().map(|a| a.arc_class()).collect();
+    let expected: Vec<verify::expected::MissKey> = expected
+        .into_iter()
+        .filter(|m| !caps_only || measured_classes.iter().any(|c| m.entry.starts_with(&format!("{c}:"))))
+        .collect();
     verify::expected::compare(&expected, &pad, &corner, class.name(), &verdicts).require(&expected_path)?;
     Ok(ClassSummary {
         measured: gate::measured_entries(&candidate).len(),

@@ -121,6 +121,9 @@ pub fn render(pad: &str, corner: &str, runs: &[ClassRun]) -> Result<String> {
         for v in r.verdicts.iter().filter(|v| v.check == "kit") {
             s.push_str(&format!("| {} | {:.1} % | {} | {} | {} |\n", v.entry, v.value * 100.0, v.limit, if v.pass { "pass" } else { "miss: left out" }, v.detail));
         }
+        if r.model.arcs.is_empty() {
+            s.push_str("No arc was measured in this run (`napin run --caps-only`): no table is judged against the kit.\n");
+        }
         match per_load_errors(r) {
             Ok(t) => s.push_str(&t),
             Err(e) => return Err(Error::Check { check: "findings".into(), msg: format!("{}: per-load errors: {e}", ch.class) }),
@@ -143,7 +146,7 @@ pub fn render(pad: &str, corner: &str, runs: &[ClassRun]) -> Result<String> {
             }
         }
     }
-    if let Some(r) = runs.first() {
+    if let Some(r) = runs.iter().find(|r| !r.model.arcs.is_empty()) {
         match kit_pad_index(r) {
             Ok(t) => s.push_str(&format!("- {t} (read from `{}` by `{}` at `{}`)\n", r.ch.kit_liberty.display(), r.ch.command, r.ch.commit)),
             Err(e) => return Err(Error::Check { check: "findings".into(), msg: format!("the kit's PAD index: {e}") }),

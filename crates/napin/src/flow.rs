@@ -24,6 +24,10 @@ pub struct Characterisation {
     /// them is judged or released
     #[serde(default)]
     pub pins_not_measured: Vec<String>,
+    /// whether this run measured its arcs (`false` for `napin run
+    /// --caps-only`)
+    #[serde(default = "yes")]
+    pub arcs_measured: bool,
     pub corner: crate::model::Corner,
     pub class: NetlistClass,
     pub kit_liberty: PathBuf,
@@ -60,6 +64,10 @@ pub struct Characterisation {
     pub device_counts: Vec<(String, usize)>,
     pub runs: usize,
     pub runs_cached: usize,
+}
+
+fn yes() -> bool {
+    true
 }
 
 /// Cell area from the kit LEF's `SIZE w BY h` of the macro (um^2).
@@ -137,6 +145,7 @@ pub fn caps_from_runs(s: &Setup, runs: &[RunResult]) -> Result<Characterisation>
         commit: String::new(),
         command: String::new(),
         pins_not_measured: s.cfg.capacitance.pins.keys().filter(|p| !s.pin_selected(p)).cloned().collect(),
+        arcs_measured: true,
         corner: s.corner.clone(),
         class: s.class,
         kit_liberty: s.corner.kit_liberty.clone(),

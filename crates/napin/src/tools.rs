@@ -62,6 +62,10 @@ impl Outcome {
 }
 
 /// Why Yosys check b is not run on a released library with no cell.
+/// Why the checks that need an arc are not run on a class whose run
+/// measured none (`napin run --caps-only`); the unmet list says the same.
+pub const CAPS_ONLY_NOT_RUN: &str = "this run measured no arc (`napin run --caps-only`: pin capacitances alone), so there is no arc to time or simulate; the main job, `make library`, measures it";
+
 pub const YOSYS_RELEASED_NOT_RUN: &str = "the released library holds no cell (the cell was left out whole), so Yosys has no pad cell to map with it; check b runs on the candidate library";
 
 /// The first line of a Verilog model or ring SDF written from the
@@ -240,6 +244,27 @@ pub fn check_tools(pad: &str, rec: &CornerRecord, classes: &[NetlistClass], o: &
     finish(pad, &rec.corner.name, classes, o, out, notes)
 }
 
+/// Check b: Yosys maps a design instantiating the pad with the candidate
+/// library, and with the released one when it holds the cell (NOT RUN
+/// otherwise).
+fn yosys_checks(class: NetlistClass, cand_lib: &Path, rel_lib: &Path, released_has_cell: bool, lib_text: &str, tdir: &Path, out: &mut Vec<Outcome>) {
+    let mut yosys_libs = vec![("candidate", cand_lib, "yosys_candidate")];
+    if released_has_cell {
+        yosys_libs.push(("released", rel_lib, "yosys_released"));
+    } else {
+        out.push(Outcome {
+            name: format!("{class} b: Yosys synthesis with the released library"),
+            status: Status::NotRun(format!("{YOSYS_RELEASED_NOT_RUN} ({lib_text})")),
+        });
+    }
+    for (label, lib, dir) in yosys_libs {
+        out.push(Outcome::of(
+            format!("{class} b: Yosys synthesis with the {label} library"),
+            checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
+        ));
+    }
+}
+
 fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, out: &mut Vec<Outcome>, notes: &mut Vec<String>) -> Result<()> {
     let cfg = PadConfig::for_pad(pad)?;
     let corner = rec.corner.name.clone();
@@ -283,6 +308,16 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
                 }
             }),
         ));
+    }
+    if !results.arcs_measured {
+        let lib_text = format!("library {}", rel_lib.display());
+        for what in ["a: ring through the pad, candidate library", "a: ring through the pad, released library"] {
+            out.push(Outcome { name: format!("{class} {what}"), status: Status::NotRun(CAPS_ONLY_NOT_RUN.to_string()) });
+        }
+        yosys_checks(class, &cand_lib, &rel_lib, released.is_some(), &lib_text, &tdir, out);
+        out.push(Outcome { name: format!("{class} c: Icarus -gspecify reproduces the Liberty OUT-to-PAD delay"), status: Status::NotRun(CAPS_ONLY_NOT_RUN.to_string()) });
+        notes.push(format!("{class}: no Verilog model or ring SDF written: {CAPS_ONLY_NOT_RUN}"));
+        return Ok(());
     }
     // a: the ring through the pad, SDF delay reported for each edge timed
     let ring_for = |cell: &CellModel, arc: usize, lib: &Path, dir: &str| -> Result<String> {
@@ -363,21 +398,7 @@ fn check_class(pad: &str, rec: &CornerRecord, class: NetlistClass, o: &Outputs, 
 
     // b: Yosys maps a design instantiating the pad, with each library that
     // holds it
-    let mut yosys_libs = vec![("candidate", &cand_lib, "yosys_candidate")];
-    if released.is_some() {
-        yosys_libs.push(("released", &rel_lib, "yosys_released"));
-    } else {
-        out.push(Outcome {
-            name: format!("{class} b: Yosys synthesis with the released library"),
-            status: Status::NotRun(format!("{YOSYS_RELEASED_NOT_RUN} ({lib_text})")),
-        });
-    }
-    for (label, lib, dir) in yosys_libs {
-        out.push(Outcome::of(
-            format!("{class} b: Yosys synthesis with the {label} library"),
-            checks::yosys::yosys_synth(lib, &tdir.join(dir)).map(|r| format!("{} cells mapped, area {}", r.cells.values().sum::<u64>(), r.area)),
-        ));
-    }
+    yosys_checks(class, &cand_lib, &rel_lib, released.is_some(), &lib_text, &tdir, out);
 
     // c: Icarus -gspecify against the Liberty at one load
     let icarus = (|| -> Result<String> {

@@ -105,7 +105,12 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
         if released.exists() {
             let m: Option<crate::model::CellModel> = crate::error::read_json(&released)?;
             let results = f.with_file_name("results.json");
-            let subset: Vec<String> = if results.exists() { crate::error::read_json::<PinsNotMeasured>(&results)?.pins_not_measured } else { Vec::new() };
+            let (subset, arcs_measured) = if results.exists() {
+                let r = crate::error::read_json::<PinsNotMeasured>(&results)?;
+                (r.pins_not_measured, r.arcs_measured)
+            } else {
+                (Vec::new(), true)
+            };
             if m.is_none() {
                 if subset.is_empty() {
                     rows.push(format!("{where_}: the cell is left out of the released library whole (the library is written with no cell): not every pin the kit gives a capacitance has a released one (see the report's left-out list); Yosys check b on the released library is not run: {}", crate::tools::YOSYS_RELEASED_NOT_RUN));
@@ -117,7 +122,9 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
             // `napin check-tools` prints (the same decision, from the same
             // records)
             let cand = f.with_file_name("candidate_model.json");
-            if cand.exists() {
+            if !arcs_measured {
+                rows.push(format!("{where_}: the ring checks (a), the Icarus check (c), the Verilog model and the ring SDF are not run for this class: {}; neither are the arc's kit gate, the limits and the output levels", crate::tools::CAPS_ONLY_NOT_RUN));
+            } else if cand.exists() {
                 let candidate: crate::model::CellModel = crate::error::read_json(&cand)?;
                 if let Some(r) = crate::tools::released_ring(m.as_ref(), &candidate, &vs, &subset).unmet_row() {
                     rows.push(format!("{where_}: {r}"));
@@ -142,6 +149,12 @@ pub fn dynamic_rows(build: &Path) -> Result<Vec<String>> {
 struct PinsNotMeasured {
     #[serde(default)]
     pins_not_measured: Vec<String>,
+    #[serde(default = "yes")]
+    arcs_measured: bool,
+}
+
+fn yes() -> bool {
+    true
 }
 
 /// Files named `name` anywhere under `dir`.

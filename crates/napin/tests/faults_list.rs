@@ -95,7 +95,10 @@ fn the_committed_list_passes_the_whole_list_check() {
     assert_eq!(code, Some(1), "{text}");
     assert!(!text.contains("none was run"), "the committed list fails the list check:\n{text}");
     let rows = std::fs::read_to_string(&list).unwrap().lines().filter(|l| !l.trim().is_empty() && !l.trim_start().starts_with('#')).count();
-    assert!(rows >= 10, "{rows} rows");
+    // the specification's four CI faults and the Miller fault, on the plain
+    // class, three of them on the extracted class too, and the fault only
+    // the independent reference catches
+    assert!(rows >= 9, "{rows} rows");
     assert_eq!(text.matches("clean run's verdicts missing").count(), rows, "{text}");
 }
 
@@ -249,4 +252,27 @@ fn the_committed_list_fits_ci_s_sample() {
     let rows = std::fs::read_to_string(&list).unwrap().lines().filter(|l| !l.trim().is_empty() && !l.trim_start().starts_with('#')).count();
     assert!(text.contains(&format!("{rows} rows resolved, 0 refused")), "{text}");
     let _ = std::fs::remove_dir_all(&ci);
+}
+
+#[test]
+fn a_caps_only_clean_run_makes_the_faulty_run_caps_only() {
+    let (dir, list) = dry_list(
+        "caps_only",
+        "cap_unit_1000.patch | extracted | independent | PAD:capacitance | sample\n\
+         cap_unit_1000.patch | plain | independent | PAD:capacitance\n",
+    );
+    let ci = dir.join("ci");
+    let ex = clean_run(&ci, "extracted", &SAMPLE, &["SLOW"]);
+    // the extracted clean run measured no arc; the plain one did (no key:
+    // arcs measured, as in a results.json written before the flag)
+    let results = ex.with_file_name("results.json");
+    let mut r: serde_json::Value = serde_json::from_str(&std::fs::read_to_string(&results).unwrap()).unwrap();
+    r["arcs_measured"] = serde_json::Value::Bool(false);
+    std::fs::write(&results, r.to_string()).unwrap();
+    let pl = clean_run(&ci, "plain", &["PAD", "OUT"], &[]);
+    let (code, text) = dry_run("caps_only", &list, &dir, &[("CLEAN_OUT", ci.to_str().unwrap())]);
+    assert_eq!(code, Some(1), "{text}");
+    assert!(text.contains(&format!("clean verdicts {}; would run: napin-fault run --pad {PAD} --corner {CORNER} --class extracted --pin PAD --pin OUT --pin DM[1] --pin HLD_H_N --pin ENABLE_INP_H --caps-only\n", ex.display())), "{text}");
+    assert!(text.contains(&format!("clean verdicts {}; would run: napin-fault run --pad {PAD} --corner {CORNER} --class plain\n", pl.display())), "{text}");
+    let _ = std::fs::remove_dir_all(&dir);
 }

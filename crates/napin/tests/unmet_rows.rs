@@ -144,6 +144,17 @@ fn the_ring_rows_say_what_check_tools_does() {
             assert!(ring_rows[0].contains("holds the cell but no arc"), "{ring_rows:?}");
         }
     }
+    // a run that measured no arc (`--caps-only`): one row names what
+    // check-tools did not run, in its words, and no ring row is decided
+    std::fs::write(dir.join("released_model.json"), serde_json::to_string(&None::<CellModel>).unwrap()).unwrap();
+    std::fs::write(dir.join("verdicts.json"), "[]").unwrap();
+    std::fs::write(dir.join("results.json"), serde_json::json!({ "pins_not_measured": sample, "arcs_measured": false }).to_string()).unwrap();
+    let rows = dynamic_rows(&build).unwrap();
+    let caps_only: Vec<&String> = rows.iter().filter(|r| r.contains(napin::tools::CAPS_ONLY_NOT_RUN)).collect();
+    assert_eq!(caps_only.len(), 1, "{rows:#?}");
+    assert!(!rows.iter().any(|r| r.contains("ring check (a) on the released library")), "{rows:#?}");
+    std::fs::write(dir.join("results.json"), serde_json::json!({ "pins_not_measured": sample }).to_string()).unwrap();
+    assert!(!dynamic_rows(&build).unwrap().iter().any(|r| r.contains(napin::tools::CAPS_ONLY_NOT_RUN)), "an old results.json without the flag measured its arcs");
     // a run folder without the candidate's model cannot decide the ring
     std::fs::remove_file(dir.join("candidate_model.json")).unwrap();
     let rows = dynamic_rows(&build).unwrap();

@@ -47,17 +47,22 @@ folder, then prints the unmet list of its sample's run (g) and a pass/fail
 total. CI's sample (`make ci-sample`, written under `build/ci/`) is the
 main job's command with the same gates and outputs on a fixed, stated
 part of the library: the plain class whole (every pin, both ramps, the
-full grid, every reference, so its released library holds the cell and
-the ring checks run on it), and the extracted class with every arc point
-and reference but the capacitance of five pins only: PAD and OUT (the arc
-needs them), DM[1] (the extracted class's largest Miller share at 1 ns, the
-planted Miller fault's pin there), HLD_H_N (the plain class's largest) and
-ENABLE_INP_H (a negative Miller part on both edges). The sample's
-extracted released library holds no cell by the whole-cell rule (not every
-pin the kit gives a capacitance is measured); check-tools prints its ring
-and Yosys checks on it as NOT RUN and the unmet list says so. The whole
-library is `make library`'s: its gates are the same, and `samples/` holds
-its outputs.
+full grid, every reference, the limits and output levels, so its released
+library holds the cell and every gate kind runs on it), and the extracted
+class's pin capacitances alone (`napin run --caps-only`: both ramps,
+switching and held, with their independent checks; no arc, limit or
+output level) on five pins: PAD and OUT, DM[1] (the extracted class's
+largest Miller share at 1 ns, the planted Miller fault's pin there),
+HLD_H_N (the plain class's largest) and ENABLE_INP_H (a negative Miller
+part on both edges). The sample's extracted released library holds no
+cell by the whole-cell rule; check-tools prints the checks it does not run
+on that class as NOT RUN and the unmet list says so. The faults that act
+on arc values run on the plain class only. With the extracted class's
+arcs in the sample (its full grid, references, limits and output levels),
+a fresh CI run took 47 min 56 s on 2 cores of this machine (commit
+`18f5d19`, all green), too close to the hour for a slower machine of the
+same kind; those are `make library`'s, with the same gates, and
+`samples/` holds its outputs.
 
 ## Command line
 
@@ -65,7 +70,7 @@ its outputs.
 print without running anything.
 
 ```sh
-napin run [--pad P]... [--corner C]... [--class plain|extracted]... [--pin PIN]... [--out DIR] [--work DIR]
+napin run [--pad P]... [--corner C]... [--class plain|extracted]... [--pin PIN]... [--caps-only] [--out DIR] [--work DIR]
 napin check-tools [--pad P]... [--corner C]... [--class K]... [--out DIR]   # checks a-c on what run wrote
 napin merge --name NAME --out FILE LIB...                                   # one library from per-pad ones
 napin unmet [--out DIR]                                                     # the unmet list (g)
